@@ -1,6 +1,4 @@
-# Dalvane: build from source.  `make` netlists every leaf schematic; `make sim BENCH=thd CORNER=tt`
-# runs one bench at one corner; `make check` runs the tcltest suites; `make signoff` runs the whole
-# sign-off; `make kwindow` and `make recorded` make the recorded design runs (README, docs/review.md).
+# Dalvane build
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists sim check signoff test kwindow recorded clean
+.PHONY: all netlists lvs-netlists sim check signoff test kwindow recorded pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -47,15 +45,28 @@ signoff: netlists lvs-netlists
 # the README's test command: the tcltest suite, then the whole sign-off
 test: check signoff
 
-# K and |Vtp| of one pair device at the three corners (R2, R12)
+# K and |Vtp| of one pair device at the three corners
 kwindow: netlists
 	for c in tt slow fast; do signoff sim signoff/dalvane.toml kwindow --corner $$c --out build/kwindow_$$c || exit 1; done
 
-# the recorded runs of the review table on patched copies (tests/cases/*.patch): R1, R6, R7
+# recorded runs on patched copies
 recorded: netlists
 	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_vout.patch thd tt
 	for c in tt slow fast; do tclsh tools/patched_run.tcl tests/cases/iref_startup_cut.patch startup $$c || exit 1; done
 	tclsh tools/patched_run.tcl tests/cases/thd_target_out_of_range.patch thd tt
+	tclsh tools/patched_run.tcl tests/cases/park_held_not_ready.patch zt,thd,wake,loop,noise,psrr,func tt --refused
+
+# the full grid of process, supply and temperature, recorded in doc/pvt.md
+# signoff sim exits 1 when a row is missed, which the table records, so only a run that did not
+# start stops the target.
+PVT_BENCHES ?= zt thd wake loop noise psrr supply func startup
+pvt: netlists
+	rm -rf build/pvt
+	mkdir -p build
+	signoff sim signoff/dalvane.toml $(PVT_BENCHES) --corner tt,slow,fast --at temp=-20,27,70 \
+	    --at vdd=3.0,3.3,3.6 --samples 0 -j 2 --out build/pvt 2>&1 | tee build/pvt.log
+	grep -q 'Not a sign-off' build/pvt.log
+	tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md $(PVT_BENCHES)
 
 clean:
 	rm -rf build

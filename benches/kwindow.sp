@@ -1,15 +1,14 @@
-* kwindow: K and |Vtp| of one pair device at the corner (R2, R12: the K window, measured first)
-* One sg13_hv_pmos of the pair's size (w=2u l=40u), body on its source (its own n-well on iin), at
-* the pair's common mode (source at VCM = VDD - 0.3 V), drain 20 mV below its source. In triode at
-* small V, I = K (VSG - |Vtp|) V: a line fit of I/V over VSG = 1.2..2.0 V gives K (slope) and
-* |Vtp| (intercept); kfall_pct is how far I/V at VSG = VCM lies under that line (mobility falling
-* at large overdrive). Prints k_ua_v2, vtp_v, kfall_pct; not a judged row, a recorded design run.
+* Pair device K and threshold
+
+* one pair device in triode, 20 mV across
 vs s 0 {vdd - 0.3}
 vds s d 0.02
 vg s g 1.2
 xm d g s s sg13_hv_pmos w=2u l=40u ng=1 m=1
 .option method=gear reltol=1e-5
 .control
+
+* line fit of conductance over VSG = 1.2..2.0 V
 destroy all
 dc vg 1.2 2.0 0.05
 let gds = -i(vds) / 0.02
@@ -28,6 +27,8 @@ set kf = "$&kf"
 set vt = "$&vt"
 echo "k_ua_v2 = $&kua"
 echo "vtp_v = $&vt"
+
+* fall under the line at VSG = VCM
 op
 let vcm = v(s)
 set vcm = "$&vcm"

@@ -1,36 +1,44 @@
-* psrr: supply rejection at 1 kHz, 500 kOhm (bench contract "psrr"; R8)
-* Vc for 500 kOhm by the guarded search, Ipd = 0.6 uA; 1 V AC on the bench supply alone (vcm and
-* the photodiode's cathode bias vk stay quiet); psrr_db = -20 log10 |vout| at 1 kHz.
+* Supply rejection at 500 kOhm
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
 xdut vdd 0 iin vout vcm vc pd dalvane
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 0.6u
 vpds pds 0 0
+
+* unit current probe
+vun vdd dun 0
+xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
 .control
 set ztarget = 500e3
+set rdynode = xdut.rdy
 .endc
-.include $ROOT/benches/lib/corner.ctl
+.include $ROOT/benches/lib/point.ctl
 .include $ROOT/benches/lib/search.ctl
 .control
-let zk = $ztfound / 1e3
-echo "zt_kohm = $&zk"
-echo "vc_v = $vcfound"
+destroy all
+alter ipd dc = 0.6u
+op
+.endc
+.include $ROOT/benches/lib/opguard.ctl
+.control
+if $stateok = 1
+  let zk = $ztfound / 1e3
+  echo "zt_kohm = $&zk"
+  echo "vc_v = $vcfound"
+end
+set measure = 0
 if $searchok = 1
-  destroy all
-  alter ipd dc = 0.6u
-  op
-* the supply guard, zeroed when the loop does not hold iin within 10 mV of vcm
-  let is0 = -i(vsup) * (abs(v(iin) - v(vcm)) lt 10e-3)
-  set is0 = "$&is0"
-  if $is0 > 0.5 * $idesign
-    if $is0 < 2 * $idesign
-      alter vsup acmag = 1
-      ac lin 1 1k 1k
-      let ps = -db(v(vout))
-      echo "psrr_db = $&ps"
-    end
-  end
+  set measure = $opok
+end
+if $measure = 1
+
+* 1 V on the supply alone
+  alter vsup acmag = 1
+  ac lin 1 1k 1k
+  let ps = -db(v(vout))
+  echo "psrr_db = $&ps"
 end
 .endc
 .end

@@ -1,30 +1,16 @@
-* startup: the reference (iref, pd buffer in park) started three ways, against a forced start (R6)
-* signoff prepends the corner's models, .temp, .param vdd and .include cells.spice.
-* Cases: A supply ramp 0 -> VDD in 1 us, pd low; B the same ramp in 1 ms; C pd released
-* (VDD -> 0 through 1 kOhm, 10 ns edges) at full supply. Each ends at its run's end:
-* I_end = current of one w=2u l=4u vbn unit (drain on vdd through 0 V source vum).
-* I_forced = the same current in an operating point at full supply with pd low and nodesets
-* on vbn and the mirror gate (xiref.pg), checked absolutely against 0.5x..2x of its design value
-* at the corner (the schematic's: 1.9 uA at tt, 1.0 at slow, 4.0 at fast; the beta multiplier's
-* current goes about as R^-1.6, and rhigh moves with the corner and the temperature).
-* Figures: min_pct = 100 - worst |I_end/I_forced - 1| x 100, istartup_na = the start-up
-* injector's (xiref.XMs) drain current at the end of each case (worst), iref_ua = I_forced;
-* also t_pd_us / t_up_us (last time vbn is outside +-1% of its forced value, from pd falling /
-* from the start of the 1 us ramp) and t_rdy_us (rdy above vdd/2, from pd falling).
-* Every check is positive: a figure is printed only when its analysis made a new plot that ran
-* to its own stop time; otherwise the run prints no figures and exits with status 1.
+* Reference start-up
 
 .option method=gear reltol=1e-4
 
-* supply: normalised waveform vr (0..1) times vdd, on its own source through 1 Ohm
+* supply ramp through 1 Ohm
 vr r 0 pwl(0 0 1u 1)
 esup vs 0 r 0 {vdd}
 rs vs vdd 1
-* pd driver, 0/VDD through 1 kOhm (normalised waveform vq, 10 ns edges)
+* power-down driver through 1 kOhm
 vq q 0 pwl(0 0 1 0)
 epd pdd 0 q 0 {vdd}
 rpd pdd pd 1k
-* vcm = VDD - 0.3 V from its own source through 1 kOhm; photodiode and output loads on iin, vout
+* common mode and the loads on iin and vout
 ecm cms 0 r 0 {vdd-0.3}
 rcm cms vcm 1k
 ciin iin 0 10p
@@ -33,7 +19,7 @@ cout vout 0 5p
 xiref vdd 0 pd pdb vbn iref
 xpark vdd 0 pd pdb vbn rdy rdyb vcm iin vout park
 
-* next stage on vbn: 12 vbn units (OTA and vcr bias copies) with drains on vdd, plus the metered one
+* next stage on vbn: 12 units and the metered one
 XL1  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XL2  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XL3  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -51,12 +37,19 @@ XLM  dum vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 .nodeset v(vbn)=0.9 v(xiref.pg)={vdd-1.1} v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
-* the bench temperature as a node, to pick the design current of the corner
+* temperature as a node
 btemp tnode 0 v = temper
 rtemp tnode 0 1meg
+.include $ROOT/benches/lib/rsample.spice
+
+.include $ROOT/benches/lib/point.ctl
 
 .control
 set num_threads=1
+
+* Integrate at first order: the second-order integrator stopped on 'timestep too small' at some
+* points of the grid as the ready detector switched.
+option maxord=1
 save i(vum) v(vbn) v(vdd) v(rdy) v(tnode) @n.xiref.xms.nsg13_hv_nmos[ids]
 
 * forced start: full supply from t = 0, pd low
@@ -66,28 +59,22 @@ set okf = 0
 op
 let if_a = i(vum)
 let vf_a = v(vbn)
-let idesign = 1.9e-6
-if v(tnode) < 0
-  let idesign = 1.0e-6
-end
-if v(tnode) > 50
-  let idesign = 4.0e-6
-end
-let idua = idesign * 1e6
-echo "idesign_ua = $&idua"
-if if_a > 0.5 * idesign
-  if if_a < 2 * idesign
+let idua = $iunitd * 1e6
+echo "iunit_design_ua = $&idua"
+if if_a > 0.5 * $iunitd
+  if if_a < 2 * $iunitd
     set okf = 1
     set iforced = "$&if_a"
     set vforced = "$&vf_a"
   end
 end
 if $okf = 0
-  echo "startup: forced operating point missing or outside 0.5x..2x of its design value: no figures"
+  let ifua = if_a * 1e6
+  echo "guard unit: the forced operating point's unit current $&ifua uA lies outside 0.5x..2x of its design value: no figures"
   quit 1
 end
 
-* case A: 1 us supply ramp, pd low, run to 60 us
+* case A: 1 us supply ramp
 alter @vr[pwl] = [ 0 0 1e-6 1 ]
 set oka = 0
 tran 10n 60u 0 20n
@@ -103,13 +90,14 @@ if $oka = 1
   let sa = @n.xiref.xms.nsg13_hv_nmos[ids][n-1]
   set iend_a = "$&ia"
   set ist_a = "$&sa"
-  * last time vbn is outside +-1% of its forced value (vector arithmetic, no meas that can fail)
+
+* last time vbn lies outside 1% of its forced value
   let outa = abs(v(vbn) / $vforced - 1) gt 0.01
   let tup = vecmax(outa * time)
   set tup = "$&tup"
 end
 
-* case B: 1 ms supply ramp, pd low, run to 1.1 ms
+* case B: 1 ms supply ramp
 alter @vr[pwl] = [ 0 0 1e-3 1 ]
 set okb = 0
 tran 100n 1.1m
@@ -127,7 +115,7 @@ if $okb = 1
   set ist_b = "$&sb"
 end
 
-* case C: full supply, pd high until 10 us, falls in 10 ns; run to 61 us (its own stop time)
+* case C: pd released at full supply
 alter @vr[pwl] = [ 0 1 1 1 ]
 alter @vq[pwl] = [ 0 1 10e-6 1 10.01e-6 0 1 0 ]
 set okc = 0
@@ -147,7 +135,8 @@ if $okc = 1
   let outc = abs(v(vbn) / $vforced - 1) gt 0.01
   let tpd = vecmax(outc * time) - 10.005e-6
   set tpd = "$&tpd"
-  * first time after pd falls that rdy is above vdd/2 (1 s if never)
+
+* first time rdy passes VDD/2 after pd falls
   let vh = v(vdd)[n-1] / 2
   let upc = (v(rdy) gt vh) * (time gt 10.005e-6)
   let trdy = vecmin(time + (1 - upc)) - 10.005e-6
@@ -166,10 +155,11 @@ if $oka = 1
   end
 end
 if $okall = 0
-  echo "startup: a transient did not complete: no figures"
+  echo "guard stop: a transient did not complete: no figures"
   quit 1
 end
 
+* worst end current against the forced one
 setplot const
 let ifo = $iforced
 let da = abs($iend_a / ifo - 1)
@@ -191,6 +181,8 @@ if abs($ist_c) > sw
   let sw = abs($ist_c)
 end
 let stna = sw * 1e9
+
+* figures
 let iua = ifo * 1e6
 let ia_ua = $iend_a * 1e6
 let ib_ua = $iend_b * 1e6

@@ -1,30 +1,96 @@
-* supply: active and power-down supply current (bench contract "supply"; R11)
-* A transient from the active DC point (pd low, Vc = 0, Ipd = 0.6 uA): active for 50 us, then pd
-* rises (10 ns edge) and the front end stays parked for 100 us. iactive_ua is the mean bench supply
-* current over 30..50 us, ipd_na the mean over 130..150 us (the last 20 us of each).
+* Supply current
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
 xdut vdd 0 iin vout vcm vc pd dalvane
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 0.6u
 vpds pds 0 dc 0 pulse(0 {vdd} 50u 10n 10n 1 2)
-.include $ROOT/benches/lib/corner.ctl
+
+* unit current probe
+vun vdd dun 0
+xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
+.include $ROOT/benches/lib/point.ctl
 .control
+
+* active 50 us, then parked 100 us
+* Integrate at first order: the second-order one stopped on 'timestep too small' at the pd edge,
+* where the pd buffer's crossbar current peaks near 0.5 mA and rdy is lifted over VDD.
 destroy all
-save i(vsup) v(vout)
+save i(vsup) i(vun) v(xdut.rdy) v(pd)
+option maxord=1
 tran 20n 150u 0 100n
-let isup = -i(vsup)
-meas tran iact avg isup from = 30u to = 50u
-meas tran ipark avg isup from = 130u to = 150u
-let iua = iact * 1e6
-let ina = ipark * 1e9
-* the active figure only from a live front end (R6): within 0.5x..2x of its design value
-if iact > 0.5 * $idesign
-  if iact < 2 * $idesign
-    echo "iactive_ua = $&iua"
-    echo "ipd_na = $&ina"
+let iu = i(vun)
+let isd = -i(vsup) - iu
+let n = length(time)
+let tend = time[n - 1]
+
+* mean currents over the last 20 us of the active window
+let k = vector(n)
+let k1 = vecmin(k + n * (time lt 30e-6))
+let k2 = vecmax(k - n * (time gt 50e-6))
+let iuavg = (integ(iu)[k2] - integ(iu)[k1]) / (time[k2] - time[k1])
+let isavg = (integ(isd)[k2] - integ(isd)[k1]) / (time[k2] - time[k1])
+let isua = isavg * 1e6
+let iuua = iuavg * 1e6
+let idua = $iunitd * 1e6
+echo "isup_ua = $&isua"
+echo "iunit_ua = $&iuua"
+echo "iunit_design_ua = $&idua"
+
+* check the active window
+let okunit = (iuavg gt 0.5 * $iunitd) * (iuavg lt 2 * $iunitd)
+let oksup = (isavg gt 0.5 * $ratio * iuavg) * (isavg lt 2 * $ratio * iuavg)
+let active = time lt 50e-6
+let rdlo = vecmin(v(xdut.rdy) + 10 * (1 - active))
+let okrdy = rdlo gt 0.9 * $vddv
+
+* check the last 20 us of the parked window
+let parked = time ge 130e-6
+let rdpark = vecmax(v(xdut.rdy) * parked)
+let pdpark = vecmin(v(pd) + 10 * (1 - parked))
+let okpark = (rdpark lt 0.1 * $vddv) * (pdpark gt 0.9 * $vddv)
+let okstop = abs(tend - 150e-6) lt 1e-9
+let okall = okunit * oksup * okrdy * okpark * okstop
+set runok = 0
+if okall = 1
+  set runok = 1
+end
+
+* figures
+if $runok = 1
+  let isup = -i(vsup) - i(vun)
+  meas tran iact avg isup from = 30u to = 50u
+  meas tran ipark avg isup from = 130u to = 150u
+  let iua = iact * 1e6
+  let ina = ipark * 1e9
+  echo "iactive_ua = $&iua"
+  echo "ipd_na = $&ina"
+else
+  set told = 0
+  if okunit = 0
+    echo "guard unit: the unit current over 30..50 us lies outside 0.5x..2x of its design value: no figure"
+    set told = 1
+  end
+  if oksup = 0
+    echo "guard supply: the supply current over 30..50 us lies outside 0.5x..2x of $ratio times the unit current: no figure"
+    set told = 1
+  end
+  if okrdy = 0
+    echo "guard ready: rdy fell to $&rdlo V, under 0.9 VDD, while active: no figure"
+    set told = 1
+  end
+  if okpark = 0
+    echo "guard park: over 130..150 us, rdy rose to $&rdpark V or pd fell to $&pdpark V (rdy under 0.1 VDD and pd over 0.9 VDD expected): no figure"
+    set told = 1
+  end
+  if okstop = 0
+    echo "guard stop: the transient stopped at $&tend s: no figure"
+    set told = 1
+  end
+  if $told = 0
+    echo "guard point: the transient gave no reading: no figure"
   end
 end
-echo "isup_ua = $&iua"
 .endc
 .end

@@ -1,56 +1,77 @@
-* wake: wake-up time at 500 kOhm with 1 uA (bench contract "wake"; R3, R4, R5, R9)
-* Vc for 500 kOhm by the guarded search (DC points, pd low). Then a transient: parked (pd high)
-* for 20 us, pd falls at t0 = 20 us with a 10 ns edge, run to t0 + 60 us, Ipd = 1 uA throughout.
-* The final value is the DC point at the same Vc and Ipd with pd low (R5). meas/settle.tcl, the
-* post, prints t_us: the last time vout is outside +-1% of the step, from t0; no figure when the
-* last 5 us stray beyond +-0.5%. This deck prints zt_kohm, g1_settle_us (the replica node g1,
-* the last time outside +-1% of its own step, from t0) with g1's final value, and e1_settle_us
-* (the same for E1 = vout - g1, the replica's bias across M1).
+* Wake-up at 500 kOhm
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
 xdut vdd 0 iin vout vcm vc pd dalvane
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 1u
 vpds pds 0 dc 0 pulse({vdd} 0 20u 10n 10n 1 2)
+
+* unit current probe
+vun vdd dun 0
+xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
 .control
 set ztarget = 500e3
+set rdynode = xdut.rdy
 .endc
-.include $ROOT/benches/lib/corner.ctl
+.include $ROOT/benches/lib/point.ctl
 .include $ROOT/benches/lib/search.ctl
 .control
-let zk = $ztfound / 1e3
-echo "zt_kohm = $&zk"
-echo "vc_v = $vcfound"
+
+* final values from the operating point
+destroy all
+alter ipd dc = 1u
+op
+let vf = v(vout)
+let gf = v(xdut.xvcr.g1)
+set vf = "$&vf"
+set gf = "$&gf"
+.endc
+.include $ROOT/benches/lib/opguard.ctl
+.control
+if $stateok = 1
+  let zk = $ztfound / 1e3
+  echo "zt_kohm = $&zk"
+  echo "vc_v = $vcfound"
+end
+set measure = 0
 if $searchok = 1
-* the final values: DC point, pd low, Ipd = 1 uA, the same Vc
+  set measure = $opok
+end
+if $measure = 1
+
+* parked 20 us, then woken
   destroy all
-  alter ipd dc = 1u
-  op
-  let vf = v(vout)
-  let gf = v(xdut.xvcr.g1)
-* the supply guard, zeroed when the loop does not hold iin within 10 mV of vcm
-  let isf = -i(vsup) * (abs(v(iin) - v(vcm)) lt 10e-3)
-  set vf = "$&vf"
-  set gf = "$&gf"
-  set isf = "$&isf"
-  set okf = 1
-  if $isf < 0.5 * $idesign
-    set okf = 0
-  end
-  if $isf > 2 * $idesign
-    set okf = 0
-  end
-  destroy all
-  save v(vout) v(xdut.xvcr.g1) i(vsup)
+  save v(vout) v(xdut.xvcr.g1) v(xdut.rdy) v(pd)
   tran 10n 80u 0 20n
   let vs = v(vout)[0]
   let gs = v(xdut.xvcr.g1)[0]
-  let ipark = -i(vsup)[0]
-  let iua = -i(vsup)[length(time) - 1] * 1e6
-  echo "isup_ua = $&iua"
+  let n = length(time)
+  let tend = time[n - 1]
   echo "vout_final_v = $vf"
   echo "g1_final_v = $gf"
-  if $okf = 1
+
+* rdy low with pd high while parked
+  let parked = time lt 20e-6
+  let rdpark = vecmax(v(xdut.rdy) * parked)
+  let pdpark = vecmin(v(pd) + 10 * (1 - parked))
+  let okpark = (rdpark lt 0.1 * $vddv) * (pdpark gt 0.9 * $vddv)
+
+* rdy up within 20 us of the edge, and high from then on
+  let up = (v(xdut.rdy) gt 0.9 * $vddv) * (time gt 20e-6)
+  let tup = vecmin(time + (1 - up))
+  let fell = (v(xdut.rdy) lt 0.9 * $vddv) * (time gt tup)
+  let okrise = tup lt 40e-6
+  let okhold = vecmax(fell) lt 0.5
+  let okstop = abs(tend - 80e-6) lt 1e-9
+  let okall = okpark * okrise * okhold * okstop
+  set runok = 0
+  if okall = 1
+    set runok = 1
+  end
+  if $runok = 1
+    let trdy = (tup - 20e-6) * 1e6
+    echo "t_rdy_us = $&trdy"
     wrdata wake.txt v(vout)
     echo "t0 = 20e-6" > wake.params
     echo "v_final = $vf" >> wake.params
@@ -58,7 +79,8 @@ if $searchok = 1
     echo "tol_pct = 1" >> wake.params
     echo "tail_us = 5" >> wake.params
     echo "tail_pct = 0.5" >> wake.params
-* g1's settling: the last crossing of either edge of its +-1% band, after t0
+
+* settling of g1: the last crossing of either edge of its 1% band
     let gstep = abs($gf - gs)
     let gup = $gf + 0.01 * gstep
     let gdn = $gf - 0.01 * gstep
@@ -73,8 +95,8 @@ if $searchok = 1
     end
     let tgus = (tg - 20e-6) * 1e6
     echo "g1_settle_us = $&tgus"
-* E1 = vout - g1, the replica's bias across M1 (R3): the time of the last sample outside +-1% of
-* its own step (parked E1 to the final DC point's), from t0; g1 alone rides on vout's settling
+
+* settling of E1 = vout - g1: the last sample outside 1% of its own step
     let e1 = v(vout) - v(xdut.xvcr.g1)
     let e1f = $vf - $gf
     let e1band = 0.01 * abs(e1f - e1[0])
@@ -82,7 +104,31 @@ if $searchok = 1
     let te1 = (vecmax(e1out) - 20e-6) * 1e6
     echo "e1_settle_us = $&te1"
   else
-    echo "guard: the final DC point's supply current lies outside 0.5x..2x of its design value: no figure"
+    set told = 0
+    if okpark = 0
+      echo "guard park: while parked, rdy rose to $&rdpark V or pd fell to $&pdpark V (rdy under 0.1 VDD and pd over 0.9 VDD expected): no figure"
+      set told = 1
+    end
+    if okrise = 0
+      if tup gt 1
+        echo "guard wake: rdy never rose over 0.9 VDD after the edge: no figure"
+      else
+        let tupus = (tup - 20e-6) * 1e6
+        echo "guard wake: rdy rose over 0.9 VDD $&tupus us after the edge, later than 20 us: no figure"
+      end
+      set told = 1
+    end
+    if okhold = 0
+      echo "guard wake: rdy rose after the edge but fell under 0.9 VDD again: no figure"
+      set told = 1
+    end
+    if okstop = 0
+      echo "guard stop: the transient stopped at $&tend s: no figure"
+      set told = 1
+    end
+    if $told = 0
+      echo "guard point: the transient gave no reading: no figure"
+    end
   end
 end
 .endc

@@ -27,3 +27,24 @@ met the span there only where THD at the locked slow corner rose to 1.1 to 2.4 %
 K window): no K with one replica bias serves both, as the case says.
 
 State: still open, and listed.
+
+Findings S4, S5 and T3: guards that follow the point, ready checked per window
+-------------------------------------------------------------------------------
+
+The guards of the front-end benches no longer take a design current from a table keyed to the
+locked corners. Each run measures the reference's unit current with a probe and the resistance of
+an rhigh sample, and checks the unit current against a design value computed from that sample
+and the temperature, and the supply current against the design ratio times the unit current.
+The ready state is checked per window: rdy high at every DC point that a figure uses and through
+every active window, low with pd high in parked windows, and rising within 20 us of each wake and
+staying high. The startup bench checks its forced operating point against the same design value.
+doc/benches.md describes the guards and gives the calibration at the 27 points of the grid.
+
+Shown by the benches at the 12 crossings and the three corners, where every figure is printed
+except at ss, 3.6 V, -20 C (the ready guard refuses every front-end figure there, because the
+front end never leaves park), and loop at ss, 3.0 V, 70 C (the Vc search cannot reach 250 kOhm,
+Zt(0) being 270 kOhm). The recorded run on ``tests/cases/park_held_not_ready.patch`` holds the
+detector not ready at tt: zt, thd, wake, loop, noise, psrr and func print no figure
+(``make recorded``).
+
+State: fixed in the benches; the S1 failure itself stays open.

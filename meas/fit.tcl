@@ -1,13 +1,4 @@
-# fit.tcl: straight-line transimpedance of the func bench.
-#
-#   tclsh meas/fit.tcl ?RUN_FOLDER?          (default $SIGNOFF_DIR)
-#   reads  fit.txt  ipd vout  (A, V): the settled output for each photocurrent step
-#   prints err_pct  worst |residual| of the least-squares line vout = a - Zt ipd, in % of its full
-#                   scale |Zt| (max ipd - min ipd); 100 when Zt lies outside 100 kOhm .. 1 MOhm
-#          zt_kohm  the fitted Zt
-#          points   the number of points fitted
-#
-# No figure (stderr, exit 1) with fewer than 3 points or when every point has the same ipd.
+# Straight-line fit of the func bench
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

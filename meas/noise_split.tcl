@@ -1,18 +1,4 @@
-# noise_split.tcl: the noise bench's contributions, split by block (R10).
-#
-#   tclsh meas/noise_split.tcl ?RUN_FOLDER?  (default $SIGNOFF_DIR)
-#   reads  noise_contrib.txt  ngspice `print all` of the integrated noise plot: lines `NAME = VALUE`,
-#                             onoise_total the whole output noise (V rms) and onoise_total_DEV each
-#                             device's share; DEV_PART lines (a device's own parts) are not counted
-#          noise.params       zt_ohm (the Zt the bench reached), to refer the output to the input
-#   prints split_BLOCK_pa     the root sum of squares of the devices of each block of the front end
-#                             (xdut.xBLOCK...), input-referred, pA rms; split_bench_pa for the bench
-#          rhigh_pa           the same over the rhigh resistors alone (the kit's r3_cmc instance nr1)
-#          rss_pa             all devices together, which must match onoise_total within 1%
-#          dev_BLOCK_NAME_pa  the five largest devices, input-referred, pA rms
-#
-# No figure (stderr, exit 1) when a file is missing, a line does not parse, zt_ohm is not positive,
-# there is no onoise_total or no device line, or the devices do not add up to onoise_total.
+# Noise contributions by block
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

@@ -1,19 +1,4 @@
-# settle.tcl: wake-up time of the wake bench.
-#
-#   tclsh meas/settle.tcl ?RUN_FOLDER?       (default $SIGNOFF_DIR)
-#   reads  wake.txt     t vout  (ngspice wrdata)
-#          wake.params  t0 (s, the enable edge), v_final (V, from the DC point at the same
-#                       conditions), v_start (V, the parked output), tol_pct (band, % of the step),
-#                       tail_us (us), tail_pct (% of the step)
-#   prints t_us          last time from t0 on that |vout - v_final| > tol_pct of |step|, less t0
-#          final_err_pct |vout at the record's end - v_final|, in % of |step|
-#
-# step = v_start - v_final. The band's exit is placed by linear interpolation between the last
-# sample outside and the next one inside. If vout is inside the band at t0 itself (interpolated)
-# and no later sample leaves it, t_us = 0. No figure (stderr, exit 1) when |step| < 1 mV, when
-# t0 is outside the record, when the record ends outside the band or less than tail_us after the
-# band's exit, or when any sample of the record's last tail_us lies more than tail_pct of |step|
-# from v_final (an output still creeping, or settled somewhere else).
+# Wake-up settling time
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

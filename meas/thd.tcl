@@ -1,16 +1,4 @@
-# thd.tcl: harmonic distortion of the thd bench's output.
-#
-#   tclsh meas/thd.tcl ?RUN_FOLDER?          (default $SIGNOFF_DIR)
-#   reads  thd.txt     t vout  (ngspice wrdata)
-#          thd.params  f0 (Hz), periods (whole periods analysed), t_end (s, end of the window)
-#   prints thd_pct = 100 sqrt(A2^2 + ... + A10^2) / A1, h2_pct, h3_pct, and aperiodic_pct (the
-#          part of the window that does not repeat with the period 1/f0, rms, in % of A1)
-#
-# The window is the last `periods` whole periods before t_end. Each period must hold at least 64
-# simulator samples. The window is resampled on a uniform grid (linear interpolation: the
-# simulator's time step is not uniform), and each harmonic k = 1..10 is one DFT bin at k f0 over
-# the whole window, so a DC offset falls out exactly. No figure (stderr, exit 1) when A1 is zero
-# or when the aperiodic part exceeds 0.1% of A1: such a record is not a steady tone at f0.
+# Harmonic distortion
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

@@ -1,14 +1,4 @@
-# wave.tcl: the file formats that Dalvane's benches hand to the measurement scripts, and the way a
-# script reports. Sourced by thd.tcl, settle.tcl and fit.tcl; plain Tcl 8.6.
-#
-#   waveform  ngspice `wrdata FILE v(a) v(b)`: whitespace columns, each vector after its own time
-#             column (t a t b). One optional first line of vector names (`set wr_vecnames`).
-#   table     the same layout with a fixed number of columns (fit.txt: ipd vout).
-#   params    lines `key = value` (ngspice `print` or `echo`), blank lines allowed.
-#
-# Any fault (missing or empty file, a line that does not parse, a NaN or infinity, a missing key)
-# raises an error with the code MEAS; wave::main turns it into a message on stderr and exit 1,
-# and prints the figures only when the whole measurement has succeeded.
+# Bench file formats and reporting
 
 namespace eval wave {
     # A decimal number as ngspice prints it: 1.2345678900e-06, -3, .5, 4.

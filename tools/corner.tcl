@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Prints the model header of one sign-off corner (tt, slow, fast) for a design-time ngspice deck,
-# the same .lib sections and .temp/.param lines that `signoff sim` puts in front of a bench.
-# Usage: tclsh tools/corner.tcl slow > hdr.sp   (then .include hdr.sp in a scratch deck)
+# Corner header for scratch decks
+
 set corners {
     tt   {tt typ typ typ 3.3 27}
     slow {ss wcs wcs wcs 3.0 -20}

@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
-# results.tcl: prints the README's table of results (markdown) from a sign-off run's values
-# (build/signoff/dalvane/spec/values.csv) and the rows of signoff/dalvane.limits.toml and
-# signoff/dalvane.toml: each row, its limit, the worst figure at tt, slow and fast (every sample
-# for a mismatch row, every `at` point for a row with one), and met / unmet by that figure.
-# Usage: tclsh tools/results.tcl ?VALUES_CSV?   The README says which run made the table.
+# README results table
+
 set root [file normalize [file dirname [file dirname [info script]]]]
 set csv [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff dalvane spec values.csv]}]
 if {![file readable $csv]} { puts stderr "results.tcl: no $csv (run signoff first)"; exit 1 }

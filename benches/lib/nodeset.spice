@@ -1,8 +1,6 @@
-* Nodesets for the DC points of the whole front end `xdut` (the loop deck keeps its own copy for
-* its broken netlist). A self-biased reference has a zero-current DC solution and the loop gain
-* is near 95 dB: without a first guess Newton fails at the slow corner and ngspice then silently
-* takes a transient operating point (kit note). These are guesses only, released after the first
-* iterations; each DC point's supply current is still checked against its design value (R6).
+* Front end nodesets
+* Guess the reference, OTA, ready and hold nodes: without them Newton fails at the slow corner and
+* ngspice silently takes a transient operating point, which can hold the reference at zero current.
 .nodeset v(xdut.vbn)=0.9 v(xdut.xiref.pg)={vdd - 1.05} v(xdut.xota.x1)={vdd - 0.93}
 + v(xdut.xota.d2)={vdd - 0.94} v(xdut.xota.tail)={vdd - 1.4} v(xdut.xvcr.g1)={vdd - 1.55}
 + v(vout)={vdd - 0.45} v(iin)={vdd - 0.3}

@@ -94,21 +94,25 @@ On a fresh machine of this kind, from a clone:
 `make test` is the test command: the tcltest suite (`make check`) and the whole sign-off
 (`make signoff`, that is `signoff run signoff/dalvane.toml`). Other targets: `make netlists`,
 `make sim BENCH=NAME CORNER=tt|slow|fast`, `make kwindow` (K and |Vtp| of one pair device at the
-three corners), `make recorded` (the recorded runs of the review table on patched copies).
+three corners), `make recorded` (the recorded runs of the review table on patched copies),
+`make pvt` (the benches at the 27 points of process, supply and temperature, recorded in
+`doc/pvt.md`). The benches, their guards and figures are described in `doc/benches.md`, the
+measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
 
 - `xschem/` leaf schematics and symbols; `spice/dalvane.spice` the top cell; `spice/bench.spice`
   the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench of the contract (`zt thd wake loop noise psrr supply
-  func startup`, and `kwindow`); `benches/lib/` the bench set-up, the corner reading, the Vc search
-  and the nodesets that the decks include.
+  func startup`, and `kwindow`); `benches/lib/` the bench set-up, the point readings and guards,
+  the Vc search and the nodesets that the decks include.
 - `meas/` the Tcl measurement scripts run as a bench's `post` (THD, settling, line fit, noise
   split); `tests/meas/*.test` their tcltest suites on synthetic inputs written by
   `tests/cases/synth.tcl`; `tests/cases/*.patch` the deliberate test bugs of the recorded runs.
 - `signoff/` the configuration (with two planted circuit faults), the copy of the locked limits,
   the pending list.
-- `tools/` the corner header for scratch decks, the patched-run and results-table scripts.
+- `tools/` the corner header for scratch decks, the patched-run, PVT-table and results-table
+  scripts; `tests/tools/*.test` the tcltest suites of the patched-run check and the PVT table.
 
 ## Notes for users
 

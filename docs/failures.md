@@ -74,3 +74,41 @@ Each failure met while building stage 1, with its cause and fix. All on the sche
 - **The func transient stopped on 'timestep too small' at the second wake at fast.** Fix: that
   transient runs at reltol 1e-5 (tighter, not looser).
 - **kwindow read K = -1e6.** Cause: a vector named `g` shadowed the node v(g). Fix: renamed.
+
+## Bench guards and the PVT grid
+
+- **Every guarded run voided at tt** ("RHS invalid"). Cause: a guard vector named `ge`, which
+  ngspice reads as the operator "greater or equal"; any ngspice error voids a run under signoff.
+  Fix: the guard vectors are named `okunit`, `oksup`, `okrdy` and so on.
+- **Guard messages lowercased and squeezed** ("at ipd=0.2 ua"). Cause: ngspice's `set` lowercases
+  a string and drops the spaces around `=`. Fix: variables hold numbers only, and the text is
+  written in the `echo` line itself.
+- **A message printed an empty range** (`$&iulo..$&iuhi`). Cause: the dots were read as part of
+  the variable's name. Fix: words between the values.
+- **The resistor sample was lost before the zt bench printed it.** Cause: `destroy all` removes the
+  vectors of the first operating point. Fix: point.ctl keeps the sample's resistance in a string
+  variable, as it does the supply and temperature.
+- **supply stopped on 'timestep too small' at tt** once the unit probe's gate was on vbn (trouble
+  at node vdd, 3 ns after pd rises). Traced with the node voltages at the last accepted points:
+  the pd buffer's crossbar current peaks near 0.5 mA and rdy rises above VDD (3.93 V at ff,
+  3.6 V, 70 C) while rdyb switches. The stop came and went with the step sequence: moving the pd
+  edge by 50 ns, a 90 ns time-step ceiling or a first-order integrator let it run, more Newton
+  iterations (itl4 = 40) did not, and reltol 1e-5 left 10 of 27 grid points stopped. Cause: the
+  second-order integrator at that edge. Fix: supply integrates at first order (`maxord=1`), which
+  ran all 27 points, with `iactive_ua` unchanged and `ipd_na` within 0.3 % where both ran.
+- **func stopped at the park edge (170 us) at 6 of the 12 crossings** (tt at 3.6 V -20 C, 3.0 and
+  3.6 V 70 C; ss at 3.0 and 3.6 V 70 C; ff at 3.6 V -20 C), the same edge as supply; review case
+  S6 had named two of them before the probe. First order alone then stopped at the wake edges at
+  4 points. Fix: func keeps reltol 1e-5 and integrates at first order; it runs at all 12 crossings
+  and the three corners, and `err_pct` is unchanged where the old setting ran.
+- **startup stopped at 4 of the 27 grid points** (tt at 3.0 V 27 C and 3.3 V 70 C, also with the
+  old deck; ss at 3.6 V -20 C, review case S6; tt at 3.6 V 27 C), each as the ready detector
+  switched. Fix: startup integrates at first order. `min_pct` is unchanged; `t_up_us` and
+  `t_pd_us` move by up to 0.16 us.
+- **make pvt wrote no table on its first run.** Cause: tools/pvt.tcl expected the deck's first
+  line as `* run at tt, ...` and signoff writes `* run at ff, 3 V, -20 C, res bcs, ...` at slow
+  and fast. Fix: the tool reads the process and accepts the corner's model sections after it; a
+  test covers each form.
+- **The first patched run stopped on a missing include.** Cause: tools/patched_run.tcl copies the
+  tracked files only, and the new bench files were not yet added to git. Fix: add new files before
+  a patched run; a missing file stops the run, as it should.

@@ -1,0 +1,292 @@
+# Benches
+
+Each bench is a plain ngspice deck in `benches/` that `signoff sim` runs at a corner, with the
+models, temperature, supply (`{vdd}`) and leaf netlists put in front of it. The front-end benches
+place the whole front end as `xdut vdd 0 iin vout vcm vc pd dalvane` (the loop bench places its
+blocks one by one, broken at the OTA output) and share the set-up, the point readings, the Vc
+search and the guards in `benches/lib/`. Two benches stand apart: `startup` drives the reference
+and park alone, and `kwindow` a single pair device. A bench prints its figures as `name = value`
+lines, and a bench that refuses a figure prints a line `guard NAME: ...` in its log that says why.
+
+## Running a bench
+
+One bench at one corner, while you design:
+
+    make netlists
+    signoff sim signoff/dalvane.toml zt --corner tt -j 2 --out build/sim_zt
+
+At the crossings of the range, each process corner at 3.0 and 3.6 V and at -20 and 70 C:
+
+    signoff sim signoff/dalvane.toml zt --corner tt,slow,fast --at temp=-20,70 --at vdd=3.0,3.6 \
+        --samples 0 -j 2
+
+`make pvt` runs the benches at all 27 points of the grid and writes `doc/pvt.md`
+(see "The PVT grid" below). Each run leaves its deck (`run.sp`), its log (`run.log`) and, for a
+bench with a measurement script, `post.log` in its own folder under `OUT/spec/BENCH/`.
+
+## Set-up
+
+Every front-end bench is built from `benches/lib/setup.spice`. None of these sources is part of
+the IP.
+
+| source | value | note |
+|---|---|---|
+| supply | VDD through 1 Ohm (`vsup`, node `vdd`) | the psrr bench puts 1 V AC on it |
+| common mode | VDD - 0.3 V from its own source through 1 kOhm (node `vcm`) | quiet |
+| tuning voltage | `vcs` through 10 kOhm (node `vc`) | the Vc search alters `vcs` |
+| power-down | the deck's `vpds` (0 or VDD, 10 ns edges) through 1 kOhm (node `pd`) | |
+| photodiode | 10 pF and a dark current (1 nA at 27 C, doubling every 10 C) from `vk` into `iin` | `vk` = VDD from its own quiet source |
+| photocurrent | the deck's `ipd` from `vk` into `iin` | |
+| load | 5 pF from `vout` to ground | the next stage's sampling capacitor |
+| temperature | node `tnode` at the simulator's temperature | read by the control blocks |
+| resistor sample | rhigh 1u x 44u (R1's size) with 0.1 V across it (`vrs`) | `benches/lib/rsample.spice` |
+| unit probe | one sg13_hv_nmos w=2u l=4u, gate on `vbn`, drain on `vdd` through the 0 V source `vun` | in each deck |
+
+The unit probe is the user contract of iref (docs/blocks/iref.md): it carries the reference's unit
+current at the point. Its current is taken out of every supply figure, so `isup_ua`, `iactive_ua`
+and `ipd_na` are the front end's own.
+
+## Guards
+
+A figure is printed only when the front end was in the right state when it was measured. The
+values that a guard needs are measured in the same run, at the same point, and never taken from a
+table of corners.
+
+| guard | what is checked | where |
+|---|---|---|
+| unit | the unit current lies within 0.5x..2x of its design value at the point | every DC point a figure uses; the mean over a transient's active window |
+| supply | the front end's supply current lies within 0.5x..2x of the design ratio times the unit current | as the unit guard |
+| ready | rdy lies above 0.9 VDD | every DC point a figure uses; all of an active window |
+| park | rdy lies under 0.1 VDD and pd above 0.9 VDD | a parked window |
+| wake | rdy rises above 0.9 VDD within 20 us of pd falling and stays there | wake and func, after each wake |
+| regulation | iin lies within 10 mV of vcm | every DC point a figure uses |
+| sweep | a DC sweep ends on its point | the Vc search and the zt sweep |
+| search | the Vc search ends within 0.5 % of its target Zt | thd, wake, loop, noise, psrr |
+| stop | a transient runs to its stop time | transients |
+| point | a DC point or transient gave no reading at all | as above |
+
+When a guard fails, the bench prints the line `guard NAME: ... no figure` in its log, with the
+point or window it refers to, and no figure. The readings that the guards use are printed as
+figures of their own beside each result (they are not judged by any row):
+
+| figure | unit | meaning |
+|---|---|---|
+| `isup_ua` | uA | the front end's supply current at the measuring point, or its mean over the active window |
+| `iunit_ua` | uA | the unit probe's current, at the same point or over the same window |
+| `iunit_design_ua` | uA | the design value of the unit current at the point |
+| `rsample_kohm` | kOhm | the resistor sample (zt only) |
+
+The design ratio of active supply current to unit current is `ratio` in `benches/lib/point.ctl`,
+the one place it is set (17.9 for today's OTA and vcr). Change it there when the front end's
+currents change.
+
+### Design value of the unit current
+
+The unit current must itself be alive, or a dead reference (supply and unit current both near
+zero) would pass the ratio. Its design value at the point follows from the resistor sample R and
+the temperature T, both read in the same run (`benches/lib/point.ctl`):
+
+    Iunit,design = 1.906 uA x (65.2 kOhm / R)^1.6 x (T / 300.15 K)^0.7
+
+The exponent of R is the reference's measured dependence on rhigh at tt (docs/blocks/iref.md). The
+constant and the exponent of T were fitted once at tt, 3.3 V, over -20, 27 and 70 C. The ratio of
+the probe's current to this design value, from the zt bench at the 27 points of the grid:
+
+| process | supply | -20 C | 27 C | 70 C |
+|---|---|---|---|---|
+| tt | 3.0 V | 1.003 | 0.988 | 1.008 |
+| tt | 3.3 V | 1.017 | 1.000 | 1.019 |
+| tt | 3.6 V | 1.039 | 1.019 | 1.036 |
+| ss | 3.0 V | 1.032 | 1.013 | 1.028 |
+| ss | 3.3 V | 1.047 | 1.026 | 1.040 |
+| ss | 3.6 V | 1.071 | 1.047 | 1.058 |
+| ff | 3.0 V | 0.976 | 0.967 | 0.994 |
+| ff | 3.3 V | 0.989 | 0.978 | 1.004 |
+| ff | 3.6 V | 1.008 | 0.994 | 1.018 |
+
+ss runs with rhigh and MIM at wcs, ff at bcs. The spread, 0.97 to 1.07, sits well inside the
+guard's 0.5x..2x window. The ratio of supply current to unit current at the same points lies
+between 17.5 and 21.3, the highest at ss, 3.3 V, -20 C (`doc/pvt.md` lists both ratios when zt
+is among the benches run).
+
+### Vc search
+
+thd, wake, loop, noise and psrr find the Vc for their target Zt (500 or 250 kOhm) by bisection,
+22 steps, on DC points inside the one ngspice run (`benches/lib/search.ctl`). Zt is
+dVout/dIpd between Ipd = 0.2 and 0.8 uA. Each point is reached by a DC sweep of Vc from 0, so
+that it starts from a known state, and both of its DC points are guarded (unit, supply, ready,
+regulation, sweep). The search reports the first point that failed, with its readings. A search
+that ends more than 0.5 % from its target prints no figure for its bench, and every bench prints
+the Zt it reached (`zt_kohm`, with `vc_v`) once the state guards have passed.
+
+## Figures
+
+### zt: transimpedance span
+
+DC sweeps of Vc from 0 to VDD in 0.1 V steps at Ipd = 0.2 and 0.8 uA. Every point of both
+sweeps is guarded, and the sweep must end within 1 mV of VDD.
+
+| figure | unit | meaning |
+|---|---|---|
+| `at_vc0_kohm` | kOhm | Zt at Vc = 0 |
+| `at_vcdd_kohm` | kOhm | Zt at Vc = VDD |
+| `vc_250k_v`, `vc_500k_v` | V | Vc for 250 and 500 kOhm, interpolated, where the sweep crosses them |
+
+### thd: harmonic distortion
+
+Vc for 500 kOhm, then Ipd = 0.6 + 0.6 sin(2 pi 1 kHz t) uA, so vout swings from VCM to
+VCM - 0.6 V. Two periods settle and four are analysed by `meas/thd.tcl`. The whole 6 ms run is
+guarded: rdy above 0.9 VDD throughout, and the mean unit and supply currents. The deck writes the
+waveform only when the guards pass.
+
+| figure | unit | meaning |
+|---|---|---|
+| `thd_pct` | % | harmonics 2..10 over the fundamental |
+| `h2_pct`, `h3_pct` | % | second and third harmonic |
+| `aperiodic_pct` | % | the part of the window that does not repeat |
+
+### wake: wake-up time
+
+Vc for 500 kOhm, Ipd = 1 uA throughout. The final value is the DC point at that Vc and Ipd with
+pd low, which is guarded. The transient is parked for 20 us and woken at t0 = 20 us (10 ns
+edge), then runs to t0 + 60 us. While parked, rdy must stay under 0.1 VDD with pd above 0.9 VDD.
+After t0, rdy must pass 0.9 VDD before t0 + 20 us and stay above it to the end.
+
+| figure | unit | meaning |
+|---|---|---|
+| `t_us` | us | the last time vout lies outside 1 % of its step, from t0 (`meas/settle.tcl`) |
+| `t_rdy_us` | us | rdy above 0.9 VDD, from t0 |
+| `g1_settle_us` | us | the last crossing of either edge of the replica node g1's 1 % band, from t0 |
+| `e1_settle_us` | us | the same for E1 = vout - g1 |
+| `vout_final_v`, `g1_final_v` | V | the final values from the DC point |
+
+### loop: phase margin
+
+Vc for 250 kOhm, Ipd = 0.5 uA, 10 pF at the input (the photodiode's). The loop is broken at the
+OTA output by a Middlebrook probe: a 0 V source from the OTA output to `vx`, a current source
+into `vx`, and 1 mOhm of wire from `vx` to vout. The return ratio is
+T = (Tv Ti - 1)/(Tv + Ti + 2), from one AC run with the voltage injected and one with the current
+injected. The DC point is guarded, with rdy read on the node `rdy`.
+
+| figure | unit | meaning |
+|---|---|---|
+| `pm_deg` | deg | phase margin at the crossover |
+| `fc_khz` | kHz | crossover frequency |
+| `gm_db` | dB | gain margin, where the phase reaches -180 degrees below 100 MHz |
+| `t_dc_db` | dB | loop gain at 100 Hz |
+
+### noise: input-referred noise
+
+Vc for 500 kOhm, Ipd = 0.6 uA. `.noise` of v(vout) referred to the photocurrent source over
+0.5 Hz..1 kHz, with the default solver (KLU breaks `.noise`). The DC point is guarded. The deck
+writes every device's integrated contribution for `meas/noise_split.tcl`.
+
+| figure | unit | meaning |
+|---|---|---|
+| `in_pa` | pA rms | integrated input-referred noise |
+| `in_0p5hz_fa` | fA/rtHz | spectral density at 0.5 Hz |
+| `vout_noise_uv` | uV rms | integrated output noise |
+| `split_BLOCK_pa`, `rhigh_pa`, `rss_pa`, `dev_..._pa` | pA rms | contributions by block (see doc/measurements.md) |
+
+### psrr: supply rejection
+
+Vc for 500 kOhm, Ipd = 0.6 uA. 1 V AC on the bench supply alone (vcm and the cathode bias stay
+quiet). The DC point is guarded.
+
+| figure | unit | meaning |
+|---|---|---|
+| `psrr_db` | dB | -20 log10 of vout at 1 kHz |
+
+### supply: supply current
+
+A transient from the active DC point (pd low, Vc = 0, Ipd = 0.6 uA): active for 50 us, then
+parked for 100 us. The active window (0..50 us) must hold rdy above 0.9 VDD, and its last 20 us
+pass the unit and supply guards. The last 20 us of the parked window must hold rdy under 0.1 VDD
+with pd above 0.9 VDD.
+
+| figure | unit | meaning |
+|---|---|---|
+| `iactive_ua` | uA | mean supply current over 30..50 us |
+| `ipd_na` | nA | mean supply current over 130..150 us |
+
+### func: the front end duty-cycled
+
+Vc = 0. Parked for 10 us, woken at 10 us, Ipd steps 0.2, 1.0, 0.6, 1.4 and 0.2 uA (30 us each,
+the first 40, 100 ns ramps), parked at 170 us, woken at 190 us with 1.0 uA to 240 us. rdy must be
+low with pd high over 0..10 and 180..190 us, must pass 0.9 VDD within 20 us of each wake and stay
+above it until the next park, and 150..169 us passes the unit and supply guards. The settled vout
+at the end of each step (49, 79, 109, 139, 169 and 239 us) goes to `meas/fit.tcl`.
+
+| figure | unit | meaning |
+|---|---|---|
+| `err_pct` | % of full scale | worst residual of the straight-line fit; 100 when the fitted Zt lies outside 100 kOhm..1 MOhm |
+| `zt_kohm` | kOhm | the fitted Zt |
+| `t_rdy1_us`, `t_rdy2_us` | us | rdy above 0.9 VDD after each wake |
+
+### startup: the reference started three ways
+
+iref and park alone, with the reference's next stage as load (12 vbn units and one metered unit,
+`vum`) and the supply on its own source through 1 Ohm. Cases: A, a supply ramp from 0 to VDD in
+1 us with pd low; B, the same ramp in 1 ms; C, pd released at full supply. Each case ends with
+I_end, the metered unit's current. The forced operating point (full supply, pd low, with
+nodesets) gives I_forced, which must lie within 0.5x..2x of the unit current's design value at
+the point (the same formula as above), or the bench prints no figure and exits 1. Every case must
+run to its own stop time.
+
+| figure | unit | meaning |
+|---|---|---|
+| `min_pct` | % | 100 - worst \|I_end/I_forced - 1\| x 100 |
+| `iref_ua` | uA | I_forced |
+| `iunit_design_ua` | uA | the design value at the point |
+| `iend_ramp1us_ua`, `iend_ramp1ms_ua`, `iend_pd_ua` | uA | I_end of cases A, B and C |
+| `istartup_na` | nA | the start-up injector's drain current at the end of each case, the worst |
+| `t_up_us` | us | the last time vbn lies outside 1 % of its forced value, from the start of the 1 us ramp |
+| `t_pd_us` | us | the same from pd falling |
+| `t_rdy_us` | us | rdy above VDD/2, from pd falling |
+
+### kwindow: K and threshold of one pair device
+
+One sg13_hv_pmos of the pair's size (w=2u l=40u), body on its source, source at VCM, drain 20 mV
+below its source. In triode, I = K (VSG - |Vtp|) V, so a line fit of I/V over VSG = 1.2..2.0 V
+gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no row.
+
+| figure | unit | meaning |
+|---|---|---|
+| `k_ua_v2` | uA/V^2 | K, the slope of the fit |
+| `vtp_v` | V | \|Vtp\|, from the intercept |
+| `kfall_pct` | % | how far I/V at VSG = VCM lies under the line (mobility falling at large overdrive) |
+
+## Integration settings
+
+Every deck runs with `method=gear reltol=1e-4`. Two transients differ. func runs at reltol 1e-5,
+because its second wake at the fast corner stopped on 'timestep too small' at 1e-4. supply and
+func integrate at first order (`maxord=1`), because the second-order integrator stopped on
+'timestep too small' at the pd rising edge at several points of the grid, where the pd buffer's
+crossbar current peaks near 0.5 mA and rdy is lifted above VDD (3.93 V at ff, 3.6 V, 70 C).
+Moving that edge by 50 ns or the time-step ceiling from 100 to 90 ns also let it run, which marks
+the integrator rather than the circuit. Where both settings ran, the figures agree: `iactive_ua`
+exactly, `ipd_na` within 0.3 %, `err_pct` exactly (docs/failures.md). startup integrates at first
+order for the same reason, where the ready detector switches.
+
+## Recorded runs on patched copies
+
+`make recorded` applies each deliberate test bug in `tests/cases/*.patch` to a copy of the tree
+under `build/patched/` with `tools/patched_run.tcl` and runs benches there. The product files are
+never patched.
+
+| patch | benches | expected |
+|---|---|---|
+| `vcr_mr_well_on_vout.patch` | thd at tt | THD rises far over 1 % |
+| `iref_startup_cut.patch` | startup at tt, slow, fast | min_pct near 0 |
+| `thd_target_out_of_range.patch` | thd at tt | no thd_pct (search guard) |
+| `park_held_not_ready.patch` | zt, thd, wake, loop, noise, psrr, func at tt | no figure from any of them (ready guard), checked by `--refused` |
+
+## The PVT grid
+
+`make pvt` runs the benches at the three process corners (ss with rhigh and MIM at wcs, ff at
+bcs), at 3.0, 3.3 and 3.6 V and at -20, 27 and 70 C, with no mismatch sample, in `build/pvt`, and
+writes `doc/pvt.md` with `tools/pvt.tcl`: one table for each figure, with a cell for each point.
+A point without a figure reads "no figure" with the guards that refused it, "failed" when the run
+stopped on a simulator error, or "not run". To run some of the benches only:
+
+    make pvt PVT_BENCHES="zt startup"
