@@ -39,7 +39,8 @@ Each failure met while building stage 1, with its cause and fix. All on the sche
 - **`>` inside `let` is a redirection in ngspice**: it wrote stray files and gave wrong times. Fix:
   `gt`.
 - **The reference's spread (0.54x..2.08x) broke a fixed 1..4 uA guard at fast.** Fix: the guard's
-  design value is taken per corner (1.0, 1.9, 4.0 uA).
+  design value is taken per corner (1.0, 1.9, 4.0 uA). That table refused every figure at the
+  crossings it did not cover; it was replaced by a design value computed at the point (below).
 - **Start-up kick 14x the final current, rdy firing 20 ns after pd fell**, with a 1u/1u injector.
   Fix: injector 0.5u/20u.
 - **3.4 mV of switch charge on 14 pF** with a fast rdy edge. Fix: a weak rdy pull-up (0.3 us ramp);

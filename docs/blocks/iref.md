@@ -49,8 +49,10 @@ mobility's.
 
 ## Unmet or thin
 
-- The current spreads 0.54x (slow) to 2.08x (fast): the startup bench's guard takes its design
-  value per corner (1.0, 1.9, 4.0 uA). The replica bias and the OTA's currents follow this spread;
+- The current spreads 0.54x (slow) to 2.08x (fast): the benches' guards compute its design value
+  at each point from an rhigh sample and the temperature (doc/benches.md), which follows the
+  probe's current within 0.97x..1.07x at the 27 points of the grid. The replica bias and the
+  OTA's currents follow this spread;
   the replica's THD optimum follows it at the locked corners (docs/budget.md).
 - A Vgs/R self-biased source spread 0.74x..1.47x in a scratch run (vt.sp); it is not a beta
   multiplier, so it is not used.
