@@ -15,13 +15,13 @@ ii 0 vx dc 0 ac 0
 * 1 mOhm of wire from the probe to vout: with the 0 V source straight onto vout the first DC point
 * failed at the slow corner, transient fallback included (docs/failures.md)
 rvx vx vout 1m
-xvcr  iin vout vc vbn rdyb 0 vcr
+xvcr  iin vout vc vbn rdyb 0 vcm vcr
 xcf   iin vout 0 cfb
 ipd vk iin dc 0.5u
 vpds pds 0 0
 * first guesses for the DC points, as benches/lib/nodeset.spice for the unbroken front end
 .nodeset v(vbn)=0.9 v(xiref.pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
-+ v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55}
++ v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55} v(xvcr.t)={vdd - 0.4}
 + v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3}
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}

@@ -13,7 +13,7 @@ xiref vdd vss pd pdb vbn iref
 * two-stage Miller OTA, NMOS input: inp = vcm, inn = iin, second stage held off until rdy
 xota  vdd vss vcm iin vout vbn rdy ota
 * the enhancement-mode PMOS linear resistor: M1, M2 and the Vt replica Mr, wells on iin
-xvcr  iin vout vc vbn rdyb vss vcr
+xvcr  iin vout vc vbn rdyb vss vcm vcr
 * Cf = 3.5 pF cap_cmim, top plate on iin
 xcf   iin vout vss cfb
 .ends dalvane

@@ -10,52 +10,52 @@ C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
 C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=pdb}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=vbn}
 T {iref: self-biased beta multiplier, about 1.9 uA a branch at tt (slow 0.54x, fast 2.08x: rhigh corner and TC). M1 (the vbn diode, W/L of the 2u/4u unit) and M2a..d (4 units, rhigh R1 in their source) set I by (1 - 1/sqrt(4)) = Vgs1 - Vgs2 = I R; M3 M4 mirror. vbn = gate of the NMOS unit that users copy.} -400 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=32u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1: 8u/16u, the vbn diode: the W/L of the 2u/4u unit that users copy (1.9 uA a unit at tt), 16x its area so that its 1/f noise, which reaches E1 through Mrs, stays inside the noise budget (R10)} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2a l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M1: 16u/32u, the vbn diode: the W/L of the 2u/4u unit that users copy (1.9 uA a unit at tt), 64x its area because its 1/f noise reaches E1 through Mrs} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2a l=32u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M2a: 8u/16u, one of 4 units (ratio 4, separate instances), M1's size} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M2b l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M2a: 16u/32u, one of 4 units (ratio 4, separate instances), M1's size} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M2b l=32u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {M2b: 8u/16u unit} 540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M2c l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M2b: 16u/32u unit} 540 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M2c l=32u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {M2c: 8u/16u unit} 740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M2d l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M2c: 16u/32u unit} 740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M2d l=32u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {M2d: 8u/16u unit} 940 -20 0 0 0.2 0.2 {}
+T {M2d: 16u/32u unit} 940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 200 0 0 {name=R1 w=1u l=44u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l21 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {R1: rhigh 1u x 44u, about 61 kOhm: 1.9 uA a unit at tt (slow 1.03, fast 3.96 uA: I goes about as R^-1.6)} 340 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M3 l=16u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M3 l=32u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l23 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l24 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {M3: 16u/16u diode, VSG about 1.0 V at 1.9 uA; 256 um2 for 1/f noise (R10)} 340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M4 l=16u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M3: 32u/32u diode, VSG about 1.0 V at 1.9 uA; 1024 um2 for 1/f noise} 340 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M4 l=32u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l27 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l28 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {M4: 16u/16u, matches M3} 40 -320 0 0 0.2 0.2 {}
+T {M4: 32u/32u, matches M3} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=Mpn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l31 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=pd}

@@ -12,15 +12,15 @@ C {devices/ipin.sym} -600 -110 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -600 -80 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -600 -50 0 0 {name=p6 lab=vbn}
 C {devices/ipin.sym} -600 -20 0 0 {name=p7 lab=rdy}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M1 l=6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M1 l=12u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l1 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1/M2 input pair, 80u/6u (8 fingers): large W*L
-for 1/f (about 1 uV/rtHz at 1 Hz each), 4 uA at
-gm/ID ~17; L=6u for stage-1 gain} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=M2 l=6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M1/M2 input pair, 160u/12u (16 fingers): 1920 um2
+each, because the tap multiplies the OTA's 1/f noise by
+1/f = 2.2 at the input; 4 uA at gm/ID ~17} 60 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=M2 l=12u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l5 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l7 sig_type=std_logic lab=tail}
@@ -48,22 +48,22 @@ C {devices/lab_pin.sym} 370 930 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 370 900 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {M5 tail: 4 fingers of the 2u/4u reference unit,
 8 uA} 410 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M6 l=2u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M6 l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 130 0 1 {name=l21 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l22 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2120 70 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {M6 output, 48u/2u: 24 uA at the I*L/W of M3, so
-VSG6 = VSG3 (systematic offset < 0.1 mV);
-VSD,sat 0.19 V at slow, so vout reaches VCM (VSD
-0.3 V)} 2160 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=M7 l=4u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M6 output, 80u/2u: 40 uA at the I*L/W of M3, so
+VSG6 = VSG3 (small systematic offset);
+vout reaches VCM (VSD 0.3 V)} 2160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=M7 l=4u w=40u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 870 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {M7 sink: 12 fingers of the 2u/4u unit, 24 uA;
-VDS,sat 0.26 V, far below VCM-0.7 V} 2160 940 0 0 0.2 0.2 {}
+T {M7 sink: 20 fingers of the 2u/4u unit, 40 uA at tt,
+22 uA at slow: also sinks the tap divider's current,
+up to 15 uA at the 0.6 V crest} 2160 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 100 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 130 0 1 {name=l29 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -720 100 0 0 {name=l30 sig_type=std_logic lab=rdy}

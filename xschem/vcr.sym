@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 130 {}
+B 4 -80 -10 80 150 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=iin dir=inout}
 L 4 -100 10 -80 10 {}
 T {iin} -75 4 0 0 0.2 0.2 {}
@@ -25,5 +25,8 @@ T {rdyb} -75 84 0 0 0.2 0.2 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
 L 4 -100 110 -80 110 {}
 T {vss} -75 104 0 0 0.2 0.2 {}
-T {@symname} -40 140 0 0 0.3 0.3 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=vcm dir=inout}
+L 4 -100 130 -80 130 {}
+T {vcm} -75 124 0 0 0.2 0.2 {}
+T {@symname} -40 160 0 0 0.3 0.3 {}
 T {@name} -40 -30 0 0 0.3 0.3 {}
