@@ -53,7 +53,7 @@ kwindow: netlists
 
 # the recorded runs of the review table on patched copies (tests/cases/*.patch): R1, R6, R7
 recorded: netlists
-	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_vout.patch thd tt
+	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_source.patch thd tt
 	for c in tt slow fast; do tclsh tools/patched_run.tcl tests/cases/iref_startup_cut.patch startup $$c || exit 1; done
 	tclsh tools/patched_run.tcl tests/cases/thd_target_out_of_range.patch thd tt
 
