@@ -51,7 +51,7 @@ kwindow: netlists
 
 # recorded runs on patched copies
 recorded: netlists
-	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_vout.patch thd tt
+	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_source.patch thd tt
 	for c in tt slow fast; do tclsh tools/patched_run.tcl tests/cases/iref_startup_cut.patch startup $$c || exit 1; done
 	tclsh tools/patched_run.tcl tests/cases/thd_target_out_of_range.patch thd tt
 	tclsh tools/patched_run.tcl tests/cases/park_held_not_ready.patch zt,thd,wake,loop,noise,psrr,func tt --refused
