@@ -77,7 +77,7 @@ figures of their own beside each result (they are not judged by any row):
 | `rsample_kohm` | kOhm | the resistor sample (zt only) |
 
 The design ratio of active supply current to unit current is `ratio` in `benches/lib/point.ctl`,
-the one place it is set (17.9 for today's OTA and vcr). Change it there when the front end's
+the one place it is set (21.4 for the tapped vcr and the 40 uA output stage). Change it there when the front end's
 currents change.
 
 ### Design value of the unit current
