@@ -7,8 +7,8 @@
 * Prints pm_deg, fc_khz, gm_db (where the phase reaches -180 degrees), zt_kohm.
 .include $ROOT/benches/lib/setup.spice
 * -- the front end, as spice/dalvane.spice, broken at the OTA output --------------------------
-xpark vdd 0 pd pdb vbn rdy rdyb vcm iin vout park
-xiref vdd 0 pd pdb vbn iref
+xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
+xiref vdd 0 pd pdb vbn pg iref
 xota  vdd 0 vcm iin voa vbn rdy ota
 vi voa vx dc 0 ac 0
 ii 0 vx dc 0 ac 0
@@ -20,7 +20,7 @@ xcf   iin vout 0 cfb
 ipd vk iin dc 0.5u
 vpds pds 0 0
 * first guesses for the DC points, as benches/lib/nodeset.spice for the unbroken front end
-.nodeset v(vbn)=0.9 v(xiref.pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
+.nodeset v(vbn)=0.9 v(pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
 + v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55}
 + v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3}
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}

@@ -30,8 +30,8 @@ rcm cms vcm 1k
 ciin iin 0 10p
 cout vout 0 5p
 
-xiref vdd 0 pd pdb vbn iref
-xpark vdd 0 pd pdb vbn rdy rdyb vcm iin vout park
+xiref vdd 0 pd pdb vbn pg iref
+xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
 
 * next stage on vbn: 12 vbn units (OTA and vcr bias copies) with drains on vdd, plus the metered one
 XL1  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -49,7 +49,7 @@ XL12 vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 vum vdd dum 0
 XLM  dum vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
-.nodeset v(vbn)=0.9 v(xiref.pg)={vdd-1.1} v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1
+.nodeset v(vbn)=0.9 v(pg)={vdd-1.1} v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
 * the bench temperature as a node, to pick the design current of the corner
 btemp tnode 0 v = temper

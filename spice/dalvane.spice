@@ -6,10 +6,10 @@
 *   pd   power-down, high = parked and off
 * The leaves are xschem schematics (xschem/*.sch), netlisted by `make` into build/spice/.
 .subckt dalvane vdd vss iin vout vcm vc pd
-* pd buffer, bias-ready detector on vbn, switches holding iin and vout at vcm until ready (R4)
-xpark vdd vss pd pdb vbn rdy rdyb vcm iin vout park
+* pd buffer, ready detector on the vbn and pg copies, switches holding iin and vout at vcm until ready (R4)
+xpark vdd vss pd pdb vbn pg rdy rdyb vcm iin vout park
 * self-biased beta multiplier with rhigh and start-up; vbn is pulled to vss in power-down
-xiref vdd vss pd pdb vbn iref
+xiref vdd vss pd pdb vbn pg iref
 * two-stage Miller OTA, NMOS input: inp = vcm, inn = iin, second stage held off until rdy
 xota  vdd vss vcm iin vout vbn rdy ota
 * the enhancement-mode PMOS linear resistor: M1, M2 and the Vt replica Mr, wells on iin

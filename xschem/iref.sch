@@ -9,7 +9,8 @@ C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
 C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=pdb}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=vbn}
-T {iref: self-biased beta multiplier, about 1.9 uA a branch at tt (slow 0.54x, fast 2.08x: rhigh corner and TC). M1 (the vbn diode, W/L of the 2u/4u unit) and M2a..d (4 units, rhigh R1 in their source) set I by (1 - 1/sqrt(4)) = Vgs1 - Vgs2 = I R; M3 M4 mirror. vbn = gate of the NMOS unit that users copy.} -400 -700 0 0 0.2 0.2 {}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=pg}
+T {iref: self-biased beta multiplier, about 1.9 uA a branch at tt (slow 0.54x, fast 2.08x: rhigh corner and TC). M1 (the vbn diode, W/L of the 2u/4u unit) and M2a..d (4 units, rhigh R1 in their source) set I by (1 - 1/sqrt(4)) = Vgs1 - Vgs2 = I R; M3 M4 mirror. vbn = gate of the NMOS unit that users copy; pg, the mirror gate, goes to park's ready detector.} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}

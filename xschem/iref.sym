@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {}
+B 4 -60 -10 60 130 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {pdb} -55 64 0 0 0.2 0.2 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=vbn dir=out}
 L 4 -80 90 -60 90 {}
 T {vbn} -55 84 0 0 0.2 0.2 {}
-T {@symname} -40 115 0 0 0.25 0.25 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=pg dir=out}
+L 4 -80 110 -60 110 {}
+T {pg} -55 104 0 0 0.2 0.2 {}
+T {@symname} -40 135 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}

@@ -3,7 +3,7 @@
 * is near 95 dB: without a first guess Newton fails at the slow corner and ngspice then silently
 * takes a transient operating point (kit note). These are guesses only, released after the first
 * iterations; each DC point's supply current is still checked against its design value (R6).
-.nodeset v(xdut.vbn)=0.9 v(xdut.xiref.pg)={vdd - 1.05} v(xdut.xota.x1)={vdd - 0.93}
+.nodeset v(xdut.vbn)=0.9 v(xdut.pg)={vdd - 1.05} v(xdut.xota.x1)={vdd - 0.93}
 + v(xdut.xota.d2)={vdd - 0.94} v(xdut.xota.tail)={vdd - 1.4} v(xdut.xvcr.g1)={vdd - 1.55}
 + v(vout)={vdd - 0.45} v(iin)={vdd - 0.3}
 + v(xdut.xiref.st)=0 v(xdut.xiref.sx)=0 v(xdut.xiref.ns)=0.1 v(xdut.xota.z)={vdd - 0.93}

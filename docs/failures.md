@@ -47,6 +47,63 @@ Each failure met while building stage 1, with its cause and fix. All on the sche
 - **The 1 us supply-ramp case stopped on 'timestep too small' at slow** once the reference's
   devices were enlarged. Fix: a 20 ns time-step ceiling for that transient.
 
+## park's ready detector (second cut)
+
+- **The front end never left park at ss, 3.6 V, -20 C** (first cut, func err_pct 100). Cause: the
+  detector's load, a 0.5u/100u PMOS at VSG = VDD, grows with VDD squared and with the mobility at
+  cold, and there it outran its sink, half a vbn unit. Fix: the decision is now the ratio of two
+  copies of the reference, Mk from vbn against Mq from pg at a third of Mk's current, so VDD does
+  not enter it. rdy rises at all 27 points of the process, supply and temperature grid.
+- **With the reference held off, the DC point of d does not converge at ss -20 C.** Cause: every
+  current into d is a few fA there, far under the simulator's resolution, so Newton fails and the
+  transient operating point leaves d at 1.1 to 1.3 V, from which a 20 s transient drifts to 0
+  through ngspice's gmin. Fix: none is needed in the circuit. The sequence that the circuit meets
+  (d preset to vdd in power-down, pd released with the reference off) holds rdy low for 20 s at
+  every point, with d at 2.31 V or more. Mw (10u/0.45u, gate on vdd) gives the hold seven times
+  the leakage margin that Mpu alone gives, and the first inverter trips near 1 V (Mi2n 4u wide).
+- **The first cut of the new detector stopped on 'timestep too small' at the park edge** (supply
+  and func at the fast corner). Cause: the weak rdy pull-up was two 0.5u/40u PMOS in series with
+  their gates on rdyb. Once both turn off, the node between them floats, and their gate charge
+  pumped it 3.4 V above vdd at each park edge. With ngdebug set, ngspice reported node vdd as nan
+  in every retry. Fix: one device.
+- **One 0.5u/80u pull-up pushed rdy 0.8 V above vdd at the park edge and 0.5 V under vss at
+  release**, through its own gate capacitance, forward-biasing its drain and Mi4n's. Fix: a
+  0.5u/20u pull-up into Cr, a 0.39 pF MIM capacitor on rdy, which sets a ramp of 0.25 to 0.7
+  us. rdy now stays within 60 mV of the rails, and the release step is 0.43 to 0.73 mV on 14 pF.
+
+## Transient stops (second review, S6)
+
+Each stop was rerun on the circuit as it was, traced, and rerun on the new park. No simulator
+option was changed, and func keeps its reltol of 1e-5.
+
+- **func at tt, 3.6 V, -20 C and at tt, 3.3 V, 70 C stopped at the park edge (170 us), and supply
+  at ff, 3.0 V, -20 C at its park edge (50 us).** Cause: a circuit event. Two internal nodes of
+  the old park floated once pd rose, the node between the two rdy pull-up devices (gates on
+  rdyb) and the node between the two load devices (gates on pd), and their gate charge pumped
+  them far past the rails, forward-biasing their junctions. Each stop cut the step to about
+  1e-19 s. An iteration limit of 100 did not help; a 10 ns step ceiling, backward Euler or the
+  trapezoidal rule let a run finish, which would only have hidden the event, so none was kept.
+  Traced with ngdebug (supply at fast, on the first cut of the new park, which still had the
+  stacked pull-up), ngspice reported node vdd as nan in every retry. Merging each pair into one
+  device in a copy of the old circuit cleared func at 70 C and the startup run below. func at
+  -20 C still stopped at the park edge, where in a fine-step run the single pull-up pushes rdy
+  0.8 V above vdd and the sink's stacked node 0.4 V under vss, and supply at ff 3.0 V then failed
+  its first transient operating point. Done: the new park has no stacked devices and a ramp set
+  by Cr, so no node of it leaves the rails by more than 60 mV at the park edge. All three runs
+  complete (err_pct 0.203 and 0.064; supply completes, and its guard, keyed to -20 C, prints no
+  figure at ff 3.0 V).
+- **startup at ss, 3.6 V, -20 C stopped at 1.63 us, on the 1 us supply ramp.** Cause: a circuit
+  event. With pd low both stacks were off during the ramp, and the floating nodes were pumped to
+  -12 V and -6 V. The old detector also let rdy rise at 1.65 us and fall again at 3 us as vbn
+  came down from its start-up kick (the same cause as the front end that never left park), and
+  each rdyb edge pumped the pull-up's node again. Done: the new park. The run completes with
+  min_pct 100, rdy rises once in each case (0.85 us after pd falls), and no park node leaves the
+  rails by more than 43 mV on the ramp.
+- On the new park, supply at ff 3.6 V 70 C and at ff 3.0 V -20 C and func at tt 3.6 V -20 C
+  each completed with 8 output loads from 5.02 to 5.16 pF. One excursion remains at the park
+  edge: iref's node ns (the wide side's sources) dips 0.38 to 0.44 V under vss as pd pulls vbn
+  down.
+
 ## ota (from the block's first cut)
 
 - **Phase margin 58.7 deg at tt with Rz = 1u x 8u.** Cause: the nulling zero near 9 MHz against an

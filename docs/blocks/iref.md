@@ -1,7 +1,9 @@
 # iref: beta-multiplier current reference
 
-Schematic `xschem/iref.sch` (symbol `iref.sym`), ports `vdd vss pd pdb vbn`. pd high = power-down,
-pdb its complement (made in park). All figures below are from the schematic with its wire loads.
+Schematic `xschem/iref.sch` (symbol `iref.sym`), ports `vdd vss pd pdb vbn pg`. pd high = power-down,
+pdb its complement (made in park). pg, the gate of the PMOS mirror, goes out to park's ready
+detector, which compares a copy of it with a copy of vbn (docs/blocks/park.md). All figures below
+are from the schematic with its wire loads.
 
 ## Circuit and sizes
 
@@ -55,11 +57,12 @@ mobility's.
 - A Vgs/R self-biased source spread 0.74x..1.47x in a scratch run (vt.sp); it is not a beta
   multiplier, so it is not used.
 - With the larger devices the reference takes 2.1 us at tt (2.7 at slow) to come within 1 % after
-  pd falls, against 3 us in the wake budget; rdy now rises before vbn has settled (0.97 us at tt).
+  pd falls, against 3 us in the wake budget; rdy rises before vbn has settled (1.03 us at tt).
 
 ## R6 recorded run
 
 `tests/cases/iref_startup_cut.patch` (a deliberate test bug, also the planted fault `startup_cut`)
 puts the start-up injector Ms's drain on vdd instead of pg. With it the startup bench prints
-min_pct = 1.0e-6 / 4.6e-7 / 2.3e-5 % at tt / slow / fast: the reference stays dead after pd is
-released, and the injector draws 4.5 to 6.3 uA from vdd.
+min_pct = 9.9e-7 / 4.0e-7 / 2.3e-5 % at tt / slow / fast: the reference stays dead after pd is
+released, the injector draws 4.5 to 6.3 uA from vdd, and rdy never reaches vdd/2 (the bench prints
+no t_rdy_us).

@@ -1,50 +1,148 @@
 # park: pd buffer, ready detector, park switches
 
-Schematic `xschem/park.sch` (symbol `park.sym`), ports `vdd vss pd pdb vbn rdy rdyb vcm iin vout`.
-All figures are from the schematic with its wire loads, at the corner named.
+Schematic `xschem/park.sch` (symbol `park.sym`). An hv inverter makes pdb from pd. The ready
+detector compares two copies of the reference: Mk, a copy of vbn, pulls node d down, and Mq, a
+copy of the mirror gate pg at a third of Mk's current, pulls it up. Once the reference runs, Mk
+wins by the ratio of the two copies, so vdd does not enter the decision. Two inverters on d make
+rdyb and rdy. While rdy is low, two PMOS switches hold iin and vout at vcm (Cf discharged, the
+pair at zero bias), the OTA's second stage is held off and vcr holds g1 at vss. The one rdy edge
+releases all of them.
+
+While the reference's start-up kick pulls pg low, Mq carries more than Mk and d stays high, so
+rdy rises only once the loop carries about its operating current (0.75 to 2.3 times its final
+current when rdy rises). While the reference is off,
+both copies are off and the leakage of Mw and Mpu holds d high. In power-down Mpu holds d at vdd
+outright, and iref pulls vbn to vss and pg to vdd.
+
+rdy rises through a weak pull-up (Mi4p) into a 0.39 pF MIM capacitor (Cr), in 0.25 to 0.7 us, so
+that the switches open slowly and most of their channel charge returns to vcm while they still
+conduct. rdy falls through a strong NMOS, so that the front end parks at once.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| pd | in | power-down, high = parked and off |
+| pdb | out | pd inverted, to iref |
+| vbn | in | the reference's NMOS gate (iref) |
+| pg | in | the reference's PMOS mirror gate (iref) |
+| rdy | out | high once the reference runs; to the switches here and the OTA's hold device |
+| rdyb | out | rdy inverted, to vcr's hold devices |
+| vcm, iin, vout | inout | the park switches' terminals |
 
 ## Circuit and sizes
 
 | device | size | why |
 |---|---|---|
 | Mi1p, Mi1n | hv PMOS 2u/0.45u, NMOS 1u/0.45u | pd inverter, makes pdb (drives 5 gates, about 15 fF) |
-| Mk1, Mk2 | 2 x hv NMOS 2u/4u in series, gates vbn | sink: half a unit's current (1.0 uA tt, 0.5 uA slow) |
-| Ml1, Ml2 | 2 x hv PMOS 0.5u/50u in series, gates pd | load: Vsg = vdd, 0.46 uA tt (0.40 slow, 0.53 fast); off in power-down |
-| Mpu | hv PMOS 1u/0.45u, gate pdb | holds d at vdd in power-down, so rdy is low |
-| Mi2p/n | 1u/0.45u each | first inverter on d (x1) |
-| Mi3p/n | 2u/0.45u, 1u/0.45u | rdyb driver |
-| Mi4p, Mi4q | 2 x hv PMOS 0.5u/40u in series | weak rdy pull-up: rdy rises in about 0.3 us, so the switches open slowly |
-| Mi4n | hv NMOS 2u/0.45u | fast rdy pull-down: parks at once |
+| Mk | hv NMOS 3u/16u, gate vbn | sink: 3/8 of the reference diode M1 at its L, 0.71 uA at tt (0.38 at ss -20 C, 1.47 at ff 70 C) |
+| Mq | hv PMOS 2u/16u, gate pg | pull-up: 1/8 of the reference mirror M3 at its L, a third of Mk; once ready it is all the detector draws (0.26 uA at tt) |
+| Mpu | hv PMOS 1u/0.45u, gate pdb | holds d at vdd in power-down |
+| Mw | hv PMOS 10u/0.45u ng=2, gate on vdd | its leakage holds d high while the reference is off: 19 to 94 times that of Mk at 27 and 70 C (Mpu's alone is 2.5 to 14 times), 1.2 to 47 times at -20 C, where both are under 0.2 pA; under 0.01 % of Mk's current once the reference runs |
+| Mi2p, Mi2n | hv PMOS 1u/0.45u, NMOS 4u/0.45u | first inverter on d; the wide NMOS puts its threshold at 0.9 to 1.1 V, far under d while the reference is off |
+| Mi3p, Mi3n | hv PMOS 2u/0.45u, NMOS 1u/0.45u | rdyb driver (vcr's hold gates) |
+| Mi4p | hv PMOS 0.5u/20u, gate rdyb | weak rdy pull-up; one device, so that no node between two devices floats while parked |
+| Cr | cap_cmim 16u x 16u (0.39 pF), rdy to vss | sets the rdy ramp with Mi4p; over ten times the gate capacitance that couples rdyb into rdy, so rdyb's edges move rdy under 60 mV past either rail |
+| Mi4n | hv NMOS 2u/0.45u, gate rdyb | fast rdy pull-down: parks at once |
 | Msi, Mso | hv PMOS 12u/0.45u ng=2, gate rdy, well on vdd | hold iin and vout at vcm while rdy is low; short L for small channel charge |
 
-Wire loads (lvs_ignore=open): vdd 8 fF, pd 2, pdb 6, vbn 4, d 2, dm 1, dl 1, x1 2, rdyb 10, rdy 10,
-r4 1, vcm 6, iin 4, vout 4.
+Wire loads (lvs_ignore=open): vdd 8 fF, pd 2, pdb 6, vbn 4, d 2, pg 4, x1 2, rdyb 10, rdy 10,
+vcm 6, iin 4, vout 4.
+
+The ratio of Mk to Mq is set by their widths at one length, each matched in length to the
+device it copies. With d at vdd/2 and the reference forced to its operating point, Mk carries
+2.73 to 2.80 times Mq's current over {tt, ss, ff} x {3.0, 3.6 V} x {-20, 27, 70 C}, so a
+mismatch of the two copies far larger than their area allows still leaves the decision on the
+right side.
 
 ## Measured
 
-Rows other than t_rdy_us were measured with the first cut of the reference (2u/4u devices) in
-scratch decks and were not rerun after its devices were enlarged.
+All figures are from the schematic with its wire loads, on 2026-12-25. The processes at the
+crossings take the res and cap corners of their locked corner (ss with wcs, ff with bcs), as
+`signoff sim --corner slow,fast --at ...` does.
+
+At the locked corners, from the committed benches (`signoff sim signoff/dalvane.toml startup
+supply wake func --corner tt,slow,fast`):
 
 | figure | tt | slow | fast | deck |
 |---|---|---|---|---|
-| rdy threshold: unit current at the flip / final | 0.95 uA / 50% | 0.82 uA / 80% | 1.08 uA / 28% | scratch thr.sp (vbn swept) |
-| vbn at the flip (final vbn) | 0.774 (0.881) V | 0.836 (0.871) V | 0.710 (0.950) V | thr.sp |
-| detector current once ready | 0.46 uA | 0.40 uA | 0.53 uA | thr.sp |
-| rdy above vdd/2 after pd falls (t_rdy_us) | 0.97 us | 1.04 us | 0.90 us | benches/startup.sp, sign-off run (first cut with the smaller reference: 0.46 / 0.48 / 0.45 us) |
-| rdy rise 0.3 to 2.3 V | 283 ns | 312 ns | 254 ns | scratch pk3.sp |
-| switch drop at 1.4 uA, parked | 0.70 mV | 0.86 mV | 0.58 mV | pk3.sp |
-| release step on 14 pF (iin and vout alike) | 0.64 mV | 0.72 mV | 0.56 mV | pk3.sp |
-| switch off leakage, drain at vcm - 0.6 V | 3 fA | 0.6 fA | 0.31 pA | scratch sw.sp |
-| power-down supply, iref + park | 1.9 pA | 0.03 pA | 0.11 nA | scratch act.sp |
+| rdy above vdd/2 after pd falls (t_rdy_us) | 1.03 us | 1.15 us | 0.92 us | benches/startup.sp |
+| wake-up (t_us) | 9.85 us | 9.69 us | 9.23 us | benches/wake.sp |
+| function, two wakes (err_pct) | 0.119 % | 0.122 % | 0.081 % | benches/func.sp |
+| power-down supply (ipd_na) | 0.047 nA | 0.036 nA | 0.284 nA | benches/supply.sp |
+| active supply (iactive_ua) | 33.9 uA | 18.1 uA | 70.8 uA | benches/supply.sp |
 
-## Unmet
+At all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C} (`--corner tt,slow,fast
+--at temp=-20,27,70 --at vdd=3.0,3.3,3.6`). The startup column is the committed bench, whose
+forced point is checked against a design current keyed to the temperature, so that it prints no
+figure at ss 70 C and ff -20 C. The wake, func and supply columns are copies of the committed
+decks under build/ whose guard takes the design current from the point itself (18 times the
+reference diode's current in the first DC point) and which also print rdy. The detector columns
+are from a deck with iref and park alone, loaded as in the startup bench, pd released at full
+supply, 14 pF on iin and on vout.
 
-- The threshold is 80% of the final current only at slow; at tt it is 50% and at fast 28%. The load is
-  a fixed-gate PMOS (within 15% over corners) while the reference spreads 0.54x..2.07x; the load is
-  set so that the slow corner still flips with 20% margin. Because the start-up kick overshoots and
-  rdy rises slowly, rdy crossed vdd/2 0.45..0.48 us after pd falls on the first cut; with the
-  enlarged reference it crosses at 0.90..1.04 us, before vbn is within 1 % (2.08 / 2.68 / 0.71 us at
-  tt / slow / fast). The wake bench still settles in 9.2..9.8 us.
-- The detector draws 0.46 uA at tt (budget: replica and detector 0.5 uA together).
-- The rdy ramp assumes about 60 fF on rdy (switch gates, wire, the OTA's hold gate); a larger load
-  slows it further.
+| point | rdy, startup (us) | rdy, wake (us) | unit current at rdy / final | release step (mV) | wake t_us | func err_pct | ipd_na | detector draw (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt 3.0 V -20 C | 1.04 | 1.08 | 1.48 | 0.56 | 8.89 | 0.132 | 0.036 | 0.20 |
+| tt 3.0 V 27 C | 1.19 | 1.24 | 1.16 | 0.50 | 10.00 | 0.075 | 0.045 | 0.26 |
+| tt 3.0 V 70 C | 1.34 | 1.39 | 0.93 | 0.46 | 10.61 | 0.022 | 0.074 | 0.34 |
+| tt 3.3 V -20 C | 0.88 | 0.91 | 1.73 | 0.61 | 8.76 | 0.178 | 0.036 | 0.20 |
+| tt 3.3 V 27 C | 1.03 | 1.07 | 1.33 | 0.55 | 9.85 | 0.119 | 0.047 | 0.26 |
+| tt 3.3 V 70 C | 1.16 | 1.20 | 1.05 | 0.51 | 10.44 | 0.064 | 0.081 | 0.34 |
+| tt 3.6 V -20 C | 0.77 | 0.80 | 2.00 | 0.67 | 8.66 | 0.203 | 0.037 | 0.20 |
+| tt 3.6 V 27 C | 0.90 | 0.94 | 1.52 | 0.60 | 9.73 | 0.152 | 0.050 | 0.26 |
+| tt 3.6 V 70 C | 1.03 | 1.07 | 1.19 | 0.55 | 10.31 | 0.098 | 0.092 | 0.34 |
+| ss 3.0 V -20 C | 1.15 | 1.18 | 1.70 | 0.51 | 9.69 | 0.122 | 0.036 | 0.14 |
+| ss 3.0 V 27 C | 1.32 | 1.36 | 1.34 | 0.46 | 10.84 | 0.071 | 0.043 | 0.18 |
+| ss 3.0 V 70 C | no figure | 1.54 | 1.08 | 0.43 | 11.36 | 0.021 | 0.058 | 0.24 |
+| ss 3.3 V -20 C | 0.97 | 1.01 | 1.98 | 0.56 | 9.55 | 0.179 | 0.036 | 0.14 |
+| ss 3.3 V 27 C | 1.13 | 1.18 | 1.53 | 0.51 | 10.68 | 0.119 | 0.043 | 0.18 |
+| ss 3.3 V 70 C | no figure | 1.33 | 1.22 | 0.47 | 11.18 | 0.067 | 0.058 | 0.24 |
+| ss 3.6 V -20 C | 0.85 | 0.88 | 2.28 | 0.62 | 9.45 | 0.209 | 0.036 | 0.14 |
+| ss 3.6 V 27 C | 1.00 | 1.02 | 1.74 | 0.56 | 10.56 | 0.159 | 0.043 | 0.18 |
+| ss 3.6 V 70 C | no figure | 1.18 | 1.37 | 0.51 | 11.04 | 0.104 | 0.059 | 0.24 |
+| ff 3.0 V -20 C | no figure | 0.96 | 1.21 | 0.61 | 8.01 | 0.131 | 0.049 | 0.30 |
+| ff 3.0 V 27 C | 1.07 | 1.11 | 0.94 | 0.55 | 8.93 | 0.067 | 0.074 | 0.40 |
+| ff 3.0 V 70 C | 1.21 | 1.26 | 0.75 | 0.50 | 9.53 | 0.017 | 0.172 | 0.52 |
+| ff 3.3 V -20 C | no figure | 0.81 | 1.42 | 0.67 | 7.88 | 0.172 | 0.061 | 0.30 |
+| ff 3.3 V 27 C | 0.93 | 0.96 | 1.09 | 0.60 | 8.79 | 0.108 | 0.098 | 0.40 |
+| ff 3.3 V 70 C | 1.05 | 1.09 | 0.86 | 0.55 | 9.37 | 0.052 | 0.218 | 0.52 |
+| ff 3.6 V -20 C | no figure | 0.71 | 1.65 | 0.73 | 7.79 | 0.197 | 0.081 | 0.30 |
+| ff 3.6 V 27 C | 0.80 | 0.85 | 1.25 | 0.65 | 8.67 | 0.139 | 0.135 | 0.40 |
+| ff 3.6 V 70 C | 0.92 | 0.96 | 0.97 | 0.59 | 9.23 | 0.081 | 0.284 | 0.52 |
+
+At every point rdy rose once after pd fell and stayed high in wake, was high when func sampled
+vout at 49, 169 and 239 us and at the end of supply's active window, and was low (under 4 nV)
+at 189 us in func and over supply's parked window. The release step is the same on iin and on
+vout.
+
+Other figures, from decks with iref and park alone unless named:
+
+| figure | value | points |
+|---|---|---|
+| rdy rise, 0.3 to 2.3 V | 0.25 to 0.69 us | 27 |
+| rdy past either rail at rdyb's edges | under 60 mV | tt 3.3 V 27 C; ss 3.0, 3.6 V -20 C; ff 3.0, 3.6 V 70 C |
+| first inverter threshold | 0.92 to 1.09 V | 7 |
+| Mw's current once ready | 1.1 fA (ss 3.0 V -20 C) to 48 pA (ff 3.6 V 70 C) | 4 |
+| rdy with the start-up cut (Ms's drain on vdd, the reference stays dead), 190 us after pd falls | under 4 nV, d no lower than vdd - 1 mV | 27 |
+| rdy with iref held in power-down and park's pd released, over 20 s | under 0.25 uV, d at 2.31 V or more | 27 |
+| startup bench on the copy with the start-up cut (tools/patched_run.tcl) | no t_rdy_us: rdy never reaches vdd/2 | tt, slow, fast |
+
+## Unmet or thin
+
+- rdy rises 0.7 to 1.5 us after pd falls, while the reference's current is still 0.75 to 2.3
+  times its final value on its start-up kick, and before vbn is within 1 % (0.8 to 2.9 us). The
+  wake-up still settles in 11.4 us at worst.
+- The decision is a ratio and carries no level beyond the leakage of Mw. On a 1 ms supply ramp
+  with pd low, rdy rises 220 to 350 us into the ramp, at 0.8 to 1.1 V of supply, while the
+  reference's loop runs starved at 2e-6 (at -20 C) to 0.47 (at 70 C) of its final current. In a
+  run of the whole front end on that ramp (tt 3.3 V 27 C, ss 3.0 and 3.6 V -20 C, ff 3.6 V 70 C,
+  Vc = 0, 1 uA) vout ended within 1 mV of its value at 1 uA in func, and iin within 60 uV of
+  vcm. No bench checks this case.
+- With the reference held off at ss -20 C, the currents into d are a few fA. The DC operating
+  point then fails Newton and falls back to a transient operating point with d at 1.1 to 1.3 V,
+  from which a 20 s transient drifts to d = 0 (rdy high) through ngspice's 1 pS gmin; with gmin
+  at 1e-15 S it holds at 1.4 to 1.6 V. The sequence that the circuit meets, d preset to vdd in
+  power-down and pd released with the reference off, holds rdy low at every point (table above).
+- The detector draws 0.26 uA at tt and 0.52 uA at ff 70 C.
