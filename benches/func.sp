@@ -15,12 +15,8 @@ xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 .control
 
 * parked, woken, stepped, parked and woken again
-* Run at reltol 1e-5 and integrate at first order: the second wake at the fast corner stopped on
-* 'timestep too small' at reltol 1e-4 as the reference started, and the second-order integrator
-* stopped at the park edge, where the pd buffer's crossbar current peaks and rdy is lifted over VDD.
 destroy all
 save v(vout) i(vsup) i(vun) v(xdut.rdy) v(pd)
-option reltol=1e-5 maxord=1
 tran 20n 240u 0 100n
 let iu = i(vun)
 let isd = -i(vsup) - iu

@@ -47,9 +47,6 @@ rtemp tnode 0 1meg
 .control
 set num_threads=1
 
-* Integrate at first order: the second-order integrator stopped on 'timestep too small' at some
-* points of the grid as the ready detector switched.
-option maxord=1
 save i(vum) v(vbn) v(vdd) v(rdy) v(tnode) @n.xiref.xms.nsg13_hv_nmos[ids]
 
 * forced start: full supply from t = 0, pd low

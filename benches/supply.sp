@@ -14,11 +14,8 @@ xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 .control
 
 * active 50 us, then parked 100 us
-* Integrate at first order: the second-order one stopped on 'timestep too small' at the pd edge,
-* where the pd buffer's crossbar current peaks near 0.5 mA and rdy is lifted over VDD.
 destroy all
 save i(vsup) i(vun) v(xdut.rdy) v(pd)
-option maxord=1
 tran 20n 150u 0 100n
 let iu = i(vun)
 let isd = -i(vsup) - iu

@@ -258,15 +258,11 @@ gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no 
 
 ## Integration settings
 
-Every deck runs with `method=gear reltol=1e-4`. Two transients differ. func runs at reltol 1e-5,
-because its second wake at the fast corner stopped on 'timestep too small' at 1e-4. supply and
-func integrate at first order (`maxord=1`), because the second-order integrator stopped on
-'timestep too small' at the pd rising edge at several points of the grid, where the pd buffer's
-crossbar current peaks near 0.5 mA and rdy is lifted above VDD (3.93 V at ff, 3.6 V, 70 C).
-Moving that edge by 50 ns or the time-step ceiling from 100 to 90 ns also let it run, which marks
-the integrator rather than the circuit. Where both settings ran, the figures agree: `iactive_ua`
-exactly, `ipd_na` within 0.3 %, `err_pct` exactly (docs/failures.md). startup integrates at first
-order for the same reason, where the ready detector switches.
+Every deck runs with `method=gear reltol=1e-4` and the default second-order integrator (kwindow
+at reltol 1e-5). Earlier transients stopped on 'timestep too small' at the park and wake edges;
+the cause was in the circuit (nodes between stacked devices in park that floated and were pumped
+beyond the rails), and it was mended there (docs/failures.md), so no deck carries an integration
+workaround.
 
 ## Recorded runs on patched copies
 
@@ -276,7 +272,7 @@ never patched.
 
 | patch | benches | expected |
 |---|---|---|
-| `vcr_mr_well_on_vout.patch` | thd at tt | THD rises far over 1 % |
+| `vcr_mr_well_on_source.patch` | thd at tt | THD rises far over 1 % |
 | `iref_startup_cut.patch` | startup at tt, slow, fast | min_pct near 0 |
 | `thd_target_out_of_range.patch` | thd at tt | no thd_pct (search guard) |
 | `park_held_not_ready.patch` | zt, thd, wake, loop, noise, psrr, func at tt | no figure from any of them (ready guard), checked by `--refused` |

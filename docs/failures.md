@@ -129,8 +129,8 @@ option was changed, and func keeps its reltol of 1e-5.
   on a negative-feedback loop (PM 75 deg at tt, as the OTA's own probe run).
 - **The loop deck's first DC point failed at slow, transient fallback included**, with the probe's
   0 V source straight onto vout. Fix: 1 mOhm of wire between the probe and vout.
-- **The func transient stopped on 'timestep too small' at the second wake at fast.** Fix: that
-  transient runs at reltol 1e-5 (tighter, not looser).
+- **The func transient stopped on 'timestep too small' at the second wake at fast.** Fix at the
+  time: that transient ran at reltol 1e-5. With the new park it runs at 1e-4 (below).
 - **kwindow read K = -1e6.** Cause: a vector named `g` shadowed the node v(g). Fix: renamed.
 
 ## Bench guards and the PVT grid
@@ -146,23 +146,15 @@ option was changed, and func keeps its reltol of 1e-5.
 - **The resistor sample was lost before the zt bench printed it.** Cause: `destroy all` removes the
   vectors of the first operating point. Fix: point.ctl keeps the sample's resistance in a string
   variable, as it does the supply and temperature.
-- **supply stopped on 'timestep too small' at tt** once the unit probe's gate was on vbn (trouble
-  at node vdd, 3 ns after pd rises). Traced with the node voltages at the last accepted points:
-  the pd buffer's crossbar current peaks near 0.5 mA and rdy rises above VDD (3.93 V at ff,
-  3.6 V, 70 C) while rdyb switches. The stop came and went with the step sequence: moving the pd
-  edge by 50 ns, a 90 ns time-step ceiling or a first-order integrator let it run, more Newton
-  iterations (itl4 = 40) did not, and reltol 1e-5 left 10 of 27 grid points stopped. Cause: the
-  second-order integrator at that edge. Fix: supply integrates at first order (`maxord=1`), which
-  ran all 27 points, with `iactive_ua` unchanged and `ipd_na` within 0.3 % where both ran.
-- **func stopped at the park edge (170 us) at 6 of the 12 crossings** (tt at 3.6 V -20 C, 3.0 and
-  3.6 V 70 C; ss at 3.0 and 3.6 V 70 C; ff at 3.6 V -20 C), the same edge as supply; review case
-  S6 had named two of them before the probe. First order alone then stopped at the wake edges at
-  4 points. Fix: func keeps reltol 1e-5 and integrates at first order; it runs at all 12 crossings
-  and the three corners, and `err_pct` is unchanged where the old setting ran.
-- **startup stopped at 4 of the 27 grid points** (tt at 3.0 V 27 C and 3.3 V 70 C, also with the
-  old deck; ss at 3.6 V -20 C, review case S6; tt at 3.6 V 27 C), each as the ready detector
-  switched. Fix: startup integrates at first order. `min_pct` is unchanged; `t_up_us` and
-  `t_pd_us` move by up to 0.16 us.
+- **supply, func and startup stopped on 'timestep too small' at the park and wake edges** at up
+  to 6 of the 12 crossings once the unit probe was added (trouble at node vdd, a few ns after pd
+  rises; the pd buffer's crossbar current near 0.5 mA and rdy lifted to 3.93 V at ff, 3.6 V,
+  70 C). The stop came and went with the step sequence (moving the pd edge by 50 ns, a 90 ns step
+  ceiling or a first-order integrator let it run; more Newton iterations did not). These decks
+  first ran with a first-order integrator as a stopgap. Cause: the old park's floating stack nodes
+  (below, S6), which the new park removes. With the new park all three decks run at all 27 points
+  of the grid with the default integrator and reltol 1e-4, and the stopgap was taken out (also
+  func's reltol 1e-5).
 - **make pvt wrote no table on its first run.** Cause: tools/pvt.tcl expected the deck's first
   line as `* run at tt, ...` and signoff writes `* run at ff, 3 V, -20 C, res bcs, ...` at slow
   and fast. Fix: the tool reads the process and accepts the corner's model sections after it; a
