@@ -60,11 +60,12 @@ recorded: netlists
 # signoff sim exits 1 when a row is missed, which the table records, so only a run that did not
 # start stops the target.
 PVT_BENCHES ?= zt thd wake loop noise psrr supply func startup
+PVT_JOBS    ?= 2
 pvt: netlists
 	rm -rf build/pvt
 	mkdir -p build
 	signoff sim signoff/dalvane.toml $(PVT_BENCHES) --corner tt,slow,fast --at temp=-20,27,70 \
-	    --at vdd=3.0,3.3,3.6 --samples 0 -j 2 --out build/pvt 2>&1 | tee build/pvt.log
+	    --at vdd=3.0,3.3,3.6 --samples 0 -j $(PVT_JOBS) --out build/pvt 2>&1 | tee build/pvt.log
 	grep -q 'Not a sign-off' build/pvt.log
 	tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md $(PVT_BENCHES)
 

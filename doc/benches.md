@@ -42,7 +42,7 @@ the IP.
 | resistor sample | rhigh 1u x 44u (R1's size) with 0.1 V across it (`vrs`) | `benches/lib/rsample.spice` |
 | unit probe | one sg13_hv_nmos w=2u l=4u, gate on `vbn`, drain on `vdd` through the 0 V source `vun` | in each deck |
 
-The unit probe is the user contract of iref (docs/blocks/iref.md): it carries the reference's unit
+The unit probe is the user contract of iref (doc/blocks/iref.md): it carries the reference's unit
 current at the point. Its current is taken out of every supply figure, so `isup_ua`, `iactive_ua`
 and `ipd_na` are the front end's own.
 
@@ -88,7 +88,7 @@ the temperature T, both read in the same run (`benches/lib/point.ctl`):
 
     Iunit,design = 1.906 uA x (65.2 kOhm / R)^1.6 x (T / 300.15 K)^0.7
 
-The exponent of R is the reference's measured dependence on rhigh at tt (docs/blocks/iref.md). The
+The exponent of R is the reference's measured dependence on rhigh at tt (doc/blocks/iref.md). The
 constant and the exponent of T were fitted once at tt, 3.3 V, over -20, 27 and 70 C. The ratio of
 the probe's current to this design value, from the zt bench at the 27 points of the grid:
 
@@ -261,7 +261,7 @@ gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no 
 Every deck runs with `method=gear reltol=1e-4` and the default second-order integrator (kwindow
 at reltol 1e-5). Earlier transients stopped on 'timestep too small' at the park and wake edges;
 the cause was in the circuit (nodes between stacked devices in park that floated and were pumped
-beyond the rails), and it was mended there (docs/failures.md), so no deck carries an integration
+beyond the rails), and it was mended there (doc/failures.md), so no deck carries an integration
 workaround.
 
 ## Recorded runs on patched copies

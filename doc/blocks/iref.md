@@ -2,7 +2,7 @@
 
 Schematic `xschem/iref.sch` (symbol `iref.sym`), ports `vdd vss pd pdb vbn pg`. pd high = power-down,
 pdb its complement (made in park). pg, the gate of the PMOS mirror, goes out to park's ready
-detector, which compares a copy of it with a copy of vbn (docs/blocks/park.md). All figures below
+detector, which compares a copy of it with a copy of vbn (doc/blocks/park.md). All figures below
 are from the schematic with its wire loads.
 
 ## Circuit and sizes
@@ -55,7 +55,7 @@ mobility's.
   at each point from an rhigh sample and the temperature (doc/benches.md), which follows the
   probe's current within 0.97x..1.07x at the 27 points of the grid. The replica bias and the
   OTA's currents follow this spread;
-  the replica's THD optimum follows it at the locked corners (docs/budget.md).
+  the replica's THD optimum follows it at the locked corners (doc/budget.md).
 - A Vgs/R self-biased source spread 0.74x..1.47x in a scratch run (vt.sp); it is not a beta
   multiplier, so it is not used.
 - With the larger devices the reference takes 2.1 us at tt (2.7 at slow) to come within 1 % after

@@ -10,7 +10,7 @@ VSG,c = VCM - Vc. Figures are from the schematic with wire loads, sign-off run o
 | M1 | 2u/40u, gate g1, body iin | saturated behind E1 = vout - g1; same W/L as M2 so the square terms cancel |
 | Mr1..Mr4 | 4 x 2u/40u, diode, body iin | the replica: each unit is M1's size, separate instances (own mismatch draw); body on iin gives E1 the (n-1)V term (R1) |
 | Msw | 2u/1u, gate rdyb, body iin | Mr's source switch, open while not ready; about 3 mV at 350 nA |
-| Mrs | sg13_hv_nmos 1.75u/20u, gate vbn | the replica's bias Ib, about 350 nA at tt; a copy of the reference, so Ib follows the corner as the THD optimum does at the locked corners (docs/budget.md) |
+| Mrs | sg13_hv_nmos 1.75u/20u, gate vbn | the replica's bias Ib, about 350 nA at tt; a copy of the reference, so Ib follows the corner as the THD optimum does at the locked corners (doc/budget.md) |
 | Mcl | 1u/1u, gate rdyb | holds g1 at vss while not ready, so Mr lifts g1 from below at release (R3) |
 
 Wire loads (lvs_ignore=open): iin 8 fF, vout 8, g1 4, rs 2, vc 4, vbn 2, rdyb 4.
@@ -21,7 +21,7 @@ Figures (sign-off run, tt / slow / fast): Zt(Vc = 0) 210.6 / 220.5 / 198.9 kOhm;
 
 Unmet: Zt(Vc = 0) at 3.0 V and 70 C reaches 270.5 kOhm at ss (the project's own row; pending), and
 THD there 1.46 % (ss) and 1.19 % (tt). A low-end section that fixed the span but broke the func row
-is described in docs/failures.md.
+is described in doc/failures.md.
 
 Zt is not monotonic in Vc above the 500 kOhm point: it peaks near 605 kOhm (Vc about 2.1 V at tt)
 and falls to 590 kOhm at Vc = VDD, where M2 is off and M1 alone conducts with its square term. The

@@ -27,7 +27,7 @@ vcm must carry it.
 
 These are the block's own runs with an ideal 2 uA bias unit; in the front end the reference gives
 1.91 / 1.03 / 3.96 uA a unit at tt / slow / fast, and the front end's loop figures are those of
-the loop bench (README.md, docs/budget.md).
+the loop bench (README.md, doc/budget.md).
 
 Bench: inp at VCM through 1 kOhm; vbn from an ideal 2 uA into a 2u/4u diode (bench only); rdy =
 vdd; 250 kOhm (ideal, noiseless) || 3.5 pF from out to inn; 10 pF inn to vss; 5 pF at out; 0.5 uA

@@ -62,7 +62,7 @@ closed there, as the second review's case 1 says (pending).
 | bulk-charge residue after the replica | 0.25 % | not separated; with Mr's well on vout instead of iin: 8.97 % at tt (recorded run, R1) |
 | K1 vs K2 and the replica (mismatch) | 0.2 % | 30 samples at tt: 0.866 to 0.938 %, so about +-0.04 % around 0.90 % |
 | E1 tracking | 0.1 % | not separated |
-| OTA (loop gain >= 60 dB at 1 kHz) | 0.05 % | loop gain at 1 kHz about 70 dB (docs/blocks/ota.md, scratch run with an ideal bias) |
+| OTA (loop gain >= 60 dB at 1 kHz) | 0.05 % | loop gain at 1 kHz about 70 dB (doc/blocks/ota.md, scratch run with an ideal bias) |
 
 The replica's bias Ib (Mrs, a copy of the reference) sets delta and with it the balance of the
 square terms; the THD at 500 kOhm has a sharp optimum in Ib, and the optimum moves with the
@@ -96,7 +96,7 @@ coefficient for Mrs is the next attempt.
 | total | 23 | 24.6 (slow 24.1, fast 26.1) |
 
 From the noise bench's split (meas/noise_split.tcl), sign-off run. The first cut of the reference
-(2u/4u diode, 4u/4u mirror) put 61 pA at the input through the E1 path (docs/failures.md).
+(2u/4u diode, 4u/4u mirror) put 61 pA at the input through the E1 path (doc/failures.md).
 
 ## Wake-up (<= 20 us, 500 kOhm, 1 uA, to 1 %)
 
@@ -116,7 +116,7 @@ PM 75.0 / 77.5 / 72.1 deg, crossover 0.80 / 0.56 / 1.21 MHz, gain margin 31.3 / 
 
 | share | plan (uA) | simulated |
 |---|---|---|
-| reference and ready detector | 4 + 0.5 | about 4 (docs/blocks/iref.md, park.md) |
+| reference and ready detector | 4 + 0.5 | about 4 (doc/blocks/iref.md, park.md) |
 | OTA | 4 + 8 + 25 | about 30 (tail 8, sink 24 at a 1.9 uA unit) |
 | replica | (in 0.5) | 0.35 |
 | total active at tt | 42 (limit 60) | 34.1 (supply bench) |

@@ -21,10 +21,10 @@ Each failure met while building stage 1, with its cause and fix. All on the sche
   was taken out; the row stays pending.
 - **The same span row with a larger K.** Widening the pair and replica units (2.2u and 2.3u, K up
   10 and 15 %) met 246 kOhm only with a replica bias at which THD at the locked slow corner read
-  1.7 %; with less bias, 252 to 256 kOhm (docs/budget.md). Cause: M2 needs less overdrive for
+  1.7 %; with less bias, 252 to 256 kOhm (doc/budget.md). Cause: M2 needs less overdrive for
   500 kOhm at a larger K and saturates earlier in the crest. Not adopted; pending.
 - **THD at 3.0 V and 70 C (1.19 % tt, 1.46 % ss).** Cause: the optimum bias there is 1.3 to 2 times
-  the one at the locked corners (docs/budget.md). Three attempts with a larger Mrs (2.25u, 2.75u,
+  the one at the locked corners (doc/budget.md). Three attempts with a larger Mrs (2.25u, 2.75u,
   3.5u) each broke the locked slow corner; pending.
 
 ## iref and park (from the block's first cut)
