@@ -1,8 +1,8 @@
 # Design failures
 
-Each failure met while building stage 1, with its cause and fix. All on the schematic view.
+Each failure met while building the front end, with its cause and fix. All on the schematic view.
 
-## vcr and the replica bias
+## vcr and the replica bias (first circuit)
 
 - **Input noise 61 pA at tt (limit 30).** Cause: the reference's own 1/f noise (its 2u/4u diode
   and 4u/4u mirror) reaches E1 through the replica sink Mrs, which copies vbn: the three devices
@@ -26,6 +26,44 @@ Each failure met while building stage 1, with its cause and fix. All on the sche
 - **THD at 3.0 V and 70 C (1.19 % tt, 1.46 % ss).** Cause: the optimum bias there is 1.3 to 2 times
   the one at the locked corners (doc/budget.md). Three attempts with a larger Mrs (2.25u, 2.75u,
   3.5u) each broke the locked slow corner; pending.
+
+## vcr with the tap (second review, S2 and S3)
+
+Design runs on the schematic, 2026-12-25, with the sign-off benches on trial netlists of vcr, ota
+and iref. The guards were opened in those scratch runs while the guard that follows the point was
+being built; every figure kept below was rerun with the committed benches.
+
+- **THD 0.84 to 1.03 % with a stiff tap and K restored** (f = 0.6, pair 5u/40u, tap 60 kOhm, no
+  trim), against 0.05 to 0.37 % for a 300 kOhm tap on the first circuit's pair, whose span missed
+  by far (Zt(Vc = 0) 352 to 498 kOhm). Cause: not the tap but M2's overdrive at 500 kOhm, which
+  the span fixes at 0.6 to 0.9 V whatever f is. There M2's square term is about 9 % larger than
+  M1's (pair-only DC sweeps), a residual of -0.075/V that no replica bias removes. Fix: the
+  replica senses 5 % more swing than the pair (Ra2 between s and t), which grows M1's square term
+  by 10 %: THD 0.054 % at tt against 0.405 % at 3 % and 0.560 % at 10 % (pair 4u/40u).
+- **Zt(Vc = 0) 272 kOhm at ss, 3.0 V, 70 C with the trimmed 4u/40u pair.** Cause: the same span
+  limit as the first circuit (the tap changes the product K f, not the ratio). Fix: pair 6u/40u,
+  replica bias Mrs 5u/20u (a larger delta lowers Zt(0) most where the reference runs hottest), the
+  tap at f = 0.45 and 40 kOhm: 235 kOhm.
+- **THD 1.06 to 3.02 % at ff, -20 C** with the pair at 5u to 5.3u and f = 0.5 to 0.6. Cause: M2's
+  crest. The reference runs 1.2x hot at ff with rhigh at bcs, so delta is largest where K is
+  strong and M2 has least overdrive. Fix: f = 0.45, which keeps the crest across the pair at
+  0.26 V; THD 0.54 % there.
+- **Input noise 30.8 to 33.6 pA** (f = 0.6, pair 5u/40u). Causes: the OTA's 1/f noise divided by
+  f (18 pA), the reference's path onto E1 grown with K f (18.7 pA), and the tap's 1u-wide rhigh,
+  whose 1/f noise follows its current (8.3 pA). Fix: OTA input pair 160u/12u (4x the area), the
+  reference's devices at 4x their area (64x the 2u/4u unit), the tap's resistors 4u wide: 23.5 to
+  27.2 pA over the crossings.
+- **The zt bench lost regulation at ss, 3.0 V, -20 C** with a 36 kOhm tap: at Vc = VDD and 0.8 uA
+  the tap draws 16 uA from vout, more than the OTA's 24-finger sink gives at slow (13 uA). Fix:
+  the sink (M7) at 40 uA at tt and the tap at 40 kOhm.
+- **The startup bench's 1 us supply ramp stopped on 'timestep too small'** at tt and slow once
+  the reference's devices were 4x larger, on the old park (trouble at xiref.xcst.1, then at vdd
+  with an ideal capacitor in place of the MIM). A 5 ns step ceiling or trapezoidal integration
+  let it run. With the new park (below) the run completes at all 27 points with the default
+  settings, so the cause is taken to be the old park's pumped nodes (S6).
+- **Wake-up 14.5 us at ss, 3.0 V, -20 C** (9.7 us in the first circuit). Cause: the larger
+  reference starts more slowly (vbn within 1 % 9.6 us after pd falls at worst, against 2.7 us), and
+  vout follows vbn through Ib and delta. Not changed: it leaves 5.5 us to the row.
 
 ## iref and park (from the block's first cut)
 
