@@ -1,50 +1,177 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, and checked here by the shortest
-simulation that shows each. Entered where the case held for the plan. Figures are from the
-schematic view, 2026-12-25.
+The plan of the front end was reviewed twice before it was built on: once as first written
+(findings R1 to R12, with one case found later, C1), and once after the first circuit had been
+run across the specification's range (S1 to S6 from simulation, T1 to T5 from reading the revised
+plan). This table keeps every finding, its failing case, its severity, what was done and the test
+or run that shows it.
 
-Case 1: the pair cannot tune down to 250 kOhm at 3.0 V and 70 C
-----------------------------------------------------------------
+Figures are from the schematic view. "Grid" is the run of ``make pvt`` that wrote
+``doc/pvt.md`` (commit bca135d, 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}).
+"Recorded" is ``make recorded`` on the same tree, which applies a deliberate test bug from
+``tests/cases/`` to a copy of the project. "Crossings" are the 12 points {tt, ss, ff} x
+{3.0, 3.6 V} x {-20, 70 C}, which the sign-off checks as rows of their own. Severity: high means
+a binding row fails or a check passes a broken circuit; medium means a figure is wrong or
+missing at some point; low means a margin or a figure of record.
 
-The locked corners pair 70 C only with 3.6 V. At 3.0 V (VCM = 2.7 V) and 70 C the overdrive of
-the triode device at Vc = 0 is smallest, and Zt(Vc = 0) is largest.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 30 30
 
-Simulated with the zt bench at 3.0 V and 70 C for each process (the project's own row
-``zt_span_low_3v0_70c`` in signoff/dalvane.toml): 270.5 kOhm at ss and 250.6 kOhm at tt, against
-at most 250; 230.2 kOhm at ff. The case held for ss and tt (not for ff, where the replica's larger
-bias lowers Zt(0)). THD at 500 kOhm there (row ``thd_3v0_70c``): 1.46 % at ss and 1.19 % at tt,
-against at most 1 %; 0.84 % at ff.
-
-A low-end section, as the case suggests (a triode device M2b on a shifted copy of Vc, on only near
-Vc = 0), met the span there (232 kOhm with 3u/40u) without moving THD at 500 kOhm, but its square
-term is not cancelled: the function row at Vc = 0 rose to 1.02 % at tt. It was taken out. Both
-rows stay on the pending list with their figures (docs/failures.md, docs/budget.md).
-
-Widening the pair and replica (K up 10 and 15 %) with the replica bias moved over 1.25u to 2u
-met the span there only where THD at the locked slow corner rose to 1.1 to 2.4 % (docs/budget.md,
-K window): no K with one replica bias serves both, as the case says.
-
-State: still open, and listed.
-
-Findings S4, S5 and T3: guards that follow the point, ready checked per window
--------------------------------------------------------------------------------
-
-The guards of the front-end benches no longer take a design current from a table keyed to the
-locked corners. Each run measures the reference's unit current with a probe and the resistance of
-an rhigh sample, and checks the unit current against a design value computed from that sample
-and the temperature, and the supply current against the design ratio times the unit current.
-The ready state is checked per window: rdy high at every DC point that a figure uses and through
-every active window, low with pd high in parked windows, and rising within 20 us of each wake and
-staying high. The startup bench checks its forced operating point against the same design value.
-doc/benches.md describes the guards and gives the calibration at the 27 points of the grid.
-
-Shown by the benches at the 12 crossings and the three corners, where every figure is printed
-except at ss, 3.6 V, -20 C (the ready guard refuses every front-end figure there, because the
-front end never leaves park), and loop at ss, 3.0 V, 70 C (the Vc search cannot reach 250 kOhm,
-Zt(0) being 270 kOhm). The recorded run on ``tests/cases/park_held_not_ready.patch`` holds the
-detector not ready at tt: zt, thd, wake, loop, noise, psrr and func print no figure
-(``make recorded``).
-
-State: fixed in the benches; the S1 failure itself stays open.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Square terms do not cancel through bulk charge: THD 3 to 8 % at 500 kOhm.
+     - high
+     - Replica Mr's wells on iin, so E1 carries the (n - 1)V term; M1 and M2 on their sources.
+     - thd at every corner and crossing (grid: 0.08 to 0.54 %). Planted fault
+       ``mr_well_on_source`` (Mr's wells on their own source side s): 4.08 % at tt, 3.6 to 4.7 %
+       at the tt crossings (recorded); the sign-off checks that it fails the thd row at every
+       corner.
+   * - R2
+     - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
+     - high
+     - VCM = VDD - 0.3 V. Since the second review: the tap gives the pair 0.45 of the swing, so
+       the crest across it is 0.26 V, and K is set by the span alone (pair 6u/40u).
+     - zt and thd at every corner and crossing; ``make kwindow`` (K 5.43 / 6.33 / 4.75 uA/V^2 at
+       tt / slow / fast).
+   * - R3
+     - g1 slow and starting on the wrong side: 6 to 30 us after release.
+     - medium
+     - Mcl holds g1 at vss and Msw opens the replica while not ready, so Mr lifts g1 from below.
+     - wake at every corner and crossing prints g1_settle_us (8.3 / 9.2 / 8.3 us) beside the
+       wake-up (12.0 / 14.5 / 9.6 us at tt / slow / fast).
+   * - R4
+     - No release signal for the park switches: iin floats, vout runs 0.9 V off.
+     - high
+     - Ready detector in park; the one rdy edge releases switches, OTA hold and g1.
+     - wake and func (two wakes) at every corner and crossing: wake-up at most 14.5 us, function
+       error at most 0.12 % over the grid.
+   * - R5
+     - Wake-up took its final value from its own run.
+     - medium
+     - Final value from the DC point; run to t0 + 60 us; a tail straying over 0.5 % gives no
+       figure.
+     - tcltest cases settle-2.1 to 2.3 (tests/meas/settle.test): a creeping tail and a tail
+       settled elsewhere are refused.
+   * - R6
+     - The guard and the start-up figure passed a dead or stuck reference.
+     - high
+     - Every DC point checks the reference's unit current against a design value computed at the
+       point, and the supply against the design ratio times that current; startup checks its
+       forced point the same way.
+     - startup at every corner and crossing (min_pct 99.99 to 100 over the grid). Planted fault
+       ``startup_cut``: min_pct 1.1e-6 / 3.9e-7 / 2.4e-5 % at tt / slow / fast (recorded).
+   * - R7
+     - A search could measure at the wrong Zt.
+     - medium
+     - Carried values reset before each measure; no figure more than 0.5 % from target; every
+       bench prints the Zt it reached.
+     - Recorded run with a 1 MOhm target (``thd_target_out_of_range.patch``): no thd_pct at tt
+       or its crossings.
+   * - R8
+     - Photodiode cathode unnamed; 1 V on the supply injects 63 nA through 10 pF.
+     - medium
+     - The bench photodiode's cathode on a quiet bias; psrr drives vdd alone.
+     - psrr at every corner and crossing (55.6 to 67.3 dB over the grid); README, notes for
+       users. The datasheet's note waits for the datasheet.
+   * - R9
+     - Wake budget over 20 us with g1 in series.
+     - medium
+     - Cf = 3.5 pF; OTA GBW near 3 MHz.
+     - wake and loop at every corner and crossing (phase margin 74.5 to 81.0 deg over the grid).
+   * - R10
+     - Noise split wrong: the OTA line and the reference's path onto E1.
+     - high
+     - OTA input pair 160u/12u; the reference's devices at 64x the unit's area; the tap's
+       resistors 4u wide.
+     - noise at every corner and crossing with its split by block (23.5 to 27.2 pA over the
+       grid; doc/budget.md).
+   * - R11
+     - Power-down current read the turn-off charge.
+     - low
+     - Parked for 100 us, mean over the last 20 us.
+     - supply at fast: 0.47 nA.
+   * - R12
+     - K's corner spread too narrow in the plan.
+     - medium
+     - K and |Vtp| measured on one pair device before sizing.
+     - ``make kwindow``.
+   * - C1
+     - Zt(Vc = 0) 270.5 kOhm at ss, 3.0 V, 70 C, a pairing that the locked corners leave out.
+     - high
+     - Taken into S3.
+     - zt_span_low_crossings.
+   * - S1
+     - ss, 3.6 V, -20 C never leaves park: the detector's pull-up outruns its sink.
+     - high
+     - Ratio detector: a copy of pg at a third of a copy of vbn, so VDD does not enter the
+       decision (doc/blocks/park.md).
+     - wake and func at every corner and crossing; all 27 grid points print (rdy 1.9 to 4.2 us
+       after pd falls).
+   * - S2
+     - THD over 1 % away from the locked pairings (1.38 % at tt, -20 C; 1.46 % at ss, 3.0 V,
+       70 C).
+     - high
+     - The structural option: the tap (f = 0.45) removes M2's crest saturation, and the replica
+       sees 5 % more swing than the pair, which matches M1's square term to M2's at M2's
+       overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
+       reference.
+     - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
+       least margin); grid: 0.08 to 0.54 %.
+   * - S3
+     - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
+     - high
+     - Pair 6u/40u, Mrs 5u/20u, tap of 40 kOhm.
+     - zt_span_low_crossings; grid: 150.1 to 235.4 kOhm.
+   * - S4
+     - Benches gave no figure at a third of the crossings: guards keyed to the locked corners.
+     - medium
+     - Guards follow the point (unit probe and resistor sample in the same run; doc/benches.md).
+     - Every bench prints at all 27 grid points (doc/pvt.md).
+   * - S5
+     - A parked front end read as Zt = -1.0 kOhm.
+     - medium
+     - Ready checked per window: high at every DC point and active window, low in parked
+       windows, rising within 20 us of each wake.
+     - Recorded run ``park_held_not_ready.patch``: zt, thd, wake, loop, noise, psrr and func
+       print no figure at tt and its crossings, each naming the ready guard.
+   * - S6
+     - Transients stopped on 'timestep too small' at the park edge and on the supply ramp.
+     - medium
+     - Traced to park: nodes between stacked devices floated and were pumped beyond the rails
+       (-12 V on the ramp). Each stack became one device, and Cr holds rdy inside the rails.
+       No deck carries an integration workaround.
+     - supply, func and startup complete at all 27 grid points with the default integrator
+       (doc/failures.md).
+   * - T1
+     - A difference of two currents for the replica bias multiplies the E1 path's noise at cold.
+     - medium
+     - Not built: the tap made a bias with a designed coefficient unnecessary.
+     - input_noise_crossings.
+   * - T2
+     - No sketched generator gives the needed coefficient with a bounded spread at cold.
+     - medium
+     - Not built, as T1; the structural option was costed by hand and by design runs before it
+       was built (doc/budget.md, doc/failures.md).
+     - thd_crossings.
+   * - T3
+     - A blanket "rdy high" check kills the power-down row.
+     - medium
+     - Ready checked per window (S5); the supply bench expects rdy low in its parked window.
+     - supply_powerdown met at fast (0.47 nA).
+   * - T4
+     - Crossing rows would carry the typical-only supply row to ff, 70 C (71 uA by design).
+     - low
+     - Supply rows keep their points; the crossings are recorded without a limit.
+     - doc/pvt.md (active 23.8 to 96.6 uA over the grid; 45.5 uA at tt against 60).
+   * - T5
+     - A second self-biased loop escapes the start-up check and the ready gate.
+     - medium
+     - Not applicable: no second loop was built. The ready decision compares two copies of the
+       one reference.
+     - reference_startup_crossings.

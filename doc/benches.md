@@ -89,25 +89,11 @@ the temperature T, both read in the same run (`benches/lib/point.ctl`):
     Iunit,design = 1.906 uA x (65.2 kOhm / R)^1.6 x (T / 300.15 K)^0.7
 
 The exponent of R is the reference's measured dependence on rhigh at tt (doc/blocks/iref.md). The
-constant and the exponent of T were fitted once at tt, 3.3 V, over -20, 27 and 70 C. The ratio of
-the probe's current to this design value, from the zt bench at the 27 points of the grid:
-
-| process | supply | -20 C | 27 C | 70 C |
-|---|---|---|---|---|
-| tt | 3.0 V | 1.003 | 0.988 | 1.008 |
-| tt | 3.3 V | 1.017 | 1.000 | 1.019 |
-| tt | 3.6 V | 1.039 | 1.019 | 1.036 |
-| ss | 3.0 V | 1.032 | 1.013 | 1.028 |
-| ss | 3.3 V | 1.047 | 1.026 | 1.040 |
-| ss | 3.6 V | 1.071 | 1.047 | 1.058 |
-| ff | 3.0 V | 0.976 | 0.967 | 0.994 |
-| ff | 3.3 V | 0.989 | 0.978 | 1.004 |
-| ff | 3.6 V | 1.008 | 0.994 | 1.018 |
-
-ss runs with rhigh and MIM at wcs, ff at bcs. The spread, 0.97 to 1.07, sits well inside the
-guard's 0.5x..2x window. The ratio of supply current to unit current at the same points lies
-between 17.5 and 21.3, the highest at ss, 3.3 V, -20 C (`doc/pvt.md` lists both ratios when zt
-is among the benches run).
+constant and the exponent of T were fitted once at tt, 3.3 V, over -20, 27 and 70 C, on the
+reference of the first circuit (devices at 16x the unit's area). On the reference as it stands
+(64x) the probe's current over this design value lies between 0.93 and 1.03 at the 27 points of
+the grid, and the supply current over the unit current between 18.6 and 23.3 (doc/pvt.md lists
+both for every point); both sit well inside the guards' 0.5x..2x windows.
 
 ### Vc search
 

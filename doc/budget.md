@@ -1,129 +1,110 @@
-# Error budget and K window
+# Error budget
 
-The plan's targets (shared architecture.md, "Budgets") beside the simulated figures. Every figure
-here is from the schematic view (junction areas, estimated wire loads). "Sign-off run" is the run
-named in README.md (2026-12-25, commit 429184c). "Design run" is a run of the same decks on the
-same netlists, on 2026-12-25, with one device changed as stated, made while sizing; such runs are
-recorded here and are not part of CI.
-
-## K window (R2, R12)
-
-Measured first on one pair device (benches/kwindow.sp, `make kwindow`): sg13_hv_pmos 2u/40u, body
-on its source, source at VCM, 20 mV across it, a line fit of I/V over VSG = 1.2..2.0 V.
-
-| corner | K (uA/V^2) | vs tt | \|Vtp\| (V) | fall of I/V at VSG = VCM |
-|---|---|---|---|---|
-| tt | 1.870 | 1 | 0.615 | 10.5 % |
-| slow | 2.187 | 1.17 | 0.727 | 8.8 % |
-| fast | 1.632 | 0.87 | 0.499 | 12.0 % |
-
-The kit's spread is narrower than the plan's estimate (1.27x and 0.83x) and the thresholds are
-lower (plan: 0.84 / 0.70 / 0.57 V).
-
-With the replica biased as built, E1 carries an overdrive delta of a few hundred mV besides |Vtp|
-(Mr's four units share about 350 nA at tt), so Zt(Vc = 0) = 1/[K(VCM - |Vtp| + delta)] sits well
-under the plan's estimate. The three bounds on K, scaled from the sign-off run's figures at the
-built K (Zt(0) goes as 1/K at fixed delta, Zt(VDD) as 1/sqrt(K), as in the plan):
-
-- span low end, Zt(0) <= 250 kOhm: K >= K_built x Zt(0)/250 k: tt 1.58, slow 1.93 (1.65 in tt
-  terms), fast 1.30 (1.49 in tt terms) uA/V^2, so K_tt >= 1.65.
-- span high end, Zt(VDD) >= 500 kOhm: K <= K_built x (Zt(VDD)/500 k)^2: tt 2.60, slow 2.87 (2.45
-  in tt terms), fast 2.13 (2.44 in tt terms), so K_tt <= 2.44.
-- linearity at 500 kOhm: the plan's hand bound (M2's triode edge >= 0.51 V at slow) would cap K_tt
-  at 2.05. As built, M2's edge at slow is (VSG,c - |Vtp|)/n = (2.7 - 1.275 - 0.727)/1.55 = 0.45 V,
-  inside the 0.6 V crest, and the thd bench still reads 0.95 %: the crest's saturation is partly
-  offset by E1's own curvature. This bound was not swept in K at this stage.
-
-Window by the span rows at the locked corners: 1.65 <= K_tt <= 2.44 uA/V^2; built: 1.87. The
-project's own row at 3.0 V and 70 C needs Zt(0) <= 250 kOhm at ss, where the sign-off run reads
-270.5 kOhm: K_tt >= 2.02 by the same scaling, which the span-high bound allows. THD closes it.
-Design runs with the pair and the replica units widened (same L, K up 10 and 15 %) and the
-replica bias Mrs moved with them (THD in %, Zt(0) at ss 3.0 V 70 C in kOhm):
-
-| pair W | Mrs W | THD tt | THD slow | THD fast | Zt(0) ss 3.0 V 70 C |
-|---|---|---|---|---|---|
-| 2u (built) | 1.75u | 0.900 | 0.946 | 0.839 | 270.5 |
-| 2.2u | 1.25u | 0.838 | 1.111 | 0.848 | 256.3 |
-| 2.2u | 1.5u | 0.932 | 1.302 | 1.122 | 252.3 |
-| 2.2u | 1.93u | 1.305 | 1.709 | 1.906 | 246.5 |
-| 2.3u | 2.0u | 1.906 | 2.360 | 2.871 | 236.2 |
-
-The larger K needs less of M2's overdrive for 500 kOhm, so M2 saturates earlier in the crest (H3
-rises at every corner); a lower Ib gives back the headroom but raises Zt(0) again. No K with one
-replica bias meets the span at ss 3.0 V 70 C and THD at the slow corner together: the window is
-closed there, as the second review's case 1 says (pending).
-
-## Linearity (THD <= 1 % every corner and sample; 0.3 % stretch)
-
-| share | plan | simulated |
-|---|---|---|
-| total, tt / slow / fast | <= 1.0 % (0.3 % stretch) | 0.90 / 0.95 / 0.84 % (sign-off run); H2 0.60 / 0.27 / 0.20, H3 0.56 / 0.78 / 0.75 % |
-| M2 at the crest | 0.4 % | not separated |
-| bulk-charge residue after the replica | 0.25 % | not separated; with Mr's well on vout instead of iin: 8.97 % at tt (recorded run, R1) |
-| K1 vs K2 and the replica (mismatch) | 0.2 % | 30 samples at tt: 0.866 to 0.938 %, so about +-0.04 % around 0.90 % |
-| E1 tracking | 0.1 % | not separated |
-| OTA (loop gain >= 60 dB at 1 kHz) | 0.05 % | loop gain at 1 kHz about 70 dB (doc/blocks/ota.md, scratch run with an ideal bias) |
-
-The replica's bias Ib (Mrs, a copy of the reference) sets delta and with it the balance of the
-square terms; the THD at 500 kOhm has a sharp optimum in Ib, and the optimum moves with the
-corner. The beta multiplier's current moves 0.54x (slow) and 2.08x (fast), which follows the
-optimum at the locked corners; Mrs = 1.75u/20u balances them. Design runs (Mrs width, THD in %):
-
-| Mrs W | tt | slow | fast | tt 3.0 V 70 C | ss 3.0 V 70 C |
-|---|---|---|---|---|---|
-| 1.6u | 0.953 | 0.941 | 0.846 | | |
-| 1.75u (built) | 0.900 | 0.946 | 0.839 | 1.193 | 1.456 |
-| 2u | 0.863 | 0.999 | 0.967 | | |
-| 2.25u | 0.899 | 1.098 | | 0.942 | 1.351 |
-| 2.75u | 1.158 | 1.381 | | 0.820 | 1.187 |
-| 3.5u | 1.829 | 1.924 | | 1.128 | 0.930 |
-
-At ss and 3.0 V the optimum lies near 1.75u at -20 C and near 3.5u at 70 C: the bias would have to
-rise about 3.4 times from -20 C to 70 C where the reference gives 1.72 times. No single Mrs meets
-the project's row thd_3v0_70c together with the locked slow corner; those three attempts (2.25u,
-2.75u, 3.5u) are recorded above, and the row stays pending. A bias with a stronger temperature
-coefficient for Mrs is the next attempt.
-
-## Noise (<= 30 pA rms, 0.5 Hz..1 kHz, 500 kOhm)
-
-| share | plan (pA rms) | simulated, tt (pA rms) |
-|---|---|---|
-| floor, 4kT/R of 500 kOhm | 5.8 | (inside the pair's share) |
-| pair, thermal and 1/f | 6 + 10 | M1 10.7, M2 9.7 (vcr block in all 16.6, with the replica sink Mrs 7.5) |
-| OTA en/R | 15 | 11.3 |
-| E1 path with the reference's vbn noise | 12 | reference block 14.5 (its diode M1 9.6), of which rhigh 3.3 |
-| switches | 3 | park 0.0006 |
-| total | 23 | 24.6 (slow 24.1, fast 26.1) |
-
-From the noise bench's split (meas/noise_split.tcl), sign-off run. The first cut of the reference
-(2u/4u diode, 4u/4u mirror) put 61 pA at the input through the E1 path (doc/failures.md).
-
-## Wake-up (<= 20 us, 500 kOhm, 1 uA, to 1 %)
-
-| share | plan | simulated (tt / slow / fast) |
-|---|---|---|
-| reference start (vbn within 1 %) | 3 us | 2.08 / 2.68 / 0.71 us (startup bench, t_pd_us) |
-| ready detector and OTA slew | 2 us | rdy at 0.97 / 1.04 / 0.90 us after pd falls (t_rdy_us) |
-| g1 and the loop, 4.6 R Cf_eff | 1.5 + 9.4 us | the rest |
-| total | <= 16 us with 4 us margin | 9.8 / 9.6 / 9.2 us (wake bench) |
-
-## Stability (PM >= 55 deg at 250 kOhm, 10 pF)
-
-PM 75.0 / 77.5 / 72.1 deg, crossover 0.80 / 0.56 / 1.21 MHz, gain margin 31.3 / 31.8 / 30.6 dB
-(loop bench; plan: >= 60 deg at tt, >= 57 worst, crossover near 0.65 MHz).
-
-## Supply
-
-| share | plan (uA) | simulated |
-|---|---|---|
-| reference and ready detector | 4 + 0.5 | about 4 (doc/blocks/iref.md, park.md) |
-| OTA | 4 + 8 + 25 | about 30 (tail 8, sink 24 at a 1.9 uA unit) |
-| replica | (in 0.5) | 0.35 |
-| total active at tt | 42 (limit 60) | 34.1 (supply bench) |
-| power-down at fast | 20 nA target (limit 100) | 0.28 nA (supply bench) |
+The budgets below set the sizes of the front end. Every simulated figure here is from the schematic
+view (junction areas and estimated wire loads). "Grid run" is the run of `make pvt` that wrote
+`doc/pvt.md` (commit bca135d, all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C},
+ss with rhigh and MIM at wcs, ff at bcs). "Design run" is a run of the same benches on trial
+netlists while sizing, recorded here and in `doc/failures.md`, and not part of CI. The three locked
+corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C).
 
 ## Tuning span
 
-Zt(Vc = 0): 210.6 / 220.5 / 198.9 kOhm (limit <= 250); Zt(Vc = VDD): 589.9 / 572.1 / 571.1 kOhm
-(limit >= 500); Vc for 500 kOhm: 1.65 / 1.27 / 2.10 V; for 250 kOhm: 0.54 / 0.33 / 0.86 V (zt
-bench, sign-off run).
+The pair conducts Gpair = K(VSG,c - |Vtp| + delta) between iin and the tap t, and the tap gives it
+the fraction f = 0.45 of the output swing, so that
+
+    Zt = 1/(f Gpair) + Ra,    Ra = Ra1 + Ra2 = 22 kOhm
+
+K and |Vtp| of one pair device (6u/40u), from `make kwindow` (a line fit of the conductance at
+20 mV over VSG = 1.2 to 2.0 V):
+
+| corner | K (uA/V^2) | \|Vtp\| (V) | fall of the conductance at VSG = VCM |
+|---|---|---|---|
+| tt | 5.43 | 0.612 | 10.6 % |
+| slow | 6.33 | 0.726 | 8.9 % |
+| fast | 4.75 | 0.495 | 12.1 % |
+
+The low end is set where K and VCM are least, at ss, 3.0 V, 70 C. The grid run gives Zt(Vc = 0)
+from 150.1 to 235.4 kOhm (the latter at ss, 3.0 V, 70 C; limit 250) and Zt(Vc = VDD) from 580.1
+(ff, 3.0 V, -20 C) to 720.2 kOhm (limit 500). A larger replica bias (delta) lowers Zt(0) most where
+the reference runs hottest, and raises Zt(VDD) at cold, where the reference runs least: Mrs at
+5u/20u uses this. The first circuit missed the low end at ss, 3.0 V, 70 C by 8 % (270.5 kOhm).
+
+## Linearity
+
+THD at 500 kOhm must stay under 1 % at every point and in every mismatch sample (stretch 0.3 % at
+tt). Two effects set it:
+
+- M2's crest. M2 leaves triode at V = (VSG,c - |Vtp|)/n. Because Zt scales as 1/(K f) at both ends
+  of the span, M2's overdrive at 500 kOhm is about half its overdrive at Vc = 0, 0.6 to 0.9 V over
+  the range, whatever f is. With f = 1 the 0.6 V crest crossed the triode edge at cold, strong
+  points (H3 0.75 % at the first circuit's fast corner). At f = 0.45 the pair sees at most 0.26 V.
+- The square terms. The cancellation assumes that M1's and M2's square terms are equal. In this kit
+  they are not at M2's overdrive: pair-only DC sweeps (design runs) gave M2's V^2 coefficient 9 %
+  larger than M1's at the overdrive of 500 kOhm and 7 % smaller at twice that overdrive. The
+  residual, -0.075/V of the linear term, gives H2 near 0.7 % at a 0.35 V crest, and no replica bias
+  removes it, because M1's square term falls only slowly as Ib rises.
+
+The replica's source is therefore taken at s, a fraction kappa = Ra2/Rb = 0.05 further down the
+tap than the pair's drains. A replica that sees (1 + kappa) V sets VSG,1 = |Vt0| + delta +
+n(1 + kappa)V, so M1 carries K[delta V + n(1/2 + kappa)V^2]: its square term grows by 2 kappa,
+which matches M2's excess at the overdrive of 500 kOhm. The trim is a ratio of two rhigh
+resistors. What it does not follow is the change of M2's excess with overdrive over process and
+temperature. Design runs at tt, pair 4u/40u, f = 0.6: THD 0.405 % at kappa = 0.03, 0.054 % at 0.06,
+0.560 % at 0.10.
+
+| figure | simulated |
+|---|---|
+| THD, grid run, every point | 0.080 % (tt, 3.0 V, -20 C) to 0.540 % (ff, 3.0 V, -20 C) |
+| THD at tt / slow / fast, grid run | 0.198 / 0.091 / 0.179 % (H2 0.194 / 0.087 / 0.113, H3 0.039 / 0.028 / 0.136) |
+| THD with the replica's wells on s (planted fault), tt crossings | 3.6 to 4.7 % (`make recorded`) |
+
+At ff and -20 C the reference runs 1.2 times its tt value (rhigh at bcs), so delta is largest where
+M2 has least overdrive: that point keeps the least margin, and has its own mismatch row.
+
+## Noise (at most 30 pA rms, 0.5 Hz to 1 kHz, 500 kOhm)
+
+The noise is 1/f noise almost throughout: the thermal floor of 500 kOhm is 5.8 pA rms. The tap
+costs noise in two ways. The OTA's input noise reaches the input multiplied by 1/f, and the tap's
+rhigh carries 1/f noise in proportion to its current. The split below is from the noise bench's
+post (meas/noise_split.tcl), input-referred, grid run.
+
+| block | tt | slow | fast | what sets it |
+|---|---|---|---|---|
+| OTA | 15.0 | 14.4 | 16.1 | input pair 160u/12u, mirror 40u/10u; multiplied by 1/f = 2.2 |
+| vcr | 14.4 | 13.8 | 15.3 | M1 and M2 (8.7 and 7.8 pA at tt), the tap's resistors at 4u wide |
+| iref | 13.5 | 12.7 | 15.5 | the reference's noise on vbn, which reaches E1 through Mrs; devices at 64x the unit's area |
+| park, bench | 0.5 | 0.5 | 0.5 | |
+| total | 24.8 | 23.6 | 27.0 | |
+
+Of the totals, the rhigh resistors (the reference's R1, the OTA's Rz and the tap) give 6.6 / 6.0 /
+8.0 pA. Over the grid the total lies between 23.5 and 27.2 pA (ff, 3.0 V, 70 C).
+
+## Wake-up (at most 20 us, 500 kOhm, 1 uA, to 1 %)
+
+| share | tt | slow | fast | source |
+|---|---|---|---|---|
+| rdy after pd falls | 2.92 | 3.25 | 2.63 us | wake bench (t_rdy_us) |
+| vbn within 1 % of final after pd falls | 6.05 | 9.15 | 6.54 us | startup bench (t_pd_us) |
+| total, vout within 1 % | 11.96 | 14.46 | 9.65 us | wake bench |
+
+The loop settles with about 4.6 Zt Cf (3.5 pF, 3.85 pF at wcs), and vout follows the reference's
+last percent through Ib and delta, so the larger reference (noise) costs about 3 us of wake-up
+against the first circuit. Over the grid the wake-up lies between 9.3 and 14.5 us.
+
+## Stability (at least 55 deg at 250 kOhm with 10 pF)
+
+Phase margin 77.7 / 80.5 / 74.7 deg, crossover 557 / 402 / 806 kHz, gain margin 19.2 dB at tt
+(loop bench, grid run); over the grid 74.5 to 81.0 deg. The tap adds no pole of its own: Cf spans
+the whole network, and the tap's Thevenin resistance (10 kOhm) is small against the pair.
+
+## Supply
+
+| figure | simulated | limit |
+|---|---|---|
+| active at tt | 45.5 uA | 60 uA |
+| power-down at fast | 0.47 nA | 100 nA |
+
+The OTA's output stage takes most of it: M7 sinks 40 uA at tt (22 uA at slow), because it also
+carries the tap's current, up to 15 uA at the 0.6 V crest. At the crossings the active current
+ranges from 23.8 uA (ss, 3.0 V, -20 C) to 96.6 uA (ff, 3.6 V, 70 C) by design; the specification
+sets the supply row at tt only (doc/pvt.md records every point).

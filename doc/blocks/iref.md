@@ -9,10 +9,10 @@ are from the schematic with its wire loads.
 
 | device | size | why |
 |---|---|---|
-| M1 | hv NMOS 8u/16u, diode on vbn | the W/L of the 2u/4u unit that users copy, at 16x its area: its 1/f noise reaches E1 through the replica sink (R10) |
-| M2a..d | 4 x hv NMOS 8u/16u, separate instances | the wide side, ratio 4; sources on R1 |
+| M1 | hv NMOS 16u/32u, diode on vbn | the W/L of the 2u/4u unit that users copy, at 64x its area: its 1/f noise reaches E1 through the replica sink |
+| M2a..d | 4 x hv NMOS 16u/32u, separate instances | the wide side, ratio 4; sources on R1 |
 | R1 | rhigh 1u x 44u (about 61 kOhm) | sets 1.9 uA a 2u/4u unit at tt |
-| M3, M4 | hv PMOS 16u/16u | mirror, M3 the diode on pg; VSG about 1.0 V; 256 um2 each for 1/f noise |
+| M3, M4 | hv PMOS 32u/32u | mirror, M3 the diode on pg; VSG about 1.0 V; 1024 um2 each for 1/f noise |
 | Mpn | hv NMOS 1u/0.45u, gate pd | pulls vbn to vss in power-down |
 | Mpp | hv PMOS 1u/0.45u, gate pdb | pulls pg to vdd in power-down |
 | Ms | hv NMOS 0.5u/20u, gate st | start-up injector: about 3 uA out of pg while st is high |
@@ -23,26 +23,30 @@ are from the schematic with its wire loads.
 
 Wire loads (lvs_ignore=open): vdd 8 fF, pd 2, pdb 4, vbn 8, pg 6, ns 4, st 2, sx 1.
 
-Contract for users: an sg13_hv_nmos of w=2u l=4u ng=1, source vss, gate vbn, carries 1.91 uA at tt
-with its drain at vdd (1.03 at slow, 3.96 at fast).
+Contract for users: an sg13_hv_nmos of w=2u l=4u ng=1, source vss, gate vbn, carries 1.83 uA at tt
+with its drain at vdd (0.99 at slow, 3.82 at fast).
 
 ## Measured
 
-The first four rows are from the startup bench in the sign-off run named in README.md (devices
-as above). The rows marked 'first cut' were measured on the first cut (2u/4u diode and wide side,
-4u/4u mirror, R1 47.6u) and were not rerun after the devices were enlarged.
+The first five rows are from the startup bench in the grid run of `make pvt` (doc/pvt.md, commit
+bca135d, devices as above). The rows marked 'first cut' were measured on the first cut (2u/4u
+diode and wide side, 4u/4u mirror, R1 47.6u) and were not rerun after the devices were enlarged.
 
 | figure | tt | slow | fast | deck |
 |---|---|---|---|---|
-| unit current, forced op (iref_ua) | 1.906 uA | 1.030 uA | 3.958 uA | benches/startup.sp |
-| min_pct (three starts vs forced op) | 100 | 100 | 100 | benches/startup.sp (signoff sim) |
+| unit current, forced op (iref_ua) | 1.833 uA | 0.988 uA | 3.816 uA | benches/startup.sp |
+| min_pct (three starts vs forced op) | 99.999 | 100 | 99.993 | benches/startup.sp |
 | start-up device current at end (istartup_na) | 4.4e-7 nA | 9.4e-10 nA | 3.5e-5 nA | benches/startup.sp |
-| vbn within 1% after pd falls (t_pd_us) | 2.08 us | 2.68 us | 0.71 us | benches/startup.sp |
-| vbn within 1% from the start of a 1 us ramp (t_up_us) | 2.79 us | 2.81 us | 3.53 us | benches/startup.sp |
+| vbn within 1% after pd falls (t_pd_us) | 6.05 us | 9.15 us | 6.54 us | benches/startup.sp |
+| vbn within 1% from the start of a 1 us ramp (t_up_us) | 10.67 us | 4.91 us | 12.14 us | benches/startup.sp |
 | peak unit current after pd falls / final (first cut) | 2.3x | 3.2x | 1.5x | scratch trc.sp, 12 loads |
 | iref + park supply, active, no loads (first cut) | 4.07 uA | 2.34 uA | 7.99 uA | scratch act.sp, mean 25..30 us |
 | iref + park supply, power-down (first cut) | 1.9 pA | 0.03 pA | 0.11 nA | scratch act.sp, mean 5..10 us |
 | unit current vs supply at tt (first cut) | -1.7% at 3.0 V, +4.0% at 3.6 V | | | scratch opc.sp |
+
+Over the 27 points of the grid min_pct lies between 99.99 and 100 %, and t_pd_us between 2.0 and
+9.6 us. The devices at 64x the unit's area start about three times more slowly than at 16x
+(t_pd_us 2.1 / 2.7 / 0.7 us then).
 
 Corner spread of the current, from scratch op points (tt models unless named): -20 C 0.76x, 70 C
 1.31x, rhigh wcs 0.70x, bcs 1.59x, ss or ff MOS within 2%. Together: slow 0.54x and fast 2.07x of tt.
@@ -53,18 +57,18 @@ mobility's.
 
 - The current spreads 0.54x (slow) to 2.08x (fast): the benches' guards compute its design value
   at each point from an rhigh sample and the temperature (doc/benches.md), which follows the
-  probe's current within 0.97x..1.07x at the 27 points of the grid. The replica bias and the
-  OTA's currents follow this spread;
-  the replica's THD optimum follows it at the locked corners (doc/budget.md).
+  probe's current within 0.93x..1.03x at the 27 points of the grid (doc/pvt.md). The replica bias and the
+  OTA's currents follow this spread.
 - A Vgs/R self-biased source spread 0.74x..1.47x in a scratch run (vt.sp); it is not a beta
   multiplier, so it is not used.
-- With the larger devices the reference takes 2.1 us at tt (2.7 at slow) to come within 1 % after
-  pd falls, against 3 us in the wake budget; rdy rises before vbn has settled (1.03 us at tt).
+- At 64x the unit's area the reference takes 6.1 us at tt (9.2 at slow) to come within 1 % after
+  pd falls, against 3 us in the plan's wake budget; rdy rises before vbn has settled (2.9 us at
+  tt). The wake-up row holds (14.5 us at worst over the grid).
 
-## R6 recorded run
+## Recorded run with the start-up cut
 
 `tests/cases/iref_startup_cut.patch` (a deliberate test bug, also the planted fault `startup_cut`)
 puts the start-up injector Ms's drain on vdd instead of pg. With it the startup bench prints
-min_pct = 9.9e-7 / 4.0e-7 / 2.3e-5 % at tt / slow / fast: the reference stays dead after pd is
-released, the injector draws 4.5 to 6.3 uA from vdd, and rdy never reaches vdd/2 (the bench prints
-no t_rdy_us).
+min_pct = 1.1e-6 / 3.9e-7 / 2.4e-5 % at tt / slow / fast (`make recorded`, on the devices above):
+the reference stays dead after pd is released, the injector draws 4.5 to 6.3 uA from vdd, and rdy
+never reaches vdd/2 (the bench prints no t_rdy_us).

@@ -7,27 +7,29 @@ In the front end: inp = vcm, inn = iin (virtual ground), out = vout.
 
 | device | type | W/L (fingers) | current | why |
 |---|---|---|---|---|
-| M1, M2 | sg13_hv_nmos | 80u/6u (8) | 4 uA each | input pair; large W*L for 1/f (0.98 uV/rtHz at 1 Hz each, tt), gm/ID ~17; L = 6u for stage-1 gain; separate instances |
+| M1, M2 | sg13_hv_nmos | 160u/12u (16) | 4 uA each | input pair; 1920 um2 each for 1/f, because the tap multiplies the OTA's input noise by 1/f = 2.2 at the front end's input; gm/ID ~17; separate instances |
 | M3, M4 | sg13_hv_pmos | 40u/10u (4) | 4 uA each | mirror load; long L keeps its 1/f small at the input (0.62 uV/rtHz each, scaled by gm3/gm1); I*L/W = 1 uA as M6 |
 | M5 | sg13_hv_nmos | 8u/4u (4) | 8 uA | tail, 4 fingers of the reference's 2u/4u unit on vbn |
-| M6 | sg13_hv_pmos | 48u/2u (8) | 24 uA | output; same I*L/W as M3, so VSG6 = VSG3 within 15 mV at every corner (no systematic offset); VSD,sat 0.19 V at slow, so vout reaches VCM |
-| M7 | sg13_hv_nmos | 24u/4u (12) | 24 uA | sink, 12 fingers of the 2u/4u unit; VDS,sat 0.26 V, far below VCM - 0.7 V |
+| M6 | sg13_hv_pmos | 80u/2u (16) | 40 uA less the tap's current | output; same I*L/W as M3, so VSG6 = VSG3 (small systematic offset); vout reaches VCM |
+| M7 | sg13_hv_nmos | 40u/4u (20) | 40 uA | sink, 20 fingers of the 2u/4u unit (22 uA at slow); it also sinks the tap's current, up to 15 uA at the 0.6 V crest |
 | M8 | sg13_hv_pmos | 1u/0.5u | 0 | hold: rdy low pulls x1 to vdd (M6 off, stage 1 stays biased); off when rdy is high |
 | Rz | rhigh | 1u x 22u | - | nulling resistor, ~30 kOhm at tt (about 5x 1/gm6): a left-half-plane zero near 2 MHz; sized for the fast corner, where rhigh is low and gm6 is low |
 | Cc | cap_cmim | 48u x 48u | - | Miller cap, 3.5 pF: GBW = gm1/(2 pi Cc) ~3 MHz; slew 8 uA/Cc |
 
 Cc's bottom plate is on out (low impedance); Rz sits between x1 and Cc. Each net carries a wire
 load to vss (`lvs_ignore=open`, 2 fF per 10 um of estimated route). There is no separate OTA bias
-branch: tail and sink mirror vbn directly, so the OTA draws 32.5 uA against the 37 uA budget.
+branch: tail and sink mirror vbn directly, so the OTA draws about 48 uA at tt with no tap current.
 
-While rdy is low and vbn is live, M7 still sinks 24 uA from out: the park switch that holds vout at
+While rdy is low and vbn is live, M7 still sinks 40 uA from out: the park switch that holds vout at
 vcm must carry it.
 
 ## Figures (schematic with wire loads, scratch decks, ngspice)
 
-These are the block's own runs with an ideal 2 uA bias unit; in the front end the reference gives
-1.91 / 1.03 / 3.96 uA a unit at tt / slow / fast, and the front end's loop figures are those of
-the loop bench (README.md, doc/budget.md).
+These are the block's own runs on its first cut (input pair 80u/6u, M6 48u/2u, M7 24 uA), with an
+ideal 2 uA bias unit, and were not rerun after the input pair and the output stage were enlarged
+for the tapped vcr. In the front end as it stands the loop bench gives a phase margin of 77.7 /
+80.5 / 74.7 deg at tt / slow / fast and 74.5 to 81.0 deg over the grid, and the noise bench puts
+15.0 pA of the input noise at tt on the OTA (doc/budget.md, doc/pvt.md).
 
 Bench: inp at VCM through 1 kOhm; vbn from an ideal 2 uA into a 2u/4u diode (bench only); rdy =
 vdd; 250 kOhm (ideal, noiseless) || 3.5 pF from out to inn; 10 pF inn to vss; 5 pF at out; 0.5 uA

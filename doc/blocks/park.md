@@ -62,17 +62,21 @@ All figures are from the schematic with its wire loads, on 2026-12-25. The proce
 crossings take the res and cap corners of their locked corner (ss with wcs, ff with bcs), as
 `signoff sim --corner slow,fast --at ...` does.
 
-At the locked corners, from the committed benches (`signoff sim signoff/dalvane.toml startup
-supply wake func --corner tt,slow,fast`):
+On the front end as it stands (tapped vcr, reference devices at 64x the unit's area), from the grid
+run of `make pvt` (doc/pvt.md, commit bca135d):
 
-| figure | tt | slow | fast | deck |
-|---|---|---|---|---|
-| rdy above vdd/2 after pd falls (t_rdy_us) | 1.03 us | 1.15 us | 0.92 us | benches/startup.sp |
-| wake-up (t_us) | 9.85 us | 9.69 us | 9.23 us | benches/wake.sp |
-| function, two wakes (err_pct) | 0.119 % | 0.122 % | 0.081 % | benches/func.sp |
-| power-down supply (ipd_na) | 0.047 nA | 0.036 nA | 0.284 nA | benches/supply.sp |
-| active supply (iactive_ua) | 33.9 uA | 18.1 uA | 70.8 uA | benches/supply.sp |
+| figure | tt | slow | fast | over the 27 points | deck |
+|---|---|---|---|---|---|
+| rdy above 0.9 VDD after pd falls (t_rdy_us) | 2.92 us | 3.25 us | 2.63 us | 1.94 to 4.22 us | benches/wake.sp |
+| wake-up (t_us) | 11.96 us | 14.46 us | 9.65 us | 9.33 to 14.46 us | benches/wake.sp |
+| function, two wakes (err_pct) | 0.094 % | 0.117 % | 0.065 % | 0.050 to 0.117 % | benches/func.sp |
+| power-down supply (ipd_na) | 0.083 nA | 0.065 nA | 0.472 nA | 0.064 to 0.472 nA | benches/supply.sp |
 
+The larger reference starts more slowly, so rdy now rises 2 to 4 us after pd falls.
+
+The table below was measured on the park branch, before it was merged with the tapped vcr and
+the larger reference (the first circuit's vcr and OTA, the reference's devices at 16x the unit's
+area), and was not rerun; it shows the detector's behaviour over the grid, not today's timing.
 At all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C} (`--corner tt,slow,fast
 --at temp=-20,27,70 --at vdd=3.0,3.3,3.6`). The startup column is the committed bench, whose
 forced point is checked against a design current keyed to the temperature, so that it prints no
@@ -131,9 +135,9 @@ Other figures, from decks with iref and park alone unless named:
 
 ## Unmet or thin
 
-- rdy rises 0.7 to 1.5 us after pd falls, while the reference's current is still 0.75 to 2.3
-  times its final value on its start-up kick, and before vbn is within 1 % (0.8 to 2.9 us). The
-  wake-up still settles in 11.4 us at worst.
+- rdy rises before vbn is within 1 % of its final value (on the park branch: 0.7 to 1.5 us after
+  pd falls, with the reference's current at 0.75 to 2.3 times its final value). On the merged
+  front end rdy rises at 1.9 to 4.2 us and the wake-up settles in 14.5 us at worst.
 - The decision is a ratio and carries no level beyond the leakage of Mw. On a 1 ms supply ramp
   with pd low, rdy rises 220 to 350 us into the ramp, at 0.8 to 1.1 V of supply, while the
   reference's loop runs starved at 2e-6 (at -20 C) to 0.47 (at 70 C) of its final current. In a
@@ -145,4 +149,4 @@ Other figures, from decks with iref and park alone unless named:
   from which a 20 s transient drifts to d = 0 (rdy high) through ngspice's 1 pS gmin; with gmin
   at 1e-15 S it holds at 1.4 to 1.6 V. The sequence that the circuit meets, d preset to vdd in
   power-down and pd released with the reference off, holds rdy low at every point (table above).
-- The detector draws 0.26 uA at tt and 0.52 uA at ff 70 C.
+- The detector draws 0.26 uA at tt and 0.52 uA at ff 70 C (park branch).
