@@ -29,9 +29,8 @@ missing at some point; low means a margin or a figure of record.
      - high
      - Replica Mr's wells on iin, so E1 carries the (n - 1)V term; M1 and M2 on their sources.
      - thd at every corner and crossing (grid: 0.08 to 0.54 %). Planted fault
-       ``mr_well_on_source`` (Mr's wells on their own source side s): 4.08 % at tt, 3.6 to 4.7 %
-       at the tt crossings (recorded); the sign-off checks that it fails the thd row at every
-       corner.
+       ``mr_well_on_source`` (Mr's wells on their own source side s): 3.73 to 4.42 % at the three
+       corners in the sign-off run of README.md, 3.6 to 4.7 % at the tt crossings (recorded).
    * - R2
      - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
      - high
@@ -122,7 +121,7 @@ missing at some point; low means a margin or a figure of record.
        overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
        reference.
      - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
-       least margin); grid: 0.08 to 0.54 %.
+       least margin): 0.39 to 0.65 % in the sign-off run of README.md; grid: 0.08 to 0.54 %.
    * - S3
      - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
      - high

@@ -51,7 +51,51 @@ the blocks are in `doc/blocks/`.
 
 ## Results
 
-RESULTS
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit e3dc9a1, view: schematic
+(with junction areas and the estimated wire loads), SIGNOFF OPEN; the table is printed by
+`tclsh tools/results.tcl` from that run's `build/signoff/dalvane/spec/values.csv`. tt = tt MOS,
+3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs; fast = ff, 3.6 V, 70 C, bcs. For the
+rows `*_crossings` the columns are the tt, ss and ff processes, each the worst over 3.0 and 3.6 V
+and -20 and 70 C. Each figure is the worst over the samples or points of its row.
+
+| row | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| zt_span_low | <= 250 kOhm | 187.8 | 203.6 | 172.5 | met |
+| zt_span_high | >= 500 kOhm | 659.9 | 675 | 594.8 | met |
+| thd | <= 1.0 % | 0.1981 | 0.09122 | 0.1786 | met |
+| thd_mismatch (30 samples at tt) | <= 1.0 % | 0.2147 |  |  | met |
+| wake_up | <= 20 us | 11.96 | 14.46 | 9.649 | met |
+| phase_margin | >= 55 deg | 77.74 | 80.53 | 74.72 | met |
+| input_noise | <= 30 pA rms | 24.8 | 23.59 | 26.99 | met |
+| supply_active (tt only) | <= 60 uA | 45.47 |  |  | met |
+| supply_powerdown (fast only) | <= 100 nA |  |  | 0.4715 | met |
+| thd_typical (stretch) | <= 0.3 % | 0.1981 |  |  | met (stretch) |
+| psrr (stretch) | >= 50 dB | 61.29 | 57.04 | 64.27 | met (stretch) |
+| model_agreement | <= 3 % |  |  |  | pending: the model is not built |
+| function_typical | <= 1.0 % of full scale | 0.09423 |  |  | met |
+| function | <= 1.0 % of full scale | 0.09423 | 0.1168 | 0.06466 | met |
+| reference_startup | >= 98 % | 100 | 100 | 99.99 | met |
+| zt_span_low_crossings | <= 250 kOhm | 216 | 235.4 | 196.4 | met |
+| zt_span_high_crossings | >= 500 kOhm | 633.9 | 675 | 580.1 | met |
+| thd_crossings | <= 1.0 % | 0.3133 | 0.2762 | 0.5398 | met |
+| wake_up_crossings | <= 20 us | 12.59 | 14.46 | 10.46 | met |
+| phase_margin_crossings | >= 55 deg | 77.38 | 79.98 | 74.48 | met |
+| input_noise_crossings | <= 30 pA rms | 26.32 | 25.94 | 27.17 | met |
+| function_crossings | <= 1.0 % of full scale | 0.112 | 0.1169 | 0.1027 | met |
+| reference_startup_crossings | >= 98 % | 99.99 | 100 | 99.99 | met |
+| thd_mismatch_fast_cold (30 samples, ff 3.0 V -20 C) | <= 1.0 % |  |  | 0.6536 | met |
+
+Every row of the specification is met on the schematic but the model's agreement, whose model is
+not built. THD is at most 0.54 % over the corners and crossings and 0.65 % over the mismatch
+samples at ff, 3.0 V, -20 C, the point with least margin; the stretch THD of 0.3 % is met at tt
+(0.198 %). What is unmet or not built stands in `signoff/pending` with its reason. The review
+table of every finding is `doc/design_review.rst`, the error budget `doc/budget.md`, the design
+failures `doc/failures.md`, and the benches at all 27 points of process, supply and temperature
+`doc/pvt.md`. No row is judged on an extracted layout yet.
+
+In that run the spec check (60 mismatch samples included) took 93 s and the two planted faults
+9 s, and all of `.ci/run` 1 min 47 s of wall time (12 min of CPU) on 8 cores. CI aims at 30
+minutes.
 
 ## Tools
 

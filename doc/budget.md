@@ -56,6 +56,8 @@ temperature. Design runs at tt, pair 4u/40u, f = 0.6: THD 0.405 % at kappa = 0.0
 |---|---|
 | THD, grid run, every point | 0.080 % (tt, 3.0 V, -20 C) to 0.540 % (ff, 3.0 V, -20 C) |
 | THD at tt / slow / fast, grid run | 0.198 / 0.091 / 0.179 % (H2 0.194 / 0.087 / 0.113, H3 0.039 / 0.028 / 0.136) |
+| THD, 30 mismatch samples at tt (sign-off run of README.md) | 0.161 to 0.215 % |
+| THD, 30 mismatch samples at ff, 3.0 V, -20 C (sign-off run of README.md) | 0.394 to 0.654 % |
 | THD with the replica's wells on s (planted fault), tt crossings | 3.6 to 4.7 % (`make recorded`) |
 
 At ff and -20 C the reference runs 1.2 times its tt value (rhigh at bcs), so delta is largest where
