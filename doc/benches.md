@@ -232,7 +232,7 @@ run to its own stop time.
 
 ### kwindow: K and threshold of one pair device
 
-One sg13_hv_pmos of the pair's size (w=2u l=40u), body on its source, source at VCM, drain 20 mV
+One sg13_hv_pmos of the pair's size (w=6u l=40u), body on its source, source at VCM, drain 20 mV
 below its source. In triode, I = K (VSG - |Vtp|) V, so a line fit of I/V over VSG = 1.2..2.0 V
 gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no row.
 
