@@ -24,8 +24,10 @@ alter ipd dc = 1u
 op
 let vf = v(vout)
 let gf = v(xdut.xvcr.g1)
+let sf = v(xdut.xvcr.s)
 set vf = "$&vf"
 set gf = "$&gf"
+set sf = "$&sf"
 .endc
 .include $ROOT/benches/lib/opguard.ctl
 .control
@@ -42,7 +44,7 @@ if $measure = 1
 
 * parked 20 us, then woken
   destroy all
-  save v(vout) v(xdut.xvcr.g1) v(xdut.rdy) v(pd)
+  save v(vout) v(xdut.xvcr.g1) v(xdut.xvcr.s) v(xdut.rdy) v(pd)
   tran 10n 80u 0 20n
   let vs = v(vout)[0]
   let gs = v(xdut.xvcr.g1)[0]
@@ -96,9 +98,9 @@ if $measure = 1
     let tgus = (tg - 20e-6) * 1e6
     echo "g1_settle_us = $&tgus"
 
-* settling of E1 = vout - g1: the last sample outside 1% of its own step
-    let e1 = v(vout) - v(xdut.xvcr.g1)
-    let e1f = $vf - $gf
+* settling of E1 = s - g1: the last sample outside 1% of its own step
+    let e1 = v(xdut.xvcr.s) - v(xdut.xvcr.g1)
+    let e1f = $sf - $gf
     let e1band = 0.01 * abs(e1f - e1[0])
     let e1out = time * (abs(e1 - e1f) gt e1band)
     let te1 = (vecmax(e1out) - 20e-6) * 1e6
