@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout leaf-check sim check signoff test kwindow recorded pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -29,6 +29,23 @@ build/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XHOME)/.xschem
 	mkdir -p $(@D)
 	$(XSCHEM) -o $(CURDIR)/$(@D) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_type memory' $<
 	test -s $@ && grep -q '^\.subckt $*' $@
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT_LIB := layout/lib.tcl layout/build.tcl layout/rhigh_marks.tcl
+
+# Layout: each script draws its cell in Magic and writes build/gds/CELL.gds
+layout: build/gds/dalvane.gds
+
+build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
+	mkdir -p build/layout/$*
+	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/build.tcl </dev/null
+	test -s $@
+
+# DRC and LVS of one drawn leaf while it is designed (not part of the sign-off)
+leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice
+	tclsh tools/leaf_config.tcl $(CELL) > build/leaf_$(CELL).toml
+	signoff run build/leaf_$(CELL).toml --only drc,lvs -v
 
 BENCH  ?= func
 CORNER ?= tt
