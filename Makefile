@@ -30,12 +30,19 @@ build/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XHOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(@D) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_type memory' $<
 	test -s $@ && grep -q '^\.subckt $*' $@
 
+# Whole front end for LVS: the hand-written top over the leaves' LVS netlists
+build/lvs/dalvane.spice: spice/dalvane.spice $(LVS_NL)
+	mkdir -p $(@D)
+	cat $^ > $@
+
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_LIB := layout/lib.tcl layout/build.tcl layout/rhigh_marks.tcl
 
 # Layout: each script draws its cell in Magic and writes build/gds/CELL.gds
 layout: build/gds/dalvane.gds
+
+build/gds/dalvane.gds: $(CELLS:%=layout/%.tcl)
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	mkdir -p build/layout/$*

@@ -10,33 +10,25 @@ rs vs vdd 1
 vq q 0 pwl(0 0 1 0)
 epd pdd 0 q 0 {vdd}
 rpd pdd pd 1k
-* common mode and the loads on iin and vout
+* common mode, tuning voltage and the loads on iin and vout
 ecm cms 0 r 0 {vdd-0.3}
 rcm cms vcm 1k
+rvc vc 0 10k
 ciin iin 0 10p
 cout vout 0 5p
 
-xiref vdd 0 pd pdb vbn pg iref
-xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
+* whole front end: the reference's next stage is its own
+.include $ROOT/spice/dalvane.spice
+xdut vdd 0 iin vout vcm vc pd dalvane
 
-* next stage on vbn: 12 units and the metered one
-XL1  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL2  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL3  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL4  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL5  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL6  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL7  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL8  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL9  vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL10 vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL11 vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-XL12 vdd vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+* metered unit on vbn
 vum vdd dum 0
-XLM  dum vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+XLM  dum xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
-.nodeset v(vbn)=0.9 v(pg)={vdd-1.1} v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1
-+ v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
+.nodeset v(xdut.vbn)=0.9 v(xdut.pg)={vdd-1.1} v(xdut.xiref.st)=0 v(xdut.xiref.sx)=0 v(xdut.xiref.ns)=0.1
++ v(xdut.pdb)={vdd} v(xdut.rdy)={vdd} v(xdut.rdyb)=0 v(xdut.xpark.d)=0.1 v(xdut.xpark.x1)={vdd}
++ v(xdut.xota.x1)={vdd - 0.93} v(xdut.xota.d2)={vdd - 0.94} v(xdut.xota.tail)={vdd - 1.4}
++ v(xdut.xvcr.g1)={vdd - 1.55} v(vout)={vdd - 0.3} v(iin)={vdd - 0.3}
 * temperature as a node
 btemp tnode 0 v = temper
 rtemp tnode 0 1meg
@@ -47,7 +39,7 @@ rtemp tnode 0 1meg
 .control
 set num_threads=1
 
-save i(vum) v(vbn) v(vdd) v(rdy) v(tnode) @n.xiref.xms.nsg13_hv_nmos[ids]
+save i(vum) v(xdut.vbn) v(vdd) v(xdut.rdy) v(tnode) v(xdut.xiref.st)
 
 * forced start: full supply from t = 0, pd low
 alter @vr[pwl] = [ 0 1 1 1 ]
@@ -55,7 +47,7 @@ alter @vq[pwl] = [ 0 0 1 0 ]
 set okf = 0
 op
 let if_a = i(vum)
-let vf_a = v(vbn)
+let vf_a = v(xdut.vbn)
 let idua = $iunitd * 1e6
 echo "iunit_design_ua = $&idua"
 if if_a > 0.5 * $iunitd
@@ -84,12 +76,12 @@ if tend > 59.99e-6
 end
 if $oka = 1
   let ia = i(vum)[n-1]
-  let sa = @n.xiref.xms.nsg13_hv_nmos[ids][n-1]
+  let sa = v(xdut.xiref.st)[n-1]
   set iend_a = "$&ia"
   set ist_a = "$&sa"
 
 * last time vbn lies outside 1% of its forced value
-  let outa = abs(v(vbn) / $vforced - 1) gt 0.01
+  let outa = abs(v(xdut.vbn) / $vforced - 1) gt 0.01
   let tup = vecmax(outa * time)
   set tup = "$&tup"
 end
@@ -107,7 +99,7 @@ if tend > 1.0999e-3
 end
 if $okb = 1
   let ib = i(vum)[n-1]
-  let sb = @n.xiref.xms.nsg13_hv_nmos[ids][n-1]
+  let sb = v(xdut.xiref.st)[n-1]
   set iend_b = "$&ib"
   set ist_b = "$&sb"
 end
@@ -126,16 +118,16 @@ if tend > 60.99e-6
 end
 if $okc = 1
   let ic = i(vum)[n-1]
-  let sc = @n.xiref.xms.nsg13_hv_nmos[ids][n-1]
+  let sc = v(xdut.xiref.st)[n-1]
   set iend_c = "$&ic"
   set ist_c = "$&sc"
-  let outc = abs(v(vbn) / $vforced - 1) gt 0.01
+  let outc = abs(v(xdut.vbn) / $vforced - 1) gt 0.01
   let tpd = vecmax(outc * time) - 10.005e-6
   set tpd = "$&tpd"
 
 * first time rdy passes VDD/2 after pd falls
   let vh = v(vdd)[n-1] / 2
-  let upc = (v(rdy) gt vh) * (time gt 10.005e-6)
+  let upc = (v(xdut.rdy) gt vh) * (time gt 10.005e-6)
   let trdy = vecmin(time + (1 - upc)) - 10.005e-6
   if trdy > 50e-6
     let trdy = -1
@@ -170,14 +162,13 @@ if dc > worst
   let worst = dc
 end
 let minp = 100 - worst * 100
-let sw = abs($ist_a)
-if abs($ist_b) > sw
-  let sw = abs($ist_b)
+let sw = $ist_a
+if $ist_b > sw
+  let sw = $ist_b
 end
-if abs($ist_c) > sw
-  let sw = abs($ist_c)
+if $ist_c > sw
+  let sw = $ist_c
 end
-let stna = sw * 1e9
 
 * figures
 let iua = ifo * 1e6
@@ -188,7 +179,7 @@ echo "iend_ramp1us_ua = $&ia_ua"
 echo "iend_ramp1ms_ua = $&ib_ua"
 echo "iend_pd_ua = $&ic_ua"
 echo "iref_ua = $&iua"
-echo "istartup_na = $&stna"
+echo "vst_end_v = $&sw"
 echo "min_pct = $&minp"
 if $tup > 0
   let tupu = $tup * 1e6
