@@ -3,9 +3,9 @@
 Each bench is a plain ngspice deck in `benches/` that `signoff sim` runs at a corner, with the
 models, temperature, supply (`{vdd}`) and leaf netlists put in front of it. The front-end benches
 place the whole front end as `xdut vdd 0 iin vout vcm vc pd dalvane` (the loop bench places its
-blocks one by one, broken at the OTA output) and share the set-up, the point readings, the Vc
-search and the guards in `benches/lib/`. Two benches stand apart: `startup` drives the reference
-and park alone, and `kwindow` a single pair device. A bench prints its figures as `name = value`
+blocks one by one from their schematics, broken at the OTA output) and share the set-up, the point
+readings, the Vc search and the guards in `benches/lib/`. Two benches stand apart: `startup`
+ramps the whole front end on its own supply source, and `kwindow` measures a single pair device. A bench prints its figures as `name = value`
 lines, and a bench that refuses a figure prints a line `guard NAME: ...` in its log that says why.
 
 ## Running a bench
@@ -211,8 +211,10 @@ at the end of each step (49, 79, 109, 139, 169 and 239 us) goes to `meas/fit.tcl
 
 ### startup: the reference started three ways
 
-iref and park alone, with the reference's next stage as load (12 vbn units and one metered unit,
-`vum`) and the supply on its own source through 1 Ohm. Cases: A, a supply ramp from 0 to VDD in
+The whole front end with Vc at 0 V, no photocurrent, 10 pF on iin and 5 pF on vout, so the
+reference is loaded by its own next stage (the OTA's tail and sink, the replica's sink and the
+ready detector) and one metered unit (`vum`). The supply comes from its own ramped source through
+1 Ohm. Cases: A, a supply ramp from 0 to VDD in
 1 us with pd low; B, the same ramp in 1 ms; C, pd released at full supply. Each case ends with
 I_end, the metered unit's current. The forced operating point (full supply, pd low, with
 nodesets) gives I_forced, which must lie within 0.5x..2x of the unit current's design value at
@@ -225,7 +227,7 @@ run to its own stop time.
 | `iref_ua` | uA | I_forced |
 | `iunit_design_ua` | uA | the design value at the point |
 | `iend_ramp1us_ua`, `iend_ramp1ms_ua`, `iend_pd_ua` | uA | I_end of cases A, B and C |
-| `istartup_na` | nA | the start-up injector's drain current at the end of each case, the worst |
+| `vst_end_v` | V | the start-up injector's gate (node st of iref) at the end of each case, the highest; near 0 V when the injector is off |
 | `t_up_us` | us | the last time vbn lies outside 1 % of its forced value, from the start of the 1 us ramp |
 | `t_pd_us` | us | the same from pd falling |
 | `t_rdy_us` | us | rdy above VDD/2, from pd falling |
