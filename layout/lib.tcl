@@ -2,10 +2,12 @@
 
 namespace eval lay {
     variable dir [file dirname [file normalize [info script]]]
+    variable top ""
 }
 
 # Open a fresh cell for drawing
 proc lay::start {cell} {
+    variable top $cell
     load $cell -silent
     select top cell
     catch {delete}
@@ -26,7 +28,6 @@ proc lay::device {name generator x y args} {
 proc lay::instance {cell name x y} {
     box 0 0 0 0
     getcell $cell
-    select cell [lindex [selected cell] 0]
     identify $name
     select cell $name
     lassign [box values] llx lly
@@ -45,17 +46,18 @@ proc lay::bbox {name} {
 # Child cell of an instance
 proc lay::child_of {name} {
     select cell $name
-    set c [lindex [selected cell] 1]
+    set c [lindex [what -list] 2 0 1]
     select clear
     return $c
 }
 
 # Label box of a port of an instance, in the parent's um (translation only)
 proc lay::term {name port} {
-    set parent [cellname list self]
+    variable top
+    set parent $top
     select cell $name
     lassign [box values] px py
-    set child [lindex [selected cell] 1]
+    set child [lindex [what -list] 2 0 1]
     select clear
     load $child -silent
     select top cell
@@ -98,7 +100,8 @@ proc lay::via {from to x y {s 0.5}} {
 proc lay::port {name layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     label $name c $layer
-    port make
+    # Magic's port fails when called from inside a namespace
+    namespace eval :: {port make}
 }
 
 # Write the open cell and its children as GDS, then add the rhigh marker layers

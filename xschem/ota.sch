@@ -78,12 +78,22 @@ T {Rz nulling resistor, 1u x 22u (~30 kOhm tt): 5x
 1/gm6, left-half-plane zero near 2 MHz holds PM
 >= 60 deg at the fast corner (low rhigh, low
 gm6)} 1460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cc model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 570 0 1 {name=l35 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 1400 630 0 1 {name=l36 sig_type=std_logic lab=out}
-T {Cc Miller, 48u x 48u (3.5 pF): GBW = gm1/(2 pi
-Cc) ~3 MHz (>= 2.5 at slow); slew 8 uA/Cc ~2
-V/us; bottom plate on the low-impedance out} 1460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=Cc1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l60 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l61 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cc2 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=l62 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=l63 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=Cc3 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l64 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l65 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cc4 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 570 0 1 {name=l66 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1400 630 0 1 {name=l67 sig_type=std_logic lab=out}
+T {Cc Miller, four 24u x 24u units (3.5 pF; the MIM
+generator stops at 30u): GBW = gm1/(2 pi Cc) ~3 MHz
+(>= 2.5 at slow); slew 8 uA/Cc ~2 V/us; bottom
+plates on the low-impedance out} 1460 640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2800 1200 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 2800 1170 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2800 1230 0 1 {name=l38 sig_type=std_logic lab=vss}
