@@ -14,7 +14,7 @@ In the front end: inp = vcm, inn = iin (virtual ground), out = vout.
 | M7 | sg13_hv_nmos | 40u/4u (20) | 40 uA | sink, 20 fingers of the 2u/4u unit (22 uA at slow); it also sinks the tap's current, up to 15 uA at the 0.6 V crest |
 | M8 | sg13_hv_pmos | 1u/0.5u | 0 | hold: rdy low pulls x1 to vdd (M6 off, stage 1 stays biased); off when rdy is high |
 | Rz | rhigh | 1u x 22u | - | nulling resistor, ~30 kOhm at tt (about 5x 1/gm6): a left-half-plane zero near 2 MHz; sized for the fast corner, where rhigh is low and gm6 is low |
-| Cc | cap_cmim | 48u x 48u | - | Miller cap, 3.5 pF: GBW = gm1/(2 pi Cc) ~3 MHz; slew 8 uA/Cc |
+| Cc | cap_cmim | 4 x (24u x 24u) | - | Miller cap, 3.5 pF: GBW = gm1/(2 pi Cc) ~3 MHz; slew 8 uA/Cc; four units in parallel because the MIM generator stops at 30 um |
 
 Cc's bottom plate is on out (low impedance); Rz sits between x1 and Cc. Each net carries a wire
 load to vss (`lvs_ignore=open`, 2 fF per 10 um of estimated route). There is no separate OTA bias
@@ -22,6 +22,17 @@ branch: tail and sink mirror vbn directly, so the OTA draws about 48 uA at tt wi
 
 While rdy is low and vbn is live, M7 still sinks 40 uA from out: the park switch that holds vout at
 vcm must carry it.
+
+## Layout
+
+Cc was split into four 24u x 24u units for the layout (z on each top plate, out on each bottom
+plate). The units total 3.529 pF against 3.492 pF for the 48u square (+1.0 %). At tt the loop
+bench moved from 77.74 deg at 557.5 kHz to 77.68 deg at 554.5 kHz. The zt bench did not change,
+giving 187.8 kOhm at vc = 0 and 659.9 kOhm at vc = vdd, both before and after. Those runs also
+include cfb's split of Cf into units.
+
+The OTA layout (`layout/ota.tcl`) is not drawn yet, so `make leaf-check CELL=ota` has no layout to
+check.
 
 ## Figures (schematic with wire loads, scratch decks, ngspice)
 
