@@ -45,29 +45,13 @@ proc lay::bbox {name} {
 
 # Child cell of an instance
 proc lay::child_of {name} {
-    select cell $name
-    set c [lindex [what -list] 2 0 1]
-    select clear
-    return $c
+    return [uplevel #0 [list instance list celldef $name]]
 }
 
-# Label box of a port of an instance, in the parent's um (translation only)
+# Label box of a port of an instance, in the parent's um
 proc lay::term {name port} {
-    variable top
-    set parent $top
-    select cell $name
-    lassign [box values] px py
-    set child [lindex [what -list] 2 0 1]
-    select clear
-    load $child -silent
-    select top cell
-    lassign [box values] cx cy
-    findlabel $port
-    lassign [box values] lx1 ly1 lx2 ly2
-    load $parent -silent
-    set dx [expr {$px - $cx}]
-    set dy [expr {$py - $cy}]
-    return [list [expr {$lx1 + $dx}] [expr {$ly1 + $dy}] [expr {$lx2 + $dx}] [expr {$ly2 + $dy}]]
+    findlabel $name/$port
+    return [box values]
 }
 
 # Paint a rectangle on a layer (um)
@@ -101,7 +85,7 @@ proc lay::port {name layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     label $name c $layer
     # Magic's port fails when called from inside a namespace
-    namespace eval :: {port make}
+    uplevel #0 {port make}
 }
 
 # Write the open cell and its children as GDS, then add the rhigh marker layers
