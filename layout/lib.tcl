@@ -26,7 +26,6 @@ proc lay::device {name generator x y args} {
 proc lay::instance {cell name x y} {
     box 0 0 0 0
     getcell $cell
-    select cell [lindex [selected cell] 0]
     identify $name
     select cell $name
     lassign [box values] llx lly
@@ -44,28 +43,13 @@ proc lay::bbox {name} {
 
 # Child cell of an instance
 proc lay::child_of {name} {
-    select cell $name
-    set c [lindex [selected cell] 1]
-    select clear
-    return $c
+    return [uplevel #0 [list instance list celldef $name]]
 }
 
-# Label box of a port of an instance, in the parent's um (translation only)
+# Label box of a port of an instance, in the parent's um
 proc lay::term {name port} {
-    set parent [cellname list self]
-    select cell $name
-    lassign [box values] px py
-    set child [lindex [selected cell] 1]
-    select clear
-    load $child -silent
-    select top cell
-    lassign [box values] cx cy
-    findlabel $port
-    lassign [box values] lx1 ly1 lx2 ly2
-    load $parent -silent
-    set dx [expr {$px - $cx}]
-    set dy [expr {$py - $cy}]
-    return [list [expr {$lx1 + $dx}] [expr {$ly1 + $dy}] [expr {$lx2 + $dx}] [expr {$ly2 + $dy}]]
+    findlabel $name/$port
+    return [box values]
 }
 
 # Paint a rectangle on a layer (um)
@@ -98,7 +82,7 @@ proc lay::via {from to x y {s 0.5}} {
 proc lay::port {name layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     label $name c $layer
-    port make
+    uplevel #0 {port make}
 }
 
 # Write the open cell and its children as GDS, then add the rhigh marker layers
