@@ -43,6 +43,73 @@ at the 0.6 V crest, and the vcm pin carries the same current (see the README's n
 
 Wire loads (lvs_ignore=open): iin 8 fF, vout 8, t 6, s 4, g1 4, rs 2, vc 4, vbn 2, rdyb 4, vcm 4.
 
+## Layout
+
+`layout/vcr.tcl` draws the cell in Magic (`make build/gds/vcr.gds`). The outline is
+72.44 x 97.20 um (7041 um2), from (-8.00, -19.00) to (64.44, 78.20) in the cell's own
+coordinates.
+
+![vcr layout](vcr_layout.png)
+
+### Floorplan
+
+The six 40u-long PMOS devices form one column, 42.94 um wide, with the sources on the right
+and the drains on the left, all in the generator's orientation. Each unit keeps its own guard
+ring on iin. The units are stacked at the well pitch, so the wells abut and form one n-well on
+iin. Metal1 buses run beside the column. On the left, from the outside in, they are g1, vc
+and t, so the quiet vc line keeps t, which swings with the output, away from g1. On the right
+are iin, which covers the right side of every guard ring, and rs. Drains and sources reach the
+buses through metal2 stubs across the guard rings. Each M1 and M2 half has a metal2 gate runner
+in the gap above it.
+
+The divider's three rhigh bars stand to the right of the column, 4 um wide, straight and 2.4 um
+apart, with their s and t ends at the bottom. Ra1 is the outermost bar, so vout is the node
+furthest from g1. Msw sits below the foot of Rb, just right of the rs bus, between rs and the
+s node. Mrs and Mcl are stacked under the g1 bus with their guard rings on vss. Node t crosses
+under the column to the t bus, and rdyb runs along the foot of the cell from Mcl to Msw.
+
+### Matching
+
+M1 and M2 are each drawn as two parallel 3u/40u halves, which LVS merges back into the
+schematic's 6u/40u devices. From the bottom, the column reads
+
+    dummy  Mr1  M1a  M2a  Mr2  Mr3  M2b  M1b  Mr4  dummy
+
+This order is mirror-symmetric, so M1, M2 and the four Mr units share one centroid at the
+middle of the column, and a linear gradient in either direction cancels. M1's halves sit next
+to M2's (the square terms that cancel). M1's halves lie nearly as far from the centre as the
+Mr units (17.3 um against 17.6 um root mean square), so a curved gradient moves M1 and Mr
+about alike. The two 6u/40u dummies at the ends have their gate, drain and source tied to
+their guard rings, and LVS drops them.
+
+The split costs a small systematic offset between M1 and Mr. With the kit's tt model at
+VDS = 0.2 V and VSG = 0.8 to 1.6 V, two 3u/40u halves in parallel carry 1.2 to 1.6 % more
+current than one 6u/40u unit. M1 and M2 are both split, so their match does not change, but M1
+is that much stronger than the Mr units. The simulation netlist does not model this, because
+it keeps M1 and M2 as single 6u devices.
+
+### Ports
+
+Every port is a labelled 2 x 2 um metal2 pad on the top or bottom edge. Nothing in the cell is
+drawn on metal3 or above.
+
+| port | edge | pad (um) |
+|---|---|---|
+| vc | top | (-4.50, 76.20) to (-2.50, 78.20) |
+| iin | top | (42.09, 76.20) to (44.09, 78.20) |
+| vcm | top | (48.44, 76.20) to (50.44, 78.20) |
+| vout | top | (61.24, 76.20) to (63.24, 78.20) |
+| vbn | bottom | (-8.00, -19.00) to (-6.00, -17.00) |
+| vss | bottom | (17.38, -19.00) to (19.38, -17.00) |
+| rdyb | bottom | (47.00, -19.00) to (49.00, -17.00) |
+
+### Checks
+
+At commit 3c3605a, `make leaf-check CELL=vcr` passes DRC against the kit's KLayout deck with
+no violation, and it passes LVS with 12 devices and 7 ports matched. The wide-line spacings
+(0.22 um from metal1 wider than 0.3 um, 0.24 um from metal2 wider than 0.39 um) were checked
+separately on the GDS with KLayout, and none is short.
+
 ## Design failures
 
 The design failures of this block, with their causes, are in doc/failures.md.
