@@ -434,6 +434,8 @@ proc rules::wide_spacing {rects rule_list} {
             } else {
                 continue
             }
+            # Skip a gap that metal fills: both pieces then belong to one shape there
+            if {[gap_filled $strips $buckets $grid $i $j]} continue
             foreach rule $applies {
                 lassign $rule min_width min_run required
                 if {$run <= $min_run + $eps} continue
@@ -446,6 +448,33 @@ proc rules::wide_spacing {rects rule_list} {
         }
     }
     return [list $violations $margin]
+}
+
+# Whether any other strip lies in the gap between strips i and j
+proc rules::gap_filled {strips buckets grid i j} {
+    variable eps
+    lassign [lindex $strips $i] ax1 ay1 ax2 ay2
+    lassign [lindex $strips $j] bx1 by1 bx2 by2
+    set gx1 [expr {max($ax1, $bx1)}]
+    set gx2 [expr {min($ax2, $bx2)}]
+    set gy1 [expr {max($ay1, $by1)}]
+    set gy2 [expr {min($ay2, $by2)}]
+    if {$gx1 > $gx2} { lassign [list $gx2 $gx1] gx1 gx2 }
+    if {$gy1 > $gy2} { lassign [list $gy2 $gy1] gy1 gy2 }
+    set near {}
+    for {set gx [expr {int(floor($gx1 / $grid))}]} {$gx <= int(floor($gx2 / $grid))} {incr gx} {
+        for {set gy [expr {int(floor($gy1 / $grid))}]} {$gy <= int(floor($gy2 / $grid))} {incr gy} {
+            if {[dict exists $buckets "$gx,$gy"]} { lappend near {*}[dict get $buckets "$gx,$gy"] }
+        }
+    }
+    foreach k [lsort -integer -unique $near] {
+        if {$k == $i || $k == $j} continue
+        lassign [lindex $strips $k] x1 y1 x2 y2
+        if {min($x2, $gx2) - max($x1, $gx1) > $eps && min($y2, $gy2) - max($y1, $gy1) > $eps} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Measure a GDS file; print figures; return the number of violations

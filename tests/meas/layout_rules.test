@@ -101,6 +101,11 @@ test wide-7 {TopMetal2 6 um wide over 60 um with 5.5 um beside it passes} -body 
     list [dict get $r status] [figure $r wide_space_violations_topmetal2] [figure $r wide_space_margin_topmetal2_um]
 } -result {0 0 0.500}
 
+test wide-8 {one shape split into strips by a jog is not spaced against itself} -body {
+    set r [measure [draw m1_joined]]
+    list [dict get $r status] [figure $r wide_space_violations_metal1]
+} -result {0 0}
+
 # Bad input
 test input-1 {a missing file fails} -body {
     dict get [measure [file join $work none.gds]] status
