@@ -72,3 +72,45 @@ puts the start-up injector Ms's drain on vdd instead of pg. With it the startup 
 min_pct = 1.1e-6 / 3.9e-7 / 2.4e-5 % at tt / slow / fast (`make recorded`, on the devices above):
 the reference stays dead after pd is released, the injector draws 4.5 to 6.3 uA from vdd, and rdy
 never reaches vdd/2 (the bench prints no t_rdy_us).
+
+## Layout
+
+`layout/iref.tcl` draws the cell in Magic from the kit's device generators (`make
+build/gds/iref.gds`). The cell is 319.6 um wide and 49.8 um high (15 923 um2), with its lower left
+corner at the origin. Two rows of devices face each other across a channel of seven Metal2 tracks,
+which carry vbn, pg, pd, pdb, sx, st and ns from the bottom up.
+
+The NMOS row stands on a 2 um vss rail along the bottom edge. From the left it holds a dummy, M2a,
+M2b, M1, M2c, M2d and a second dummy, all 16u/32u and drawn the same way round, so that M1 sits at
+the centre of the four units it is matched to. Mpn, Me, Md and Ms follow at the right end of the
+row. The PMOS row hangs from a 2 um vdd rail along the top edge and holds a dummy, M3a, M4a, M4b,
+M3b and a second dummy, then Mpp and Mpre. M3 and M4 are each drawn as two 16u/32u units in
+parallel, because the kit's generator hangs in its tap-spacing check on a device over 29 um both
+wide and long. LVS adds the widths of the two units. M3 and M4 thus share one centroid. Cst stands beside
+Mpre. R1 is drawn straight at the right end of the cell, with its lower contact on the vss rail and
+its upper one taken to the ns track.
+
+Every MOS has its own guard ring, a substrate ring on vss for an NMOS and an n-well ring on vdd for
+a PMOS, tied to its rail at the two corners. A dummy has its drain, source, gate and ring on one
+supply, and LVS drops it. Drains leave their rings on Metal2 to the left, sources to the right and
+gates up or down, and Metal1 risers in the 2.4 um gaps between the rings take them to the tracks or
+rails. The only shapes on Metal3 and Metal4 are the 1.8 um landing pads of Cst's two via stacks, at
+x 241.7 to 243.5, y 47.9 to 49.7 (bottom plate to vdd) and x 247.8 to 249.6, y 38.7 to 40.5 (top
+plate to st), so you should route the top cell around those two squares.
+
+Each port is a Metal2 pad on the cell's outline (coordinates in um from the cell's lower left
+corner):
+
+| port | pad x | pad y | edge |
+|---|---|---|---|
+| vdd | 0.5 to 4.5 | 47.82 to 49.82 | top |
+| vss | 0.5 to 4.5 | 0 to 2 | bottom |
+| vbn | 303.22 to 305.22 | 0 to 2 | bottom |
+| pg | 306.22 to 308.22 | 0 to 2 | bottom |
+| pd | 309.22 to 311.22 | 0 to 2 | bottom |
+| pdb | 312.22 to 314.22 | 0 to 2 | bottom |
+
+`make leaf-check CELL=iref` on commit 6954988 passes drc (the kit's KLayout deck, no violation)
+and lvs (15 devices and 6 ports match the schematic without its wire loads). The taps from the
+sources of M1, M3, M4 and the small devices to the rails are 0.3 um Metal1 risers a few um long,
+narrower than the rails. They carry the reference's few uA.
