@@ -31,8 +31,42 @@ bench moved from 77.74 deg at 557.5 kHz to 77.68 deg at 554.5 kHz. The zt bench 
 giving 187.8 kOhm at vc = 0 and 659.9 kOhm at vc = vdd, both before and after. Those runs also
 include cfb's split of Cf into units.
 
-The OTA layout (`layout/ota.tcl`) is not drawn yet, so `make leaf-check CELL=ota` has no layout to
-check.
+`layout/ota.tcl` draws the cell in five bands. From the bottom up they are the sink M7 and the
+tail M5 beside the Cc units, the PMOS row (M3, M4, M6, M8 and Rz laid along x), the M1 row and the
+M2 row. Every MOS keeps the generator's guard ring, contacted all round and tied to its supply.
+Source and drain columns leave the ring on Metal2 at the bottom, to a Metal1 bus for the odd columns
+and a Metal2 bus below it for the even ones. Gates leave on Metal2 over the top of the ring to a
+Metal1 bus. Four trunks at the left edge carry vss, d2, inp and tail between the bands, and tail,
+rdy and vdd run up the right edge. The Cc units stand in one row. A TopMetal1 bar joins their top
+plates and drops through a via stack to Rz, and a Metal5 bar joins the bottom plates and drops
+onto the out pad.
+
+M1 and M2 are each one 16-finger device, 200 um long, so they are stacked in two rows rather than
+placed side by side. Both rows have the same orientation and the same wiring, with a 10u/12u
+dummy finger at each end whose gate, source, drain and ring are on vss. LVS drops the four
+dummies. M2 is the top row, so inn runs from its gate bus straight to its pad, and no out or
+supply wire crosses that part of the cell. The pair is not common-centroid.
+
+| port | pad (um, in the cell) | edge |
+|---|---|---|
+| vss | 0..4 x 0..2 | bottom |
+| vbn | 27.38..29.38 x 0..2 | bottom |
+| out | 121..123 x 0..2 | bottom |
+| inp | 3.4..5.4 x 81.6..83.6 | top |
+| inn | 121.73..123.73 x 81.6..83.6 | top |
+| rdy | 240.06..242.06 x 81.6..83.6 | top |
+| vdd | 242.96..246.96 x 81.6..83.6 | top |
+
+The cell is 246.96 um x 83.6 um (0.0206 mm2), with a bounding box from 0, 0 to 246.96, 83.6. The
+via stacks put 2 um x 2 um pads on Metal3 and Metal4 at 121..123 x 0.5..2.5 (out, over its pad) and
+at 175.3..177.3 x 30..32 (z). Keep top-cell routing on those layers clear of them. The Cc units
+and their bars take Metal5 and TopMetal1 over 121..227.6 x 0.5..32.5.
+
+`make leaf-check CELL=ota` at commit af8944c passes on both checks: DRC finds no violation (KLayout
+deck) and LVS matches 13 devices and 7 ports. `tclsh meas/layout_rules.tcl build/gds/ota.gds ota`
+finds no violation. The worst N+ active lies 5.44 um from a substrate tie, and the wide-line
+margins are 0.36 um on Metal1 and 0.19 um on Metal2. Metal5 again sits exactly on the rule at the
+generator's 0.6 um gap between Cc units.
 
 ## Figures (schematic with wire loads, scratch decks, ngspice)
 
@@ -90,6 +124,22 @@ rdy release with bench switches), all on the netlist of `xschem/ota.sch`, each c
 - Mismatch offset was not simulated.
 
 ## Design failures met
+
+- Layout, first run: pSD.i and pSD.j (pSD enclosure of a PFET gate and pSD space to an NFET gate,
+  0.4 um under ThickGateOx) failed at the bottom end of every gate. The cause was `botc 0`. Without
+  a bottom gate contact the generator puts the guard ring 0.25 um from the gate end. The fix was
+  to draw gate contacts at both ends and leave the bottom ones unwired.
+- Layout, first run: LU.d and LU.d1 (tie active more than 6 um beyond a contact) failed on the long
+  rings. The cause was `gtc 0 gbc 0`, which contacts the ring on its left and right sides only, up
+  to 100 um away on M1 and M2. The fix was to contact the ring all round and take the gates out on
+  Metal2 through a via on each finger's top contact, over the ring, instead of on Metal1.
+- Layout: M1.b failed at the z end of Rz. The cause was a 0.045 um notch between the resistor's end
+  contact and a narrower Metal1 stub. The fix was a stub as tall as the contact.
+- Layout: M8's drain via and its ring-tie strip, both 0.5 um wide Metal2, stood 0.23 um apart,
+  under the 0.24 um wide-line space. A KLayout space check was used, before the project's rules
+  script was run. The cause was ring ties 0.73 um from the end column, where the last column is a
+  drain (one finger). The fix was to move the ties out to 0.83 um. The same check found 0.21 um
+  Metal1 notches beside the dummies' gate ties, and those were filled.
 
 - First cut, Rz = 1u x 8u (~11 kOhm, about 2x 1/gm6): PM 58.7 deg at tt, 59 deg at fast with
   1u x 16u. Cause: the Miller zero sat at ~9 MHz and the output pole (gm6 over ~8 pF of load and
