@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout leaf-check sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -35,6 +35,7 @@ build/lvs/dalvane.spice: spice/dalvane.spice $(LVS_NL)
 	mkdir -p $(@D)
 	cat $^ > $@
 
+PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_LIB := layout/lib.tcl layout/build.tcl layout/rhigh_marks.tcl
@@ -48,6 +49,14 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	mkdir -p build/layout/$*
 	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/build.tcl </dev/null
 	test -s $@
+
+# Own measurement of the latch-up distance and the wide-line spacings on the drawn front end
+rules: build/gds/dalvane.gds
+	tclsh meas/layout_rules.tcl build/gds/dalvane.gds dalvane
+
+# Picture of the drawn front end for the documents
+layout-png: build/gds/dalvane.gds
+	$(PYTHON_EXE) tools/layout_png.py build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
 
 # DRC and LVS of one drawn leaf while it is designed (not part of the sign-off)
 leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice
@@ -63,11 +72,12 @@ sim: netlists
 check:
 	tclsh tests/all.tcl
 
-signoff: netlists lvs-netlists
+signoff: netlists lvs-netlists layout build/lvs/dalvane.spice
+	signoff run signoff/dalvane_drawn.toml
 	signoff run signoff/dalvane.toml
 
-# the README's test command: the tcltest suite, then the whole sign-off
-test: check signoff
+# the README's test command: the tcltest suite, the layout rules, then the whole sign-off
+test: check rules signoff
 
 # K and |Vtp| of one pair device at the three corners
 kwindow: netlists
@@ -75,10 +85,11 @@ kwindow: netlists
 
 # recorded runs on patched copies
 recorded: netlists
-	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_source.patch thd tt
-	for c in tt slow fast; do tclsh tools/patched_run.tcl tests/cases/iref_startup_cut.patch startup $$c || exit 1; done
+	tclsh tools/patched_run.tcl tests/cases/vcr_mr_well_on_source.patch thd tt --schematic
+	tclsh tools/patched_run.tcl tests/cases/vcr_ra2_decade.patch thd tt
+	for c in tt slow fast; do tclsh tools/patched_run.tcl tests/cases/iref_startup_on_vbn.patch startup $$c || exit 1; done
 	tclsh tools/patched_run.tcl tests/cases/thd_target_out_of_range.patch thd tt
-	tclsh tools/patched_run.tcl tests/cases/park_held_not_ready.patch zt,thd,wake,loop,noise,psrr,func tt --refused
+	tclsh tools/patched_run.tcl tests/cases/park_held_not_ready.patch zt,thd,wake,loop,noise,psrr,func tt --schematic --refused
 
 # the full grid of process, supply and temperature, recorded in doc/pvt.md
 # signoff sim exits 1 when a row is missed, which the table records, so only a run that did not

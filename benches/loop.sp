@@ -1,5 +1,13 @@
 * Loop gain at 250 kOhm
 .include $ROOT/benches/lib/setup.spice
+
+* leaves from their schematics, with wire loads: the loop is broken inside the drawn top cell
+.include $ROOT/build/spice/park.spice
+.include $ROOT/build/spice/iref.spice
+.include $ROOT/build/spice/ota.spice
+.include $ROOT/build/spice/vcr.spice
+.include $ROOT/build/spice/cfb.spice
+
 * front end broken at the OTA output
 xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
 xiref vdd 0 pd pdb vbn pg iref

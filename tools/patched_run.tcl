@@ -55,12 +55,18 @@ proc patched::refusal_problems {output benches runs} {
 }
 
 proc patched::main {argv} {
-    set refused [expr {[lindex $argv end] eq "--refused"}]
-    if {$refused} {
+    set refused 0
+    set view {}
+    while {[string match --* [lindex $argv end]]} {
+        switch -- [lindex $argv end] {
+            --refused { set refused 1 }
+            --schematic { set view --schematic }
+            default { puts stderr "patched_run: unknown option [lindex $argv end]"; exit 2 }
+        }
         set argv [lrange $argv 0 end-1]
     }
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tools/patched_run.tcl PATCH BENCH\[,BENCH...\] CORNER ?--refused?"
+        puts stderr "usage: tclsh tools/patched_run.tcl PATCH BENCH\[,BENCH...\] CORNER ?--schematic? ?--refused?"
         exit 2
     }
     lassign $argv patch benches corner
@@ -89,15 +95,15 @@ proc patched::main {argv} {
         exit 1
     }
     puts "patched_run: [file tail $patch] applied in $copy"
-    if {[catch {exec make netlists 2>@1} msg]} {
-        puts stderr "patched_run: make netlists: $msg"
+    if {[catch {exec make netlists lvs-netlists layout build/lvs/dalvane.spice 2>@1} msg]} {
+        puts stderr "patched_run: make: $msg"
         exit 1
     }
 
     # run the benches
     puts "patched_run: running [join $benches {, }] at $corner"
     flush stdout
-    set rc [catch {exec signoff sim signoff/dalvane.toml {*}$benches --corner $corner --samples 0 \
+    set rc [catch {exec signoff sim signoff/dalvane.toml {*}$benches --corner $corner --samples 0 {*}$view \
         -j 2 --out build/sim 2>@1} out]
     puts $out
 
