@@ -200,3 +200,36 @@ option was changed, and func keeps its reltol of 1e-5.
 - **The first patched run stopped on a missing include.** Cause: tools/patched_run.tcl copies the
   tracked files only, and the new bench files were not yet added to git. Fix: add new files before
   a patched run; a missing file stops the run, as it should.
+
+## Layout
+
+- **The kit's Magic generator hung at 100 % CPU** on a 32u/32u hv PMOS (iref's mirror): its
+  device check loops when both W and L pass about 29 um. Fix: M3 and M4 drawn as two 16u/32u
+  units each, which LVS adds back into the schematic's 32u devices.
+- **cap_cmim stops at 30 um a side** in the generator, and the two 48 um capacitors (Cf, Cc) could
+  not be drawn as one device. Fix: four units each in the schematic and the layout (Cf 3.536 to
+  3.544 pF, Cc 3.492 to 3.529 pF; phase margin at tt 77.74 to 77.68 deg, Zt unchanged).
+- **The first layout helpers failed in Magic 8.3:** a `selected` command that does not exist, and
+  `port` and `instance` inside the helpers' namespace resolving to the namespace's own procs.
+  Fix: ports made with Magic's `port` at global level, terminals found by `findlabel INST/PORT`.
+- **A rebuilt GDS drew over the previous one, then failed to write**, and make went on with the
+  old GDS: a leaf script saved its cell in the build folder, Magic reloaded it with its old
+  paint on the next run, and Magic exits 0 after a script error. Fix: no script saves a cell,
+  the build stops with exit 1 on any error, and make deletes the GDS and the build folder first.
+- **DRC pSD.i and pSD.j at the gate ends** of ota's long devices drawn with one gate contact:
+  with the bottom contact off, the generator puts the guard ring 0.25 um from the gate end, under
+  the 0.4 um thick-oxide rule. Fix: gate contacts at both ends (the same at vcr's switch Msw).
+- **DRC LU.d** (a tie more than 6 um from a contact): rings with contacts on two sides only. Fix:
+  contacts all round; gates and drains cross the rings on Metal2.
+- **DRC TV1.d** (TopMetal1 round TopVia1, 0.42 um) at each MIM's top-plate stack. Fix: a larger
+  TopMetal1 pad round the stack.
+- **DRC M1.e, the 0.22 um space beside wide Metal1:** a supply rail laid along a guard ring, and
+  bridges from source strips to rings, made the ring or strip a wide line near a gate strip.
+  Fix: rails kept 0.58 um off the rings and tied at the corners, bridges shortened 0.3 um.
+- **DRC M2.b and M2.d:** a 0.085 um notch beside vcr's gate runners, and too small an unused gate
+  strip in iref. Fix: runners moved 0.25 um, a short stub on the strip.
+- **LVS: a pad off the cell's outline.** R1's pSD reached 0.18 um below iref's edge. Fix: R1 at
+  y = 0.3 um.
+- **The project's spacing measurement reported 42 short spaces on vcr that did not exist**: two
+  strips of one shape facing each other across a notch that metal fills counted as a gap. Fix:
+  a gap that any other strip of the layer covers is skipped; a drawn test case covers it.

@@ -85,8 +85,8 @@ their guard rings, and LVS drops them.
 The split costs a small systematic offset between M1 and Mr. With the kit's tt model at
 VDS = 0.2 V and VSG = 0.8 to 1.6 V, two 3u/40u halves in parallel carry 1.2 to 1.6 % more
 current than one 6u/40u unit. M1 and M2 are both split, so their match does not change, but M1
-is that much stronger than the Mr units. The simulation netlist does not model this, because
-it keeps M1 and M2 as single 6u devices.
+is that much stronger than the Mr units. The schematic keeps M1 and M2 as single 6u devices and
+does not show this; the extracted netlist, on which the sign-off rows are judged, does.
 
 ### Ports
 
@@ -106,9 +106,9 @@ drawn on metal3 or above.
 ### Checks
 
 At commit 3c3605a, `make leaf-check CELL=vcr` passes DRC against the kit's KLayout deck with
-no violation, and it passes LVS with 12 devices and 7 ports matched. The wide-line spacings
-(0.22 um from metal1 wider than 0.3 um, 0.24 um from metal2 wider than 0.39 um) were checked
-separately on the GDS with KLayout, and none is short.
+no violation, and it passes LVS with 12 devices and 7 ports matched. The project's own rule
+measurement (`tclsh meas/layout_rules.tcl build/gds/vcr.gds`) finds no short wide-line spacing
+(least margin 0.06 um on Metal1) and the farthest N+ active 2.7 um from a substrate tie.
 
 ## Design failures
 
