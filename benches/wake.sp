@@ -82,18 +82,13 @@ if $measure = 1
     echo "tail_us = 5" >> wake.params
     echo "tail_pct = 0.5" >> wake.params
 
-* settling of g1: the last crossing of either edge of its 1% band
+* settling of g1: the last sample outside its 1% band; a band that g1 enters from one side only
+* leaves one of two crossing measures empty, so no measure is used
     let gstep = abs($gf - gs)
-    let gup = $gf + 0.01 * gstep
-    let gdn = $gf - 0.01 * gstep
-    meas tran tgu when v(xdut.xvcr.g1) = gup cross = last
-    meas tran tgd when v(xdut.xvcr.g1) = gdn cross = last
-    let tg = 20e-6
-    if tgu > tg
-      let tg = tgu
-    end
-    if tgd > tg
-      let tg = tgd
+    let gout = time * (abs(v(xdut.xvcr.g1) - $gf) gt 0.01 * gstep)
+    let tg = vecmax(gout)
+    if tg < 20e-6
+      let tg = 20e-6
     end
     let tgus = (tg - 20e-6) * 1e6
     echo "g1_settle_us = $&tgus"

@@ -142,7 +142,7 @@ After t0, rdy must pass 0.9 VDD before t0 + 20 us and stay above it to the end.
 |---|---|---|
 | `t_us` | us | the last time vout lies outside 1 % of its step, from t0 (`meas/settle.tcl`) |
 | `t_rdy_us` | us | rdy above 0.9 VDD, from t0 |
-| `g1_settle_us` | us | the last crossing of either edge of the replica node g1's 1 % band, from t0 |
+| `g1_settle_us` | us | the last sample of the replica node g1 outside its 1 % band, from t0 |
 | `e1_settle_us` | us | the same for E1 = s - g1, the replica's bias (s is the tap node that the replica's source sees) |
 | `vout_final_v`, `g1_final_v` | V | the final values from the DC point |
 

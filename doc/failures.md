@@ -233,3 +233,7 @@ option was changed, and func keeps its reltol of 1e-5.
 - **The project's spacing measurement reported 42 short spaces on vcr that did not exist**: two
   strips of one shape facing each other across a notch that metal fills counted as a gap. Fix:
   a gap that any other strip of the layer covers is skipped; a drawn test case covers it.
+- **wake gave no value at ss, 3.6 V, -20 C on the extracted front end**: g1 entered its 1 % band
+  from below without crossing the upper edge, the measure of that crossing failed, and a later
+  line used it, which voids the run. Fix: g1's settling is the last sample outside its band, with
+  no measure.
