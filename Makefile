@@ -46,6 +46,7 @@ layout: build/gds/dalvane.gds
 build/gds/dalvane.gds: $(CELLS:%=layout/%.tcl)
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
+	rm -rf $@ build/layout/$*
 	mkdir -p build/layout/$*
 	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/build.tcl </dev/null
 	test -s $@
@@ -96,12 +97,20 @@ recorded: netlists
 # start stops the target.
 PVT_BENCHES ?= zt thd wake loop noise psrr supply func startup
 PVT_JOBS    ?= 2
-pvt: netlists
-	rm -rf build/pvt
+pvt: netlists lvs-netlists layout build/lvs/dalvane.spice
+	rm -rf build/pvt build/pvt_skew
 	mkdir -p build
 	signoff sim signoff/dalvane.toml $(PVT_BENCHES) --corner tt,slow,fast --at temp=-20,27,70 \
 	    --at vdd=3.0,3.3,3.6 --samples 0 -j $(PVT_JOBS) --out build/pvt 2>&1 | tee build/pvt.log
 	grep -q 'Not a sign-off' build/pvt.log
+	tclsh tools/skew_config.tcl > build/skew.toml
+	signoff sim build/skew.toml $(PVT_BENCHES) --corner ss_passives_bcs --at temp=-20 --at vdd=3.0 \
+	    --samples 0 -j $(PVT_JOBS) --out build/pvt_skew/ss 2>&1 | tee build/pvt_skew_ss.log
+	signoff sim build/skew.toml $(PVT_BENCHES) --corner ff_passives_wcs --at temp=70 --at vdd=3.6 \
+	    --samples 0 -j $(PVT_JOBS) --out build/pvt_skew/ff 2>&1 | tee build/pvt_skew_ff.log
+	grep -q 'Not a sign-off' build/pvt_skew_ss.log
+	grep -q 'Not a sign-off' build/pvt_skew_ff.log
+	for b in $(PVT_BENCHES); do cp -r build/pvt_skew/ss/spec/$$b/. build/pvt_skew/ff/spec/$$b/. build/pvt/spec/$$b/; done
 	tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md $(PVT_BENCHES)
 
 clean:

@@ -4,6 +4,7 @@
 namespace eval pvt {
     variable root [file normalize [file dirname [file dirname [info script]]]]
     variable processes {tt ss ff}
+    variable skews {ss-bcs "ss, rhigh and MIM at bcs" ff-wcs "ff, rhigh and MIM at wcs"}
     variable supplies {3.0 3.3 3.6}
     variable temperatures {-20 27 70}
 
@@ -42,19 +43,30 @@ proc pvt::slurp {file} {
     return $text
 }
 
-# The point of a run folder, from the first line of its deck: {process vdd temp}.
+# The point of a run folder, from the first line of its deck: {process vdd temp}. A slow or fast
+# process with its passives at the other extreme reads ss-bcs or ff-wcs.
 proc pvt::point_of {dir} {
     variable processes
+    variable skews
     set deck [file join $dir run.sp]
     if {![file isfile $deck]} {
         fail "$dir: no run.sp"
     }
     set first [lindex [split [slurp $deck] \n] 0]
-    if {![regexp {^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C(, .*)?$} $first -> process vdd temp]} {
+    if {![regexp {^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C(, .*)?$} $first -> process vdd temp rest]} {
         fail "$deck: first line not `* run at PROCESS, VDD V, TEMP C`: $first"
     }
     if {$process ni $processes} {
         fail "$deck: process $process is not one of $processes"
+    }
+    if {[regexp {, res (\w+)} $rest -> res]} {
+        set own [dict get {tt "" ss wcs ff bcs} $process]
+        if {$res ne $own} {
+            set process $process-$res
+            if {$process ni [dict keys $skews]} {
+                fail "$deck: $process is neither a corner of the grid nor one of [dict keys $skews]"
+            }
+        }
     }
     return [list $process $vdd $temp]
 }
@@ -196,6 +208,23 @@ proc pvt::table {points title unit name {den ""}} {
             lappend lines $row
         }
     }
+
+    # Passives against the transistors: only the supplies that were run
+    variable skews
+    dict for {p label} $skews {
+        foreach v $supplies {
+            set present 0
+            foreach t $temperatures {
+                if {[dict exists $points [key $p $v $t]]} { set present 1 }
+            }
+            if {!$present} continue
+            set row "| $label | $v V |"
+            foreach t $temperatures {
+                append row " [cell $points [key $p $v $t] $name $den] |"
+            }
+            lappend lines $row
+        }
+    }
     lappend lines ""
     return [join $lines \n]
 }
@@ -230,7 +259,9 @@ proc pvt::document {runs benches} {
         run `make pvt` again.\n\n"
     append text "Each table gives one figure at the 27 points of the grid: the process corners tt,\
         ss (rhigh and MIM at wcs) and ff (at bcs), at 3.0, 3.3 and 3.6 V and at -20, 27 and 70 C,\
-        with no mismatch sample. A cell without a value reads \"no figure\" when the bench printed\
+        with no mismatch sample. Rows named for their passives hold the passives against the\
+        transistors: ss MOS with rhigh and MIM at bcs, ff MOS with them at wcs, at the slow and\
+        fast corners' own supply and temperature. A cell without a value reads \"no figure\" when the bench printed\
         none, followed by the guards that refused it (doc/benches.md), \"failed\" when the run\
         stopped on a simulator error, and \"not run\" when the grid has no run for that point.\n\n"
     append text "Benches in this run: [join $benches {, }].\n\n"

@@ -14,6 +14,9 @@ proc run_folder {runs bench corner vdd temp log {post ""}} {
         tt "* run at tt, %s V, %s C"
         slow "* run at ss, %s V, %s C, res wcs, cap wcs, hbt wcs"
         fast "* run at ff, %s V, %s C, res bcs, cap bcs, hbt bcs"
+        ss_passives_bcs "* run at ss, %s V, %s C, res bcs, cap bcs, hbt bcs"
+        ff_passives_wcs "* run at ff, %s V, %s C, res wcs, cap wcs, hbt wcs"
+        ss_passives_typ "* run at ss, %s V, %s C, res typ, cap typ, hbt typ"
     } $corner]
     synth::write_text [file join $dir run.sp] "[format $header $vdd $temp]\n.temp $temp\n"
     synth::write_text [file join $dir run.log] $log
@@ -71,6 +74,25 @@ test pvt-1.1 {values land in their own process, supply and temperature} -body {
         [row_of $text "Transimpedance at Vc = 0" ss 3.3] \
         [row_of $text "Transimpedance at Vc = VDD" tt 3.0]
 } -result {0 {{not run} {not run} 250.6} {175.7 {not run} {not run}} {{not run} 220.5 {not run}} {{not run} {not run} 610.8}}
+
+test pvt-1.6 {passives against the transistors get rows of their own, apart from ss and ff} -body {
+    set runs [file join [synth::case skew] spec]
+    run_folder $runs zt slow 3.0 -20.0 "at_vc0_kohm = 203.6\nat_vcdd_kohm = 675.0\n"
+    run_folder $runs zt ss_passives_bcs 3.0 -20.0 "at_vc0_kohm = 179.0\nat_vcdd_kohm = 580.1\n"
+    run_folder $runs zt ff_passives_wcs 3.6 70.0 "at_vc0_kohm = 189.5\nat_vcdd_kohm = 703.2\n"
+    lassign [pvt_run $runs zt] code text
+    list $code \
+        [row_of $text "Transimpedance at Vc = 0" ss 3.0] \
+        [row_of $text "Transimpedance at Vc = 0" "ss, rhigh and MIM at bcs" 3.0] \
+        [row_of $text "Transimpedance at Vc = 0" "ff, rhigh and MIM at wcs" 3.6] \
+        [row_of $text "Transimpedance at Vc = 0" "ff, rhigh and MIM at wcs" 3.0]
+} -result {0 {203.6 {not run} {not run}} {179 {not run} {not run}} {{not run} {not run} 189.5} {no row}}
+
+test pvt-1.7 {passives at a corner that is not one of the grid's skews stop the table} -body {
+    set runs [file join [synth::case skew_unknown] spec]
+    run_folder $runs zt ss_passives_typ 3.0 -20.0 "at_vc0_kohm = 190.0\n"
+    lindex [pvt_run $runs zt] 0
+} -result 1
 
 test pvt-1.2 {a figure from the post's log; a refusal names its guards} -body {
     set runs [file join [synth::case post] spec]
