@@ -11,9 +11,9 @@ namespace eval top {
     variable row {
         xiref iref
         xpark park
-        xota  ota
         xvcr  vcr
         xcf   cfb
+        xota  ota
     }
     variable gap 8.0
 
@@ -178,14 +178,6 @@ proc draw_dalvane {} {
         }
     }
 
-    # Pins of dalvane reach the left edge on their top-channel track
-    dict for {net info} $top::nets {
-        if {[dict get $info pin]} {
-            set side [expr {[llength [dict get $spans $net top]] ? "top" : "bottom"}]
-            dict set spans $net $side [concat [dict get $spans $net $side] [expr {$row_left - $margin}]]
-        }
-    }
-
     foreach side {top bottom} {
         set intervals {}
         dict for {net info} $top::nets {
@@ -203,7 +195,8 @@ proc draw_dalvane {} {
         puts "dalvane: $side channel, [llength $widths] tracks"
     }
 
-    # Draw each net: tracks, stubs to the pads, risers
+    # Draw each net: tracks, stubs to the pads, risers; a pin's label sits at its track's left end
+    set labelled [dict create]
     dict for {net info} $top::nets {
         set width [dict get $info width]
         set stub [expr {min($width, 2.0)}]
@@ -228,8 +221,9 @@ proc draw_dalvane {} {
                 set rx [dict get $riser_of $net]
                 lay::via 3 4 $rx $ty 0.6
             }
-            if {[dict get $info pin] && $x1 == $row_left - $margin} {
+            if {[dict get $info pin] && ![dict exists $labelled $net]} {
                 lay::port $net metal3 [expr {$x1 - $stub / 2.0}] [expr {$ty - $width / 2.0}] [expr {$x1 + $stub / 2.0}] [expr {$ty + $width / 2.0}]
+                dict set labelled $net 1
             }
         }
         if {[dict exists $riser_of $net]} {
