@@ -4,22 +4,26 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval vcr {
     # Column of 40u-long PMOS units, bottom to top: instance, width, role.
-    # M1 and M2 are drawn as two 3u halves so that M1, M2 and the four Mr units share one
-    # centroid in the middle of the column; the order is mirror-symmetric about that centre.
-    # M1 sits next to M2 (their square terms cancel), and M1's halves have the same
-    # spread as the Mr units (mean square distance from the centre), so a curved gradient
-    # moves M1 and Mr alike. The dummies at both ends give the end units the same
-    # surroundings as the inner ones.
+    # Every active unit is a 3u half, so M1, M2 and the replica are built of one device (two
+    # 3u halves in parallel carry 1.2 to 1.6 % more than one 6u unit). The order is
+    # mirror-symmetric, so M1, M2 and the replica share one centroid in the middle. M1 sits
+    # next to M2 (their square terms cancel), and M1's halves lie about as far from the centre
+    # as the replica's (20.0 and 20.8 um rms), so a curved gradient moves M1 and Mr alike.
+    # The dummies at both ends give the end units the same surroundings as the inner ones.
     variable column {
         Dm1 6 dummy
-        Mr1 6 mr
+        Mr1a 3 mr
+        Mr1b 3 mr
         M1a 3 m1
         M2a 3 m2
-        Mr2 6 mr
-        Mr3 6 mr
+        Mr2a 3 mr
+        Mr2b 3 mr
+        Mr3a 3 mr
+        Mr3b 3 mr
         M2b 3 m2
         M1b 3 m1
-        Mr4 6 mr
+        Mr4a 3 mr
+        Mr4b 3 mr
         Dm2 6 dummy
     }
 
@@ -41,7 +45,7 @@ namespace eval vcr {
     }
 
     # Cell outline: pads touch the top and bottom edges
-    variable top 78.2
+    variable top 89.2
     variable bottom -19.0
 }
 
@@ -200,11 +204,11 @@ proc draw_vcr {} {
     lay::rect metal2 -7.0 -11.25 [expr {$xrs - 8.4}] -10.75
 
     # Buses
-    vcr::bus g1 [expr {$ycl - 0.25}] [expr {[dict get $centre Mr4] + 0.25}]
+    vcr::bus g1 [expr {$ycl - 0.25}] [expr {[dict get $centre Mr4b] + 0.25}]
     vcr::bus vc [expr {[dict get $centre M2a] + 1.5 + 0.615}] $vcr::top
     vcr::bus t -2.0 [expr {[dict get $centre M1b] + 0.25}]
     vcr::bus iin [expr {$yw - 1.1}] $vcr::top
-    vcr::bus rs [expr {$yw + 2.0}] [expr {[dict get $centre Mr4] + 0.25}]
+    vcr::bus rs [expr {$yw + 2.0}] [expr {[dict get $centre Mr4b] + 0.25}]
 
     # Wires from the bar heads to the top pads
     lay::rect metal2 [expr {$xb - 1}] [expr {$rb_top - 0.375}] [expr {$xb + 1}] $vcr::top

@@ -524,7 +524,11 @@ proc rules::check {path {top ""}} {
         lassign [wide_spacing [dict get $shapes $layer] $rule_list] violations margin
         set count [llength $violations]
         puts "wide_space_violations_$layer = $count"
-        if {$margin ne "Inf"} { puts [format "wide_space_margin_${layer}_um = %.3f" $margin] }
+        if {$margin ne "Inf"} {
+            # Print a margin of exactly zero without the sign of its rounding error
+            if {abs($margin) < 5e-4} { set margin 0.0 }
+            puts [format "wide_space_margin_${layer}_um = %.3f" $margin]
+        }
         foreach v [lrange $violations 0 9] {
             lassign $v required space run width rect
             puts [format "layout_rules: $layer space %.3f < %.2f, run %.2f, width %.2f at %s" \

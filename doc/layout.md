@@ -14,7 +14,7 @@ The five leaves stand in one row with their lower edges aligned, 8 um apart:
 |---|---|---|---|
 | xiref | iref | 319.6 x 49.8 | NMOS row with M1 among the four M2 units, PMOS mirror row, start-up at the right end |
 | xpark | park | 130.0 x 31.7 | switches Msi and Mso next to their iin and vout pads |
-| xvcr | vcr | 72.4 x 97.2 | the matched column of the pair and replica, the tap's three rhigh bars |
+| xvcr | vcr | 72.4 x 108.2 | the matched column of the pair and replica, the tap's three rhigh bars |
 | xcf | cfb | 51.1 x 57.8 | four 24.05 um MIM units |
 | xota | ota | 247.0 x 83.6 | input pair in two matched rows, second stage and Cc below |
 

@@ -46,14 +46,13 @@ Wire loads (lvs_ignore=open): iin 8 fF, vout 8, t 6, s 4, g1 4, rs 2, vc 4, vbn 
 ## Layout
 
 `layout/vcr.tcl` draws the cell in Magic (`make build/gds/vcr.gds`). The outline is
-72.44 x 97.20 um (7041 um2), from (-8.00, -19.00) to (64.44, 78.20) in the cell's own
-coordinates.
+72.44 x 108.20 um, from (-8.00, -19.00) to (64.44, 89.20) in the cell's own coordinates.
 
 ![vcr layout](vcr_layout.png)
 
 ### Floorplan
 
-The six 40u-long PMOS devices form one column, 42.94 um wide, with the sources on the right
+The 40u-long PMOS units form one column, 42.94 um wide, with the sources on the right
 and the drains on the left, all in the generator's orientation. Each unit keeps its own guard
 ring on iin. The units are stacked at the well pitch, so the wells abut and form one n-well on
 iin. Metal1 buses run beside the column. On the left, from the outside in, they are g1, vc
@@ -70,23 +69,24 @@ under the column to the t bus, and rdyb runs along the foot of the cell from Mcl
 
 ### Matching
 
-M1 and M2 are each drawn as two parallel 3u/40u halves, which LVS merges back into the
-schematic's 6u/40u devices. From the bottom, the column reads
+M1, M2 and each of the four replica units are drawn as two parallel 3u/40u halves, which LVS
+merges back into the schematic's 6u/40u devices. From the bottom, the column reads
 
-    dummy  Mr1  M1a  M2a  Mr2  Mr3  M2b  M1b  Mr4  dummy
+    dummy  Mr1a Mr1b  M1a  M2a  Mr2a Mr2b Mr3a Mr3b  M2b  M1b  Mr4a Mr4b  dummy
 
-This order is mirror-symmetric, so M1, M2 and the four Mr units share one centroid at the
-middle of the column, and a linear gradient in either direction cancels. M1's halves sit next
-to M2's (the square terms that cancel). M1's halves lie nearly as far from the centre as the
-Mr units (17.3 um against 17.6 um root mean square), so a curved gradient moves M1 and Mr
-about alike. The two 6u/40u dummies at the ends have their gate, drain and source tied to
-their guard rings, and LVS drops them.
+This order is mirror-symmetric, so M1, M2 and the replica share one centroid at the middle of
+the column, and a linear gradient in either direction cancels. M1's halves sit next to M2's
+(the square terms that cancel). M1's halves lie nearly as far from the centre as the replica's
+(20.0 um against 20.8 um root mean square), so a curved gradient moves M1 and Mr about alike.
+The two 6u/40u dummies at the ends have their gate, drain and source tied to their guard rings,
+and LVS drops them.
 
-The split costs a small systematic offset between M1 and Mr. With the kit's tt model at
-VDS = 0.2 V and VSG = 0.8 to 1.6 V, two 3u/40u halves in parallel carry 1.2 to 1.6 % more
-current than one 6u/40u unit. M1 and M2 are both split, so their match does not change, but M1
-is that much stronger than the Mr units. The schematic keeps M1 and M2 as single 6u devices and
-does not show this; the extracted netlist, on which the sign-off rows are judged, does.
+Every active unit is the same 3u half because two 3u/40u halves in parallel carry 1.2 to 1.6 %
+more current than one 6u/40u unit (the kit's tt model at VDS = 0.2 V and VSG = 0.8 to 1.6 V).
+The first layout split only M1 and M2, which made M1 that much stronger than the replica; with
+the replica split too, THD at ff, 3.0 V, -20 C on the extracted front end went from 0.72 to
+0.70 % (tt unchanged at 0.17 %). The schematic keeps single 6u devices and does not show the
+halves; the extracted netlist, on which the sign-off rows are judged, does.
 
 ### Ports
 
@@ -95,18 +95,19 @@ drawn on metal3 or above.
 
 | port | edge | pad (um) |
 |---|---|---|
-| vc | top | (-4.50, 76.20) to (-2.50, 78.20) |
-| iin | top | (42.09, 76.20) to (44.09, 78.20) |
-| vcm | top | (48.44, 76.20) to (50.44, 78.20) |
-| vout | top | (61.24, 76.20) to (63.24, 78.20) |
+| vc | top | (-4.50, 87.20) to (-2.50, 89.20) |
+| iin | top | (42.09, 87.20) to (44.09, 89.20) |
+| vcm | top | (48.44, 87.20) to (50.44, 89.20) |
+| vout | top | (61.24, 87.20) to (63.24, 89.20) |
 | vbn | bottom | (-8.00, -19.00) to (-6.00, -17.00) |
 | vss | bottom | (17.38, -19.00) to (19.38, -17.00) |
 | rdyb | bottom | (47.00, -19.00) to (49.00, -17.00) |
 
 ### Checks
 
-At commit 3c3605a, `make leaf-check CELL=vcr` passes DRC against the kit's KLayout deck with
-no violation, and it passes LVS with 12 devices and 7 ports matched. The project's own rule
+`make leaf-check CELL=vcr` passes DRC against the kit's KLayout deck with no violation, and
+it passes LVS with 12 devices and 7 ports matched (first at commit 3c3605a, again with the
+replica in halves). The project's own rule
 measurement (`tclsh meas/layout_rules.tcl build/gds/vcr.gds`) finds no short wide-line spacing
 (least margin 0.06 um on Metal1) and the farthest N+ active 2.7 um from a substrate tie.
 
