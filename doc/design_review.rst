@@ -7,8 +7,11 @@ run across the specification's range (S1 to S6 from simulation, T1 to T5 from re
 plan). This table keeps every finding, its failing case, its severity, what was done and the test
 or run that shows it.
 
-Figures are from the schematic view. "Grid" is the run of ``make pvt`` that wrote
-``doc/pvt.md`` (commit bca135d, 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}).
+Figures are from the extracted view of the drawn front end unless a row says otherwise. "Grid"
+is the run of ``make pvt`` that wrote ``doc/pvt.md`` (commit a68d48d with the top layout that
+51c5e73 commits, 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the
+passives against the transistors). "Sign-off run" is the run of README.md (a clean clone of
+51c5e73).
 "Recorded" is ``make recorded`` on the same tree, which applies a deliberate test bug from
 ``tests/cases/`` to a copy of the project. "Crossings" are the 12 points {tt, ss, ff} x
 {3.0, 3.6 V} x {-20, 70 C}, which the sign-off checks as rows of their own. Severity: high means
@@ -28,9 +31,12 @@ missing at some point; low means a margin or a figure of record.
      - Square terms do not cancel through bulk charge: THD 3 to 8 % at 500 kOhm.
      - high
      - Replica Mr's wells on iin, so E1 carries the (n - 1)V term; M1 and M2 on their sources.
-     - thd at every corner and crossing (grid: 0.08 to 0.54 %). Planted fault
-       ``mr_well_on_source`` (Mr's wells on their own source side s): 3.73 to 4.42 % at the three
-       corners in the sign-off run of README.md, 3.6 to 4.7 % at the tt crossings (recorded).
+     - thd at every corner and crossing (grid: 0.08 to 0.72 %). Recorded run
+       ``vcr_mr_well_on_source.patch`` (Mr's wells on their own source side s, on the schematic,
+       because the drawn column shares one well): 3.73 to 4.42 % at the three corners in the
+       schematic sign-off run of e3dc9a1. Planted fault ``ra2_decade`` (Ra2, which sets the
+       replica's extra share of the swing, ten times long in schematic and layout): 2.53 to
+       3.74 % in the sign-off run.
    * - R2
      - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
      - high
@@ -42,14 +48,14 @@ missing at some point; low means a margin or a figure of record.
      - g1 slow and starting on the wrong side: 6 to 30 us after release.
      - medium
      - Mcl holds g1 at vss and Msw opens the replica while not ready, so Mr lifts g1 from below.
-     - wake at every corner and crossing prints g1_settle_us (8.3 / 9.2 / 8.3 us) beside the
-       wake-up (12.0 / 14.5 / 9.6 us at tt / slow / fast).
+     - wake at every corner and crossing prints g1_settle_us beside the wake-up (12.6 / 15.3 /
+       10.1 us at tt / slow / fast in the sign-off run).
    * - R4
      - No release signal for the park switches: iin floats, vout runs 0.9 V off.
      - high
      - Ready detector in park; the one rdy edge releases switches, OTA hold and g1.
-     - wake and func (two wakes) at every corner and crossing: wake-up at most 14.5 us, function
-       error at most 0.12 % over the grid.
+     - wake and func (two wakes) at every corner and crossing: wake-up at most 15.3 us, function
+       error at most 0.11 % over the grid.
    * - R5
      - Wake-up took its final value from its own run.
      - medium
@@ -63,8 +69,10 @@ missing at some point; low means a margin or a figure of record.
      - Every DC point checks the reference's unit current against a design value computed at the
        point, and the supply against the design ratio times that current; startup checks its
        forced point the same way.
-     - startup at every corner and crossing (min_pct 99.99 to 100 over the grid). Planted fault
-       ``startup_cut``: min_pct 1.1e-6 / 3.9e-7 / 2.4e-5 % at tt / slow / fast (recorded).
+     - startup at every corner and crossing, now on the whole front end so that the reference
+       carries its own next stage (min_pct 99.99 to 100 over the grid). Planted fault
+       ``startup_on_vbn`` (Ms's drain on vbn instead of pg, in schematic and layout): min_pct
+       4.7e-7 to 2.4e-5 % at the three corners in the sign-off run.
    * - R7
      - A search could measure at the wrong Zt.
      - medium
@@ -76,25 +84,26 @@ missing at some point; low means a margin or a figure of record.
      - Photodiode cathode unnamed; 1 V on the supply injects 63 nA through 10 pF.
      - medium
      - The bench photodiode's cathode on a quiet bias; psrr drives vdd alone.
-     - psrr at every corner and crossing (55.6 to 67.3 dB over the grid); README, notes for
+     - psrr at every corner and crossing (55.5 to 68.6 dB over the grid); README, notes for
        users. The datasheet's note waits for the datasheet.
    * - R9
      - Wake budget over 20 us with g1 in series.
      - medium
      - Cf = 3.5 pF; OTA GBW near 3 MHz.
-     - wake and loop at every corner and crossing (phase margin 74.5 to 81.0 deg over the grid).
+     - wake and loop at every corner and crossing (phase margin 74.4 to 80.9 deg over the grid,
+       on the leaves' schematics with wire loads, as the specification states it).
    * - R10
      - Noise split wrong: the OTA line and the reference's path onto E1.
      - high
      - OTA input pair 160u/12u; the reference's devices at 64x the unit's area; the tap's
        resistors 4u wide.
-     - noise at every corner and crossing with its split by block (23.5 to 27.2 pA over the
+     - noise at every corner and crossing with its split by block (23.7 to 27.4 pA over the
        grid; doc/budget.md).
    * - R11
      - Power-down current read the turn-off charge.
      - low
      - Parked for 100 us, mean over the last 20 us.
-     - supply at fast: 0.47 nA.
+     - supply at fast: 0.30 nA.
    * - R12
      - K's corner spread too narrow in the plan.
      - medium
@@ -111,7 +120,7 @@ missing at some point; low means a margin or a figure of record.
      - Ratio detector: a copy of pg at a third of a copy of vbn, so VDD does not enter the
        decision (doc/blocks/park.md).
      - wake and func at every corner and crossing; all 27 grid points print (rdy 1.9 to 4.2 us
-       after pd falls).
+       after pd falls, schematic run of bca135d).
    * - S2
      - THD over 1 % away from the locked pairings (1.38 % at tt, -20 C; 1.46 % at ss, 3.0 V,
        70 C).
@@ -121,12 +130,13 @@ missing at some point; low means a margin or a figure of record.
        overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
        reference.
      - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
-       least margin): 0.39 to 0.65 % in the sign-off run of README.md; grid: 0.08 to 0.54 %.
+       least margin): at most 0.86 % in the sign-off run (0.65 % on the schematic at e3dc9a1);
+       grid: 0.08 to 0.72 %.
    * - S3
      - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
      - high
      - Pair 6u/40u, Mrs 5u/20u, tap of 40 kOhm.
-     - zt_span_low_crossings; grid: 150.1 to 235.4 kOhm.
+     - zt_span_low_crossings; grid: 147.6 to 232.3 kOhm.
    * - S4
      - Benches gave no figure at a third of the crossings: guards keyed to the locked corners.
      - medium
@@ -162,12 +172,12 @@ missing at some point; low means a margin or a figure of record.
      - A blanket "rdy high" check kills the power-down row.
      - medium
      - Ready checked per window (S5); the supply bench expects rdy low in its parked window.
-     - supply_powerdown met at fast (0.47 nA).
+     - supply_powerdown met at fast (0.30 nA).
    * - T4
      - Crossing rows would carry the typical-only supply row to ff, 70 C (71 uA by design).
      - low
      - Supply rows keep their points; the crossings are recorded without a limit.
-     - doc/pvt.md (active 23.8 to 96.6 uA over the grid; 45.5 uA at tt against 60).
+     - doc/pvt.md (active 23.8 to 96.5 uA over the grid; 45.5 uA at tt against 60).
    * - T5
      - A second self-biased loop escapes the start-up check and the ready gate.
      - medium

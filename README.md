@@ -10,9 +10,11 @@ output swing, which keeps the triode device far from saturation at the crest. Th
 tunes from below 250 kOhm to above 500 kOhm with Vc alone, and the front end wakes from
 power-down in under 20 us.
 
-The whole front end exists in transistors (schematic view) and is checked at the three locked
-corners and at every crossing of process, 3.0 and 3.6 V, and -20 and 70 C. Nothing is drawn yet,
-and the Verilog-A model is not built.
+The whole front end is drawn in Magic by Tcl scripts, DRC and LVS clean, and every row is judged
+on its extracted netlist at the three locked corners and at every crossing of process, 3.0 and
+3.6 V, and -20 and 70 C. The Verilog-A model is not built yet.
+
+![layout](doc/img/dalvane_layout.png)
 
 ## Block diagram
 
@@ -35,8 +37,9 @@ and the Verilog-A model is not built.
 ```
 
 Top cell `spice/dalvane.spice` (hand-written), ports `vdd vss iin vout vcm vc pd`; leaves in
-`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `cfb`, `park`. The design notes of
-the blocks are in `doc/blocks/`.
+`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `cfb`, `park`. The layout is drawn
+by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of the blocks are in
+`doc/blocks/`.
 
 ## Pins
 
@@ -51,51 +54,61 @@ the blocks are in `doc/blocks/`.
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit e3dc9a1, view: schematic
-(with junction areas and the estimated wire loads), SIGNOFF OPEN; the table is printed by
-`tclsh tools/results.tcl` from that run's `build/signoff/dalvane/spec/values.csv`. tt = tt MOS,
-3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs; fast = ff, 3.6 V, 70 C, bcs. For the
-rows `*_crossings` the columns are the tt, ss and ff processes, each the worst over 3.0 and 3.6 V
-and -20 and 70 C. Each figure is the worst over the samples or points of its row.
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 51c5e73, view: extracted (the
+drawn front end, Magic's extraction with its capacitance), SIGNOFF OPEN; the table is printed by
+`tclsh tools/results.tcl` from that run's `build/signoff/dalvane/spec/values.csv`. The one
+exception is phase_margin, whose bench breaks the loop inside the top cell and so builds the
+front end from the leaves' schematics with their wire loads; the specification states the phase
+margin on the schematic. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs;
+fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the tt, ss and ff
+processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. Each figure is the worst over the
+samples or points of its row.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| zt_span_low | <= 250 kOhm | 187.8 | 203.6 | 172.5 | met |
-| zt_span_high | >= 500 kOhm | 659.9 | 675 | 594.8 | met |
-| thd | <= 1.0 % | 0.1981 | 0.09122 | 0.1786 | met |
-| thd_mismatch (30 samples at tt) | <= 1.0 % | 0.2147 |  |  | met |
-| wake_up | <= 20 us | 11.96 | 14.46 | 9.649 | met |
-| phase_margin | >= 55 deg | 77.74 | 80.53 | 74.72 | met |
-| input_noise | <= 30 pA rms | 24.8 | 23.59 | 26.99 | met |
-| supply_active (tt only) | <= 60 uA | 45.47 |  |  | met |
-| supply_powerdown (fast only) | <= 100 nA |  |  | 0.4715 | met |
-| thd_typical (stretch) | <= 0.3 % | 0.1981 |  |  | met (stretch) |
-| psrr (stretch) | >= 50 dB | 61.29 | 57.04 | 64.27 | met (stretch) |
-| model_agreement | <= 3 % |  |  |  | pending: the model is not built |
-| function_typical | <= 1.0 % of full scale | 0.09423 |  |  | met |
-| function | <= 1.0 % of full scale | 0.09423 | 0.1168 | 0.06466 | met |
-| reference_startup | >= 98 % | 100 | 100 | 99.99 | met |
-| zt_span_low_crossings | <= 250 kOhm | 216 | 235.4 | 196.4 | met |
-| zt_span_high_crossings | >= 500 kOhm | 633.9 | 675 | 580.1 | met |
-| thd_crossings | <= 1.0 % | 0.3133 | 0.2762 | 0.5398 | met |
-| wake_up_crossings | <= 20 us | 12.59 | 14.46 | 10.46 | met |
-| phase_margin_crossings | >= 55 deg | 77.38 | 79.98 | 74.48 | met |
-| input_noise_crossings | <= 30 pA rms | 26.32 | 25.94 | 27.17 | met |
-| function_crossings | <= 1.0 % of full scale | 0.112 | 0.1169 | 0.1027 | met |
-| reference_startup_crossings | >= 98 % | 99.99 | 100 | 99.99 | met |
-| thd_mismatch_fast_cold (30 samples, ff 3.0 V -20 C) | <= 1.0 % |  |  | 0.6536 | met |
+| zt_span_low | <= 250 kOhm | 185 | 200.5 | 170.1 | met |
+| zt_span_high | >= 500 kOhm | 653.4 | 668.2 | 588.8 | met |
+| thd | <= 1.0 % | 0.1749 | 0.08312 | 0.1641 | met |
+| thd_mismatch | <= 1.0 % | 0.1904 |  |  | met |
+| wake_up | <= 20 us | 12.58 | 15.28 | 10.11 | met |
+| phase_margin | >= 55 deg | 77.68 | 80.44 | 74.69 | met |
+| input_noise | <= 30 pA rms | 24.96 | 23.76 | 27.17 | met |
+| supply_active | <= 60 uA | 45.49 |  |  | met |
+| supply_powerdown | <= 100 nA |  |  | 0.3042 | met |
+| thd_typical | <= 0.3 % | 0.1749 |  |  | met (stretch) |
+| psrr | >= 50 dB | 61.29 | 56.83 | 64.43 | met (stretch) |
+| model_agreement | <= 3 % |  |  |  | no figure |
+| function_typical | <= 1.0 % of full scale | 0.09438 |  |  | met |
+| function | <= 1.0 % of full scale | 0.09438 | 0.1114 | 0.06424 | met |
+| reference_startup | >= 98 % | 100 | 100 | 100 | met |
+| zt_span_low_crossings | <= 250 kOhm | 213.1 | 232.3 | 193.7 | met |
+| zt_span_high_crossings | >= 500 kOhm | 627.2 | 668.2 | 573.4 | met |
+| thd_crossings | <= 1.0 % | 0.2955 | 0.2759 | 0.7194 | met |
+| wake_up_crossings | <= 20 us | 13.24 | 15.28 | 10.93 | met |
+| phase_margin_crossings | >= 55 deg | 77.33 | 79.91 | 74.44 | met |
+| input_noise_crossings | <= 30 pA rms | 26.46 | 26.08 | 27.35 | met |
+| function_crossings | <= 1.0 % of full scale | 0.1086 | 0.1139 | 0.1029 | met |
+| reference_startup_crossings | >= 98 % | 100 | 100 | 100 | met |
+| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.8585 | met |
 
-Every row of the specification is met on the schematic but the model's agreement, whose model is
-not built. THD is at most 0.54 % over the corners and crossings and 0.65 % over the mismatch
-samples at ff, 3.0 V, -20 C, the point with least margin; the stretch THD of 0.3 % is met at tt
-(0.198 %). What is unmet or not built stands in `signoff/pending` with its reason. The review
-table of every finding is `doc/design_review.rst`, the error budget `doc/budget.md`, the design
-failures `doc/failures.md`, and the benches at all 27 points of process, supply and temperature
-`doc/pvt.md`. No row is judged on an extracted layout yet.
+Every row of the specification is met on the extracted front end but the model's agreement,
+whose model is not built. THD is at most 0.72 % over the corners and crossings and 0.86 % over
+the 30 mismatch samples at ff, 3.0 V, -20 C, the point with least margin; the stretch THD of 0.3 %
+is met at tt (0.175 %). The same run's analog configuration, `signoff/dalvane_drawn.toml`, ended
+SIGNOFF PASS: the kit's DRC deck finds no violation, LVS matches 59 devices and 7 ports, and
+the function row passes on the extraction. The project's own measurement (`make rules`) puts the
+farthest N+ active 8.4 um from a substrate tie and finds no short space beside a wide line.
+Since that run, vcr's replica is drawn in 3u halves like the pair (doc/blocks/vcr.md), which the
+next sign-off run will show.
 
-In that run the spec check (60 mismatch samples included) took 93 s and the two planted faults
-9 s, and all of `.ci/run` 1 min 47 s of wall time (12 min of CPU) on 8 cores. CI aims at 30
-minutes.
+What is unmet or not built stands in `signoff/pending` with its reason. The review table of every
+finding is `doc/design_review.rst`, the error budget `doc/budget.md`, the design failures
+`doc/failures.md`, and the benches at all 27 points of process, supply and temperature, with the
+passives against the transistors, `doc/pvt.md` (extracted).
+
+In that run the two configurations took 6 min 24 s of wall time for all of `.ci/run` (42 min of
+CPU) on 8 cores, the models configuration's spec check 314 s (60 mismatch samples included) and
+its two planted faults 34 s. CI aims at 30 minutes.
 
 ## Tools
 
@@ -103,8 +116,10 @@ minutes.
   row of the locked limits, and the project's own rows, at every corner; only a last line
   `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF OPEN`: everything that fails is on
   the pending list.
-- xschem (netlists the leaves), ngspice (every bench), tclsh with tcltest (the measurement
-  scripts and their tests), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
+  for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), tclsh
+  with tcltest (the measurement scripts and their tests), GNU make, and the IHP SG13G2 kit under
+  `$PDK_ROOT`.
 
 Dalvane has no synthesised logic: power-down and ready are hv inverters inside `park`. The
 specification's logic checks (a self-checking bench around a model, a reset test in Icarus, the
@@ -117,12 +132,14 @@ On a fresh machine of this kind, from a clone:
     make sim BENCH=func CORNER=tt     # the main job: the whole front end, duty-cycled, at typical
     .ci/run                            # the tests: installs what they use, then `make test`
 
-`make test` is the test command: the tcltest suite (`make check`) and the whole sign-off
-(`make signoff`, that is `signoff run signoff/dalvane.toml`). Other targets: `make netlists`,
+`make test` is the test command: the tcltest suite (`make check`), the project's own layout rule
+measurement (`make rules`) and the whole sign-off (`make signoff`, that is `signoff run` on
+`signoff/dalvane_drawn.toml` and `signoff/dalvane.toml`). Other targets: `make netlists`,
+`make layout` (the GDS in `build/gds/`), `make leaf-check CELL=NAME` (DRC and LVS of one leaf),
 `make sim BENCH=NAME CORNER=tt|slow|fast`, `make kwindow` (K and |Vtp| of one pair device at the
 three corners), `make recorded` (the recorded runs of the review table on patched copies),
-`make pvt` (the benches at the 27 points of process, supply and temperature, recorded in
-`doc/pvt.md`). The benches, their guards and figures are described in `doc/benches.md`, the
+`make pvt` (the benches at the 27 points of process, supply and temperature and at the passives
+against the transistors, on the extracted front end, recorded in `doc/pvt.md`). The benches, their guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
@@ -135,8 +152,12 @@ measurement scripts and tools in `doc/measurements.md`.
 - `meas/` the Tcl measurement scripts run as a bench's `post` (THD, settling, line fit, noise
   split); `tests/meas/*.test` their tcltest suites on synthetic inputs written by
   `tests/cases/synth.tcl`; `tests/cases/*.patch` the deliberate test bugs of the recorded runs
-  and the planted faults.
-- `signoff/` the configuration (with its rows at the crossings and two planted circuit faults),
+  and the planted faults (each circuit fault slipped into the schematic and the layout alike).
+- `layout/` the Magic Tcl scripts: one a leaf, `dalvane.tcl` for the top cell, `lib.tcl` the shared
+  helpers, `rhigh_marks.tcl` the rhigh marker layers; `meas/layout_rules.tcl` measures LU.b and the
+  wide-line spacings, with drawn test cases in `tests/cases/layout/`.
+- `signoff/` the two configurations (the models one with its rows at the crossings and two
+  planted circuit faults, the analog one with DRC, LVS, extraction and the planted layout fault),
   the copy of the locked limits, the pending list.
 - `tools/` the corner header for scratch decks, the patched-run, PVT-table and results-table
   scripts; `tests/tools/*.test` the tcltest suites of the patched-run check and the PVT table.
