@@ -1,11 +1,6 @@
 # rhigh marker layers
-#
-# Usage: tclsh layout/rhigh_marks.tcl IN.gds OUT.gds
-#
-# Magic writes its rhigh cells without the EXTBlock (111/0) and nSD (7/0) layers that the
-# kit's rule deck needs to see the device, so each SalBlock shape of an rhigh cell is copied
-# to EXTBlock and each pSD shape to nSD, as the kit's own rhigh cell draws them.
 
+# Read one GDS record
 proc rec_read {chan} {
     set head [read $chan 4]
     if {[string length $head] < 4} { error "truncated GDS record header" }
@@ -59,7 +54,8 @@ if {$in_path eq "" || $out_path eq ""} {
 set in [open $in_path rb]
 set out [open $out_path.tmp wb]
 
-# Copy records; duplicate SalBlock and pSD boundaries inside rhigh cells
+# Copy records; Magic leaves EXTBlock and nSD out of its rhigh cells, so copy each SalBlock
+# boundary of an rhigh cell to EXTBlock and each pSD boundary to nSD, as the kit's cell draws them
 set structure ""
 set added 0
 set ended 0

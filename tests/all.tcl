@@ -1,7 +1,4 @@
-# all.tcl: runs every tests/*/*.test, each in its own tclsh, and exits 1 when any test fails, a
-# test file stops with an error (a non-zero exit), or a file runs no test at all.
-#
-#   tclsh tests/all.tcl ?tcltest options?     (e.g. -match thd-1.*, -verbose bpe)
+# Test suite
 
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -nocomplain -directory $here -type f */*.test]]

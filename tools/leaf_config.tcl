@@ -1,6 +1,4 @@
 # Leaf check configuration
-#
-# Usage: tclsh tools/leaf_config.tcl CELL
 
 set cell [lindex $argv 0]
 if {$cell eq ""} { puts stderr "usage: tclsh tools/leaf_config.tcl CELL"; exit 2 }

@@ -1,6 +1,4 @@
 # Passives against the transistors
-#
-# Usage: tclsh tools/skew_config.tcl > build/skew.toml
 
 # The sign-off's configuration with two more corners: slow MOS with fast passives, and the reverse
 puts {include = "signoff/dalvane.toml"}

@@ -1,7 +1,4 @@
-# synth.tcl: writes the synthetic inputs of the measurement tests (waveforms with known answers,
-# parameters files) into a scratch folder, runs a measurement script on it, and reads back what it
-# printed. Sourced by tests/meas/*.test. Nothing here is kept in the tree: every case is written
-# afresh under $TMPDIR (or /tmp) and removed at the end.
+# Synthetic test inputs
 
 namespace eval synth {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]

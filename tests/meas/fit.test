@@ -1,4 +1,4 @@
-# fit.test: meas/fit.tcl on straight lines with set residuals.
+# Line fit tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

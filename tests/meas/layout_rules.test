@@ -1,4 +1,4 @@
-# Layout rule measurements
+# Layout rule tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# noise_split.test: meas/noise_split.tcl on contribution lists with known sums.
+# Noise split tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# settle.test: meas/settle.tcl on synthetic wake-up records whose settling time is known.
+# Settling time tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

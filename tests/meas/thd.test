@@ -1,4 +1,4 @@
-# thd.test: meas/thd.tcl on synthetic waveforms whose harmonics are set, on an uneven time grid.
+# Harmonic distortion tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# patched_run.test: the refusal check of tools/patched_run.tcl on known outputs
+# Patched run tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# pvt.test: tools/pvt.tcl on run folders with known figures
+# PVT table tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

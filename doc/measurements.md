@@ -105,15 +105,23 @@ devices do not add up to `onoise_total`.
 | command | does |
 |---|---|
 | `tclsh tools/corner.tcl tt\|slow\|fast > hdr.sp` | prints the model header of one corner (the `.lib` sections, `.temp` and `.param vdd` lines that `signoff sim` puts in front of a bench) for a scratch deck, which then includes `hdr.sp`; `tools/spiceinit` holds the matching ngspice init |
-| `tclsh tools/patched_run.tcl PATCH BENCH[,BENCH...] CORNER ?--refused?` | a recorded run on a patched copy (see below) |
+| `tclsh tools/patched_run.tcl PATCH BENCH[,BENCH...] CORNER ?--schematic? ?--refused?` | a recorded run on a patched copy (see below) |
 | `tclsh tools/pvt.tcl RUNS OUTPUT BENCH...` | the PVT grid table (see below) |
+| `tclsh tools/leaf_config.tcl CELL` | prints a configuration of kind analog for one drawn leaf (`build/gds/CELL.gds` against `build/lvs/CELL.spice`), which `make leaf-check CELL=NAME` runs with `--only drc,lvs` |
+| `tclsh tools/skew_config.tcl` | prints a configuration that includes `signoff/dalvane.toml` and adds the corners `ss_passives_bcs` and `ff_passives_wcs`, for `make pvt` |
+| `tclsh layout/rhigh_marks.tcl IN.gds OUT.gds` | copies each rhigh cell's SalBlock shapes to EXTBlock (111/0) and its pSD shapes to nSD (7/0); the layout build runs it on every GDS it writes |
+| `tclsh meas/layout_rules.tcl LAYOUT.gds ?TOP?` | the latch-up distance and the wide-line spacings of a drawn layout (doc/layout.md); exits 1 on a violation, 2 when it cannot read the GDS |
+| `$PYTHON_EXE tools/layout_png.py IN.gds OUT.png ?WIDTH?` | a picture of a layout in the kit's colours, by KLayout |
+| `tclsh tests/all.tcl ?tcltest options?` | runs every `tests/*/*.test` in its own tclsh (for example `-match thd-1.*` or `-verbose bpe`); exits 1 when a test fails, a file stops with an error, or a file runs no test. `tests/cases/synth.tcl` writes the synthetic inputs of the measurement tests afresh under `$TMPDIR` (or /tmp) and removes them at the end |
 | `tclsh tools/results.tcl ?VALUES_CSV?` | prints the README's results table from a sign-off run's `build/signoff/dalvane/spec/values.csv` and the rows of the two configuration files: each row, its limit, the worst figure at tt, slow and fast (every sample of a mismatch row, every `at` point of a row with one), and met or unmet by that figure |
 
 ### patched_run.tcl
 
 The script copies the tracked files of the work tree into `build/patched/NAME/`, applies the
-patch there (a deliberate test bug from `tests/cases/`), builds the netlists and runs the benches
-at the corner with `signoff sim ... --samples 0 --out build/sim`, then prints what they printed.
+patch there (a deliberate test bug from `tests/cases/`), builds the netlists and the layout and
+runs the benches at the corner with `signoff sim ... --samples 0 --out build/sim`, then prints
+what they printed. The benches run on the extracted front end, or with `--schematic` on the
+schematic, for a patch that changes the schematic alone.
 It exits 1 when the patch does not apply, the build fails, or `signoff sim` did not run. A bench
 that prints no figure, or a row that fails, is the expected outcome of these runs and is
 reported as printed.
