@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -34,6 +34,19 @@ build/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XHOME)/.xschem
 build/lvs/dalvane.spice: spice/dalvane.spice $(LVS_NL)
 	mkdir -p $(@D)
 	cat $^ > $@
+
+# Verilog-A model of the front end, compiled by OpenVAF
+model: build/model/dalvane.osdi
+
+build/model/dalvane.osdi: model/dalvane.va model/req_params.vams model/req_select.vams
+	mkdir -p $(@D)
+	openvaf model/dalvane.va -o $@
+	test -s $@
+
+# retype the Req table's part of the model, its defaults from a bench run's model.params
+MODEL_PARAMS ?= model/defaults.params
+model-table:
+	tclsh model/req_table.tcl $(MODEL_PARAMS)
 
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -73,7 +86,7 @@ sim: netlists
 check:
 	tclsh tests/all.tcl
 
-signoff: netlists lvs-netlists layout build/lvs/dalvane.spice
+signoff: netlists lvs-netlists layout build/lvs/dalvane.spice model
 	signoff run signoff/dalvane_drawn.toml
 	signoff run signoff/dalvane.toml
 
