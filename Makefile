@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -125,6 +125,14 @@ pvt: netlists lvs-netlists layout build/lvs/dalvane.spice
 	grep -q 'Not a sign-off' build/pvt_skew_ff.log
 	for b in $(PVT_BENCHES); do cp -r build/pvt_skew/ss/spec/$$b/. build/pvt_skew/ff/spec/$$b/. build/pvt/spec/$$b/; done
 	tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md $(PVT_BENCHES)
+
+# the model's tuning curves at all 27 points of the grid, recorded in doc/model_pvt.md
+model-pvt: netlists lvs-netlists layout build/lvs/dalvane.spice model
+	rm -rf build/model_pvt
+	signoff sim signoff/dalvane.toml model --corner tt,slow,fast --at temp=-20,27,70 \
+	    --at vdd=3.0,3.3,3.6 --samples 0 -j $(PVT_JOBS) --out build/model_pvt 2>&1 | tee build/model_pvt.log
+	grep -q 'Not a sign-off' build/model_pvt.log
+	tclsh tools/model_pvt.tcl build/model_pvt/spec doc/model_pvt.md
 
 clean:
 	rm -rf build

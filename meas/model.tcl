@@ -310,6 +310,7 @@ proc mbench::measure {} {
     lassign [mfit::read_sweep model_sweep_hi.txt 2] mvc_hi mv_hi
     set zt_curve [mfit::zt_chord $mv_lo $mv_hi $dipd]
     set fd [open zt_curve.txt w]
+    puts $fd "# [mbench::env SIGNOFF_PROCESS] [mbench::env SIGNOFF_VDD] [mbench::env SIGNOFF_TEMP]"
     puts $fd "vc zt_transistors zt_model"
     foreach x $vc(lo) a $zt_sweep b $zt_curve {puts $fd "$x $a $b"}
     close $fd
