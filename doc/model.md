@@ -142,6 +142,13 @@ interpolation of Req between grid points where Req curves as M2 turns off. The m
 6 to 18 % above the transistors' because cf is taken as if the OTA were ideal, so use the model
 for Zt and its tuning, not for the loop's dynamics.
 
+## Tuning curves over the PVT grid
+
+`make model-pvt` runs the bench at all 27 points of process, supply and temperature on the
+extracted front end and writes `doc/model_pvt.md` with `tools/model_pvt.tcl`: zt_err_pct at each
+point, and Zt over the whole Vc sweep of the transistors and of the model fitted at that point.
+In the recorded run zt_err_pct lies between 0.67 % (ss) and 1.93 % (ff, 3.0 V, -20 C).
+
 ## Limits
 
 - The model wakes at once when pd falls: the reference's start-up is not modelled, so it gives no
