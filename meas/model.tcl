@@ -175,12 +175,53 @@ proc mbench::measure {} {
     }
     report_guards $refused
     set zt_sweep [mfit::zt_chord $vout(lo) $vout(hi) $dipd]
-    set vcs [mfit::crossings $vc(lo) $zt_sweep $mfit::targets]
+    set brackets [mfit::brackets $vc(lo) $zt_sweep $mfit::targets]
+
+    # transistors: search each Vc until Zt lies within 0.5 % of its target
+    set reads [list v(vcs) v(vout) i(vun) "-i(vsup) - i(vun)" v($rdy) "v(iin) - v(vcm)"]
+    set vcs [lmap b $brackets t $mfit::targets {mfit::next_vc $b $t}]
+    for {set step 1} {1} {incr step} {
+        set deck [front "Model bench: Vc search, step $step" $flat]
+        append deck ".include $root/benches/lib/setup.spice\n"
+        append deck [nodesets $flat]
+        append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
+        append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+        foreach v $vcs {
+            foreach ipd [list $ipd_lo $ipd_hi] {
+                append deck [reach $v $ipd search_$step.txt $reads]
+            }
+        }
+        append deck ".endc\n.end\n"
+        spice $dir search_$step $deck
+        lassign [mfit::read_sweep search_$step.txt 7 6] si svc svout siu sisd srd sreg
+        report_guards [mfit::guards "the Vc search" $point $siu $sisd $srd $sreg]
+        set done 1
+        set next {}
+        set status {}
+        foreach {a b} $svout v $vcs target $mfit::targets bracket $brackets {
+            set z [expr {($a - $b) / $dipd}]
+            lappend status [format "%.4g kOhm at %.4f V" [expr {$z / 1e3}] $v]
+            if {abs($z / $target - 1) > $mfit::search_tol} {
+                set done 0
+                set bracket [mfit::narrow $bracket $v $z $target]
+                set v [mfit::next_vc $bracket $target]
+            }
+            lappend next $v $bracket
+        }
+        say "search step $step: [join $status {, }]"
+        if {$done} break
+        if {$step >= $mfit::search_steps} {
+            report_guards [list "guard search: Zt is not within 0.5 % of 250, 375 and 500 kOhm\
+                after $step steps ([join $status {, }]): no figure"]
+        }
+        set vcs {}
+        set brackets {}
+        foreach {v b} $next { lappend vcs $v; lappend brackets $b }
+    }
     set vc500 [lindex $vcs end]
-    say "Vc for 250, 375 and 500 kOhm: [join [lmap x $vcs {format %.4f $x}] {, }] V"
+    say "Vc for 250, 375 and 500 kOhm: [join [lmap x $vcs {format %.5f $x}] {, }] V"
 
     # transistors: Zt at the three Vc, and the pole at 500 kOhm
-    set reads [list v(vcs) v(vout) i(vun) "-i(vsup) - i(vun)" v($rdy) "v(iin) - v(vcm)"]
     set deck [front "Model bench: the front end at the three Vc" $flat]
     append deck ".include $root/benches/lib/setup.spice\n"
     append deck [nodesets $flat]

@@ -3,6 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval mfit {
+    variable search_tol 0.005       ;# a Zt within 0.5 % of its target
+    variable search_steps 12
     variable targets {250e3 375e3 500e3}   ;# Ohm, the three comparison points
     variable grid_step 0.1                 ;# V, the Vc grid of the Req table
     variable grid_points 37                ;# 0 V to 3.6 V
@@ -104,6 +106,47 @@ proc mfit::crossings {vc zt targets} {
         lappend out $found
     }
     return $out
+}
+
+# The grid points of a sweep that bracket each target: {v0 z0 v1 z1} a target.
+proc mfit::brackets {vc zt targets} {
+    set out {}
+    foreach target $targets v [crossings $vc $zt $targets] {
+        for {set k 1} {$k < [llength $zt]} {incr k} {
+            set z0 [lindex $zt [expr {$k - 1}]]
+            set z1 [lindex $zt $k]
+            if {$z0 < $target && $z1 >= $target} {
+                lappend out [list [lindex $vc [expr {$k - 1}]] $z0 [lindex $vc $k] $z1 0]
+                break
+            }
+        }
+    }
+    return $out
+}
+
+# Next Vc inside a bracket, by false position.
+proc mfit::next_vc {bracket target} {
+    lassign $bracket v0 z0 v1 z1
+    if {$z1 == $z0} { return [expr {($v0 + $v1) / 2.0}] }
+    return [expr {$v0 + ($target - $z0) * ($v1 - $v0) / ($z1 - $z0)}]
+}
+
+# Narrow a bracket with a new point. An end kept twice in a row has its distance to the target
+# halved (Illinois), so that a bent curve does not stall the search at one end.
+proc mfit::narrow {bracket v z target} {
+    lassign $bracket v0 z0 v1 z1 kept
+    if {$z < $target} {
+        set v0 $v
+        set z0 $z
+        if {$kept == 1} { set z1 [expr {$target + ($z1 - $target) / 2.0}] }
+        set kept 1
+    } else {
+        set v1 $v
+        set z1 $z
+        if {$kept == -1} { set z0 [expr {$target - ($target - $z0) / 2.0}] }
+        set kept -1
+    }
+    return [list $v0 $z0 $v1 $z1 $kept]
 }
 
 # Least-squares slope of y on x.

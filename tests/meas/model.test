@@ -100,6 +100,44 @@ test model-3.3 {crossings: a curve that never reaches 500 kOhm, or a falling one
         [string match *never* [refusal {mfit::crossings {0 1 2} {600e3 400e3 200e3} {250e3}}]]
 } -result {1 1}
 
+# A bent tuning curve, Zt = 100 kOhm exp(Vc), searched from its 0.1 V grid
+proc search_known {target} {
+    set vc {}
+    set zt {}
+    for {set k 0} {$k <= 20} {incr k} {
+        lappend vc [expr {$k * 0.1}]
+        lappend zt [expr {100e3 * exp($k * 0.1)}]
+    }
+    set bracket [lindex [mfit::brackets $vc $zt [list $target]] 0]
+    set v [mfit::next_vc $bracket $target]
+    for {set step 1} {$step <= $mfit::search_steps} {incr step} {
+        set z [expr {100e3 * exp($v)}]
+        if {abs($z / $target - 1) <= $mfit::search_tol} break
+        set bracket [mfit::narrow $bracket $v $z $target]
+        set v [mfit::next_vc $bracket $target]
+    }
+    return [list $step [format %.4f $v]]
+}
+
+test model-3.5 {search: false position reaches each target of a bent curve within 0.5 %} -body {
+    set out {}
+    foreach target {250e3 375e3 500e3} {
+        lassign [search_known $target] steps v
+        lappend out [expr {abs($v - log($target / 100e3)) <= 0.005}] \
+            [expr {$steps <= 4}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test model-3.6 {search: a point under the target moves the lower end, one over it the upper} -body {
+    list [mfit::narrow {1.0 200e3 1.1 300e3 0} 1.05 240e3 250e3] \
+        [mfit::narrow {1.0 200e3 1.1 300e3 0} 1.05 260e3 250e3]
+} -result {{1.05 240e3 1.1 300e3 1} {1.0 200e3 1.05 260e3 -1}}
+
+test model-3.7 {search: an end kept twice has its distance to the target halved} -body {
+    mfit::narrow {1.05 240e3 1.1 300e3 1} 1.06 245e3 250e3
+} -result {1.06 245e3 1.1 275000.0 1}
+
 test model-3.4 {Zt chord: the output at 0.2 uA over the output at 0.8 uA, never swapped} -body {
     set z [mfit::zt_chord {2.9 2.95} {2.6 2.65} 0.6e-6]
     list [synth::near [lindex $z 0] 500e3 1e-6] \
