@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout rules layout-png leaf-check sim check signoff test kwindow recorded pvt plot-tools plot-runs plots clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -112,6 +112,37 @@ pvt: netlists lvs-netlists layout build/lvs/dalvane.spice
 	grep -q 'Not a sign-off' build/pvt_skew_ff.log
 	for b in $(PVT_BENCHES); do cp -r build/pvt_skew/ss/spec/$$b/. build/pvt_skew/ff/spec/$$b/. build/pvt/spec/$$b/; done
 	tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md $(PVT_BENCHES)
+
+# gnuplot and ImageMagick for the datasheet's curves, from Debian's packages when they are missing
+plot-tools:
+	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	command -v magick >/dev/null || (apt-get update && apt-get install -y imagemagick)
+	gnuplot --version
+	magick -version | head -1
+
+# runs behind the datasheet's curves: the drawn front end from its extraction, and for the loop,
+# which is broken inside the top cell, the leaves from their own extractions; THD also at ff,
+# 3.0 V, -20 C, the crossing with least THD margin
+PLOT_JOBS   ?= 2
+PLOT_LEAVES := park iref ota vcr cfb
+PLOT_ZT     := 250e3,300e3,350e3,400e3,450e3,500e3,550e3
+plot-runs: netlists lvs-netlists layout build/lvs/dalvane.spice $(PLOT_LEAVES:%=build/gds/%.gds)
+	rm -rf build/plots $(PLOT_LEAVES:%=build/extracted/%.spice)
+	mkdir -p build/plots
+	tclsh tools/plot_config.tcl > build/plots.toml
+	for c in $(PLOT_LEAVES); do \
+	    tclsh tools/leaf_config.tcl $$c > build/leaf_$$c.toml && signoff extract build/leaf_$$c.toml $$c || exit 1; \
+	done
+	set -o pipefail; signoff sim build/plots.toml plot_ztvc plot_wake plot_noise plot_loop --corner tt,slow,fast \
+	    --samples 0 -j $(PLOT_JOBS) --out build/plots/curves 2>&1 | tee build/plots/curves.log
+	set -o pipefail; signoff sim build/plots.toml plot_thd --corner tt,slow,fast --at zt=$(PLOT_ZT) \
+	    --samples 0 -j $(PLOT_JOBS) --out build/plots/thd 2>&1 | tee build/plots/thd.log
+	set -o pipefail; signoff sim build/plots.toml plot_thd --corner fast --at temp=-20 --at vdd=3.0 --at zt=$(PLOT_ZT) \
+	    --samples 0 -j $(PLOT_JOBS) --out build/plots/thd_cold 2>&1 | tee build/plots/thd_cold.log
+
+# the datasheet's curves in doc/img, from the runs above
+plots: plot-tools plot-runs layout-png
+	tclsh tools/plots.tcl build/plots doc/img
 
 clean:
 	rm -rf build

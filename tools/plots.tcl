@@ -1,0 +1,269 @@
+# Datasheet curves
+#
+# Usage: tclsh tools/plots.tcl RUNS IMAGES ?--data-only?
+
+source [file join [file dirname [file normalize [info script]]] .. meas wave.tcl]
+
+set corners {tt slow fast}
+array set label {
+    tt   "tt, 3.3 V, 27 C"
+    slow "ss, 3.0 V, -20 C, passives wcs"
+    fast "ff, 3.6 V, 70 C, passives bcs"
+}
+array set colour {tt "#1f4e9c" slow "#2a8a3c" fast "#c0392b"}
+
+proc fail {msg} {
+    puts stderr "plots: $msg"
+    exit 1
+}
+
+# A run folder, which must exist
+proc run_folder {args} {
+    set dir [file join {*}$args]
+    if {![file isdirectory $dir]} {
+        fail "no run folder $dir"
+    }
+    return $dir
+}
+
+# The figures a run printed, from its log and its post log: a dict name -> value
+proc figures {dir} {
+    set figs {}
+    foreach log {run.log post.log} {
+        set file [file join $dir $log]
+        if {![file exists $file]} continue
+        set fd [open $file r]
+        foreach line [split [read $fd] \n] {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                    && [regexp $::wave::numre $value]} {
+                set value [expr {double($value)}]
+                if {[dict exists $figs $name] && [dict get $figs $name] != $value} {
+                    fail "$file: $name printed twice with two values"
+                }
+                dict set figs $name $value
+            }
+        }
+        close $fd
+    }
+    return $figs
+}
+
+proc figure {dir figs name} {
+    if {![dict exists $figs $name]} {
+        fail "$dir: no figure $name (see its run.log and post.log)"
+    }
+    return [dict get $figs $name]
+}
+
+# One of the run's data files as columns, checked by the measurement scripts' reader
+proc columns {dir file} {
+    if {[catch {wave::read_table [file join $dir $file] even} cols]} {
+        fail $cols
+    }
+    return $cols
+}
+
+# Columns to a data file for gnuplot
+proc write_data {file args} {
+    set fd [open $file w]
+    set n [llength [lindex $args 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        foreach col $args { lappend row [lindex $col $i] }
+        puts $fd [join $row " "]
+    }
+    close $fd
+    return $n
+}
+
+# One picture, drawn once every run has been read
+proc picture {name script} {
+    global pictures
+    lappend pictures $name $script
+}
+
+# gnuplot on one script; the picture must come out
+proc draw {name script} {
+    global data images
+    set gp [file join $data $name.gp]
+    set png [file join $images $name.png]
+    file delete $png
+    set fd [open $gp w]
+    puts $fd "set terminal pngcairo size 640,400 font 'DejaVu Sans,10' linewidth 1.5"
+    puts $fd "set output '$png'"
+    puts $fd "set grid lc rgb '#d0d0d0'"
+    puts $fd $script
+    close $fd
+    if {[catch {exec gnuplot $gp 2>@1} out]} {
+        fail "gnuplot on $gp: $out"
+    }
+    if {![file exists $png] || [file size $png] == 0} {
+        fail "gnuplot wrote no $png"
+    }
+
+    # Quantise to 64 colours: the antialiased curves otherwise take up to 60 kB a picture
+    if {[catch {exec magick $png -colors 64 PNG8:$png 2>@1} out]} {
+        fail "magick on $png: $out"
+    }
+    puts "plots: wrote $png ([file size $png] bytes)"
+}
+
+proc line_style {c} {
+    global colour label
+    return "with lines lc rgb '$colour($c)' title '$label($c)'"
+}
+
+# Arguments
+set options [lrange $argv 2 end]
+if {[llength $argv] < 2 || [llength $options] > 1 || ($options ne "" && $options ne "--data-only")} {
+    fail "usage: tclsh tools/plots.tcl RUNS IMAGES ?--data-only?"
+}
+lassign $argv runs images
+set curves [file join $runs curves spec]
+set data [file join $runs data]
+set pictures {}
+file mkdir $data
+puts "plots: runs in $runs"
+
+# Transimpedance against Vc
+set plot {}
+foreach c $corners {
+    set dir [run_folder $curves plot_ztvc $c]
+    lassign [columns $dir ztvc.txt] vc zt
+    set n [write_data [file join $data ztvc_$c.dat] $vc $zt]
+    puts "plots: ztvc $c, $n points, [format %.1f [lindex $zt 0]] to [format %.1f [lindex $zt end]] kOhm"
+    lappend plot "'$data/ztvc_$c.dat' using 1:2 [line_style $c]"
+}
+picture zt_vc "
+set xlabel 'Vc (V)'
+set ylabel 'Zt (kOhm)'
+set xrange \[0:3.6\]
+set yrange \[100:800\]
+set key top left
+set arrow from 0,250 to 3.6,250 nohead dt 2 lc rgb '#808080'
+set arrow from 0,500 to 3.6,500 nohead dt 2 lc rgb '#808080'
+plot [join $plot {, }]"
+
+# THD against transimpedance, 0.6 Vpp at 1 kHz, with the crossing of least margin
+set label(cold) "ff, 3.0 V, -20 C, passives bcs"
+set colour(cold) "#e08a1e"
+set plot {}
+foreach {c folder pattern} {tt thd tt slow thd slow fast thd fast cold thd_cold fast} {
+    set thdruns [file join $runs $folder spec plot_thd]
+    set points {}
+    foreach dir [glob -nocomplain -type d [file join $thdruns $pattern*]] {
+        set figs [figures $dir]
+        lappend points [list [figure $dir $figs zt_kohm] [figure $dir $figs thd_pct]]
+    }
+    if {[llength $points] < 3} {
+        fail "$thdruns: [llength $points] runs at $pattern, at least 3 expected"
+    }
+    if {[info exists thdcount] && [llength $points] != $thdcount} {
+        fail "$thdruns: [llength $points] runs at $pattern, $thdcount at tt"
+    }
+    set thdcount [llength $points]
+    set points [lsort -real -index 0 $points]
+    set zt {}
+    set thd {}
+    foreach p $points {
+        lappend zt [lindex $p 0]
+        lappend thd [lindex $p 1]
+    }
+    write_data [file join $data thd_$c.dat] $zt $thd
+    puts "plots: thd $c, [llength $points] points, [join [lmap p $points {format %.0f:%.3f {*}$p}] { }] (kOhm:%)"
+    lappend plot "'$data/thd_$c.dat' using 1:2 [line_style $c]"
+    lappend plot "'$data/thd_$c.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour($c)' notitle"
+}
+picture thd_zt "
+set xlabel 'Zt (kOhm)'
+set ylabel 'THD (%)'
+set xrange \[225:575\]
+set yrange \[0:*\]
+set key top left
+plot [join $plot {, }]"
+
+# Input noise density at 500 kOhm
+set plot {}
+foreach c $corners {
+    set dir [run_folder $curves plot_noise $c]
+    lassign [columns $dir noise.txt] f in
+    set n [write_data [file join $data noise_$c.dat] $f $in]
+    puts "plots: noise $c, $n points, [format %.0f [lindex $in 0]] fA/rtHz at [lindex $f 0] Hz"
+    lappend plot "'$data/noise_$c.dat' using 1:2 [line_style $c]"
+}
+picture noise_density "
+set logscale xy
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'input current noise (fA/rtHz)'
+set xrange \[0.5:1e5\]
+set key top right
+plot [join $plot {, }]"
+
+# Wake transient at 500 kOhm, 1 uA
+set plot {}
+foreach c $corners {
+    set dir [run_folder $curves plot_wake $c]
+    lassign [columns $dir wake.txt] t v
+    set params [wave::read_params [file join $dir wake.params]]
+    set t0 [wave::param $params t0 $dir/wake.params]
+    set vf [wave::param $params v_final $dir/wake.params]
+    set tus [lmap x $t {expr {($x - $t0) * 1e6}}]
+    set dv [lmap x $v {expr {$x - $vf}}]
+    set figs [figures $dir]
+    set n [write_data [file join $data wake_$c.dat] $tus $dv]
+    puts "plots: wake $c, $n points, t_us [figure $dir $figs t_us]"
+    lappend plot "'$data/wake_$c.dat' using 1:2 [line_style $c]"
+}
+picture wake "
+set xlabel 'time from pd falling (us)'
+set ylabel 'vout - final value (V)'
+set xrange \[-5:40\]
+set key bottom right
+set arrow from 20,graph 0 to 20,graph 1 nohead dt 2 lc rgb '#808080'
+plot [join $plot {, }]"
+
+# Loop gain and phase at 250 kOhm
+set gain {}
+set phase {}
+foreach c $corners {
+    set dir [run_folder $curves plot_loop $c]
+    lassign [columns $dir loop.txt] f tdb - tph
+    set figs [figures $dir]
+    set n [write_data [file join $data loop_$c.dat] $f $tdb $tph]
+    puts "plots: loop $c, $n points, pm_deg [figure $dir $figs pm_deg] at [figure $dir $figs fc_khz] kHz"
+    lappend gain "'$data/loop_$c.dat' using 1:2 [line_style $c]"
+    lappend phase "'$data/loop_$c.dat' using 1:3 with lines lc rgb '$colour($c)' notitle"
+}
+picture loop_gain "
+set multiplot layout 2,1
+set logscale x
+set format x '10^{%L}'
+set xrange \[100:1e8\]
+set lmargin 10
+set ylabel 'loop gain (dB)'
+set key top right
+set arrow from 100,0 to 1e8,0 nohead dt 2 lc rgb '#808080'
+plot [join $gain {, }]
+unset arrow
+set xlabel 'frequency (Hz)'
+set ylabel 'phase (deg)'
+plot [join $phase {, }]
+unset multiplot"
+
+# Draw
+if {$options eq "--data-only"} {
+    puts "plots: [expr {[llength $pictures] / 2}] pictures read, none drawn (--data-only)"
+    exit 0
+}
+if {[catch {exec gnuplot --version} version]} {
+    fail "gnuplot is missing (make plot-tools): $version"
+}
+if {[catch {exec magick -version} out]} {
+    fail "magick is missing (make plot-tools): $out"
+}
+puts "plots: $version"
+file mkdir $images
+foreach {name script} $pictures {
+    draw $name $script
+}
