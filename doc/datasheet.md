@@ -1,0 +1,270 @@
+# Dalvane datasheet
+
+Dalvane is a duty-cycled transimpedance front end for the photodiode of a wearable heart-rhythm
+monitor, on IHP SG13G2 with sg13_hv MOS devices, rhigh resistors and MIM capacitors. It turns the
+photocurrent into a voltage below a common-mode reference, vout = VCM - Zt Ipd, with a
+transimpedance Zt that you tune from 250 kOhm to 500 kOhm with one voltage, Vc. It runs from 3.0 V
+to 3.6 V over -20 C to 70 C, draws 45 uA at 3.3 V and 27 C, and under a nanoampere in power-down,
+and it is ready to sample 20 us after you wake it.
+
+The feedback element is a voltage-controlled linear resistor made of two matched enhancement-mode
+PMOS devices in parallel. One is in triode under Vc, and the other sits behind a bias E1 that a
+diode-connected replica makes, so that their square-law terms cancel and
+Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sees 0.45 of the output swing through a resistive tap,
+which keeps the triode device far from saturation at the crest. A 3.5 pF MIM capacitor across
+the feedback path sets the bandwidth and keeps the loop stable with the photodiode's capacitance,
+and a two-stage Miller OTA holds the photodiode's anode at VCM. A self-biased beta-multiplier reference feeds the OTA and the replica, and a ready detector
+holds the input and output at VCM until the reference runs.
+
+## Block diagram
+
+```
+              vdd                                   vdd
+               |                                     |
+      pd --> [ park ] --pdb--> [ iref ] --vbn,pg-+-> [ ota ] <-- vcm (inp)
+               |  rdy, rdyb       beta mult.     |     | inn = iin    out
+               |  (ready once the reference      |     |               |
+               |   runs; holds iin, vout at vcm) |     |               |
+ photodiode    |                                 |     |               |
+ vk --|<|-- iin +---------------+----------------+-----+               +---- vout --> 5 pF
+               |                |  [ vcr ]  M2 (gate vc), M1 (gate g1)  |
+               |                +--[     ]--t--Ra2--s--Ra1 (21.1 kOhm)--+
+               |                |  [     ]  |                          |
+               |                |  Mr x4    Rb (18 kOhm) to vcm         |
+               |                |  (source at s, wells on iin)         |
+               |                +--[ cfb ] 3.5 pF cap_cmim ------------+
+               vc --> M2's gate
+```
+
+The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcr` and `cfb`
+(`xschem/`, design notes in `doc/blocks/`). The drawn cell is 853.4 um x 123.2 um
+(`doc/layout.md`).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground, also the substrate |
+| iin | input | photodiode anode; the photocurrent flows into the pin |
+| vout | output | VCM - Zt Ipd, to the next stage's sampling capacitor |
+| vcm | input | common-mode reference, VDD - 0.3 V, from a low-impedance source |
+| vc | input | tuning voltage, 0 V to VDD; Zt rises with Vc |
+| pd | input | power-down, high = parked and off, driven to vss or VDD |
+
+## Operating conditions
+
+These are the conditions under which every figure below was simulated. The benches supply them
+as described in `doc/benches.md`.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 3.0 | 3.3 | 3.6 | V |
+| temperature | -20 | 27 | 70 | C |
+| VCM | | VDD - 0.3 | | V |
+| source resistance at vcm | | | 1 | kOhm |
+| Vc | 0 | | VDD | V |
+| photodiode capacitance | | 10 | | pF |
+| photocurrent | 0 | | 0.6 V / Zt | A |
+| output swing below VCM | 0 | | 0.6 | V |
+| load capacitance at vout | | 5 | | pF |
+
+The photodiode's cathode must sit on a quiet bias of its own (the benches use VDD from a separate
+source), and vcm must come from a low-impedance source. Both are explained under "Supply and bias
+coupling" below.
+
+## Electrical characteristics
+
+The figures come from three runs, all on the drawn front end simulated from Magic's extraction
+with its capacitance (view extracted) unless the row says otherwise.
+
+| run | what it is |
+|---|---|
+| pvt | `make pvt` on commit a68d48d with the top-cell layout that commit 51c5e73 carries, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
+| sign-off | the sign-off run of commit 51c5e73 (`.ci/run` on a clean clone, SIGNOFF OPEN with only model_agreement open), as tabulated in the README's results |
+| plots | `make plots` on the front end of commit 51c5e73, the runs behind the curves below (`build/plots/`) |
+
+Min and max are taken over the 27 points of the pvt run, and typ is its point tt, 3.3 V, 27 C.
+The two further points of that run with the passives against the transistors (ss MOS with rhigh
+and MIM at bcs at 3.0 V and -20 C, ff MOS with them at wcs at 3.6 V and 70 C) lie inside these
+bounds for every row. The two rows of VDD - Vc are read from the same run's zt logs
+(`build/pvt/spec/zt/*/run.log`), which `doc/pvt.md` does not tabulate. The limit column gives the
+specification's bar and where it applies.
+
+| parameter | conditions | min | typ | max | unit | limit | run |
+|---|---|---|---|---|---|---|---|
+| transimpedance, low end | Vc = 0, Zt from Ipd = 0.2 and 0.8 uA | 147.6 | 185.0 | 232.3 | kOhm | <= 250 | pvt |
+| transimpedance, high end | Vc = VDD | 573.4 | 653.4 | 713.9 | kOhm | >= 500 | pvt |
+| VDD - Vc for 250 kOhm | | 1.979 | 2.351 | 2.765 | V | | pvt (zt bench, `vc_250k_v`) |
+| VDD - Vc for 500 kOhm | | 1.227 | 1.418 | 1.564 | V | | pvt (zt bench, `vc_500k_v`) |
+| THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.083 | 0.175 | 0.719 | % | <= 1.0, stretch 0.3 at tt | pvt |
+| THD, mismatch | as above, 30 samples at tt | | | 0.190 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | | | 0.859 | % | <= 1.0 | sign-off |
+| THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.054 | | 0.719 | % | | plots |
+| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 10.11 | 12.58 | 15.28 | us | <= 20 | pvt |
+| phase margin | 250 kOhm, 10 pF at iin, view: leaf schematics with wire loads | 74.44 | 77.68 | 80.93 | deg | >= 55 | pvt |
+| phase margin | as above, view: leaves extracted, tt, slow, fast | 73.78 | 76.71 | 79.41 | deg | >= 55 | plots |
+| loop crossover | as above, tt, slow, fast | 392 | 544 | 786 | kHz | | plots |
+| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 23.66 | 24.96 | 27.35 | pA rms | <= 30 | pvt |
+| supply rejection | 1 kHz, vdd alone | 55.46 | 61.29 | 68.55 | dB | >= 50 (stretch) | pvt |
+| supply current, active | Vc = 0, 0.6 uA | 23.81 | 45.49 | 96.51 | uA | <= 60 at tt | pvt |
+| supply current, power-down | pd high | 0.096 | 0.117 | 0.304 | nA | <= 100 at fast | pvt |
+| function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.046 | 0.094 | 0.115 | % of full scale | <= 1.0 | pvt |
+| reference start-up | three start-ups against the forced operating point | 99.99 | 100 | 100 | % | >= 98 | pvt |
+
+Note that the supply current follows the reference, which scales with temperature and process,
+so it exceeds 60 uA at tt and 70 C from 3.3 V up, and at ff from 27 C up. The limit of
+60 uA applies at tt, 3.3 V, 27 C only. The phase margin bench breaks the loop at the OTA output,
+which lies inside the drawn top cell, so the pvt and sign-off runs build the front end there
+from the leaves' schematics, and the plots run builds it from the leaves' own extractions, which
+leaves out the top cell's wiring.
+
+## Typical curves
+
+Every curve is simulated on the extracted view by `make plots`, which runs the decks in `plots/`
+(and, for the wake transient, `benches/wake.sp` unchanged) through `signoff sim` and draws the
+pictures with `tools/plots.tcl`. The corners are the sign-off's: tt at 3.3 V and 27 C, slow (ss,
+rhigh and MIM at wcs) at 3.0 V and -20 C, and fast (ff, rhigh and MIM at bcs) at 3.6 V and 70 C.
+
+### Transimpedance against Vc
+
+![Zt against Vc](img/zt_vc.png)
+
+Zt from the photocurrents 0.2 and 0.8 uA, with Vc swept from 0 to VDD in 50 mV steps
+(`plots/ztvc.sp`, run plot_ztvc). Zt rises monotonically with Vc to a shallow peak above
+500 kOhm, at most 3.6 % over its final value (slow corner), and flattens once M2 stops
+conducting. The dashed lines mark 250 and 500 kOhm.
+
+### THD against transimpedance
+
+![THD against Zt](img/thd_zt.png)
+
+THD of a 0.6 Vpp output at 1 kHz, with Vc found by bisection for each Zt from 250 to 550 kOhm in
+50 kOhm steps (`plots/thdzt.sp`, run plot_thd), at the three corners and at ff, 3.0 V, -20 C,
+the crossing with the least THD margin. The tap's resistor ratio trims the square-law
+cancellation for the overdrive of 500 kOhm, and the cancellation is exact at one overdrive only,
+which moves with process and temperature. THD therefore has a peak inside the span, near 400 kOhm
+at the three corners and near 350 kOhm at ff, 3.0 V, -20 C, mostly as the second harmonic. Over 250 to 500 kOhm it stays under
+0.72 % in these runs, 0.60 % at the fast corner at 400 kOhm. Above 500 kOhm it rises steeply at
+ff: 1.19 % at the fast corner and 2.51 % at ff, 3.0 V, -20 C, at 550 kOhm. The specification
+judges THD at 500 kOhm only.
+
+### Input noise density
+
+![input noise density](img/noise_density.png)
+
+Input-referred current noise density at 500 kOhm and 0.6 uA, from 0.5 Hz to 100 kHz
+(`plots/noise.sp`, run plot_noise). Flicker noise dominates the heart-rate band, with 12 to
+15 pA/rtHz at 0.5 Hz. Above about 1 kHz the density is flat near 0.37 pA/rtHz, and it rises
+again towards 100 kHz.
+
+### Wake transient
+
+![wake transient](img/wake.png)
+
+vout less its final value after pd falls at t = 0, at 500 kOhm and 1 uA (`benches/wake.sp`, run
+plot_wake). While parked, vout sits at VCM, 0.5 V above its final value. The reference starts,
+and the ready detector opens the park switches 2.8 to 3.5 us after pd falls. vout then falls
+0.38 to 0.45 V below its final value, comes back about 0.25 V above it, and settles within 1 %
+of its step after 10.1 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed line marks 20 us.
+
+### Loop gain and phase
+
+![loop gain and phase](img/loop_gain.png)
+
+Return ratio of the loop at 250 kOhm with 10 pF at iin, broken at the OTA output by a Middlebrook
+probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own extractions
+(`signoff extract` on each leaf), because it is broken inside the top cell. The phase margin is
+73.8 degrees (fast), 76.7 degrees (tt) and 79.4 degrees (slow), at crossovers of 786, 544 and
+392 kHz.
+
+### Layout
+
+![dalvane layout](img/dalvane_layout.png)
+
+The drawn front end, 853.4 um x 123.2 um, from `make layout-png`. From the left: iref, park,
+vcr, cfb and ota, with routing channels above and below the row (`doc/layout.md`).
+
+## Setting Vc
+
+Zt is set by M2's source-gate voltage, and M2's source sits near VCM = VDD - 0.3 V. Zt therefore
+follows VDD - Vc, not Vc itself. In the pvt run the VDD - Vc that gives 500 kOhm changes by under
+4 mV from 3.0 V to 3.6 V at any process and temperature, and by under 12 mV over temperature at
+tt. You should therefore make Vc as VDD less a set voltage, for example from a DAC referred to
+VDD, so that supply changes do not move Zt.
+
+Process sets most of the rest: the set voltage for 500 kOhm lies from 1.23 V (ff) to 1.56 V (ss),
+and for 250 kOhm from 1.98 V to 2.77 V. From -20 C to 70 C the set voltage moves by 34 to 40 mV
+for 500 kOhm at ss and ff (10 mV at tt), and by 0.25 to 0.38 V for 250 kOhm. Vc is the only
+adjustment, with no trim, so you must calibrate it on each part, for example against a known
+photocurrent, and repeat the calibration as the temperature changes, above all at the low end of
+the span. Zt rises monotonically with Vc up to its peak (see the curve above), so a bisection on
+Vc finds any Zt in the span, as the benches' own search does. Vc = 0 gives the lowest Zt
+(147.6 to 232.3 kOhm).
+
+## Power-down and wake-up
+
+Drive pd high to park the front end. The ready signal falls at once, two switches hold iin and
+vout at VCM with the feedback capacitor discharged, the OTA's second stage is held off, the
+replica's gate is pulled to vss, and the reference stops. The supply current falls to 0.1 to
+0.3 nA. While parked, the photocurrent flows into vcm.
+
+Drive pd low to wake it. The reference starts, and once it carries about its operating current
+the ready detector releases everything at one edge, 2.8 to 3.5 us after pd falls in the plots
+run. vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 10.1 to
+15.3 us over the grid. Sample vout after that time in every cycle.
+
+Hold pd high while the supply ramps, and release it once VDD is up. The startup bench also
+checks start-up with pd low on 1 us and 1 ms supply ramps, and the reference reached its
+operating point in all three cases at every point of the grid (start-up row above).
+
+## Supply and bias coupling
+
+- The photodiode's cathode must sit on a quiet bias. Its 10 pF couples the cathode's voltage
+  straight into iin: 1 V at 1 kHz on the cathode gives 63 nA of current, which is 31 mV at the
+  output at 500 kOhm. The supply rejection figures above drive vdd alone, with the cathode on its
+  own quiet source.
+- vcm carries current. The tap's lower resistor (18 kOhm) runs from the pair to vcm, so the pin
+  sinks or sources up to 15 uA at a 0.6 V output swing, about 10 times the photocurrent. Through
+  the benches' 1 kOhm this moves vcm by up to 15 mV, linearly with the signal, which the Vc
+  setting absorbs. Drive vcm from a source of 1 kOhm or less. While parked, the photocurrent also
+  flows into vcm.
+
+## Behavioural model
+
+`model/dalvane.va` is a Verilog-A model of the whole front end with the ports of the top cell, for
+system simulations in which the transistors would be too slow. It carries the linear resistor as
+a table of Req against Vc with its residual square term, the tap, the feedback capacitance, an
+OTA with high gain and a limited output range, and power-down. `make model` compiles it with
+OpenVAF, and you load it in ngspice with `pre_osdi` and place it in place of `xdut`:
+
+    .control
+    pre_osdi build/model/dalvane.osdi
+    .endc
+    .model dalmod dalvane cpd=0 idark=0
+    ndut vdd 0 iin vout vcm vc pd dalmod
+
+The defaults are the tt fit. For another corner, take the parameters from the `model.params` of
+that corner's run of the bench `model`. The model places its own 10 pF photodiode with its cathode
+on vdd, so set `cpd` and `idark` to 0 when your testbench has its own photodiode. In the runs that
+`doc/model.md` records, the model's Zt lies within 1.5 % of the extracted front end's at the
+three corners and within 1.93 % over the PVT grid, against the model_agreement limit of 3 %.
+
+Use the model for Zt and its tuning. It wakes at once when pd falls, so it gives no wake-up time,
+its closed-loop pole lies 6 to 18 % above the transistors', and its DC output level differs by
+about 20 mV. The equations, parameters, fit and limits are in `doc/model.md`.
+
+## Making the curves
+
+    make plots
+
+`make plot-tools` installs gnuplot (Debian's `gnuplot-nox`) and ImageMagick when they are
+missing. `make plot-runs` extracts the leaves for the loop, writes the configuration
+`build/plots.toml` with `tools/plot_config.tcl` (the sign-off's configuration plus the plot decks
+as benches), and runs the decks into `build/plots/curves`, `build/plots/thd` and
+`build/plots/thd_cold`. `tools/plots.tcl` then reads each run's own data files and printed
+figures, writes the pictures to `doc/img/`, and stops with an error when a run, a file or a
+figure is missing. `make layout-png` draws the layout picture. Set `PLOT_JOBS` to change the
+number of simulations at a time (2 by default). With two, the whole of `make plots` takes about
+4.5 minutes (40 simulations and five leaf extractions), and `make check` includes the tests of `tools/plots.tcl`
+(`tests/tools/plots.test`).
