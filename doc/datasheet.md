@@ -11,10 +11,11 @@ The feedback element is a voltage-controlled linear resistor made of two matched
 PMOS devices in parallel. One is in triode under Vc, and the other sits behind a bias E1 that a
 diode-connected replica makes, so that their square-law terms cancel and
 Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sees 0.45 of the output swing through a resistive tap,
-which keeps the triode device far from saturation at the crest. A 3.5 pF MIM capacitor across
-the feedback path sets the bandwidth and keeps the loop stable with the photodiode's capacitance,
-and a two-stage Miller OTA holds the photodiode's anode at VCM. A self-biased beta-multiplier reference feeds the OTA and the replica, and a ready detector
-holds the input and output at VCM until the reference runs.
+which keeps the triode device far from saturation at the crest. A 3.5 pF MIM capacitor across the
+feedback path sets the bandwidth and keeps the loop stable with the photodiode's capacitance, and a
+two-stage Miller OTA holds the photodiode's anode at VCM. A self-biased beta-multiplier reference
+feeds the OTA and the replica, and a ready detector holds the input and output at VCM until the
+reference runs.
 
 ## Block diagram
 
@@ -140,14 +141,14 @@ conducting. The dashed lines mark 250 and 500 kOhm.
 ![THD against Zt](img/thd_zt.png)
 
 THD of a 0.6 Vpp output at 1 kHz, with Vc found by bisection for each Zt from 250 to 550 kOhm in
-50 kOhm steps (`plots/thdzt.sp`, run plot_thd), at the three corners and at ff, 3.0 V, -20 C,
-the crossing with the least THD margin. The tap's resistor ratio trims the square-law
-cancellation for the overdrive of 500 kOhm, and the cancellation is exact at one overdrive only,
-which moves with process and temperature. THD therefore has a peak inside the span, near 400 kOhm
-at the three corners and near 350 kOhm at ff, 3.0 V, -20 C, mostly as the second harmonic. Over 250 to 500 kOhm it stays under
-0.72 % in these runs, 0.60 % at the fast corner at 400 kOhm. Above 500 kOhm it rises steeply at
-ff: 1.19 % at the fast corner and 2.51 % at ff, 3.0 V, -20 C, at 550 kOhm. The specification
-judges THD at 500 kOhm only.
+50 kOhm steps (`plots/thdzt.sp`, run plot_thd), at the three corners and at ff, 3.0 V, -20 C, the
+crossing with the least THD margin. The tap's resistor ratio trims the square-law cancellation for
+the overdrive of 500 kOhm, and the cancellation is exact at one overdrive only, which moves with
+process and temperature. THD therefore has a peak inside the span, near 400 kOhm at the three
+corners and near 350 kOhm at ff, 3.0 V, -20 C, mostly as the second harmonic. Over 250 to 500 kOhm
+it stays under 0.72 % in these runs, 0.60 % at the fast corner at 400 kOhm. Above 500 kOhm it rises
+steeply at ff: 1.19 % at the fast corner and 2.51 % at ff, 3.0 V, -20 C, at 550 kOhm. The
+specification judges THD at 500 kOhm only.
 
 ### Input noise density
 
@@ -258,13 +259,12 @@ about 20 mV. The equations, parameters, fit and limits are in `doc/model.md`.
 
     make plots
 
-`make plot-tools` installs gnuplot (Debian's `gnuplot-nox`) and ImageMagick when they are
-missing. `make plot-runs` extracts the leaves for the loop, writes the configuration
-`build/plots.toml` with `tools/plot_config.tcl` (the sign-off's configuration plus the plot decks
-as benches), and runs the decks into `build/plots/curves`, `build/plots/thd` and
-`build/plots/thd_cold`. `tools/plots.tcl` then reads each run's own data files and printed
-figures, writes the pictures to `doc/img/`, and stops with an error when a run, a file or a
-figure is missing. `make layout-png` draws the layout picture. Set `PLOT_JOBS` to change the
-number of simulations at a time (2 by default). With two, the whole of `make plots` takes about
-4.5 minutes (40 simulations and five leaf extractions), and `make check` includes the tests of `tools/plots.tcl`
-(`tests/tools/plots.test`).
+`make plot-tools` installs gnuplot (Debian's `gnuplot-nox`) and ImageMagick when they are missing.
+`make plot-runs` extracts the leaves for the loop, writes the configuration `build/plots.toml` with
+`tools/plot_config.tcl` (the sign-off's configuration plus the plot decks as benches), and runs the
+decks into `build/plots/curves`, `build/plots/thd` and `build/plots/thd_cold`. `tools/plots.tcl`
+then reads each run's own data files and printed figures, writes the pictures to `doc/img/`, and
+stops with an error when a run, a file or a figure is missing. `make layout-png` draws the layout
+picture. Set `PLOT_JOBS` to change the number of simulations at a time (2 by default). With two, the
+whole of `make plots` takes about 4.5 minutes (40 simulations and five leaf extractions), and `make
+check` includes the tests of `tools/plots.tcl` (`tests/tools/plots.test`).
