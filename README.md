@@ -12,7 +12,8 @@ power-down in under 20 us.
 
 The whole front end is drawn in Magic by Tcl scripts, DRC and LVS clean, and every row is judged
 on its extracted netlist at the three locked corners and at every crossing of process, 3.0 and
-3.6 V, and -20 and 70 C. The Verilog-A model is not built yet.
+3.6 V, and -20 and 70 C. A Verilog-A model, fitted on the extracted front end at each corner,
+carries the records too long for CI. `doc/datasheet.md` is the datasheet.
 
 ![layout](doc/img/dalvane_layout.png)
 
@@ -110,6 +111,20 @@ In that run the two configurations took 6 min 24 s of wall time for all of `.ci/
 CPU) on 8 cores, the models configuration's spec check 314 s (60 mismatch samples included) and
 its two planted faults 34 s. CI aims at 30 minutes.
 
+## The model
+
+`model/dalvane.va` is a Verilog-A model of the whole front end with the top cell's ports: the
+linear resistor's Req(Vc) as a table on a 0.1 V grid of Vc with its residual square term, the tap
+resistors, the feedback capacitance from the loop's pole, an OTA with high gain and a limited
+output range, power-down (vout held at vcm, parked supply current), and the photodiode's 10 pF and
+dark current, which you set to 0 when the bench has its own photodiode. `make model` compiles it
+with OpenVAF into `build/model/dalvane.osdi`. In ngspice you load it with `pre_osdi` in a
+`.control` block and place it as `ndut vdd 0 iin vout vcm vc pd dalmod` with
+`.model dalmod dalvane` and its parameters. The command bench `model` fits the parameters at each
+corner from the extracted front end and compares the model's Zt with the transistors' at the Vc
+for 250, 375 and 500 kOhm (model_agreement, at most 3 %). The equations, parameters and their
+fit are in `doc/model.md`.
+
 ## Tools
 
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
@@ -117,7 +132,8 @@ its two planted faults 34 s. CI aims at 30 minutes.
   `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF OPEN`: everything that fails is on
   the pending list.
 - xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
-  for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), tclsh
+  for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), OpenVAF (compiles the
+  model), gnuplot and ImageMagick (`make plots` only), tclsh
   with tcltest (the measurement scripts and their tests), GNU make, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
 
@@ -139,7 +155,10 @@ measurement (`make rules`) and the whole sign-off (`make signoff`, that is `sign
 `make sim BENCH=NAME CORNER=tt|slow|fast`, `make kwindow` (K and |Vtp| of one pair device at the
 three corners), `make recorded` (the recorded runs of the review table on patched copies),
 `make pvt` (the benches at the 27 points of process, supply and temperature and at the passives
-against the transistors, on the extracted front end, recorded in `doc/pvt.md`). The benches, their guards and figures are described in `doc/benches.md`, the
+against the transistors, on the extracted front end, recorded in `doc/pvt.md`), `make model`
+(compiles the Verilog-A model), `make model-pvt` (the model's tuning curves over the grid,
+`doc/model_pvt.md`), `make plots` (the datasheet's curves in `doc/img/`, after `make plot-tools`
+installs gnuplot and ImageMagick where they are missing). The benches, their guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
@@ -159,10 +178,12 @@ measurement scripts and tools in `doc/measurements.md`.
 - `signoff/` the two configurations (the models one with its rows at the crossings and two
   planted circuit faults, the analog one with DRC, LVS, extraction and the planted layout fault),
   the copy of the locked limits, the pending list.
+- `model/` the Verilog-A model and the script that types out its Req table; `plots/` the decks
+  behind the datasheet's curves.
 - `tools/` the corner header for scratch decks, the patched-run, PVT-table and results-table
   scripts; `tests/tools/*.test` the tcltest suites of the patched-run check and the PVT table.
-- `doc/` the design review table, the error budget, the design failures, the block notes, the
-  benches and measurement scripts, and the PVT grid.
+- `doc/` the datasheet, the design review table, the error budget, the design failures, the block
+  notes, the layout, the model, the benches and measurement scripts, and the PVT grids.
 
 ## Notes for users
 

@@ -177,19 +177,3 @@ run's `model.params` (or the defaults, which are the tt fit):
 Run the bench alone at the three corners:
 
     signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 2
-
-## For the README
-
-### The model
-
-`model/dalvane.va` is a Verilog-A model of the whole front end with the top cell's ports: the
-linear resistor's Req(Vc) as a table on a 0.1 V grid of Vc with its residual square term, the tap
-resistors, the feedback capacitance from the loop's pole, an OTA with high gain and a limited
-output range, power-down (vout held at vcm, parked supply current), and the photodiode's 10 pF and
-dark current, which you set to 0 when the bench has its own photodiode. `make model` compiles it
-with OpenVAF into `build/model/dalvane.osdi`. In ngspice you load it with `pre_osdi` in a
-`.control` block and place it as `ndut vdd 0 iin vout vcm vc pd dalmod` with
-`.model dalmod dalvane` and its parameters. The command bench `model` fits the parameters at each
-corner from the extracted front end and compares the model's Zt with the transistors' at the Vc
-for 250, 375 and 500 kOhm (model_agreement, at most 3 %). The equations, parameters and their
-fit are in `doc/model.md`.
