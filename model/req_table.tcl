@@ -1,4 +1,4 @@
-# Req table of the model (generator of req_params.vams and req_select.vams)
+# Model Req table
 
 set points 37   ;# 0 V to 3.6 V in 0.1 V steps
 set here [file dirname [file normalize [info script]]]

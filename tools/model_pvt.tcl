@@ -1,4 +1,4 @@
-# Tuning curves of the model over the PVT grid (writes doc/model_pvt.md)
+# Model tuning curves over the grid
 
 set runs [lindex $argv 0]
 set output [lindex $argv 1]

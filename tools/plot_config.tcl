@@ -1,6 +1,4 @@
 # Plot configuration
-#
-# Usage: tclsh tools/plot_config.tcl > build/plots.toml
 
 # The sign-off's configuration with the plot decks as benches of their own
 puts {include = "signoff/dalvane.toml"}

@@ -1,6 +1,4 @@
 # Datasheet curves
-#
-# Usage: tclsh tools/plots.tcl RUNS IMAGES ?--data-only?
 
 source [file join [file dirname [file normalize [info script]]] .. meas wave.tcl]
 

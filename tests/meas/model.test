@@ -1,4 +1,4 @@
-# model.test: the model's fit and comparison on synthetic sweeps with known parameters
+# Model fit tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*

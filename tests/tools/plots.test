@@ -1,4 +1,4 @@
-# plots.test: tools/plots.tcl on run folders with known data
+# Datasheet curve tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*
