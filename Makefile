@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt clean
+.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -133,6 +133,25 @@ model-pvt: netlists lvs-netlists layout build/lvs/dalvane.spice model
 	    --at vdd=3.0,3.3,3.6 --samples 0 -j $(PVT_JOBS) --out build/model_pvt 2>&1 | tee build/model_pvt.log
 	grep -q 'Not a sign-off' build/model_pvt.log
 	tclsh tools/model_pvt.tcl build/model_pvt/spec doc/model_pvt.md
+
+# long THD spectra of the model beside the thd bench at 250, 375 and 500 kOhm, in doc/spectra.md
+# signoff sim exits 1 when a row is missed and a spectrum that fails is listed in the table, so
+# only a run that did not start stops the target before the table.
+SPECTRA_JOBS ?= 2
+spectra: netlists lvs-netlists layout build/lvs/dalvane.spice model
+	rm -rf build/spectra
+	mkdir -p build/spectra
+	date +%s > build/spectra/started
+	tclsh tools/spectra_config.tcl build/spectra
+	signoff sim build/spectra/spectra.toml model thd thd_250k thd_375k --corner tt,slow,fast \
+	    --samples 0 -j $(SPECTRA_JOBS) --out build/spectra/runs 2>&1 | tee build/spectra/sim.log
+	grep -q 'Not a sign-off' build/spectra/sim.log
+	for c in tt slow fast; do for z in 250 375 500; do \
+	    tclsh tools/spectrum.tcl build/spectra/runs/spec/model/$$c $$z build/spectra/model/$${c}_$${z}k; \
+	done; done; true
+	tclsh tools/spectrum.tcl build/spectra/runs/spec/model/tt 500 build/spectra/model/tt_500k_vsat0.2 vsat=0.2; true
+	tclsh tools/spectra_table.tcl build/spectra doc/spectra.md --started $$(cat build/spectra/started) \
+	    --jobs $(SPECTRA_JOBS)
 
 clean:
 	rm -rf build

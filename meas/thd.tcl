@@ -113,11 +113,12 @@ proc thd::measure {dir} {
     for {set k 2} {$k <= $harmonics} {incr k} {
         set sum [expr {$sum + $a($k) * $a($k)}]
     }
-    return [list \
-        thd_pct [format %.6f [expr {100.0 * sqrt($sum) / $a(1)}]] \
-        h2_pct [format %.6f [expr {100.0 * $a(2) / $a(1)}]] \
-        h3_pct [format %.6f [expr {100.0 * $a(3) / $a(1)}]] \
-        aperiodic_pct [format %.6f [expr {100.0 * $aperiodic}]]]
+    set out [list thd_pct [format %.6f [expr {100.0 * sqrt($sum) / $a(1)}]]]
+    for {set k 2} {$k <= $harmonics} {incr k} {
+        lappend out h${k}_pct [format %.6f [expr {100.0 * $a($k) / $a(1)}]]
+    }
+    lappend out aperiodic_pct [format %.6f [expr {100.0 * $aperiodic}]]
+    return $out
 }
 
 wave::main thd.tcl {thd::measure [wave::run_dir $argv]}

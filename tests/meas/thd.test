@@ -104,6 +104,29 @@ test thd-1.6 {the run folder from SIGNOFF_DIR, and a header line of vector names
     unset ::env(SIGNOFF_DIR)
 } -result {ok 1}
 
+test thd-1.7 {every harmonic 2..10 in its own figure, each set apart from its neighbours} -body {
+    set h {2 0.009 0.3 3 0.0005 1.2 4 0.004 -0.7 5 0.002 2.0 6 0.0015 0.1 7 0.001 -1.0
+        8 0.0007 2.9 9 0.0003 -2.2 10 0.003 0.9}
+    set r [synth::run thd.tcl [thd_case every 1000 $h]]
+    set figs [dict get $r figs]
+    set got [list [synth::verdict $r]]
+    foreach {k a ph} $h {
+        lappend got [synth::near [dict get $figs h${k}_pct] [expr {100 * $a}] 0.002]
+    }
+    set got
+} -result {ok 1 1 1 1 1 1 1 1 1}
+
+test thd-1.8 {a long window: 64 periods of 66 at a 0.5 us step} -body {
+    set h {2 0.0022 0.5 3 0.0002 -1.3 7 0.0001 0.8}
+    set r [synth::run thd.tcl [thd_case long 1000 $h 66e-3 0.5e-6 {f0 1000 periods 64 t_end 66e-3}]]
+    set figs [dict get $r figs]
+    list [synth::verdict $r] \
+        [synth::near [dict get $figs thd_pct] [thd_of $h] 0.001] \
+        [synth::near [dict get $figs h2_pct] 0.22 0.001] \
+        [synth::near [dict get $figs h7_pct] 0.01 0.001] \
+        [synth::near [dict get $figs h4_pct] 0.0 0.001]
+} -result {ok 1 1 1 1}
+
 test thd-2.1 {a fundamental at 1.25 kHz against f0 = 1 kHz: refused} -body {
     synth::verdict [synth::run thd.tcl [thd_case f1250 1250 $::H23]]
 } -result refused

@@ -139,7 +139,9 @@ measurement (`make rules`) and the whole sign-off (`make signoff`, that is `sign
 `make sim BENCH=NAME CORNER=tt|slow|fast`, `make kwindow` (K and |Vtp| of one pair device at the
 three corners), `make recorded` (the recorded runs of the review table on patched copies),
 `make pvt` (the benches at the 27 points of process, supply and temperature and at the passives
-against the transistors, on the extracted front end, recorded in `doc/pvt.md`). The benches, their guards and figures are described in `doc/benches.md`, the
+against the transistors, on the extracted front end, recorded in `doc/pvt.md`), `make spectra` (the model's
+long THD spectra, 64 periods at 250, 375 and 500 kOhm at the three corners, beside the thd bench,
+recorded in `doc/spectra.md`). The benches, their guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree

@@ -128,7 +128,7 @@ waveform only when the guards pass.
 | figure | unit | meaning |
 |---|---|---|
 | `thd_pct` | % | harmonics 2..10 over the fundamental |
-| `h2_pct`, `h3_pct` | % | second and third harmonic |
+| `h2_pct` .. `h10_pct` | % | each harmonic over the fundamental |
 | `aperiodic_pct` | % | the part of the window that does not repeat |
 
 ### wake: wake-up time

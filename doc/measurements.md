@@ -42,7 +42,7 @@ the whole window, so a DC offset falls out exactly. A `t_end` past the record's 
 | figure | unit | meaning |
 |---|---|---|
 | `thd_pct` | % | 100 sqrt(A2^2 + ... + A10^2) / A1 |
-| `h2_pct`, `h3_pct` | % | A2 / A1, A3 / A1 |
+| `h2_pct` .. `h10_pct` | % | A2 / A1 .. A10 / A1 |
 | `aperiodic_pct` | % | the rms of the part of the window that does not repeat with the period 1/f0, over A1 |
 
 No figure when A1 is zero or when the aperiodic part exceeds 0.1 % of A1, because such a record
@@ -108,6 +108,9 @@ devices do not add up to `onoise_total`.
 | `tclsh tools/patched_run.tcl PATCH BENCH[,BENCH...] CORNER ?--schematic? ?--refused?` | a recorded run on a patched copy (see below) |
 | `tclsh tools/pvt.tcl RUNS OUTPUT BENCH...` | the PVT grid table (see below) |
 | `tclsh tools/leaf_config.tcl CELL` | prints a configuration of kind analog for one drawn leaf (`build/gds/CELL.gds` against `build/lvs/CELL.spice`), which `make leaf-check CELL=NAME` runs with `--only drc,lvs` |
+| `tclsh tools/spectra_config.tcl OUTDIR` | writes `OUTDIR/thd_250k.sp` and `OUTDIR/thd_375k.sp`, copies of `benches/thd.sp` with the target and the photocurrent (0.6 uA x 500 kOhm / Zt) changed, and `OUTDIR/spectra.toml`, a configuration that includes `signoff/dalvane.toml` and adds them as the benches `thd_250k` and `thd_375k`, for `make spectra` |
+| `tclsh tools/spectrum.tcl MODEL_RUN ZT OUTDIR ?NAME=VALUE ...?` | the model's long spectrum at ZT (250, 375 or 500 kOhm): a transient of the model alone in the bench set-up, with the parameters and the Vc from the model bench's run folder MODEL_RUN (any NAME=VALUE replaces a parameter), 2 periods to settle and 64 analysed by `meas/thd.tcl`. It writes `figures.txt` (`vc_v` and the figures of thd.tcl) in OUTDIR, or `failed.txt` with the reason and exits 1 |
+| `tclsh tools/spectra_table.tcl BUILD OUTPUT ?--started EPOCH --jobs N?` | writes `doc/spectra.md` from the runs of `make spectra` under BUILD: the model's THD beside the thd bench's at each corner and Zt, the harmonics 2 to 10 of both, and the list of runs that gave no figure, after which it exits 1. It writes nothing and exits 1 when a figure is garbled or missing from `figures.txt`, or a thd run's deck is not at its corner |
 | `tclsh tools/skew_config.tcl` | prints a configuration that includes `signoff/dalvane.toml` and adds the corners `ss_passives_bcs` and `ff_passives_wcs`, for `make pvt` |
 | `tclsh layout/rhigh_marks.tcl IN.gds OUT.gds` | copies each rhigh cell's SalBlock shapes to EXTBlock (111/0) and its pSD shapes to nSD (7/0); the layout build runs it on every GDS it writes |
 | `tclsh meas/layout_rules.tcl LAYOUT.gds ?TOP?` | the latch-up distance and the wide-line spacings of a drawn layout (doc/layout.md); exits 1 on a violation, 2 when it cannot read the GDS |
