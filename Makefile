@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt plot-tools plot-runs plots clean
+.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -164,6 +164,25 @@ plot-runs: netlists lvs-netlists layout build/lvs/dalvane.spice $(PLOT_LEAVES:%=
 # the datasheet's curves in doc/img, from the runs above
 plots: plot-tools plot-runs layout-png
 	tclsh tools/plots.tcl build/plots doc/img
+
+# long THD spectra of the model beside the thd bench at 250, 375 and 500 kOhm, in doc/spectra.md
+# signoff sim exits 1 when a row is missed and a spectrum that fails is listed in the table, so
+# only a run that did not start stops the target before the table.
+SPECTRA_JOBS ?= 2
+spectra: netlists lvs-netlists layout build/lvs/dalvane.spice model
+	rm -rf build/spectra
+	mkdir -p build/spectra
+	date +%s > build/spectra/started
+	tclsh tools/spectra_config.tcl build/spectra
+	signoff sim build/spectra/spectra.toml model thd thd_250k thd_375k --corner tt,slow,fast \
+	    --samples 0 -j $(SPECTRA_JOBS) --out build/spectra/runs 2>&1 | tee build/spectra/sim.log
+	grep -q 'Not a sign-off' build/spectra/sim.log
+	for c in tt slow fast; do for z in 250 375 500; do \
+	    tclsh tools/spectrum.tcl build/spectra/runs/spec/model/$$c $$z build/spectra/model/$${c}_$${z}k; \
+	done; done; true
+	tclsh tools/spectrum.tcl build/spectra/runs/spec/model/tt 500 build/spectra/model/tt_500k_vsat0.2 vsat=0.2; true
+	tclsh tools/spectra_table.tcl build/spectra doc/spectra.md --started $$(cat build/spectra/started) \
+	    --jobs $(SPECTRA_JOBS)
 
 clean:
 	rm -rf build

@@ -157,8 +157,10 @@ three corners), `make recorded` (the recorded runs of the review table on patche
 `make pvt` (the benches at the 27 points of process, supply and temperature and at the passives
 against the transistors, on the extracted front end, recorded in `doc/pvt.md`), `make model`
 (compiles the Verilog-A model), `make model-pvt` (the model's tuning curves over the grid,
-`doc/model_pvt.md`), `make plots` (the datasheet's curves in `doc/img/`, after `make plot-tools`
-installs gnuplot and ImageMagick where they are missing). The benches, their guards and figures are described in `doc/benches.md`, the
+`doc/model_pvt.md`), `make spectra` (the model's long THD spectra, 64 periods at 250, 375 and
+500 kOhm at the three corners, beside the thd bench, recorded in `doc/spectra.md`), `make plots`
+(the datasheet's curves in `doc/img/`, after `make plot-tools` installs gnuplot and ImageMagick
+where they are missing). The benches, their guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
