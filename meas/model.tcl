@@ -296,16 +296,17 @@ proc mbench::measure {} {
     set a2 [dict get $sq a2]
     set rb [mfit::slope $fib $fvrb]
     set ra [mfit::slope $fira $fvra]
-    set req [mfit::req_table $vp(lo) $ip(lo) $vp(hi) $ip(hi) $a2]
+    lassign [mfit::pair_table $vp(lo) $ip(lo) $vp(hi) $ip(hi)] req sq_grid
     set table [mfit::full_table $fvc(lo) $req]
+    set sq_table [mfit::full_table $fvc(lo) $sq_grid]
     set cf [expr {1.0 / (2.0 * acos(-1) * $fp * $zt_ac)}]
     say [format "fit: a2 %.4g /V, ra %.4g Ohm, rb %.4g Ohm, pole %.4g Hz, cf %.4g F" \
         $a2 $ra $rb $fp $cf]
 
-    set params [list vc_step 0.1 a2 $a2 ra $ra rb $rb cf $cf iactive $iactive cpd 0 idark 0]
+    set params [list vc_step 0.1 ra $ra rb $rb cf $cf iactive $iactive cpd 0 idark 0]
     set k 0
-    foreach r $table {
-        lappend params [format req_%02d $k] $r
+    foreach r $table a $sq_table {
+        lappend params [format req_%02d $k] $r [format sq_%02d $k] $a
         incr k
     }
     set fd [open model.params w]

@@ -244,6 +244,34 @@ proc mfit::req_table {v1 i1 v2 i2 a2} {
     return $out
 }
 
+# Req and the square term at each grid point, from the two forced sweeps: with
+# I = V / Req (1 + a2 V), I/V is a line in V whose intercept is 1/Req and whose slope is a2/Req.
+proc mfit::pair_table {v1 i1 v2 i2} {
+    set req {}
+    set sq {}
+    set k 0
+    foreach a $v1 ia $i1 b $v2 ib $i2 {
+        if {$a eq "" || $b eq ""} {
+            wave::fail "the two forced sweeps hold [llength $v1] and [llength $v2] points"
+        }
+        if {!($a > 0 && $b > $a && $ia > 0 && $ib > $ia)} {
+            wave::fail [format "grid point %d: the forced points are not two rising ones\
+                (%.4g V %.4g A, %.4g V %.4g A)" $k $a $ia $b $ib]
+        }
+        set y1 [expr {$ia / $a}]
+        set y2 [expr {$ib / $b}]
+        set slope [expr {($y2 - $y1) / ($b - $a)}]
+        set g [expr {$y1 - $slope * $a}]
+        if {!($g > 0)} {
+            wave::fail [format "grid point %d: no positive conductance at 0 V (%.4g S)" $k $g]
+        }
+        lappend req [expr {1.0 / $g}]
+        lappend sq [expr {$slope / $g}]
+        incr k
+    }
+    return [list $req $sq]
+}
+
 # The grid's Vc must run 0, step, 2 step, ...; the table is held at its last value to 3.6 V.
 proc mfit::full_table {vc req} {
     variable grid_step

@@ -8,10 +8,9 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     electrical vdd, vss, iin, vout, vcm, vc, pd;
     electrical t, x;
 
-    // linear resistor: Req on the Vc grid and the residual square term
+    // linear resistor: Req and the residual square term on the Vc grid
 `include "req_params.vams"
     parameter real vc_step = 0.1 from (0:inf);       // V
-    parameter real a2 = 0.0408;                      // 1/V
 
     // tap: t to vout, t to vcm
     parameter real ra = 22.53e3 from (0:inf);        // Ohm
@@ -23,8 +22,8 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     parameter real gbw = 10.0e6 from (0:inf);        // Hz
     parameter real rout = 100.0 from (0:inf);        // Ohm
 
-    // output range: vout stays vsat from either rail
-    parameter real vsat = 0.3 from [0:inf);          // V
+    // output range: vout stays vsat from either rail; 0.1 V keeps the upper knee above vcm
+    parameter real vsat = 0.1 from [0:inf);          // V
     parameter real vknee = 0.02 from (0:inf);        // V
 
     // power-down: pd above vdd/2 parks vout and iin at vcm
@@ -39,7 +38,7 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     parameter real tdark = 27.0;                     // C
     parameter real tdouble = 10.0 from (0:inf);      // C
 
-    real pos, frac, r_lo, r_hi, req, vr, en, tau, vlin, vlo, vhi, vlim, idk;
+    real pos, frac, r_lo, r_hi, a_lo, a_hi, req, a2, vr, en, tau, vlin, vlo, vhi, vlim, idk;
     integer k;
 
     analog function real softplus;
@@ -54,7 +53,7 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     endfunction
 
     analog begin
-        // Req at Vc, piecewise linear between grid points
+        // Req and square term at Vc, piecewise linear between grid points
         pos = V(vc, vss) / vc_step;
         if (pos < 0.0)
             pos = 0.0;
@@ -66,6 +65,7 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
             frac = 1.0;
 `include "req_select.vams"
         req = r_lo + (r_hi - r_lo) * frac;
+        a2 = a_lo + (a_hi - a_lo) * frac;
 
         // pair current
         vr = V(iin, t);
