@@ -5,12 +5,13 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem in batch needs a writable ~/.xschem; CI runs with an empty HOME.
 XHOME      := $(CURDIR)/build/xhome
 XSCHEM     := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
-CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+# dalvane_top.sch is a drawing of spice/dalvane.spice for the documents, not a leaf
+CELLS      := $(filter-out dalvane_top,$(basename $(notdir $(wildcard xschem/*.sch))))
 
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout rules layout-png leaf-check sim check signoff test kwindow recorded pvt clean
+.PHONY: all netlists lvs-netlists layout rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -58,6 +59,15 @@ rules: build/gds/dalvane.gds
 # Picture of the drawn front end for the documents
 layout-png: build/gds/dalvane.gds
 	$(PYTHON_EXE) tools/layout_png.py build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
+
+# Pictures of the vcr and top-level schematics for the documents
+CONVERT    ?= convert
+SCHEM_PNG  := doc/img/vcr_schematic.png
+schem-png: $(SCHEM_PNG)
+
+doc/img/%_schematic.png: xschem/%.sch tools/schem_png.tcl | $(XHOME)/.xschem
+	mkdir -p $(@D)
+	XSCHEM='env $(XSCHEM)' CONVERT='$(CONVERT)' tclsh tools/schem_png.tcl $< $@ 1400
 
 # DRC and LVS of one drawn leaf while it is designed (not part of the sign-off)
 leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice
