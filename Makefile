@@ -62,12 +62,23 @@ layout-png: build/gds/dalvane.gds
 
 # Pictures of the vcr and top-level schematics for the documents
 CONVERT    ?= convert
-SCHEM_PNG  := doc/img/vcr_schematic.png
+SCHEM_PNG  := doc/img/vcr_schematic.png doc/img/dalvane_top_schematic.png
 schem-png: $(SCHEM_PNG)
 
 doc/img/%_schematic.png: xschem/%.sch tools/schem_png.tcl | $(XHOME)/.xschem
 	mkdir -p $(@D)
 	XSCHEM='env $(XSCHEM)' CONVERT='$(CONVERT)' tclsh tools/schem_png.tcl $< $@ 1400
+
+# The top drawing looks up the leaves' symbols ahead of the kit's library, which has a
+# devices/vcr.sym of its own. Its netlist must be the same circuit as spice/dalvane.spice.
+TOP_SYMBOLS := set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:$$XSCHEM_LIBRARY_PATH
+build/top/dalvane_top.spice: xschem/dalvane_top.sch spice/dalvane.spice tools/top_check.tcl $(CELLS:%=xschem/%.sym) | $(XHOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) -o $(CURDIR)/$(@D) --tcl 'set top_is_subckt 1; set lvs_netlist 1; $(TOP_SYMBOLS)' $<
+	tclsh tools/top_check.tcl $@ dalvane_top spice/dalvane.spice dalvane || { rm -f $@; exit 1; }
+
+doc/img/dalvane_top_schematic.png: build/top/dalvane_top.spice
+doc/img/dalvane_top_schematic.png: export SYMBOLS := $(CURDIR)/xschem
 
 # DRC and LVS of one drawn leaf while it is designed (not part of the sign-off)
 leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice

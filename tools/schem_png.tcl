@@ -1,7 +1,8 @@
 # Schematic picture
 #
 # Usage: tclsh tools/schem_png.tcl SCHEMATIC PNG WIDTH
-# XSCHEM holds the batch xschem command (the Makefile's), CONVERT ImageMagick's convert.
+# XSCHEM holds the batch xschem command (the Makefile's), CONVERT ImageMagick's convert, and
+# SYMBOLS, if set, a folder of symbols to look up ahead of the kit's.
 
 lassign $argv sch png width
 if {$sch eq "" || $png eq "" || ![string is integer -strict $width]} {
@@ -50,10 +51,16 @@ file mkdir $work
 set svg [file join $work [file tail [file rootname $png]].svg]
 puts "schem_png: $sch, area $x1 $y1 $x2 $y2, $width x $height"
 
-# Write the SVG in the light colour scheme
-set cmd [concat $::env(XSCHEM) [list --tcl {set dark_colorscheme 0} \
+# Write the SVG in the light colour scheme, with SYMBOLS (a folder) ahead in the library path
+set setup {set dark_colorscheme 0}
+if {[info exists ::env(SYMBOLS)] && $::env(SYMBOLS) ne ""} {
+    append setup "; set XSCHEM_LIBRARY_PATH [file normalize $::env(SYMBOLS)]:\$XSCHEM_LIBRARY_PATH"
+}
+set cmd [concat $::env(XSCHEM) [list --tcl $setup \
     --command "xschem print svg $svg $width $height $x1 $y1 $x2 $y2" [file normalize $sch]]]
+# The kit's xschemrc puts its netlist folder under $PWD, so xschem runs in the work folder.
 set here [pwd]
+set ::env(PWD) $work
 cd $work
 if {[catch {exec {*}$cmd </dev/null 2>@1} out]} {
     cd $here
@@ -61,6 +68,7 @@ if {[catch {exec {*}$cmd </dev/null 2>@1} out]} {
     exit 1
 }
 cd $here
+set ::env(PWD) $here
 if {![file exists $svg] || [file size $svg] == 0} { puts stderr "schem_png: xschem wrote no $svg"; exit 1 }
 
 # Leave out the kit's rhigh value formula, which the symbol prints in full beside each resistor

@@ -3,28 +3,33 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="xschem/symbols.tcl"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
-L 4 -80 10 -60 10 {}
-T {vdd} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
-L 4 -80 30 -60 30 {}
-T {vss} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=pd dir=in}
-L 4 -80 50 -60 50 {}
-T {pd} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=pdb dir=in}
-L 4 -80 70 -60 70 {}
-T {pdb} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vbn dir=out}
-L 4 -80 90 -60 90 {}
-T {vbn} -55 84 0 0 0.2 0.2 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=pg dir=out}
-L 4 -80 110 -60 110 {}
-T {pg} -55 104 0 0 0.2 0.2 {}
-T {@symname} -40 135 0 0 0.25 0.25 {}
-T {@name} -40 -30 0 0 0.25 0.25 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} -8 -56 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {vss} -8 44 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pd dir=in}
+L 4 -100 -20 -80 -20 {}
+T {pd} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=pdb dir=in}
+L 4 -100 20 -80 20 {}
+T {pdb} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=out}
+L 4 80 -20 100 -20 {}
+T {vbn} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=pg dir=out}
+L 4 80 20 100 20 {}
+T {pg} 75 14 0 1 0.2 0.2 {}
+
+T {@symname} -70 66 0 0 0.3 0.3 {}
+T {@name} 86 -86 0 0 0.3 0.3 {}

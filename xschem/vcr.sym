@@ -1,32 +1,38 @@
 v {xschem version=3.4.6 file_version=1.2}
-G {type=subcircuit
+G {}
+K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="xschem/symbols.tcl"
 }
 V {}
 S {}
 E {}
-B 4 -80 -10 80 150 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=iin dir=inout}
-L 4 -100 10 -80 10 {}
-T {iin} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vout dir=inout}
-L 4 -100 30 -80 30 {}
-T {vout} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vc dir=in}
-L 4 -100 50 -80 50 {}
-T {vc} -75 44 0 0 0.2 0.2 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=vbn dir=in}
-L 4 -100 70 -80 70 {}
-T {vbn} -75 64 0 0 0.2 0.2 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=rdyb dir=in}
-L 4 -100 90 -80 90 {}
-T {rdyb} -75 84 0 0 0.2 0.2 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
-L 4 -100 110 -80 110 {}
-T {vss} -75 104 0 0 0.2 0.2 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=vcm dir=inout}
-L 4 -100 130 -80 130 {}
-T {vcm} -75 124 0 0 0.2 0.2 {}
-T {@symname} -40 160 0 0 0.3 0.3 {}
-T {@name} -40 -30 0 0 0.3 0.3 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=iin dir=inout}
+L 4 -100 0 -80 0 {}
+T {iin} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vout dir=inout}
+L 4 80 0 100 0 {}
+T {vout} 75 -6 0 1 0.2 0.2 {}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=vc dir=in}
+L 4 -40 -80 -40 -60 {}
+T {vc} -48 -56 0 0 0.2 0.2 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=vbn dir=in}
+L 4 -40 60 -40 80 {}
+T {vbn} -48 44 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=rdyb dir=in}
+L 4 0 60 0 80 {}
+T {rdyb} -8 44 0 0 0.2 0.2 {}
+B 5 37.5 77.5 42.5 82.5 {name=vss dir=inout}
+L 4 40 60 40 80 {}
+T {vss} 32 44 0 0 0.2 0.2 {}
+B 5 37.5 -82.5 42.5 -77.5 {name=vcm dir=inout}
+L 4 40 -80 40 -60 {}
+T {vcm} 32 -56 0 0 0.2 0.2 {}
+
+T {@symname} -70 66 0 0 0.3 0.3 {}
+T {@name} 86 -86 0 0 0.3 0.3 {}
