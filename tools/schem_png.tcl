@@ -76,6 +76,25 @@ set fd [open $svg]
 set drawing [read $fd]
 close $fd
 set dropped [regsub -all {<text[^>]*>R=expr_eng\([^<]*</text>\n?} $drawing {} drawing]
+
+# Give the junction dots their colour in place of a style class, once each: ImageMagick's own
+# SVG reader stops with 'nested too deeply' after a few dozen classed circles.
+set colours {}
+foreach {- layer fill} [regexp -all -inline {\.l(\d+)\{\s*fill: (#[0-9a-fA-F]{6})} $drawing] {
+    dict set colours $layer $fill
+}
+set dots {}
+set kept {}
+foreach line [split $drawing \n] {
+    if {[regexp {^<circle class="l(\d+)" (.*)/>$} $line - layer rest]} {
+        if {[dict exists $dots $line]} continue
+        dict set dots $line 1
+        set colour [expr {[dict exists $colours $layer] ? [dict get $colours $layer] : "#000000"}]
+        set line "<circle fill=\"$colour\" stroke=\"$colour\" $rest/>"
+    }
+    lappend kept $line
+}
+set drawing [join $kept \n]
 set fd [open $svg w]
 puts -nonewline $fd $drawing
 close $fd
