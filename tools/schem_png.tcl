@@ -77,20 +77,25 @@ set drawing [read $fd]
 close $fd
 set dropped [regsub -all {<text[^>]*>R=expr_eng\([^<]*</text>\n?} $drawing {} drawing]
 
-# Give the junction dots their colour in place of a style class, once each: ImageMagick's own
-# SVG reader stops with 'nested too deeply' after a few dozen classed circles.
-set colours {}
-foreach {- layer fill} [regexp -all -inline {\.l(\d+)\{\s*fill: (#[0-9a-fA-F]{6})} $drawing] {
-    dict set colours $layer $fill
+# Write each layer's style into its elements in place of the class, and draw each junction dot
+# once: ImageMagick's own SVG reader stops with 'nested too deeply' after some hundred classed
+# elements.
+set styles {}
+foreach {- layer body} [regexp -all -inline {\.l(\d+)\{([^\}]*)\}} $drawing] {
+    dict set styles $layer [string trim [regsub -all {\s+} $body { }]]
 }
 set dots {}
 set kept {}
 foreach line [split $drawing \n] {
-    if {[regexp {^<circle class="l(\d+)" (.*)/>$} $line - layer rest]} {
+    if {[string match {<circle *} $line]} {
         if {[dict exists $dots $line]} continue
         dict set dots $line 1
-        set colour [expr {[dict exists $colours $layer] ? [dict get $colours $layer] : "#000000"}]
-        set line "<circle fill=\"$colour\" stroke=\"$colour\" $rest/>"
+    }
+    if {[regexp {^(<[a-z]+) class="l(\d+)"(.*)$} $line - head layer rest] && [dict exists $styles $layer]} {
+        set own ""
+        regexp { style="([^"]*)"} $rest - own
+        regsub { style="[^"]*"} $rest {} rest
+        set line "$head style=\"[dict get $styles $layer] $own\"$rest"
     }
     lappend kept $line
 }
