@@ -108,6 +108,7 @@ devices do not add up to `onoise_total`.
 | `tclsh tools/patched_run.tcl PATCH BENCH[,BENCH...] CORNER ?--refused?` | a recorded run on a patched copy (see below) |
 | `tclsh tools/pvt.tcl RUNS OUTPUT BENCH...` | the PVT grid table (see below) |
 | `tclsh tools/results.tcl ?VALUES_CSV?` | prints the README's results table from a sign-off run's `build/signoff/dalvane/spec/values.csv` and the rows of the two configuration files: each row, its limit, the worst figure at tt, slow and fast (every sample of a mismatch row, every `at` point of a row with one), and met or unmet by that figure |
+| `make schem-png` | the schematic figures `doc/img/vcr_schematic.png` and `doc/img/dalvane_top_schematic.png`: `tools/schem_png.tcl SCHEMATIC PNG WIDTH` has xschem write an SVG in the light colour scheme and ImageMagick's `convert` turn it into a palette PNG; before the top figure, `tools/top_check.tcl` compares the netlist of `xschem/dalvane_top.sch` with `spice/dalvane.spice` (ports in order, every instance on the same nets) and stops on any difference |
 
 ### patched_run.tcl
 

@@ -43,6 +43,12 @@ at the 0.6 V crest, and the vcm pin carries the same current (see the README's n
 
 Wire loads (lvs_ignore=open): iin 8 fF, vout 8, t 6, s 4, g1 4, rs 2, vc 4, vbn 2, rdyb 4, vcm 4.
 
+![vcr schematic](../img/vcr_schematic.png)
+
+The figure is the schematic view, `xschem/vcr.sch` at commit 8f15d31, drawn by `make schem-png`
+(xschem's SVG export through `tools/schem_png.tcl`, which leaves out the rhigh symbol's value
+formula). The wire loads in its bottom row are left out of the LVS netlist.
+
 ## Layout
 
 `layout/vcr.tcl` draws the cell in Magic (`make build/gds/vcr.gds`). The outline is
