@@ -5,12 +5,13 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem in batch needs a writable ~/.xschem; CI runs with an empty HOME.
 XHOME      := $(CURDIR)/build/xhome
 XSCHEM     := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
-CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+# dalvane_top.sch is a drawing of spice/dalvane.spice for the documents, not a leaf
+CELLS      := $(filter-out dalvane_top,$(basename $(notdir $(wildcard xschem/*.sch))))
 
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model model-table rules layout-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
+.PHONY: all netlists lvs-netlists layout model model-table rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -71,6 +72,26 @@ rules: build/gds/dalvane.gds
 # Picture of the drawn front end for the documents
 layout-png: build/gds/dalvane.gds
 	$(PYTHON_EXE) tools/layout_png.py build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
+
+# Pictures of the vcr and top-level schematics for the documents
+CONVERT    ?= convert
+SCHEM_PNG  := doc/img/vcr_schematic.png doc/img/dalvane_top_schematic.png
+schem-png: $(SCHEM_PNG)
+
+doc/img/%_schematic.png: xschem/%.sch tools/schem_png.tcl | $(XHOME)/.xschem
+	mkdir -p $(@D)
+	XSCHEM='env $(XSCHEM)' CONVERT='$(CONVERT)' tclsh tools/schem_png.tcl $< $@ 1400
+
+# The top drawing looks up the leaves' symbols ahead of the kit's library, which has a
+# devices/vcr.sym of its own. Its netlist must be the same circuit as spice/dalvane.spice.
+TOP_SYMBOLS := set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:$$XSCHEM_LIBRARY_PATH
+build/top/dalvane_top.spice: xschem/dalvane_top.sch spice/dalvane.spice tools/top_check.tcl $(CELLS:%=xschem/%.sym) | $(XHOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) -o $(CURDIR)/$(@D) --tcl 'set top_is_subckt 1; set lvs_netlist 1; $(TOP_SYMBOLS)' $<
+	tclsh tools/top_check.tcl $@ dalvane_top spice/dalvane.spice dalvane || { rm -f $@; exit 1; }
+
+doc/img/dalvane_top_schematic.png: build/top/dalvane_top.spice
+doc/img/dalvane_top_schematic.png: export SYMBOLS := $(CURDIR)/xschem
 
 # DRC and LVS of one drawn leaf while it is designed (not part of the sign-off)
 leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice
