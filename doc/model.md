@@ -12,11 +12,13 @@ compares the model's transimpedance with the transistors'.
 
 The linear resistor carries
 
-    I(iin, t) = V / Req(Vc) x (1 + a2 V),    V = V(iin) - V(t)
+    I(iin, t) = V / Req(Vc) x (1 + a2(Vc) V),    V = V(iin) - V(t)
 
-where Req(Vc) is interpolated linearly between the table values `req_00` .. `req_36` at
-Vc = 0, 0.1, ... 3.6 V, and held at the end values outside that range. a2 is the residual square
-term that the replica's bias leaves of the two devices' square-law terms.
+where Req(Vc) and a2(Vc) are interpolated linearly between the table values `req_00` .. `req_36`
+and `sq_00` .. `sq_36` at Vc = 0, 0.1, ... 3.6 V, and held at the end values outside that range.
+a2 is the residual square term that the replica's bias leaves of the two devices' square-law
+terms; it depends on Vc because the replica's share of the swing is matched to M2's square term
+at one overdrive only.
 
 The tap carries I(t, vout) = V(t, vout) / ra and I(t, vcm) = V(t, vcm) / rb. With iin held at
 vcm and vcm driven through a source resistance rs, the DC transimpedance is
@@ -40,14 +42,14 @@ on a quiet cathode, and then set cpd = 0 and idark = 0.
 | parameter | default | unit | how it is taken |
 |---|---|---|---|
 | `req_00` .. `req_36` | tt fit | Ohm | Req of the pair on the Vc grid, fitted at each corner (below) |
-| `vc_step` | 0.1 | V | grid step of the table |
-| `a2` | 0.0408 | 1/V | residual square term, fitted near 500 kOhm |
+| `sq_00` .. `sq_36` | tt fit | 1/V | the residual square term a2 on the same grid |
+| `vc_step` | 0.1 | V | grid step of the tables |
 | `ra`, `rb` | 22.53 k, 18.41 k | Ohm | tap resistors, fitted near 500 kOhm |
 | `cf` | 4.15 p | F | from the closed loop's pole at 500 kOhm |
 | `a0` | 1e5 | | OTA DC gain, fixed |
 | `gbw` | 10 M | Hz | OTA gain-bandwidth, fixed |
 | `rout` | 100 | Ohm | OTA output resistance, fixed |
-| `vsat`, `vknee` | 0.3, 0.02 | V | output range from each rail and the width of its knee, fixed |
+| `vsat`, `vknee` | 0.1, 0.02 | V | output range from each rail and the width of its knee, fixed; the upper knee lies above vcm (VDD - 0.3 V), where the output's crest sits |
 | `rpark` | 5 k | Ohm | park switches, fixed |
 | `vpd_width` | 0.05 | V | width of the pd threshold, fixed |
 | `iactive` | 42.2 u | A | the front end's own supply current at the AC point |
@@ -86,10 +88,10 @@ The parameters follow from these runs:
 
 | parameter | taken from |
 |---|---|
-| a2 | the fine forced sweep: I = c + g V + b V^2 by least squares on the pair's current and voltage, a2 = b / g |
+| a2_per_v (printed, not a parameter) | the fine forced sweep at 500 kOhm: I = c + g V + b V^2 by least squares on the pair's current and voltage, a2 = b / g over the whole 0.6 V output range |
 | ra | the same sweep: the slope of V(t) - V(vout) against the current into t (the pair's and vcm's) |
 | rb | the same sweep: the slope of V(vcm) - V(t) against the current into vcm |
-| req_k | the two forced Vc sweeps at grid point k: Req = (1 + a2 (V1 + V2)) (V2 - V1) / (I2 - I1), so that the model's chord between the two points is the pair's |
+| req_k, sq_k | the two forced Vc sweeps at grid point k (vout 0.1 and 0.4 V under vcm): I/V is a line in V, whose intercept is 1/Req and whose slope is a2/Req, so the model passes through both points of the pair |
 | cf | 1 / (2 pi fp Zt(100 Hz)), from the AC run |
 | iactive | the supply current less the unit probe's, at the AC point |
 
@@ -120,27 +122,41 @@ and `zt_curve.txt` (Zt over the Vc sweep, transistors and model) in its folder.
 ## Results
 
 `signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 2` on the extracted front end
-(drawn view, commit fec27a7 of this branch):
+(drawn view, the tree of commit 7eaf575 with the square-term table that the next commit holds):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| zt_err_pct | 1.105 | 0.669 | 1.465 |
-| err_250k_pct | 0.320 | 0.367 | 0.454 |
-| err_375k_pct | 0.382 | 0.196 | 0.094 |
-| err_500k_pct | 1.105 | 0.669 | 1.465 |
-| vc_500k_v | 1.882 | 1.470 | 2.369 |
-| req_vc0_kohm | 71.03 | 74.43 | 67.71 |
-| a2_per_v | 0.0408 | 0.0455 | 0.0849 |
+| zt_err_pct | 1.116 | 0.663 | 1.558 |
+| err_250k_pct | 0.180 | 0.087 | 0.274 |
+| err_375k_pct | 0.605 | 0.321 | 0.806 |
+| err_500k_pct | 1.116 | 0.663 | 1.558 |
+| vc_500k_v | 1.880 | 1.468 | 2.366 |
+| req_vc0_kohm | 71.82 | 75.39 | 67.52 |
+| a2_per_v (fine fit at 500 kOhm) | 0.0420 | 0.0473 | 0.0838 |
 | ra_kohm | 22.53 | 31.32 | 15.31 |
 | rb_kohm | 18.41 | 25.59 | 12.50 |
-| cf_pf | 4.150 | 4.419 | 3.805 |
-| fp_khz (transistors) | 76.82 | 72.29 | 83.64 |
-| fp_model_khz | 85.12 | 77.46 | 98.36 |
+| cf_pf | 4.227 | 4.486 | 3.885 |
+| fp_khz (transistors) | 75.43 | 71.21 | 81.92 |
+| fp_model_khz | 83.44 | 76.21 | 96.09 |
 
-The model reads low at 500 kOhm at every corner. The largest part of that error is the linear
+The transistors' Zt at each of the three Vc lies within 0.5 % of its target: the bench searches
+each Vc by false position on the transistors until it does, and refuses a figure otherwise. The
+model reads low at 500 kOhm at every corner. The largest part of that error is the linear
 interpolation of Req between grid points where Req curves as M2 turns off. The model's pole lies
-6 to 18 % above the transistors' because cf is taken as if the OTA were ideal, so use the model
+7 to 17 % above the transistors' because cf is taken as if the OTA were ideal, so use the model
 for Zt and its tuning, not for the loop's dynamics.
+
+## Distortion
+
+`make spectra` records the model's THD over 64 periods beside the transistors' thd bench at 250,
+375 and 500 kOhm at the three corners (`doc/spectra.md`). The model follows the transistors at
+500 kOhm at tt and fast (0.16 and 0.17 % against 0.17 and 0.16 %) but not across the span: at tt,
+250 kOhm it reads 0.30 % where the transistors give 0.09 %, and at fast, 375 kOhm 0.07 % where
+they give 0.58 %. Its square term comes from two points of the pair's curve at each Vc (0.05 and
+0.18 V across the pair), while the distortion at 0.6 Vpp comes from the whole curve up to about
+0.27 V, with the replica's response and the OTA in the loop. A first version with one square term
+fitted at 500 kOhm read 0.22 to 0.49 % at every point. Use the model's THD as an estimate within a
+factor of about three, and the transistors' thd bench for a figure.
 
 ## Tuning curves over the PVT grid
 
@@ -157,6 +173,7 @@ In the recorded run zt_err_pct lies between 0.67 % (ss) and 1.93 % (ff, 3.0 V, -
   about 20 mV at tt. The model leaves it out, so its DC output level differs by that much. Its
   chord Zt is not affected.
 - The OTA's gain, bandwidth, output range and the park switches are fixed values, not fitted.
+- The distortion is an estimate within a factor of about three (Distortion, above).
 - The photodiode's supply coupling appears only when cpd is on and vdd carries the signal.
 
 ## Using the model
@@ -171,7 +188,7 @@ run's `model.params` (or the defaults, which are the tt fit):
     .control
     pre_osdi build/model/dalvane.osdi
     .endc
-    .model dalmod dalvane a2=0.0408 cpd=0 idark=0
+    .model dalmod dalvane cpd=0 idark=0
     ndut vdd 0 iin vout vcm vc pd dalmod
 
 Run the bench alone at the three corners:
