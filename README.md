@@ -37,7 +37,11 @@ carries the records too long for CI. `doc/datasheet.md` is the datasheet.
                vc --> M2's gate
 ```
 
-Top cell `spice/dalvane.spice` (hand-written), ports `vdd vss iin vout vcm vc pd`; leaves in
+![top level](doc/img/dalvane_top_schematic.png)
+
+The figure is drawn from `xschem/dalvane_top.sch`, a drawing of the hand-written top cell that
+`make schem-png` checks against it. Top cell `spice/dalvane.spice` (hand-written), ports
+`vdd vss iin vout vcm vc pd`; leaves in
 `xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `cfb`, `park`. The layout is drawn
 by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of the blocks are in
 `doc/blocks/`.
@@ -160,13 +164,16 @@ against the transistors, on the extracted front end, recorded in `doc/pvt.md`), 
 `doc/model_pvt.md`), `make spectra` (the model's long THD spectra, 64 periods at 250, 375 and
 500 kOhm at the three corners, beside the thd bench, recorded in `doc/spectra.md`), `make plots`
 (the datasheet's curves in `doc/img/`, after `make plot-tools` installs gnuplot and ImageMagick
-where they are missing). The benches, their guards and figures are described in `doc/benches.md`, the
+where they are missing), `make schem-png` (the schematic figures in `doc/img/`). The benches, their
+guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
 
-- `xschem/` leaf schematics and symbols; `spice/dalvane.spice` the top cell; `spice/bench.spice`
-  the bench's photodiode model.
+- `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref and
+  park, `park_sch.py` typed out park's schematic; both committed beside their output), and
+  `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
+  cell; `spice/bench.spice` the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup`,
   and `kwindow`); `benches/lib/` the bench set-up, the point readings and guards, the Vc search
   and the nodesets that the decks include.

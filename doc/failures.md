@@ -237,3 +237,23 @@ option was changed, and func keeps its reltol of 1e-5.
   from below without crossing the upper edge, the measure of that crossing failed, and a later
   line used it, which voids the run. Fix: g1's settling is the last sample outside its band, with
   no measure.
+
+## Model
+
+- **The comparison points lay up to 12 % from their targets on a faulty tuning curve**: the bench
+  took each Vc by interpolating the transistors' 0.1 V sweep, and a steep curve (M2 ten times
+  wider, a design run) put the transistors at 221 kOhm for the 250 kOhm point. Fix: the bench
+  searches each Vc by false position on the transistors until their Zt lies within 0.5 % of the
+  target, and refuses a figure after 12 steps.
+- **No planted slip failed model_agreement at first**: the model is fitted on the circuit as it
+  stands, so M2 at twice its width left zt_err_pct at 1.14 %. Fix: the Ra2 slip (ten times long),
+  already planted against THD, also fails the model row (36 to 41 %), and is planted against it
+  too. M2 at ten times its width failed it as well (42 to 50 %, schematic), but the kit's Magic
+  generator hangs on a 30u/40u device, so that slip cannot be drawn.
+- **The model's harmonics 4 to 10 sat on a floor of about 0.002 %**: its output knee lay at
+  VDD - 0.3 V, which is vcm, where the output's crest sits. Fix: vsat 0.1 V; `make spectra` keeps
+  a check at vsat = 0.2 V beside the default.
+- **The model's THD was flat over the span (0.22 to 0.49 %)** where the transistors' moves from 0.08
+  to 0.58 %: one square term fitted at 500 kOhm. Fix: the square term as a table on the Vc grid,
+  which brings the model to the transistors at 500 kOhm at tt and fast; across the span it stays
+  within a factor of about three (doc/model.md, Distortion).
