@@ -255,5 +255,5 @@ option was changed, and func keeps its reltol of 1e-5.
   a check at vsat = 0.2 V beside the default.
 - **The model's THD was flat over the span (0.22 to 0.49 %)** where the transistors' moves from 0.08
   to 0.58 %: one square term fitted at 500 kOhm. Fix: the square term as a table on the Vc grid,
-  which brings the model to the transistors at 500 kOhm at tt and fast; across the span it stays
-  within a factor of about three (doc/model.md, Distortion).
+  which brings the model to the transistors at 500 kOhm at tt and fast; across the span it is off
+  by a factor of up to 8 (fast, 375 kOhm; doc/model.md, Distortion). Not mended further.

@@ -155,8 +155,8 @@ for Zt and its tuning, not for the loop's dynamics.
 they give 0.58 %. Its square term comes from two points of the pair's curve at each Vc (0.05 and
 0.18 V across the pair), while the distortion at 0.6 Vpp comes from the whole curve up to about
 0.27 V, with the replica's response and the OTA in the loop. A first version with one square term
-fitted at 500 kOhm read 0.22 to 0.49 % at every point. Use the model's THD as an estimate within a
-factor of about three, and the transistors' thd bench for a figure.
+fitted at 500 kOhm read 0.22 to 0.49 % at every point. The model's THD is a rough estimate, off by
+a factor of up to 8 (fast, 375 kOhm): take a figure from the transistors' thd bench.
 
 ## Tuning curves over the PVT grid
 
@@ -173,7 +173,7 @@ In the recorded run zt_err_pct lies between 0.67 % (ss) and 1.93 % (ff, 3.0 V, -
   about 20 mV at tt. The model leaves it out, so its DC output level differs by that much. Its
   chord Zt is not affected.
 - The OTA's gain, bandwidth, output range and the park switches are fixed values, not fitted.
-- The distortion is an estimate within a factor of about three (Distortion, above).
+- The distortion is a rough estimate, off by a factor of up to 8 (Distortion, above).
 - The photodiode's supply coupling appears only when cpd is on and vdd carries the signal.
 
 ## Using the model
