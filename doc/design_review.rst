@@ -85,7 +85,7 @@ missing at some point; low means a margin or a figure of record.
      - medium
      - The bench photodiode's cathode on a quiet bias; psrr drives vdd alone.
      - psrr at every corner and crossing (55.5 to 68.6 dB over the grid); README, notes for
-       users. The datasheet's note waits for the datasheet.
+       users; doc/datasheet.md, Supply and bias coupling.
    * - R9
      - Wake budget over 20 us with g1 in series.
      - medium
