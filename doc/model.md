@@ -163,7 +163,8 @@ a factor of up to 8 (fast, 375 kOhm): take a figure from the transistors' thd be
 `make model-pvt` runs the bench at all 27 points of process, supply and temperature on the
 extracted front end and writes `doc/model_pvt.md` with `tools/model_pvt.tcl`: zt_err_pct at each
 point, and Zt over the whole Vc sweep of the transistors and of the model fitted at that point.
-In the recorded run zt_err_pct lies between 0.67 % (ss) and 1.93 % (ff, 3.0 V, -20 C).
+In the recorded run (commit 38bf409) zt_err_pct lies between 0.66 % (ss, 3.3 V, -20 C) and
+1.68 % (ff, 3.6 V, -20 C).
 
 ## Limits
 
