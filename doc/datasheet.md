@@ -38,7 +38,7 @@ reference runs.
 ```
 
 The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcr` and `cfb`
-(`xschem/`, design notes in `doc/blocks/`). The drawn cell is 853.4 um x 123.2 um
+(`xschem/`, design notes in `doc/blocks/`). The drawn cell is 853.4 um x 134.2 um
 (`doc/layout.md`).
 
 ## Pins
@@ -81,9 +81,9 @@ with its capacitance (view extracted) unless the row says otherwise.
 
 | run | what it is |
 |---|---|
-| pvt | `make pvt` on commit a68d48d with the top-cell layout that commit 51c5e73 carries, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
+| pvt | `make pvt` on commit 38bf409, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
 | sign-off | the sign-off run of commit 51c5e73 (`.ci/run` on a clean clone, SIGNOFF OPEN with only model_agreement open), as tabulated in the README's results |
-| plots | `make plots` on the front end of commit 51c5e73, the runs behind the curves below (`build/plots/`) |
+| plots | `make plots` on the front end of commit 38bf409, the runs behind the curves below (`build/plots/`) |
 
 Min and max are taken over the 27 points of the pvt run, and typ is its point tt, 3.3 V, 27 C.
 The two further points of that run with the passives against the transistors (ss MOS with rhigh
@@ -94,23 +94,23 @@ specification's bar and where it applies.
 
 | parameter | conditions | min | typ | max | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| transimpedance, low end | Vc = 0, Zt from Ipd = 0.2 and 0.8 uA | 147.6 | 185.0 | 232.3 | kOhm | <= 250 | pvt |
-| transimpedance, high end | Vc = VDD | 573.4 | 653.4 | 713.9 | kOhm | >= 500 | pvt |
-| VDD - Vc for 250 kOhm | | 1.979 | 2.351 | 2.765 | V | | pvt (zt bench, `vc_250k_v`) |
-| VDD - Vc for 500 kOhm | | 1.227 | 1.418 | 1.564 | V | | pvt (zt bench, `vc_500k_v`) |
-| THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.083 | 0.175 | 0.719 | % | <= 1.0, stretch 0.3 at tt | pvt |
+| transimpedance, low end | Vc = 0, Zt from Ipd = 0.2 and 0.8 uA | 147.8 | 185.2 | 232.5 | kOhm | <= 250 | pvt |
+| transimpedance, high end | Vc = VDD | 574.8 | 654.4 | 714.6 | kOhm | >= 500 | pvt |
+| VDD - Vc for 250 kOhm | | 1.982 | 2.354 | 2.767 | V | | pvt (zt bench, `vc_250k_v`) |
+| VDD - Vc for 500 kOhm | | 1.230 | 1.420 | 1.566 | V | | pvt (zt bench, `vc_500k_v`) |
+| THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.076 | 0.167 | 0.695 | % | <= 1.0, stretch 0.3 at tt | pvt |
 | THD, mismatch | as above, 30 samples at tt | | | 0.190 | % | <= 1.0 | sign-off |
 | THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | | | 0.859 | % | <= 1.0 | sign-off |
-| THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.054 | | 0.719 | % | | plots |
-| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 10.11 | 12.58 | 15.28 | us | <= 20 | pvt |
+| THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.061 | | 0.695 | % | | plots |
+| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 10.18 | 12.59 | 15.27 | us | <= 20 | pvt |
 | phase margin | 250 kOhm, 10 pF at iin, view: leaf schematics with wire loads | 74.44 | 77.68 | 80.93 | deg | >= 55 | pvt |
-| phase margin | as above, view: leaves extracted, tt, slow, fast | 73.78 | 76.71 | 79.41 | deg | >= 55 | plots |
-| loop crossover | as above, tt, slow, fast | 392 | 544 | 786 | kHz | | plots |
-| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 23.66 | 24.96 | 27.35 | pA rms | <= 30 | pvt |
-| supply rejection | 1 kHz, vdd alone | 55.46 | 61.29 | 68.55 | dB | >= 50 (stretch) | pvt |
-| supply current, active | Vc = 0, 0.6 uA | 23.81 | 45.49 | 96.51 | uA | <= 60 at tt | pvt |
+| phase margin | as above, view: leaves extracted, tt, slow, fast | 73.69 | 76.65 | 79.38 | deg | >= 55 | plots |
+| loop crossover | as above, tt, slow, fast | 393 | 545 | 789 | kHz | | plots |
+| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 23.62 | 24.92 | 27.30 | pA rms | <= 30 | pvt |
+| supply rejection | 1 kHz, vdd alone | 55.48 | 61.30 | 68.55 | dB | >= 50 (stretch) | pvt |
+| supply current, active | Vc = 0, 0.6 uA | 23.81 | 45.49 | 96.50 | uA | <= 60 at tt | pvt |
 | supply current, power-down | pd high | 0.096 | 0.117 | 0.304 | nA | <= 100 at fast | pvt |
-| function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.046 | 0.094 | 0.115 | % of full scale | <= 1.0 | pvt |
+| function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.048 | 0.093 | 0.116 | % of full scale | <= 1.0 | pvt |
 | reference start-up | three start-ups against the forced operating point | 99.99 | 100 | 100 | % | >= 98 | pvt |
 
 Note that the supply current follows the reference, which scales with temperature and process,
@@ -146,8 +146,8 @@ crossing with the least THD margin. The tap's resistor ratio trims the square-la
 the overdrive of 500 kOhm, and the cancellation is exact at one overdrive only, which moves with
 process and temperature. THD therefore has a peak inside the span, near 400 kOhm at the three
 corners and near 350 kOhm at ff, 3.0 V, -20 C, mostly as the second harmonic. Over 250 to 500 kOhm
-it stays under 0.72 % in these runs, 0.60 % at the fast corner at 400 kOhm. Above 500 kOhm it rises
-steeply at ff: 1.19 % at the fast corner and 2.51 % at ff, 3.0 V, -20 C, at 550 kOhm. The
+it stays under 0.70 % in these runs, 0.59 % at the fast corner at 400 kOhm. Above 500 kOhm it rises
+steeply at ff: 1.15 % at the fast corner and 2.44 % at ff, 3.0 V, -20 C, at 550 kOhm. The
 specification judges THD at 500 kOhm only.
 
 ### Input noise density
@@ -167,7 +167,7 @@ vout less its final value after pd falls at t = 0, at 500 kOhm and 1 uA (`benche
 plot_wake). While parked, vout sits at VCM, 0.5 V above its final value. The reference starts,
 and the ready detector opens the park switches 2.8 to 3.5 us after pd falls. vout then falls
 0.38 to 0.45 V below its final value, comes back about 0.25 V above it, and settles within 1 %
-of its step after 10.1 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed line marks 20 us.
+of its step after 10.2 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed line marks 20 us.
 
 ### Loop gain and phase
 
@@ -176,14 +176,14 @@ of its step after 10.1 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed li
 Return ratio of the loop at 250 kOhm with 10 pF at iin, broken at the OTA output by a Middlebrook
 probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own extractions
 (`signoff extract` on each leaf), because it is broken inside the top cell. The phase margin is
-73.8 degrees (fast), 76.7 degrees (tt) and 79.4 degrees (slow), at crossovers of 786, 544 and
-392 kHz.
+73.7 degrees (fast), 76.7 degrees (tt) and 79.4 degrees (slow), at crossovers of 789, 545 and
+393 kHz.
 
 ### Layout
 
 ![dalvane layout](img/dalvane_layout.png)
 
-The drawn front end, 853.4 um x 123.2 um, from `make layout-png`. From the left: iref, park,
+The drawn front end, 853.4 um x 134.2 um, from `make layout-png`. From the left: iref, park,
 vcr, cfb and ota, with routing channels above and below the row (`doc/layout.md`).
 
 ## Setting Vc
@@ -201,7 +201,7 @@ adjustment, with no trim, so you must calibrate it on each part, for example aga
 photocurrent, and repeat the calibration as the temperature changes, above all at the low end of
 the span. Zt rises monotonically with Vc up to its peak (see the curve above), so a bisection on
 Vc finds any Zt in the span, as the benches' own search does. Vc = 0 gives the lowest Zt
-(147.6 to 232.3 kOhm).
+(147.8 to 232.5 kOhm).
 
 ## Power-down and wake-up
 
@@ -212,7 +212,7 @@ replica's gate is pulled to vss, and the reference stops. The supply current fal
 
 Drive pd low to wake it. The reference starts, and once it carries about its operating current
 the ready detector releases everything at one edge, 2.8 to 3.5 us after pd falls in the plots
-run. vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 10.1 to
+run. vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 10.2 to
 15.3 us over the grid. Sample vout after that time in every cycle.
 
 Hold pd high while the supply ramps, and release it once VDD is up. The startup bench also
@@ -248,12 +248,13 @@ OpenVAF, and you load it in ngspice with `pre_osdi` and place it in place of `xd
 The defaults are the tt fit. For another corner, take the parameters from the `model.params` of
 that corner's run of the bench `model`. The model places its own 10 pF photodiode with its cathode
 on vdd, so set `cpd` and `idark` to 0 when your testbench has its own photodiode. In the runs that
-`doc/model.md` records, the model's Zt lies within 1.5 % of the extracted front end's at the
-three corners and within 1.93 % over the PVT grid, against the model_agreement limit of 3 %.
+`doc/model.md` records, the model's Zt lies within 1.56 % of the extracted front end's at the
+three corners and within 1.68 % over the PVT grid, against the model_agreement limit of 3 %.
 
 Use the model for Zt and its tuning. It wakes at once when pd falls, so it gives no wake-up time,
-its closed-loop pole lies 6 to 18 % above the transistors', and its DC output level differs by
-about 20 mV. The equations, parameters, fit and limits are in `doc/model.md`.
+its closed-loop pole lies 7 to 17 % above the transistors', its DC output level differs by
+about 20 mV, and its THD is a rough estimate, off by a factor of up to 8 against the transistors'
+(`doc/spectra.md`). The equations, parameters, fit and limits are in `doc/model.md`.
 
 ## Making the curves
 
@@ -266,5 +267,6 @@ decks into `build/plots/curves`, `build/plots/thd` and `build/plots/thd_cold`. `
 then reads each run's own data files and printed figures, writes the pictures to `doc/img/`, and
 stops with an error when a run, a file or a figure is missing. `make layout-png` draws the layout
 picture. Set `PLOT_JOBS` to change the number of simulations at a time (2 by default). With two, the
-whole of `make plots` takes about 4.5 minutes (40 simulations and five leaf extractions), and `make
-check` includes the tests of `tools/plots.tcl` (`tests/tools/plots.test`).
+whole of `make plots` takes about 4.5 minutes (40 simulations and five leaf extractions), with
+eight about one minute, and `make check` includes the tests of `tools/plots.tcl`
+(`tests/tools/plots.test`).
