@@ -8,10 +8,9 @@ plan). This table keeps every finding, its failing case, its severity, what was 
 or run that shows it.
 
 Figures are from the extracted view of the drawn front end unless a row says otherwise. "Grid"
-is the run of ``make pvt`` that wrote ``doc/pvt.md`` (commit a68d48d with the top layout that
-51c5e73 commits, 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the
-passives against the transistors). "Sign-off run" is the run of README.md (a clean clone of
-51c5e73).
+is the run of ``make pvt`` that wrote ``doc/pvt.md`` (commit 38bf409, 27 points of
+{tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the passives against the transistors).
+"Recorded" is ``make recorded`` on the same design. "Sign-off run" is the run of README.md.
 "Recorded" is ``make recorded`` on the same tree, which applies a deliberate test bug from
 ``tests/cases/`` to a copy of the project. "Crossings" are the 12 points {tt, ss, ff} x
 {3.0, 3.6 V} x {-20, 70 C}, which the sign-off checks as rows of their own. Severity: high means
@@ -31,12 +30,12 @@ missing at some point; low means a margin or a figure of record.
      - Square terms do not cancel through bulk charge: THD 3 to 8 % at 500 kOhm.
      - high
      - Replica Mr's wells on iin, so E1 carries the (n - 1)V term; M1 and M2 on their sources.
-     - thd at every corner and crossing (grid: 0.08 to 0.72 %). Recorded run
+     - thd at every corner and crossing (grid: 0.08 to 0.70 %). Recorded run
        ``vcr_mr_well_on_source.patch`` (Mr's wells on their own source side s, on the schematic,
-       because the drawn column shares one well): 3.73 to 4.42 % at the three corners in the
-       schematic sign-off run of e3dc9a1. Planted fault ``ra2_decade`` (Ra2, which sets the
-       replica's extra share of the swing, ten times long in schematic and layout): 2.53 to
-       3.74 % in the sign-off run.
+       because the drawn column shares one well): 4.08 % at tt, 3.62 to 4.68 % at its crossings.
+       Planted fault ``ra2_decade`` (Ra2, which sets the replica's extra share of the swing, ten
+       times long in schematic and layout): 3.13 % at tt, 2.58 to 3.89 % at its crossings
+       (recorded), and failing thd at the three corners in the sign-off run.
    * - R2
      - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
      - high
@@ -72,14 +71,15 @@ missing at some point; low means a margin or a figure of record.
      - startup at every corner and crossing, now on the whole front end so that the reference
        carries its own next stage (min_pct 99.99 to 100 over the grid). Planted fault
        ``startup_on_vbn`` (Ms's drain on vbn instead of pg, in schematic and layout): min_pct
-       4.7e-7 to 2.4e-5 % at the three corners in the sign-off run.
+       1.2e-6 / 3.4e-7 / 2.4e-5 % at tt / slow / fast (recorded).
    * - R7
      - A search could measure at the wrong Zt.
      - medium
      - Carried values reset before each measure; no figure more than 0.5 % from target; every
        bench prints the Zt it reached.
      - Recorded run with a 1 MOhm target (``thd_target_out_of_range.patch``): no thd_pct at tt
-       or its crossings.
+       or its crossings. The model bench searches its three comparison points the same way and
+       refuses a figure more than 0.5 % from its target.
    * - R8
      - Photodiode cathode unnamed; 1 V on the supply injects 63 nA through 10 pF.
      - medium
@@ -130,13 +130,13 @@ missing at some point; low means a margin or a figure of record.
        overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
        reference.
      - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
-       least margin): at most 0.86 % in the sign-off run (0.65 % on the schematic at e3dc9a1);
-       grid: 0.08 to 0.72 %.
+       least margin): at most 0.86 % in the sign-off run of 51c5e73 (0.65 % on the schematic at
+       e3dc9a1); grid: 0.08 to 0.70 %.
    * - S3
      - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
      - high
      - Pair 6u/40u, Mrs 5u/20u, tap of 40 kOhm.
-     - zt_span_low_crossings; grid: 147.6 to 232.3 kOhm.
+     - zt_span_low_crossings; grid: 147.8 to 232.5 kOhm.
    * - S4
      - Benches gave no figure at a third of the crossings: guards keyed to the locked corners.
      - medium
@@ -147,8 +147,9 @@ missing at some point; low means a margin or a figure of record.
      - medium
      - Ready checked per window: high at every DC point and active window, low in parked
        windows, rising within 20 us of each wake.
-     - Recorded run ``park_held_not_ready.patch``: zt, thd, wake, loop, noise, psrr and func
-       print no figure at tt and its crossings, each naming the ready guard.
+     - Recorded run ``park_held_not_ready.patch`` (on the schematic, since it changes the
+       top cell's netlist only): zt, thd, wake, loop, noise, psrr and func print no figure at tt
+       and its crossings, each naming the ready guard.
    * - S6
      - Transients stopped on 'timestep too small' at the park edge and on the supply ramp.
      - medium
