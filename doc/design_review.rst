@@ -54,7 +54,7 @@ missing at some point; low means a margin or a figure of record.
      - high
      - Ready detector in park; the one rdy edge releases switches, OTA hold and g1.
      - wake and func (two wakes) at every corner and crossing: wake-up at most 15.3 us, function
-       error at most 0.11 % over the grid.
+       error at most 0.12 % over the grid.
    * - R5
      - Wake-up took its final value from its own run.
      - medium
@@ -97,7 +97,7 @@ missing at some point; low means a margin or a figure of record.
      - high
      - OTA input pair 160u/12u; the reference's devices at 64x the unit's area; the tap's
        resistors 4u wide.
-     - noise at every corner and crossing with its split by block (23.7 to 27.4 pA over the
+     - noise at every corner and crossing with its split by block (23.6 to 27.3 pA over the
        grid; doc/budget.md).
    * - R11
      - Power-down current read the turn-off charge.
