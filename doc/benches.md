@@ -152,7 +152,10 @@ Vc for 250 kOhm, Ipd = 0.5 uA, 10 pF at the input (the photodiode's). The loop i
 OTA output by a Middlebrook probe: a 0 V source from the OTA output to `vx`, a current source
 into `vx`, and 1 mOhm of wire from `vx` to vout. The return ratio is
 T = (Tv Ti - 1)/(Tv + Ti + 2), from one AC run with the voltage injected and one with the current
-injected. The DC point is guarded, with rdy read on the node `rdy`.
+injected. The DC point is guarded, with rdy read on the node `rdy`. Because the loop is broken
+inside the drawn top cell, this deck places the leaves one by one from their schematic netlists
+(`build/spice/*.spice`, with their wire loads); it is the one bench that does not run on the
+extraction. The datasheet's loop curve (`plots/loop.sp`) places the leaves' own extractions.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -260,10 +263,21 @@ never patched.
 
 | patch | benches | expected |
 |---|---|---|
-| `vcr_mr_well_on_source.patch` | thd at tt | THD rises far over 1 % |
-| `iref_startup_cut.patch` | startup at tt, slow, fast | min_pct near 0 |
+| `vcr_mr_well_on_source.patch` | thd at tt, on the schematic | THD rises far over 1 % |
+| `vcr_ra2_decade.patch` | thd at tt | THD rises far over 1 % |
+| `iref_startup_on_vbn.patch` | startup at tt, slow, fast | min_pct near 0 |
 | `thd_target_out_of_range.patch` | thd at tt | no thd_pct (search guard) |
-| `park_held_not_ready.patch` | zt, thd, wake, loop, noise, psrr, func at tt | no figure from any of them (ready guard), checked by `--refused` |
+| `park_held_not_ready.patch` | zt, thd, wake, loop, noise, psrr, func at tt, on the schematic | no figure from any of them (ready guard), checked by `--refused` |
+
+A patch that changes the schematic and the layout script alike runs on the extracted front end;
+one that changes only a schematic or the top cell's netlist runs with `--schematic`.
+
+### model: the Verilog-A model against the transistors
+
+A command bench (`meas/model.tcl`, with `cell = "dalvane"`), described in `doc/model.md`. It
+fits the model on the extracted front end at the corner, searches the Vc at which the transistors
+give 250, 375 and 500 kOhm (within 0.5 %), and prints `zt_err_pct`, the worst difference of the
+model's Zt from the transistors' there, beside the fitted parameters and the guard readings.
 
 ## The PVT grid
 
