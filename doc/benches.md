@@ -247,6 +247,13 @@ gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no 
 | `vtp_v` | V | \|Vtp\|, from the intercept |
 | `kfall_pct` | % | how far I/V at VSG = VCM lies under the line (mobility falling at large overdrive) |
 
+### model: the Verilog-A model against the transistors
+
+A command bench (`meas/model.tcl`, with `cell = "dalvane"`), described in `doc/model.md`. It
+fits the model on the extracted front end at the corner, searches the Vc at which the transistors
+give 250, 375 and 500 kOhm (within 0.5 %), and prints `zt_err_pct`, the worst difference of the
+model's Zt from the transistors' there, beside the fitted parameters and the guard readings.
+
 ## Integration settings
 
 Every deck runs with `method=gear reltol=1e-4` and the default second-order integrator (kwindow
@@ -271,13 +278,6 @@ never patched.
 
 A patch that changes the schematic and the layout script alike runs on the extracted front end;
 one that changes only a schematic or the top cell's netlist runs with `--schematic`.
-
-### model: the Verilog-A model against the transistors
-
-A command bench (`meas/model.tcl`, with `cell = "dalvane"`), described in `doc/model.md`. It
-fits the model on the extracted front end at the corner, searches the Vc at which the transistors
-give 250, 375 and 500 kOhm (within 0.5 %), and prints `zt_err_pct`, the worst difference of the
-model's Zt from the transistors' there, beside the fitted parameters and the guard readings.
 
 ## The PVT grid
 
