@@ -48,7 +48,7 @@ missing at some point; low means a margin or a figure of record.
      - medium
      - Mcl holds g1 at vss and Msw opens the replica while not ready, so Mr lifts g1 from below.
      - wake at every corner and crossing prints g1_settle_us beside the wake-up (12.6 / 15.3 /
-       10.1 us at tt / slow / fast in the sign-off run).
+       10.2 us at tt / slow / fast in the sign-off run).
    * - R4
      - No release signal for the park switches: iin floats, vout runs 0.9 V off.
      - high
@@ -130,8 +130,8 @@ missing at some point; low means a margin or a figure of record.
        overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
        reference.
      - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
-       least margin): at most 0.86 % in the sign-off run of 51c5e73 (0.65 % on the schematic at
-       e3dc9a1); grid: 0.08 to 0.70 %.
+       least margin): at most 0.82 % in the sign-off run (0.65 % on the schematic at e3dc9a1);
+       grid: 0.08 to 0.70 %.
    * - S3
      - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
      - high

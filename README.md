@@ -59,61 +59,62 @@ by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 51c5e73, view: extracted (the
-drawn front end, Magic's extraction with its capacitance), SIGNOFF OPEN; the table is printed by
-`tclsh tools/results.tcl` from that run's `build/signoff/dalvane/spec/values.csv`. The one
-exception is phase_margin, whose bench breaks the loop inside the top cell and so builds the
-front end from the leaves' schematics with their wire loads; the specification states the phase
-margin on the schematic. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs;
-fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the tt, ss and ff
-processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. Each figure is the worst over the
-samples or points of its row.
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 981656a, view: extracted (the
+drawn front end, Magic's extraction with its capacitance); both configurations ended SIGNOFF
+PASS. The table is printed by `tclsh tools/results.tcl` from that run's
+`build/signoff/dalvane/spec/values.csv`. The one exception to the view is phase_margin, whose
+bench breaks the loop inside the top cell and so builds the front end from the leaves' schematics
+with their wire loads; the specification states the phase margin on the schematic.
+model_agreement compares the Verilog-A model, fitted in the same run, with the extracted front
+end. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs; fast = ff, 3.6 V, 70 C,
+bcs. For the rows `*_crossings` the columns are the tt, ss and ff processes, each the worst over
+3.0 and 3.6 V and -20 and 70 C. Each figure is the worst over the samples or points of its row.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| zt_span_low | <= 250 kOhm | 185 | 200.5 | 170.1 | met |
-| zt_span_high | >= 500 kOhm | 653.4 | 668.2 | 588.8 | met |
-| thd | <= 1.0 % | 0.1749 | 0.08312 | 0.1641 | met |
-| thd_mismatch | <= 1.0 % | 0.1904 |  |  | met |
-| wake_up | <= 20 us | 12.58 | 15.28 | 10.11 | met |
+| zt_span_low | <= 250 kOhm | 185.2 | 200.6 | 170.2 | met |
+| zt_span_high | >= 500 kOhm | 654.4 | 669 | 590.1 | met |
+| thd | <= 1.0 % | 0.1675 | 0.07625 | 0.161 | met |
+| thd_mismatch | <= 1.0 % | 0.1875 |  |  | met |
+| wake_up | <= 20 us | 12.59 | 15.27 | 10.18 | met |
 | phase_margin | >= 55 deg | 77.68 | 80.44 | 74.69 | met |
-| input_noise | <= 30 pA rms | 24.96 | 23.76 | 27.17 | met |
+| input_noise | <= 30 pA rms | 24.92 | 23.72 | 27.12 | met |
 | supply_active | <= 60 uA | 45.49 |  |  | met |
 | supply_powerdown | <= 100 nA |  |  | 0.3042 | met |
-| thd_typical | <= 0.3 % | 0.1749 |  |  | met (stretch) |
-| psrr | >= 50 dB | 61.29 | 56.83 | 64.43 | met (stretch) |
-| model_agreement | <= 3 % |  |  |  | no figure |
-| function_typical | <= 1.0 % of full scale | 0.09438 |  |  | met |
-| function | <= 1.0 % of full scale | 0.09438 | 0.1114 | 0.06424 | met |
+| thd_typical | <= 0.3 % | 0.1675 |  |  | met (stretch) |
+| psrr | >= 50 dB | 61.3 | 56.84 | 64.47 | met (stretch) |
+| model_agreement | <= 3 % | 1.116 | 0.6625 | 1.558 | met |
+| function_typical | <= 1.0 % of full scale | 0.09308 |  |  | met |
+| function | <= 1.0 % of full scale | 0.09308 | 0.1136 | 0.0624 | met |
 | reference_startup | >= 98 % | 100 | 100 | 100 | met |
-| zt_span_low_crossings | <= 250 kOhm | 213.1 | 232.3 | 193.7 | met |
-| zt_span_high_crossings | >= 500 kOhm | 627.2 | 668.2 | 573.4 | met |
-| thd_crossings | <= 1.0 % | 0.2955 | 0.2759 | 0.7194 | met |
-| wake_up_crossings | <= 20 us | 13.24 | 15.28 | 10.93 | met |
+| zt_span_low_crossings | <= 250 kOhm | 213.3 | 232.5 | 193.9 | met |
+| zt_span_high_crossings | >= 500 kOhm | 628.2 | 669 | 574.8 | met |
+| thd_crossings | <= 1.0 % | 0.2878 | 0.2662 | 0.6951 | met |
+| wake_up_crossings | <= 20 us | 13.24 | 15.27 | 10.97 | met |
 | phase_margin_crossings | >= 55 deg | 77.33 | 79.91 | 74.44 | met |
-| input_noise_crossings | <= 30 pA rms | 26.46 | 26.08 | 27.35 | met |
-| function_crossings | <= 1.0 % of full scale | 0.1086 | 0.1139 | 0.1029 | met |
+| input_noise_crossings | <= 30 pA rms | 26.43 | 26.04 | 27.3 | met |
+| function_crossings | <= 1.0 % of full scale | 0.1108 | 0.116 | 0.1018 | met |
 | reference_startup_crossings | >= 98 % | 100 | 100 | 100 | met |
-| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.8585 | met |
+| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.8161 | met |
 
-Every row of the specification is met on the extracted front end but the model's agreement,
-whose model is not built. THD is at most 0.72 % over the corners and crossings and 0.86 % over
-the 30 mismatch samples at ff, 3.0 V, -20 C, the point with least margin; the stretch THD of 0.3 %
-is met at tt (0.175 %). The same run's analog configuration, `signoff/dalvane_drawn.toml`, ended
-SIGNOFF PASS: the kit's DRC deck finds no violation, LVS matches 59 devices and 7 ports, and
-the function row passes on the extraction. The project's own measurement (`make rules`) puts the
-farthest N+ active 8.4 um from a substrate tie and finds no short space beside a wide line.
-Since that run, vcr's replica is drawn in 3u halves like the pair (doc/blocks/vcr.md), which the
-next sign-off run will show.
+Every row of the specification is met on the extracted front end. THD is at most 0.70 % over the
+corners and crossings and 0.82 % over the 30 mismatch samples at ff, 3.0 V, -20 C, the point with
+least margin; the stretch THD of 0.3 % is met at tt (0.168 %). The analog configuration,
+`signoff/dalvane_drawn.toml`, passed in the same run: the kit's DRC deck finds no violation, LVS
+matches 59 devices and 7 ports, the function row passes on the extraction, and the planted layout
+fault is caught. The project's own measurement (`make rules`) puts the farthest N+ active 8.4 um
+from a substrate tie and finds no short space beside a wide line.
 
-What is unmet or not built stands in `signoff/pending` with its reason. The review table of every
+One part of the specification is open, and `signoff/pending` says why: no planted circuit fault
+turns model_agreement from met to failing. The sign-off does not see that item, so its PASS is
+the sign-off's verdict on what it checks, with that part still open. The review table of every
 finding is `doc/design_review.rst`, the error budget `doc/budget.md`, the design failures
 `doc/failures.md`, and the benches at all 27 points of process, supply and temperature, with the
-passives against the transistors, `doc/pvt.md` (extracted).
+passives against the transistors, `doc/pvt.md` (extracted, commit 38bf409, the same design).
 
-In that run the two configurations took 6 min 24 s of wall time for all of `.ci/run` (42 min of
-CPU) on 8 cores, the models configuration's spec check 314 s (60 mismatch samples included) and
-its two planted faults 34 s. CI aims at 30 minutes.
+In that run all of `.ci/run` took 5 min 37 s of wall time (36 min of CPU) on 8 cores, the models
+configuration's spec check 257 s (60 mismatch samples included) and its two planted faults 37 s.
+CI aims at 30 minutes.
 
 ## The model
 
@@ -133,8 +134,9 @@ fit are in `doc/model.md`.
 
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
   row of the locked limits, and the project's own rows, at every corner; only a last line
-  `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF OPEN`: everything that fails is on
-  the pending list.
+  `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations;
+  `signoff/pending` lists the one part of the specification that the sign-off does not check and
+  that is still open.
 - xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
   for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), OpenVAF (compiles the
   model), gnuplot and ImageMagick (`make plots` only), tclsh

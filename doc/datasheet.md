@@ -82,7 +82,7 @@ with its capacitance (view extracted) unless the row says otherwise.
 | run | what it is |
 |---|---|
 | pvt | `make pvt` on commit 38bf409, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
-| sign-off | the sign-off run of commit 51c5e73 (`.ci/run` on a clean clone, SIGNOFF OPEN with only model_agreement open), as tabulated in the README's results |
+| sign-off | the sign-off run of commit 981656a (`.ci/run` on a clean clone, SIGNOFF PASS), as tabulated in the README's results |
 | plots | `make plots` on the front end of commit 38bf409, the runs behind the curves below (`build/plots/`) |
 
 Min and max are taken over the 27 points of the pvt run, and typ is its point tt, 3.3 V, 27 C.
@@ -99,8 +99,8 @@ specification's bar and where it applies.
 | VDD - Vc for 250 kOhm | | 1.982 | 2.354 | 2.767 | V | | pvt (zt bench, `vc_250k_v`) |
 | VDD - Vc for 500 kOhm | | 1.230 | 1.420 | 1.566 | V | | pvt (zt bench, `vc_500k_v`) |
 | THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.076 | 0.167 | 0.695 | % | <= 1.0, stretch 0.3 at tt | pvt |
-| THD, mismatch | as above, 30 samples at tt | | | 0.190 | % | <= 1.0 | sign-off |
-| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | | | 0.859 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at tt | | | 0.188 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | | | 0.816 | % | <= 1.0 | sign-off |
 | THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.061 | | 0.695 | % | | plots |
 | wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 10.18 | 12.59 | 15.27 | us | <= 20 | pvt |
 | phase margin | 250 kOhm, 10 pF at iin, view: leaf schematics with wire loads | 74.44 | 77.68 | 80.93 | deg | >= 55 | pvt |
