@@ -1,9 +1,12 @@
 # Error budget
 
 The budgets below set the sizes of the front end. Every simulated figure here is from the schematic
-view (junction areas and estimated wire loads). "Grid run" is the run of `make pvt` that wrote
-`doc/pvt.md` (commit bca135d, all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C},
-ss with rhigh and MIM at wcs, ff at bcs). "Design run" is a run of the same benches on trial
+view (junction areas and estimated wire loads), as it was sized before the layout. "Grid run" is
+the schematic-view run of `make pvt` on commit bca135d (all 27 points of {tt, ss, ff} x
+{3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at wcs, ff at bcs), whose table
+`doc/pvt.md` held until the front end was drawn. `doc/pvt.md` now holds the same grid on the
+extracted front end (commit 38bf409): Zt(Vc = 0) 147.8 to 232.5 kOhm, Zt(Vc = VDD) 574.8 to
+714.6 kOhm, THD at 500 kOhm 0.08 to 0.70 %, noise 23.6 to 27.3 pA, wake-up 10.2 to 15.3 us. "Design run" is a run of the same benches on trial
 netlists while sizing, recorded here and in `doc/failures.md`, and not part of CI. The three locked
 corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C).
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the front end, with its cause and fix. All on the schematic view.
+Each failure met while building the front end, with its cause and fix. Those before the layout are on the schematic view; the layout, the extracted front end and the model are named where they apply.
 
 ## vcr and the replica bias (first circuit)
 
