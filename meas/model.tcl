@@ -85,6 +85,18 @@ proc mbench::front {title flat} {
     return $out
 }
 
+# Front of a deck of DC points in the bench set-up, up to its control block.
+proc mbench::points_deck {title flat} {
+    variable root
+    variable ipd_lo
+    set out [front $title $flat]
+    append out ".include $root/benches/lib/setup.spice\n"
+    append out [nodesets $flat]
+    append out "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
+    append out ".control\nset wr_singlescale\nset wr_vecnames\n"
+    return $out
+}
+
 # Point readings into point.txt.
 proc mbench::point_ctl {} {
     variable root
@@ -181,11 +193,7 @@ proc mbench::measure {} {
     set reads [list v(vcs) v(vout) i(vun) "-i(vsup) - i(vun)" v($rdy) "v(iin) - v(vcm)"]
     set vcs [lmap b $brackets t $mfit::targets {mfit::next_vc $b $t}]
     for {set step 1} {1} {incr step} {
-        set deck [front "Model bench: Vc search, step $step" $flat]
-        append deck ".include $root/benches/lib/setup.spice\n"
-        append deck [nodesets $flat]
-        append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
-        append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+        set deck [points_deck "Model bench: Vc search, step $step" $flat]
         foreach v $vcs {
             foreach ipd [list $ipd_lo $ipd_hi] {
                 append deck [reach $v $ipd search_$step.txt $reads]
@@ -222,11 +230,7 @@ proc mbench::measure {} {
     say "Vc for 250, 375 and 500 kOhm: [join [lmap x $vcs {format %.5f $x}] {, }] V"
 
     # transistors: Zt at the three Vc, and the pole at 500 kOhm
-    set deck [front "Model bench: the front end at the three Vc" $flat]
-    append deck ".include $root/benches/lib/setup.spice\n"
-    append deck [nodesets $flat]
-    append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    set deck [points_deck "Model bench: the front end at the three Vc" $flat]
     foreach v $vcs {
         foreach ipd [list $ipd_lo $ipd_hi] {
             append deck [reach $v $ipd points.txt $reads]

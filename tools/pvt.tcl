@@ -229,7 +229,8 @@ proc pvt::table {points title unit name {den ""}} {
     return [join $lines \n]
 }
 
-proc pvt::commit {} {
+# The commit of the tree, with any local changes but to the file being written
+proc pvt::commit {{own doc/pvt.md}} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD} id]} {
         fail "no git commit for $root: $id"
@@ -240,7 +241,7 @@ proc pvt::commit {} {
     set local {}
     foreach line [split $changes \n] {
         set path [string range $line 3 end]
-        if {$path ne "" && $path ne "doc/pvt.md"} {
+        if {$path ne "" && $path ne $own} {
             lappend local $path
         }
     }
