@@ -35,7 +35,9 @@ missing at some point; low means a margin or a figure of record.
        because the drawn column shares one well): 4.08 % at tt, 3.62 to 4.68 % at its crossings.
        Planted fault ``ra2_decade`` (Ra2, which sets the replica's extra share of the swing, ten
        times long in schematic and layout): 3.13 % at tt, 2.58 to 3.89 % at its crossings
-       (recorded), and failing thd at the three corners in the sign-off run.
+       (recorded), and failing thd at the three corners in the sign-off run. Planted fault
+       ``m2_wide_model`` (M2 26 um wide for 6 um): the model misses Zt by 3.1 to 6.6 %, so
+       model_agreement fails (doc/model.md).
    * - R2
      - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
      - high

@@ -105,12 +105,10 @@ matches 59 devices and 7 ports, the function row passes on the extraction, and t
 fault is caught. The project's own measurement (`make rules`) puts the farthest N+ active 8.4 um
 from a substrate tie and finds no short space beside a wide line.
 
-One part of the specification is open, and `signoff/pending` says why: no planted circuit fault
-turns model_agreement from met to failing. The sign-off does not see that item, so its PASS is
-the sign-off's verdict on what it checks, with that part still open. The review table of every
-finding is `doc/design_review.rst`, the error budget `doc/budget.md`, the design failures
-`doc/failures.md`, and the benches at all 27 points of process, supply and temperature, with the
-passives against the transistors, `doc/pvt.md` (extracted, commit 38bf409, the same design).
+Nothing is open in `signoff/pending`. The review table of every finding is
+`doc/design_review.rst`, the error budget `doc/budget.md`, the design failures `doc/failures.md`,
+and the benches at all 27 points of process, supply and temperature, with the passives against
+the transistors, `doc/pvt.md` (extracted, commit 38bf409, the same design).
 
 In that run all of `.ci/run` took 5 min 37 s of wall time (36 min of CPU) on 8 cores, the models
 configuration's spec check 257 s (60 mismatch samples included) and its two planted faults 37 s.
@@ -134,9 +132,7 @@ fit are in `doc/model.md`.
 
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
   row of the locked limits, and the project's own rows, at every corner; only a last line
-  `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations;
-  `signoff/pending` lists the one part of the specification that the sign-off does not check and
-  that is still open.
+  `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations.
 - xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
   for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), OpenVAF (compiles the
   model), gnuplot and ImageMagick (`make plots` only), tclsh

@@ -245,14 +245,16 @@ option was changed, and func keeps its reltol of 1e-5.
   wider, a design run) put the transistors at 221 kOhm for the 250 kOhm point. Fix: the bench
   searches each Vc by false position on the transistors until their Zt lies within 0.5 % of the
   target, and refuses a figure after 12 steps.
-- **No planted slip fails model_agreement.** The model is fitted on the circuit as it stands, so
-  M2 at twice its width left zt_err_pct at 1.14 %. The Ra2 slip (ten times long) failed the row
-  by 36 to 41 % while the model had one square term fitted at 500 kOhm; with the square term on
-  the Vc grid (below) the same slip reads 0.32 to 1.08 % and is no longer caught. Mrs at a tenth
-  of its width and two replica units wired as M2 were absorbed or refused by a guard. Only a
-  steep tuning curve fails the row (M2 five times wide, 3.7 to 7.8 %, schematic), and its natural
-  slip, M2's 3 um halves typed 30, hangs the kit's Magic generator. The model was not made
-  cruder to catch a slip; the fault stays open in signoff/pending.
+- **Most slips do not fail model_agreement.** The model is fitted on the circuit as it stands,
+  so M2 at twice its width left zt_err_pct at 1.14 %. The Ra2 slip (ten times long) failed the
+  row by 36 to 41 % while the model had one square term fitted at 500 kOhm; with the square term
+  on the Vc grid (below) the same slip reads 0.32 to 1.08 % and is absorbed. Mrs at a tenth of
+  its width and two replica units wired as M2 were absorbed or refused by a guard. Only a steep
+  tuning curve fails the row, which the Req table's 0.1 V grid cannot follow: M2 entered 26 um
+  wide for 6 um (halves 13 um for 3 um) reads 3.1 to 6.6 % at the three corners on the extracted
+  front end, and is the planted fault `m2_wide_model`. The slip 3 um typed 30 cannot be drawn,
+  because the kit's Magic generator hangs on a 30u/40u device. The model was not made cruder to
+  catch a slip.
 - **The model's harmonics 4 to 10 sat on a floor of about 0.002 %**: its output knee lay at
   VDD - 0.3 V, which is vcm, where the output's crest sits. Fix: vsat 0.1 V; `make spectra` keeps
   a check at vsat = 0.2 V beside the default.

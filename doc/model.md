@@ -158,6 +158,15 @@ they give 0.58 %. Its square term comes from two points of the pair's curve at e
 fitted at 500 kOhm read 0.22 to 0.49 % at every point. The model's THD is a rough estimate, off by
 a factor of up to 8 (fast, 375 kOhm): take a figure from the transistors' thd bench.
 
+## Planted fault
+
+`tests/cases/vcr_m2_wide.patch` enters M2 26 um wide for 6 um in the schematic and the layout
+(the fault `m2_wide_model`). M2's conductance then falls steeply with Vc near its turn-off, and
+the model, whose Req is interpolated linearly on the 0.1 V grid, misses the transistors' Zt by
+3.1 to 6.6 % at the three corners (design run on the extracted front end), so model_agreement
+fails. Slips that leave the tuning curve smooth, such as Ra2 ten times long, are absorbed by the
+fit, because the model is fitted on the circuit as it stands.
+
 ## Tuning curves over the PVT grid
 
 `make model-pvt` runs the bench at all 27 points of process, supply and temperature on the
