@@ -55,9 +55,7 @@ proc mbench::nodesets {flat {drop {}}} {
 # Run one deck in the run folder; any ngspice error voids the run.
 proc mbench::spice {dir name deck} {
     set file [file join $dir $name.sp]
-    set fd [open $file w]
-    puts -nonewline $fd $deck
-    close $fd
+    wave::spill $file $deck
     say "running $name.sp"
     set log [file join $dir $name.log]
     set failed [catch {exec ngspice -b $file >& $log} msg]
@@ -313,9 +311,7 @@ proc mbench::measure {} {
         lappend params [format req_%02d $k] $r [format sq_%02d $k] $a
         incr k
     }
-    set fd [open model.params w]
-    foreach {key val} $params {puts $fd "$key = $val"}
-    close $fd
+    wave::spill model.params [join [lmap {key val} $params {string cat "$key = $val\n"}] ""]
 
     # model at the same points
     set card ".model dalmod dalvane"

@@ -43,6 +43,13 @@ proc wave::number {tok where} {
     return $v
 }
 
+# Write a text file whole
+proc wave::spill {file text} {
+    set fd [open $file w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
 proc wave::slurp {file} {
     if {![file isfile $file]} {
         fail "$file: missing"

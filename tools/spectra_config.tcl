@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # THD benches at 250 and 375 kOhm
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas wave.tcl]
+
 namespace eval spectra {
     variable root [file normalize [file dirname [file dirname [info script]]]]
     variable targets {250 375}
@@ -46,12 +48,6 @@ proc spectra::config {outdir} {
     return $out
 }
 
-proc spectra::write {file text} {
-    set fd [open $file w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
 proc spectra::main {argv} {
     variable root
     variable targets
@@ -67,10 +63,10 @@ proc spectra::main {argv} {
         file mkdir $outdir
         foreach target $targets {
             set file [file join $outdir thd_${target}k.sp]
-            write $file [deck $thd $target]
+            wave::spill $file [deck $thd $target]
             puts "spectra_config: wrote $file"
         }
-        write [file join $outdir spectra.toml] [config $outdir]
+        wave::spill [file join $outdir spectra.toml] [config $outdir]
         puts "spectra_config: wrote [file join $outdir spectra.toml]"
     } msg]} {
         puts stderr "spectra_config: $msg"

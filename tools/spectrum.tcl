@@ -85,12 +85,6 @@ proc spectrum::deck {card vc target} {
     return $out
 }
 
-proc spectrum::write {file text} {
-    set fd [open $file w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
 # Run the deck in its folder; any ngspice error voids the run.
 proc spectrum::spice {dir} {
     say "running [file join $dir spectrum.sp]"
@@ -134,19 +128,19 @@ proc spectrum::measure {run target out overrides} {
     file copy [file join $run header.spice] [file join $out header.spice]
     set init [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] \
         [wave::slurp [file join $root tools spiceinit]]]
-    write [file join $out .spiceinit] $init
-    write [file join $out spectrum.sp] [deck $card $vc $target]
+    wave::spill [file join $out .spiceinit] $init
+    wave::spill [file join $out spectrum.sp] [deck $card $vc $target]
 
     # transient, then the harmonics over the last whole periods
     spice $out
     set t_end [format %.6g [expr {double($settle + $periods) / $f0}]]
-    write [file join $out thd.params] "f0 = $f0\nperiods = $periods\nt_end = $t_end\n"
+    wave::spill [file join $out thd.params] "f0 = $f0\nperiods = $periods\nt_end = $t_end\n"
     say "harmonics of [file join $out thd.txt]"
     if {[catch {exec tclsh [file join $root meas thd.tcl] $out 2>@1} post]} {
-        write [file join $out post.log] "$post\n"
+        wave::spill [file join $out post.log] "$post\n"
         wave::fail "thd.tcl refused the spectrum: [lindex [split $post \n] end]"
     }
-    write [file join $out post.log] "$post\n"
+    wave::spill [file join $out post.log] "$post\n"
     set figures [list vc_v $vc zt_target_kohm $target]
     foreach line [split $post \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -167,12 +161,12 @@ proc spectrum::main {argv} {
     if {[catch {measure $run $target $out $overrides} figures]} {
         puts stderr "spectrum: no figure: $figures"
         file mkdir $out
-        write [file join $out failed.txt] "$figures\n"
+        wave::spill [file join $out failed.txt] "$figures\n"
         exit 1
     }
     set text ""
     foreach {name value} $figures {append text "$name = $value\n"}
-    write [file join $out figures.txt] $text
+    wave::spill [file join $out figures.txt] $text
     puts -nonewline $text
 }
 
