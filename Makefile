@@ -101,7 +101,7 @@ leaf-check: build/gds/$(CELL).gds build/lvs/$(CELL).spice
 BENCH  ?= func
 CORNER ?= tt
 # one bench at one corner (the main job: the whole front end duty-cycled at typical)
-sim: netlists
+sim: netlists lvs-netlists layout build/lvs/dalvane.spice model
 	signoff sim signoff/dalvane.toml $(BENCH) --corner $(CORNER)
 
 check:
@@ -115,7 +115,7 @@ signoff: netlists lvs-netlists layout build/lvs/dalvane.spice model
 test: check rules signoff
 
 # K and |Vtp| of one pair device at the three corners
-kwindow: netlists
+kwindow: netlists lvs-netlists layout build/lvs/dalvane.spice
 	for c in tt slow fast; do signoff sim signoff/dalvane.toml kwindow --corner $$c --out build/kwindow_$$c || exit 1; done
 
 # recorded runs on patched copies

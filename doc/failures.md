@@ -262,3 +262,10 @@ option was changed, and func keeps its reltol of 1e-5.
   to 0.58 %: one square term fitted at 500 kOhm. Fix: the square term as a table on the Vc grid,
   which brings the model to the transistors at 500 kOhm at tt and fast; across the span it is off
   by a factor of up to 8 (fast, 375 kOhm; doc/model.md, Distortion). Not mended further.
+
+## Build
+
+- **`make sim`, the README's main command, would have failed on a fresh clone** once the
+  configuration listed the drawn top cell: it built the netlists only, not the GDS, the top
+  cell's LVS netlist or the model that signoff then reads. Fix: `sim` and `kwindow` build them
+  first; checked with `make sim BENCH=func CORNER=tt` on a fresh clone.
