@@ -59,7 +59,7 @@ by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 89da758, view: extracted (the
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit f8613bb, view: extracted (the
 drawn front end, Magic's extraction with its capacitance); both configurations ended SIGNOFF
 PASS. The table is printed by `tclsh tools/results.tcl` from that run's
 `build/signoff/dalvane/spec/values.csv`. The one exception to the view is phase_margin, whose
@@ -110,8 +110,8 @@ Nothing is open in `signoff/pending`. The review table of every finding is
 and the benches at all 27 points of process, supply and temperature, with the passives against
 the transistors, `doc/pvt.md` (extracted, commit 38bf409, the same design).
 
-In that run all of `.ci/run` took 6 min 11 s of wall time (36 min of CPU) on 8 cores, the models
-configuration's spec check 261 s (60 mismatch samples included) and its three planted faults 63 s
+In that run all of `.ci/run` took 5 min 32 s of wall time (33 min of CPU) on 8 cores, the models
+configuration's spec check 235 s (60 mismatch samples included) and its three planted faults 57 s
 (ra2_decade failing thd by 2.5 to 3.8 %, startup_on_vbn failing reference_startup, m2_wide_model
 failing model_agreement by 3.1 to 6.6 %). CI aims at 30 minutes.
 

@@ -82,7 +82,7 @@ with its capacitance (view extracted) unless the row says otherwise.
 | run | what it is |
 |---|---|
 | pvt | `make pvt` on commit 38bf409, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
-| sign-off | the sign-off run of commit 89da758 (`.ci/run` on a clean clone, SIGNOFF PASS), as tabulated in the README's results |
+| sign-off | the sign-off run of commit f8613bb (`.ci/run` on a clean clone, SIGNOFF PASS), as tabulated in the README's results |
 | plots | `make plots` on the front end of commit 38bf409, the runs behind the curves below (`build/plots/`) |
 
 Min and max are taken over the 27 points of the pvt run, and typ is its point tt, 3.3 V, 27 C.
