@@ -4,9 +4,10 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* quiet common mode through 1 kOhm
+* quiet common mode through its source resistance
+.param rvcm = 1k
 vcmq vcmq 0 {vdd - 0.3}
-rcm vcmq vcm 1k
+rcm vcmq vcm {rvcm}
 
 * tuning voltage through 10 kOhm
 vcs vcs 0 0
