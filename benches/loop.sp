@@ -6,10 +6,11 @@
 .include $ROOT/build/spice/iref.spice
 .include $ROOT/build/spice/ota.spice
 .include $ROOT/build/spice/vcr.spice
+.include $ROOT/build/spice/vcmb.spice
 .include $ROOT/build/spice/cfb.spice
 
 * front end broken at the OTA output
-xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
+xpark vdd 0 pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
 xiref vdd 0 pd pdb vbn pg iref
 xota  vdd 0 vcm iin voa vbn rdy ota
 vi voa vx dc 0 ac 0
@@ -17,7 +18,8 @@ ii 0 vx dc 0 ac 0
 * Keep 1 mOhm of wire from the probe to vout: with the 0 V source straight onto vout the first DC
 * point failed at the slow corner, transient fallback included.
 rvx vx vout 1m
-xvcr  iin vout vc vbn rdyb 0 vcm vcr
+xvcmb vdd 0 vcm vcmt vcmt vbn pdb vcmb
+xvcr  iin vout vc vbn rdyb 0 vcmt vcr
 xcf   iin vout 0 cfb
 ipd vk iin dc 0.5u
 vpds pds 0 0
@@ -29,7 +31,7 @@ xun dun vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 * first guesses for the DC points
 .nodeset v(vbn)=0.9 v(pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
 + v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55} v(xvcr.t)={vdd - 0.4}
-+ v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3}
++ v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3} v(vcmt)={vdd - 0.3}
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
 .control
@@ -38,9 +40,11 @@ set rdynode = rdy
 .endc
 .include $ROOT/benches/lib/point.ctl
 .include $ROOT/benches/lib/search.ctl
+
+* dark
 .control
 destroy all
-alter ipd dc = 0.5u
+alter ipd dc = 0
 op
 .endc
 .include $ROOT/benches/lib/opguard.ctl
@@ -54,40 +58,57 @@ set measure = 0
 if $searchok = 1
   set measure = $opok
 end
+set probeout = voa
+set probein = vx
+set pmdark = 0
+.endc
+.include $ROOT/benches/lib/tian.ctl
+.control
 if $measure = 1
+  set pmdark = "$&pm"
+  echo "pm_dark_deg = $&pm"
+  echo "fc_dark_khz = $&fck"
+  if $gmfound = 1
+    echo "gm_dark_db = $&gmd"
+  else
+    echo "gain margin, dark: the phase stays above -180 degrees up to 100 MHz"
+  end
+end
+set darkok = $measure
 
-* return ratio from a voltage and a current injection
-  alter vi acmag = 1
-  alter ii acmag = 0
-  ac dec 40 100 100meg
-  set pv = $curplot
-  alter vi acmag = 0
-  alter ii acmag = 1
-  ac dec 40 100 100meg
-  let tv = -{$pv}.v(voa) / {$pv}.v(vx)
-  let ia = -i(vi)
-  let ib = 1 + i(vi)
-  let ti = ia / ib
-  let t = (tv * ti - 1) / (tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-
-* margins
-  meas ac fc when tdb = 0 fall = 1
-  meas ac phc find tph at = fc
-  let pm = 180 + phc
-  let fck = fc / 1e3
-  let t1k = tdb[0]
-  echo "pm_deg = $&pm"
+* 0.5 uA
+if $searchok = 1
+  destroy all
+  alter ipd dc = 0.5u
+  op
+end
+.endc
+.include $ROOT/benches/lib/opguard.ctl
+.control
+set measure = 0
+if $searchok = 1
+  set measure = $opok
+end
+.endc
+.include $ROOT/benches/lib/tian.ctl
+.control
+if $measure = 1
+  echo "pm_lit_deg = $&pm"
   echo "fc_khz = $&fck"
   echo "t_dc_db = $&t1k"
-  if vecmin(tph) < -180
-    meas ac f180 when tph = -180 fall = 1
-    meas ac gdb find tdb at = f180
-    let gmd = -gdb
+  if $gmfound = 1
     echo "gm_db = $&gmd"
   else
     echo "gain margin: the phase stays above -180 degrees up to 100 MHz"
+  end
+
+* the worse of dark and 0.5 uA
+  if $darkok = 1
+    let pmw = pm
+    if $pmdark lt pm
+      let pmw = $pmdark
+    end
+    echo "pm_deg = $&pmw"
   end
 end
 .endc

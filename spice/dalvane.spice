@@ -2,7 +2,7 @@
 .subckt dalvane vdd vss iin vout vcm vc pd
 
 * power-down buffer, ready detector, park switches
-xpark vdd vss pd pdb vbn pg rdy rdyb vcm iin vout park
+xpark vdd vss pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
 
 * beta-multiplier reference
 xiref vdd vss pd pdb vbn pg iref
@@ -10,8 +10,11 @@ xiref vdd vss pd pdb vbn pg iref
 * two-stage OTA
 xota  vdd vss vcm iin vout vbn rdy ota
 
+* buffer of vcm for the tap's return
+xvcmb vdd vss vcm vcmt vcmt vbn pdb vcmb
+
 * PMOS linear resistor with its tap
-xvcr  iin vout vc vbn rdyb vss vcm vcr
+xvcr  iin vout vc vbn rdyb vss vcmt vcr
 
 * feedback capacitor
 xcf   iin vout vss cfb

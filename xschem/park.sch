@@ -13,10 +13,11 @@ C {devices/ipin.sym} -440 -200 0 0 {name=p11 lab=pg}
 C {devices/opin.sym} 800 0 0 0 {name=p6 lab=rdy}
 C {devices/opin.sym} 480 -100 0 0 {name=p7 lab=rdyb}
 C {devices/iopin.sym} -800 640 0 1 {name=p8 lab=vcm}
+C {devices/iopin.sym} 800 640 0 0 {name=p12 lab=vcmt}
 C {devices/iopin.sym} 800 820 0 0 {name=p9 lab=iin}
 C {devices/iopin.sym} 800 780 0 0 {name=p10 lab=vout}
 T {park: pd buffer, ready detector, park switches} -800 -700 0 0 0.4 0.4 {}
-T {pd buffer (pdb), ready detector on copies of vbn and pg (rdy, rdyb), park switches holding iin and vout at vcm while rdy is low.
+T {pd buffer (pdb), ready detector on copies of vbn and pg (rdy, rdyb), park switches holding iin at vcm and vout at vcmt while rdy is low.
 Typed out by xschem/park_sch.py.} -800 -650 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -580 -200 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Mi1p: 2u/0.45u, pd inverter,
@@ -83,8 +84,9 @@ holds iin at vcm} -60 740 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 700 0 0 {name=Mso l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 700 0 0 {name=l68 sig_type=std_logic lab=rdy}
 C {devices/lab_pin.sym} 400 700 0 1 {name=l69 sig_type=std_logic lab=vdd}
-T {Mso: 12u/0.45u ng=2, holds
-vout at vcm (Cf discharged)} 460 680 0 0 0.18 0.18 {}
+T {Mso: 12u/0.45u ng=2, holds vout at vcmt, the
+buffer's output (Cf discharged): the buffer, not the
+pin, carries the OTA's sink current until ready} 460 680 0 0 0.18 0.18 {}
 C {devices/capa.sym} -700 970 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} -700 940 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 1000 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -137,6 +139,10 @@ C {devices/capa.sym} 620 970 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="
 C {devices/lab_pin.sym} 620 940 0 1 {name=l92 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {vout 20 um} 580 1020 0 0 0.18 0.18 {}
+C {devices/capa.sym} 740 970 0 0 {name=Cw13 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 740 940 0 1 {name=l94 sig_type=std_logic lab=vcmt}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {vcmt 20 um} 700 1020 0 0 0.18 0.18 {}
 T {Wire loads (lvs_ignore=open)} -800 890 0 0 0.22 0.22 {}
 N -800 -300 -560 -300 {lab=vdd}
 N -560 -300 -320 -300 {lab=vdd}
@@ -214,9 +220,9 @@ N 600 0 720 0 {lab=rdy}
 N 720 0 800 0 {lab=rdy}
 N 720 0 720 100 {lab=rdy}
 N -800 640 200 640 {lab=vcm}
-N 200 640 400 640 {lab=vcm}
 N 200 640 200 670 {lab=vcm}
-N 400 640 400 670 {lab=vcm}
+N 400 640 400 670 {lab=vcmt}
+N 400 640 800 640 {lab=vcmt}
 N 200 730 200 820 {lab=iin}
 N 200 820 800 820 {lab=iin}
 N 400 730 400 780 {lab=vout}

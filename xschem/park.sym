@@ -39,6 +39,9 @@ T {rdyb} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vcm dir=inout}
 L 4 -100 40 -80 40 {}
 T {vcm} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcmt dir=inout}
+L 4 -100 80 -80 80 {}
+T {vcmt} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=iin dir=inout}
 L 4 80 40 100 40 {}
 T {iin} 75 34 0 1 0.2 0.2 {}

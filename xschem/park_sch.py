@@ -15,6 +15,7 @@ WIRE_LOADS = [
     ("Cw7", "2f", "x1", "x1 10 um"), ("Cw8", "10f", "rdyb", "rdyb 50 um (to vcr)"),
     ("Cw9", "10f", "rdy", "rdy 50 um (to ota)"), ("Cw10", "6f", "vcm", "vcm 30 um"),
     ("Cw11", "4f", "iin", "iin 20 um"), ("Cw12", "4f", "vout", "vout 20 um"),
+    ("Cw13", "4f", "vcmt", "vcmt 20 um"),
 ]
 
 # Wires: x1 y1 x2 y2 net
@@ -95,9 +96,9 @@ WIRES = """
 720 0 800 0 rdy
 720 0 720 100 rdy
 -800 640 200 640 vcm
-200 640 400 640 vcm
 200 640 200 670 vcm
-400 640 400 670 vcm
+400 640 400 670 vcmt
+400 640 800 640 vcmt
 200 730 200 820 iin
 200 820 800 820 iin
 400 730 400 780 vout
@@ -131,10 +132,11 @@ C {devices/ipin.sym} -440 -200 0 0 {name=p11 lab=pg}
 C {devices/opin.sym} 800 0 0 0 {name=p6 lab=rdy}
 C {devices/opin.sym} 480 -100 0 0 {name=p7 lab=rdyb}
 C {devices/iopin.sym} -800 640 0 1 {name=p8 lab=vcm}
+C {devices/iopin.sym} 800 640 0 0 {name=p12 lab=vcmt}
 C {devices/iopin.sym} 800 820 0 0 {name=p9 lab=iin}
 C {devices/iopin.sym} 800 780 0 0 {name=p10 lab=vout}
 T {park: pd buffer, ready detector, park switches} -800 -700 0 0 0.4 0.4 {}
-T {pd buffer (pdb), ready detector on copies of vbn and pg (rdy, rdyb), park switches holding iin and vout at vcm while rdy is low.
+T {pd buffer (pdb), ready detector on copies of vbn and pg (rdy, rdyb), park switches holding iin at vcm and vout at vcmt while rdy is low.
 Typed out by xschem/park_sch.py.} -800 -650 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -580 -200 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Mi1p: 2u/0.45u, pd inverter,
@@ -196,8 +198,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 180 700 0 0 {name=Msi l=0.45u w=12u ng=2 m=1 mode
 """ + label(160, 700, "rdy", 0) + label(200, 700, "vdd") + """T {Msi: 12u/0.45u ng=2,
 holds iin at vcm} -60 740 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 700 0 0 {name=Mso l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-""" + label(360, 700, "rdy", 0) + label(400, 700, "vdd") + """T {Mso: 12u/0.45u ng=2, holds
-vout at vcm (Cf discharged)} 460 680 0 0 0.18 0.18 {}
+""" + label(360, 700, "rdy", 0) + label(400, 700, "vdd") + """T {Mso: 12u/0.45u ng=2, holds vout at vcmt, the
+buffer's output (Cf discharged): the buffer, not the
+pin, carries the OTA's sink current until ready} 460 680 0 0 0.18 0.18 {}
 """
 
     # Wire loads in a row along the bottom

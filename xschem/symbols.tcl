@@ -31,10 +31,11 @@ proc sym {path box pins {extra {}}} {
     close $fd
 }
 
-# The four boxed leaves (ota keeps its own drawn triangle)
+# The boxed leaves (ota keeps its own drawn triangle)
 set d [file dirname [file normalize [info script]]]
-sym $d/vcr.sym {-80 -60 80 60} {iin inout l -100 0  vout inout r 100 0  vc in t -40 -80  vbn in b -40 80  rdyb in b 0 80  vss inout b 40 80  vcm inout t 40 -80}
+sym $d/vcr.sym {-80 -60 80 60} {iin inout l -100 0  vout inout r 100 0  vc in t -40 -80  vbn in b -40 80  rdyb in b 0 80  vss inout b 40 80  vcmt inout t 40 -80}
 sym $d/cfb.sym {-60 -40 60 40} {iin inout l -80 0  vout inout r 80 0  vss inout b 0 60} "L 4 -60 0 -5 0 {}\nL 4 5 0 60 0 {}\nL 4 -5 -20 -5 20 {}\nL 4 5 -20 5 20 {}"
 sym $d/iref.sym {-80 -60 80 60} {vdd inout t 0 -80  vss inout b 0 80  pd in l -100 -20  pdb in l -100 20  vbn out r 100 -20  pg out r 100 20}
-sym $d/park.sym {-80 -120 80 120} {vdd inout t 0 -140  vss inout b 0 140  pd in l -100 -80  pdb out r 100 -80  vbn in l -100 -40  pg in l -100 0  rdy out r 100 -40  rdyb out r 100 0  vcm inout l -100 40  iin inout r 100 40  vout inout r 100 80}
-puts "symbols: wrote vcr, cfb, iref and park in $d"
+sym $d/park.sym {-80 -120 80 120} {vdd inout t 0 -140  vss inout b 0 140  pd in l -100 -80  pdb out r 100 -80  vbn in l -100 -40  pg in l -100 0  rdy out r 100 -40  rdyb out r 100 0  vcm inout l -100 40  vcmt inout l -100 80  iin inout r 100 40  vout inout r 100 80}
+sym $d/vcmb.sym {-80 -60 80 60} {vdd inout t 0 -80  vss inout b 40 80  vcm in l -100 -20  fb in l -100 20  out out r 100 0  vbn in b -40 80  pdb in b 0 80}
+puts "symbols: wrote vcr, cfb, iref, park and vcmb in $d"

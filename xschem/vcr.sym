@@ -30,9 +30,9 @@ T {rdyb} -8 44 0 0 0.2 0.2 {}
 B 5 37.5 77.5 42.5 82.5 {name=vss dir=inout}
 L 4 40 60 40 80 {}
 T {vss} 32 44 0 0 0.2 0.2 {}
-B 5 37.5 -82.5 42.5 -77.5 {name=vcm dir=inout}
+B 5 37.5 -82.5 42.5 -77.5 {name=vcmt dir=inout}
 L 4 40 -80 40 -60 {}
-T {vcm} 32 -56 0 0 0.2 0.2 {}
+T {vcmt} 32 -56 0 0 0.2 0.2 {}
 
 T {@symname} -70 66 0 0 0.3 0.3 {}
 T {@name} 86 -86 0 0 0.3 0.3 {}

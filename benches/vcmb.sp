@@ -1,0 +1,108 @@
+* Reference buffer loop gain
+.include $ROOT/benches/lib/setup.spice
+
+* leaves from their schematics, with wire loads: the loop is broken inside the drawn top cell
+.include $ROOT/build/spice/park.spice
+.include $ROOT/build/spice/iref.spice
+.include $ROOT/build/spice/ota.spice
+.include $ROOT/build/spice/vcr.spice
+.include $ROOT/build/spice/vcmb.spice
+.include $ROOT/build/spice/cfb.spice
+
+* front end broken at the buffer's output
+xpark vdd 0 pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
+xiref vdd 0 pd pdb vbn pg iref
+xota  vdd 0 vcm iin vout vbn rdy ota
+xvcr  iin vout vc vbn rdyb 0 vcmt vcr
+xvcmb vdd 0 vcm vcmt vbo vbn pdb vcmb
+vi vbo vx dc 0 ac 0
+ii 0 vx dc 0 ac 0
+rvx vx vcmt 1m
+xcf   iin vout 0 cfb
+ipd vk iin dc 0
+vpds pds 0 0
+
+* unit current probe
+vun vdd dun 0
+xun dun vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
+* first guesses for the DC points
+.nodeset v(vbn)=0.9 v(pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
++ v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55} v(xvcr.t)={vdd - 0.4}
++ v(vout)={vdd - 0.45} v(iin)={vdd - 0.3} v(vcmt)={vdd - 0.3} v(vbo)={vdd - 0.3} v(vx)={vdd - 0.3}
++ v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
++ v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
+.control
+set ztarget = 500e3
+set rdynode = rdy
+.endc
+.include $ROOT/benches/lib/point.ctl
+.include $ROOT/benches/lib/search.ctl
+.control
+.endc
+
+* dark
+.control
+destroy all
+alter ipd dc = 0
+op
+.endc
+.include $ROOT/benches/lib/opguard.ctl
+.control
+if $stateok = 1
+  let zk = $ztfound / 1e3
+  echo "zt_kohm = $&zk"
+  echo "vc_v = $vcfound"
+end
+set measure = 0
+if $searchok = 1
+  set measure = $opok
+end
+set probeout = vbo
+set probein = vx
+.endc
+.include $ROOT/benches/lib/tian.ctl
+.control
+if $measure = 1
+  echo "pm_dark_deg = $&pm"
+  echo "fc_dark_khz = $&fck"
+  echo "t_dc_dark_db = $&t1k"
+  if $gmfound = 1
+    echo "gm_dark_db = $&gmd"
+  else
+    echo "gain margin, dark: the phase stays above -180 degrees up to 100 MHz"
+  end
+end
+
+* full swing: vout 0.6 V under vcm
+if $searchok = 1
+  destroy all
+  alter ipd dc = 1.2u
+  op
+end
+.endc
+.include $ROOT/benches/lib/opguard.ctl
+.control
+set measure = 0
+if $searchok = 1
+  set measure = $opok
+end
+if $measure = 1
+  let sw = v(vcm) - v(vout)
+  echo "swing_v = $&sw"
+end
+.endc
+.include $ROOT/benches/lib/tian.ctl
+.control
+if $measure = 1
+  echo "pm_swing_deg = $&pm"
+  echo "fc_swing_khz = $&fck"
+  echo "t_dc_swing_db = $&t1k"
+  if $gmfound = 1
+    echo "gm_swing_db = $&gmd"
+  else
+    echo "gain margin, swing: the phase stays above -180 degrees up to 100 MHz"
+  end
+end
+.endc
+.end
