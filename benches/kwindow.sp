@@ -4,7 +4,7 @@
 vs s 0 {vdd - 0.3}
 vds s d 0.02
 vg s g 1.2
-xm d g s s sg13_hv_pmos w=6u l=40u ng=1 m=1
+xm d g s s sg13_hv_pmos w=6.5u l=40u ng=1 m=1
 .option method=gear reltol=1e-5
 .control
 

@@ -26,7 +26,7 @@ if $searchok = 1
 
 * two periods to settle, four to analyse
   destroy all
-  save v(vout) i(vsup) i(vun) v(xdut.rdy)
+  save v(vout) i(vsup) i(vun) v(xdut.rdy) i(vcmq)
   tran 0.5u 6m 0 1u
 
 * read the whole run
@@ -44,6 +44,11 @@ if $searchok = 1
   echo "iunit_ua = $&iuua"
   echo "iunit_design_ua = $&idua"
 
+* supply and pin currents over the four analysed periods
+  let late = time ge 2e-3
+  let ispk = vecmax(isd * late) * 1e6
+  let ivpk = vecmax(abs(i(vcmq)) * late) * 1e9
+
 * check it
   let okunit = (iuavg gt 0.5 * $iunitd) * (iuavg lt 2 * $iunitd)
   let oksup = (isavg gt 0.5 * $ratio * iuavg) * (isavg lt 2 * $ratio * iuavg)
@@ -55,6 +60,8 @@ if $searchok = 1
   end
   if $runok = 1
     wrdata thd.txt v(vout)
+    echo "isup_peak_ua = $&ispk"
+    echo "ivcm_peak_na = $&ivpk"
     echo "f0 = 1000" > thd.params
     echo "periods = 4" >> thd.params
     echo "t_end = 6e-3" >> thd.params

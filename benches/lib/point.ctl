@@ -18,5 +18,5 @@ let iunitd = 1.906e-6 * (65.2e3 / rsample) ^ 1.6 * ((tc + 273.15) / 300.15) ^ 0.
 set iunitd = "$&iunitd"
 
 * design ratio of active supply to unit current
-set ratio = 21.4
+set ratio = 29.5
 .endc

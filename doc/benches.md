@@ -2,8 +2,8 @@
 
 Each bench is a plain ngspice deck in `benches/` that `signoff sim` runs at a corner, with the
 models, temperature, supply (`{vdd}`) and leaf netlists put in front of it. The front-end benches
-place the whole front end as `xdut vdd 0 iin vout vcm vc pd dalvane` (the loop bench places its
-blocks one by one from their schematics, broken at the OTA output) and share the set-up, the point
+place the whole front end as `xdut vdd 0 iin vout vcm vc pd dalvane` (the loop and vcmb benches
+place the blocks one by one from their schematics, broken at the OTA's or the buffer's output) and share the set-up, the point
 readings, the Vc search and the guards in `benches/lib/`. Two benches stand apart: `startup`
 ramps the whole front end on its own supply source, and `kwindow` measures a single pair device. A bench prints its figures as `name = value`
 lines, and a bench that refuses a figure prints a line `guard NAME: ...` in its log that says why.
@@ -32,7 +32,7 @@ the IP.
 | source | value | note |
 |---|---|---|
 | supply | VDD through 1 Ohm (`vsup`, node `vdd`) | the psrr bench puts 1 V AC on it |
-| common mode | VDD - 0.3 V from its own source through 1 kOhm (node `vcm`) | quiet |
+| common mode | VDD - 0.3 V from its own source through `rvcm` (node `vcm`) | quiet; `rvcm` is 1 kOhm unless a row or `--at rvcm=...` sets it |
 | tuning voltage | `vcs` through 10 kOhm (node `vc`) | the Vc search alters `vcs` |
 | power-down | the deck's `vpds` (0 or VDD, 10 ns edges) through 1 kOhm (node `pd`) | |
 | photodiode | 10 pF and a dark current (1 nA at 27 C, doubling every 10 C) from `vk` into `iin` | `vk` = VDD from its own quiet source |
@@ -77,8 +77,8 @@ figures of their own beside each result (they are not judged by any row):
 | `rsample_kohm` | kOhm | the resistor sample (zt only) |
 
 The design ratio of active supply current to unit current is `ratio` in `benches/lib/point.ctl`,
-the one place it is set (21.4 for the tapped vcr and the 40 uA output stage). Change it there when the front end's
-currents change.
+the one place it is set (29.5 for the buffered tap, from the zt bench's point at tt). Change it
+there when the front end's currents change.
 
 ### Design value of the unit current
 
@@ -130,6 +130,8 @@ waveform only when the guards pass.
 | `thd_pct` | % | harmonics 2..10 over the fundamental |
 | `h2_pct` .. `h10_pct` | % | each harmonic over the fundamental |
 | `aperiodic_pct` | % | the part of the window that does not repeat |
+| `isup_peak_ua` | uA | the largest supply current over the four analysed periods (full swing at 500 kOhm) |
+| `ivcm_peak_na` | nA | the largest current of the vcm pin's source over the four analysed periods |
 
 ### wake: wake-up time
 
@@ -148,21 +150,39 @@ After t0, rdy must pass 0.9 VDD before t0 + 20 us and stay above it to the end.
 
 ### loop: phase margin
 
-Vc for 250 kOhm, Ipd = 0.5 uA, 10 pF at the input (the photodiode's). The loop is broken at the
-OTA output by a Middlebrook probe: a 0 V source from the OTA output to `vx`, a current source
-into `vx`, and 1 mOhm of wire from `vx` to vout. The return ratio is
-T = (Tv Ti - 1)/(Tv + Ti + 2), from one AC run with the voltage injected and one with the current
-injected. The DC point is guarded, with rdy read on the node `rdy`. Because the loop is broken
-inside the drawn top cell, this deck places the leaves one by one from their schematic netlists
-(`build/spice/*.spice`, with their wire loads); it is the one bench that does not run on the
-extraction. The datasheet's loop curve (`plots/loop.sp`) places the leaves' own extractions.
+Vc for 250 kOhm, 10 pF at the input (the photodiode's), in the dark (Ipd = 0) and at
+Ipd = 0.5 uA. The loop is broken at the OTA output by a Middlebrook probe: a 0 V source from the
+OTA output to `vx`, a current source into `vx`, and 1 mOhm of wire from `vx` to vout. The return
+ratio is T = (Tv Ti - 1)/(Tv + Ti + 2), from one AC run with the voltage injected and one with
+the current injected (`benches/lib/tian.ctl`). Each DC point is guarded, with rdy read on the
+node `rdy`. Because the loop is broken inside the drawn top cell, this deck places the leaves one
+by one from their schematic netlists (`build/spice/*.spice`, with their wire loads), as the vcmb
+bench does; these two benches do not run on the extraction. The datasheet's loop curve
+(`plots/loop.sp`) places the leaves' own extractions.
 
 | figure | unit | meaning |
 |---|---|---|
-| `pm_deg` | deg | phase margin at the crossover |
-| `fc_khz` | kHz | crossover frequency |
-| `gm_db` | dB | gain margin, where the phase reaches -180 degrees below 100 MHz |
-| `t_dc_db` | dB | loop gain at 100 Hz |
+| `pm_deg` | deg | the lower phase margin of the two points |
+| `pm_dark_deg`, `pm_lit_deg` | deg | phase margin in the dark and at 0.5 uA |
+| `fc_dark_khz`, `fc_khz` | kHz | crossover frequency in the dark and at 0.5 uA |
+| `gm_dark_db`, `gm_db` | dB | gain margin, where the phase reaches -180 degrees below 100 MHz |
+| `t_dc_db` | dB | loop gain at 100 Hz, 0.5 uA |
+
+### vcmb: the reference buffer's loop
+
+Vc for 500 kOhm, in the dark and at Ipd = 1.2 uA, where vout sits 0.6 V under vcm and the tap
+draws its largest current from the buffer. The buffer's loop is broken at its output by the same
+probe: the output drives `vx` through a 0 V source, and `vx` reaches the tap's return and the
+buffer's own fb input through 1 mOhm. The front end is placed from the leaves' schematics, as in
+the loop bench, and each DC point is guarded.
+
+| figure | unit | meaning |
+|---|---|---|
+| `pm_dark_deg`, `pm_swing_deg` | deg | phase margin in the dark and at full swing |
+| `fc_dark_khz`, `fc_swing_khz` | kHz | crossover frequency |
+| `gm_dark_db`, `gm_swing_db` | dB | gain margin |
+| `t_dc_dark_db`, `t_dc_swing_db` | dB | loop gain at 100 Hz |
+| `swing_v` | V | vcm - vout at the full-swing point |
 
 ### noise: input-referred noise
 
@@ -237,7 +257,7 @@ run to its own stop time.
 
 ### kwindow: K and threshold of one pair device
 
-One sg13_hv_pmos of the pair's size (w=6u l=40u), body on its source, source at VCM, drain 20 mV
+One sg13_hv_pmos of the pair's size (w=6.5u l=40u), body on its source, source at VCM, drain 20 mV
 below its source. In triode, I = K (VSG - |Vtp|) V, so a line fit of I/V over VSG = 1.2..2.0 V
 gives K and |Vtp|. This is a recorded design run (`make kwindow`), judged by no row.
 
