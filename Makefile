@@ -74,7 +74,8 @@ layout-png: build/gds/dalvane.gds
 	$(PYTHON_EXE) tools/layout_png.py build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
 
 # Pictures of the vcr and top-level schematics for the documents
-CONVERT    ?= convert
+# ImageMagick's SVG reader finds no font for the SVG's Sans-Serif without one named
+CONVERT    ?= convert -font DejaVu-Sans
 SCHEM_PNG  := doc/img/vcr_schematic.png doc/img/dalvane_top_schematic.png
 schem-png: $(SCHEM_PNG)
 

@@ -21,8 +21,18 @@ C {iref.sym} -300 600 0 0 {name=xiref}
 T {beta-multiplier reference} -380 730 0 0 0.2 0.2 {}
 C {ota.sym} 500 300 0 0 {name=xota}
 T {two-stage OTA} 620 340 0 0 0.2 0.2 {}
+T {buffer of vcm for the tap's return;
+fb tied to out} 120 180 0 0 0.2 0.2 {}
 C {vcr.sym} 500 0 0 0 {name=xvcr}
 T {PMOS linear resistor with its tap} 620 30 0 0 0.2 0.2 {}
+C {vcmb.sym} 60 60 0 0 {name=xvcmb}
+C {devices/lab_pin.sym} -60 40 0 0 {name=l24 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -60 80 0 0 {name=l25 sig_type=std_logic lab=vcmt}
+C {devices/lab_pin.sym} 180 60 0 1 {name=l26 sig_type=std_logic lab=vcmt}
+C {devices/lab_pin.sym} 60 -40 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 160 0 0 {name=l28 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 60 190 0 1 {name=l29 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 100 160 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {cfb.sym} 500 -220 0 0 {name=xcf}
 T {feedback capacitor, 3.5 pF} 600 -260 0 0 0.2 0.2 {}
 N -600 340 360 340 {lab=iin}
@@ -53,12 +63,13 @@ C {devices/lab_pin.sym} 100 620 0 1 {name=l17 sig_type=std_logic lab=rdyb}
 C {devices/lab_pin.sym} 100 660 0 1 {name=l18 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 100 700 0 1 {name=l19 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} -100 660 0 0 {name=l20 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -100 700 0 0 {name=l23 sig_type=std_logic lab=vcmt}
 C {devices/lab_wire.sym} -150 580 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {devices/lab_wire.sym} -150 620 0 0 {name=l22 sig_type=std_logic lab=pg}
 N 500 -160 500 -140 {lab=vss}
 C {devices/lab_pin.sym} 500 -140 0 1 {name=l2 sig_type=std_logic lab=vss}
-N 540 -80 540 -110 {lab=vcm}
-C {devices/lab_pin.sym} 540 -110 0 1 {name=l1 sig_type=std_logic lab=vcm}
+N 540 -80 540 -110 {lab=vcmt}
+C {devices/lab_pin.sym} 540 -110 0 1 {name=l1 sig_type=std_logic lab=vcmt}
 N 460 80 460 100 {lab=vbn}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l3 sig_type=std_logic lab=vbn}
 N 500 80 500 130 {lab=rdyb}
@@ -81,4 +92,11 @@ C {devices/lab_pin.sym} -400 620 0 0 {name=l12 sig_type=std_logic lab=pdb}
 N 0 480 0 460 {lab=vdd}
 C {devices/lab_pin.sym} 0 460 0 1 {name=l13 sig_type=std_logic lab=vdd}
 N 0 760 0 780 {lab=vss}
+N -40 40 -60 40 {lab=vcm}
+N -40 80 -60 80 {lab=vcmt}
+N 160 60 180 60 {lab=vcmt}
+N 60 -20 60 -40 {lab=vdd}
+N 20 140 20 160 {lab=vbn}
+N 60 140 60 190 {lab=pdb}
+N 100 140 100 160 {lab=vss}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l14 sig_type=std_logic lab=vss}

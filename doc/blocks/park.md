@@ -4,9 +4,16 @@ Schematic `xschem/park.sch` (symbol `park.sym`). An hv inverter makes pdb from p
 detector compares two copies of the reference: Mk, a copy of vbn, pulls node d down, and Mq, a
 copy of the mirror gate pg at a third of Mk's current, pulls it up. Once the reference runs, Mk
 wins by the ratio of the two copies, so vdd does not enter the decision. Two inverters on d make
-rdyb and rdy. While rdy is low, two PMOS switches hold iin and vout at vcm (Cf discharged, the
-pair at zero bias), the OTA's second stage is held off and vcr holds g1 at vss. The one rdy edge
-releases all of them.
+rdyb and rdy. While rdy is low, two PMOS switches hold iin at vcm and vout at vcmt, the output of
+the reference buffer vcmb (Cf discharged, the pair at zero bias), the OTA's second stage is held
+off and vcr holds g1 at vss. The one rdy edge releases all of them.
+
+vout's switch returns to vcmt rather than to the pin because the OTA's sink (M7) keeps drawing its
+40 uA from vout while the OTA's second stage is held off. On the pin that current would pull vcm
+down through the user's source (0.4 V behind 10 kOhm) until rdy rose. vcmb runs from the moment the
+reference does, so it sources the current instead, and the pin carries only the photocurrent
+through Msi while not ready. In power-down vcmb is off too, and vout, vcmt and the tap sit at vcm
+through the pair, which conducts from iin.
 
 While the reference's start-up kick pulls pg low, Mq carries more than Mk and d stays high, so
 rdy rises only once the loop carries about its operating current (0.75 to 2.3 times its final
@@ -29,7 +36,7 @@ conduct. rdy falls through a strong NMOS, so that the front end parks at once.
 | pg | in | the reference's PMOS mirror gate (iref) |
 | rdy | out | high once the reference runs; to the switches here and the OTA's hold device |
 | rdyb | out | rdy inverted, to vcr's hold devices |
-| vcm, iin, vout | inout | the park switches' terminals |
+| vcm, vcmt, iin, vout | inout | the park switches' terminals (iin to vcm, vout to vcmt) |
 
 ## Circuit and sizes
 
@@ -45,10 +52,10 @@ conduct. rdy falls through a strong NMOS, so that the front end parks at once.
 | Mi4p | hv PMOS 0.5u/20u, gate rdyb | weak rdy pull-up; one device, so that no node between two devices floats while parked |
 | Cr | cap_cmim 16u x 16u (0.39 pF), rdy to vss | sets the rdy ramp with Mi4p; over ten times the gate capacitance that couples rdyb into rdy, so rdyb's edges move rdy under 60 mV past either rail |
 | Mi4n | hv NMOS 2u/0.45u, gate rdyb | fast rdy pull-down: parks at once |
-| Msi, Mso | hv PMOS 12u/0.45u ng=2, gate rdy, well on vdd | hold iin and vout at vcm while rdy is low; short L for small channel charge |
+| Msi, Mso | hv PMOS 12u/0.45u ng=2, gate rdy, well on vdd | hold iin at vcm and vout at vcmt while rdy is low; short L for small channel charge |
 
 Wire loads (lvs_ignore=open): vdd 8 fF, pd 2, pdb 6, vbn 4, d 2, pg 4, x1 2, rdyb 10, rdy 10,
-vcm 6, iin 4, vout 4.
+vcm 6, iin 4, vout 4, vcmt 4.
 
 The ratio of Mk to Mq is set by their widths at one length, each matched in length to the
 device it copies. With d at vdd/2 and the reference forced to its operating point, Mk carries
