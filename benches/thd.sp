@@ -26,7 +26,7 @@ if $searchok = 1
 
 * two periods to settle, four to analyse
   destroy all
-  save v(vout) i(vsup) i(vun) v(xdut.rdy) i(vcmq)
+  save v(vout) i(vsup) i(vun) v(xdut.rdy) i(vcmq) v(xdut.vcmt) v(vcm)
   tran 0.5u 6m 0 1u
 
 * read the whole run
@@ -48,6 +48,7 @@ if $searchok = 1
   let late = time ge 2e-3
   let ispk = vecmax(isd * late) * 1e6
   let ivpk = vecmax(abs(i(vcmq)) * late) * 1e9
+  let vto = (v(xdut.vcmt)[0] - v(vcm)[0]) * 1e3
 
 * check it
   let okunit = (iuavg gt 0.5 * $iunitd) * (iuavg lt 2 * $iunitd)
@@ -62,6 +63,7 @@ if $searchok = 1
     wrdata thd.txt v(vout)
     echo "isup_peak_ua = $&ispk"
     echo "ivcm_peak_na = $&ivpk"
+    echo "vcmt_offset_mv = $&vto"
     echo "f0 = 1000" > thd.params
     echo "periods = 4" >> thd.params
     echo "t_end = 6e-3" >> thd.params

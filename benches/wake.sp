@@ -25,6 +25,8 @@ op
 let vf = v(vout)
 let gf = v(xdut.xvcr.g1)
 let sf = v(xdut.xvcr.s)
+let vto = (v(xdut.vcmt) - v(vcm)) * 1e3
+set vto = "$&vto"
 set vf = "$&vf"
 set gf = "$&gf"
 set sf = "$&sf"
@@ -44,7 +46,7 @@ if $measure = 1
 
 * parked 20 us, then woken
   destroy all
-  save v(vout) v(xdut.xvcr.g1) v(xdut.xvcr.s) v(xdut.rdy) v(pd)
+  save v(vout) v(xdut.xvcr.g1) v(xdut.xvcr.s) v(xdut.rdy) v(pd) v(xdut.vcmt) v(vcm) i(vcmq)
   tran 10n 80u 0 20n
   let vs = v(vout)[0]
   let gs = v(xdut.xvcr.g1)[0]
@@ -100,6 +102,21 @@ if $measure = 1
     let e1out = time * (abs(e1 - e1f) gt e1band)
     let te1 = (vecmax(e1out) - 20e-6) * 1e6
     echo "e1_settle_us = $&te1"
+
+* the buffer's output against the pin as rdy starts to rise, and at the final point
+    let r10 = (v(xdut.rdy) gt 0.1 * $vddv) * (time gt 20e-6)
+    let t10 = vecmin(time + (1 - r10))
+    let vdiff = abs(v(xdut.vcmt) - v(vcm)) * 1e3
+    meas tran vterr find vdiff at = t10
+    echo "vcmt_err_mv = $&vterr"
+    echo "vcmt_offset_mv = $vto"
+
+* the pin's current and vout's lowest point after the edge
+    let woke = time gt 20e-6
+    let ivw = vecmax(abs(i(vcmq)) * woke) * 1e6
+    let vlo = vecmin(v(vout) + 10 * (1 - woke))
+    echo "ivcm_wake_peak_ua = $&ivw"
+    echo "vout_low_v = $&vlo"
   else
     set told = 0
     if okpark = 0

@@ -132,6 +132,7 @@ waveform only when the guards pass.
 | `aperiodic_pct` | % | the part of the window that does not repeat |
 | `isup_peak_ua` | uA | the largest supply current over the four analysed periods (full swing at 500 kOhm) |
 | `ivcm_peak_na` | nA | the largest current of the vcm pin's source over the four analysed periods |
+| `vcmt_offset_mv` | mV | vcmt - vcm at the start of the run (Ipd = 0.6 uA) |
 
 ### wake: wake-up time
 
@@ -147,6 +148,10 @@ After t0, rdy must pass 0.9 VDD before t0 + 20 us and stay above it to the end.
 | `g1_settle_us` | us | the last sample of the replica node g1 outside its 1 % band, from t0 |
 | `e1_settle_us` | us | the same for E1 = s - g1, the replica's bias (s is the tap node that the replica's source sees) |
 | `vout_final_v`, `g1_final_v` | V | the final values from the DC point |
+| `vcmt_err_mv` | mV | \|vcmt - vcm\| when rdy passes 0.1 VDD, as the front end is released |
+| `vcmt_offset_mv` | mV | vcmt - vcm at the final DC point (the buffer's offset and load regulation) |
+| `ivcm_wake_peak_ua` | uA | the largest current of the vcm pin's source after the edge |
+| `vout_low_v` | V | the lowest vout after the edge |
 
 ### loop: phase margin
 
