@@ -263,6 +263,44 @@ option was changed, and func keeps its reltol of 1e-5.
   which brings the model to the transistors at 500 kOhm at tt and fast; across the span it is off
   by a factor of up to 8 (fast, 375 kOhm; doc/model.md, Distortion). Not mended further.
 
+## The reference pin and vcmb (third review)
+
+Design runs on the schematic view with the sign-off's benches, vcm's source set by `rvcm`, on
+commit 302f206 and trial netlists of vcr, park and vcmb, 2026-12-25.
+
+- **THD 1.50 % at ff, 3.0 V, -20 C with a stiff vcm** (1.71 % extracted, limit 1 %), 0.52 % at
+  tt, -20 C, and Zt falling with the signal at all 12 crossings. Cause: two. The kappa of 0.05 had
+  been set with the bench's 1 kOhm in the tap's return, which trimmed H2 as well. And at ff, cold,
+  where K is largest and the reference runs 1.2 times its tt value, the replica's delta left M2
+  only 45 % of the pair's conductance at 500 kOhm, so M2 saturated about 0.2 V into the 0.27 V
+  crest across the pair. Pair-only DC sweeps there read M2's conductance falling to zero at the
+  crest while M1's kept rising, 18 % more conductance in all. Attempts: kappa alone (Ra2 0.53u,
+  1.06u, 1.6u) left it at 1.09 to 1.30 %; Mrs at 2.5u/20u read at most 0.48 % but Zt(Vc = 0)
+  243.3 kOhm at ss, 3.0 V, 70 C; a 30 kOhm tap lost regulation at ss, -20 C (the OTA's sink).
+  Fix: a grid of the pair's unit width (6, 6.25, 6.5u), Mrs (2u to 4u) and Ra2 (0.6u to 1.6u) at
+  the worst points picked units of 6.5u/40u, Mrs 4u/40u (Ib 0.4 times its old value) and Ra2 1.2u
+  (kappa 0.023): THD 0.08 to 0.27 % over the crossings and the locked corners, Zt(Vc = 0) at most
+  227.9 kOhm, Zt(Vc = VDD) at least 628.7 kOhm, with vcm at 1 mOhm and at 10 kOhm alike.
+- **vcmb's phase margin 31 to 40 deg in the dark** (first cut: tail 3.8 uA, sink 1.9 uA, Cc
+  1.75 pF; 54 to 70 deg at full swing). Cause: with no tap current M6 runs at the sink's 1.9 uA,
+  and its output pole against the input pair's gate on fb sat near the crossover. Tried: a larger
+  Rz (1u x 44u, 66u) reached 77 to 98 deg but left 2 to 5 dB of gain margin at full swing. Fix:
+  tail 1.9 uA, sink 5.7 uA, Cc 3.5 pF: 63 to 72 deg in the dark, 68 to 78 deg at full swing.
+- **The pin carried the OTA's sink while not ready.** With vout's park switch on the pin, the
+  OTA's M7 drew its 40 uA from vcm until rdy rose, 0.4 V behind a 10 kOhm source, and the wake-up
+  took 13.4 to 14.6 us there against 10.0 to 11.7 us with a stiff pin. Fix: the switch returns
+  vout to vcmt, so vcmb carries it.
+- **vcmt is 0.72 to 0.97 V under the pin when rdy starts to rise** (the plan's target is 1 mV).
+  Cause: vcmb's M6 turns on only once x1 has slewed down from vdd, where M8 held it in power-down,
+  at about 0.5 V/us, while the OTA's sink already draws through the vout switch; then rdyb's edge
+  draws g1's charge through the tap. Attempts: the OTA's sink behind an NMOS switch on rdy left
+  0.27 to 0.40 V; both sinks switched on rdy, 0.14 to 0.25 V; vout's switch back on the pin,
+  0.20 to 0.52 V with 31 to 58 uA from the pin at release; both together, 0.39 to 0.51 V. None
+  was kept: each adds devices and none reaches the target, and the wake-up settles in 7.4 to
+  14.6 us as it is. Not mended.
+- **`make schem-png` wrote no picture.** Cause: ImageMagick's SVG reader found no font for the
+  SVG's Sans-Serif. Fix: the Makefile names DejaVu-Sans for `convert`.
+
 ## Build
 
 - **`make sim`, the README's main command, would have failed on a fresh clone** once the
