@@ -7,10 +7,11 @@
 .include $ROOT/build/extracted/iref.spice
 .include $ROOT/build/extracted/ota.spice
 .include $ROOT/build/extracted/vcr.spice
+.include $ROOT/build/extracted/vcmb.spice
 .include $ROOT/build/extracted/cfb.spice
 
 * front end broken at the OTA output
-xpark vdd 0 pd pdb vbn pg rdy rdyb vcm iin vout park
+xpark vdd 0 pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
 xiref vdd 0 pd pdb vbn pg iref
 xota  vdd 0 vcm iin voa vbn rdy ota
 vi voa vx dc 0 ac 0
@@ -18,7 +19,8 @@ ii 0 vx dc 0 ac 0
 * Keep 1 mOhm of wire from the probe to vout: with the 0 V source straight onto vout the first DC
 * point failed at the slow corner, transient fallback included.
 rvx vx vout 1m
-xvcr  iin vout vc vbn rdyb 0 vcm vcr
+xvcmb vdd 0 vcm vcmt vcmt vbn pdb vcmb
+xvcr  iin vout vc vbn rdyb 0 vcmt vcr
 xcf   iin vout 0 cfb
 ipd vk iin dc 0.5u
 vpds pds 0 0
@@ -30,7 +32,7 @@ xun dun vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 * first guesses for the DC points
 .nodeset v(vbn)=0.9 v(pg)={vdd - 1.05} v(xota.x1)={vdd - 0.93}
 + v(xota.d2)={vdd - 0.94} v(xota.tail)={vdd - 1.4} v(xvcr.g1)={vdd - 1.55} v(xvcr.t)={vdd - 0.4}
-+ v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3}
++ v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3} v(vcmt)={vdd - 0.3}
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
 .control
