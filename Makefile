@@ -11,7 +11,7 @@ CELLS      := $(filter-out dalvane_top,$(basename $(notdir $(wildcard xschem/*.s
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model model-table rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
+.PHONY: all netlists lvs-netlists layout model rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -39,15 +39,10 @@ build/lvs/dalvane.spice: spice/dalvane.spice $(LVS_NL)
 # Verilog-A model of the front end, compiled by OpenVAF
 model: build/model/dalvane.osdi
 
-build/model/dalvane.osdi: model/dalvane.va model/req_params.vams model/req_select.vams
+build/model/dalvane.osdi: model/dalvane.va
 	mkdir -p $(@D)
 	openvaf model/dalvane.va -o $@
 	test -s $@
-
-# retype the Req table's part of the model, its defaults from a bench run's model.params
-MODEL_PARAMS ?= model/defaults.params
-model-table:
-	tclsh model/req_table.tcl $(MODEL_PARAMS)
 
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,4 +1,4 @@
-// Dalvane front end, behavioural model (hand-written; the Req table is included)
+// Dalvane front end, behavioural model
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -6,13 +6,18 @@
 module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     inout vdd, vss, iin, vout, vcm, vc, pd;
     electrical vdd, vss, iin, vout, vcm, vc, pd;
-    electrical t, x;
+    electrical t, r, x;
 
-    // linear resistor: Req and the residual square term on the Vc grid
-`include "req_params.vams"
-    parameter real vc_step = 0.1 from (0:inf);       // V
+    // pair: M2 under vc and M1 under the replica's bias, one K for both
+    parameter real k = 6.66e-6 from (0:inf);         // A/V^2
+    parameter real vtp = 0.68;                       // V
+    parameter real n = 1.29 from [1:inf);            // bulk-charge factor
+    parameter real theta = 0.126 from [0:inf);       // 1/V
+    parameter real nsub = 2.15 from (0:inf);         // slope factor below threshold
+    parameter real delta = 0.324 from (0:inf);       // V, overdrive of E1
+    parameter real kappa = 0.058 from (-0.5:inf);    // the replica's extra share of the swing
 
-    // tap: t to vout, t to vcm
+    // tap: t to vout, t to the buffered vcm
     parameter real ra = 22.53e3 from (0:inf);        // Ohm
     parameter real rb = 18.41e3 from (0:inf);        // Ohm
 
@@ -38,8 +43,7 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     parameter real tdark = 27.0;                     // C
     parameter real tdouble = 10.0 from (0:inf);      // C
 
-    real pos, frac, r_lo, r_hi, a_lo, a_hi, req, a2, vr, en, tau, vlin, vlo, vhi, vlim, idk;
-    integer k;
+    real vr, vov, vrev, i2, c1, vm, i1, en, tau, vlin, vlo, vhi, vlim, idk;
 
     analog function real softplus;
         input z, w;
@@ -53,27 +57,24 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     endfunction
 
     analog begin
-        // Req and square term at Vc, piecewise linear between grid points
-        pos = V(vc, vss) / vc_step;
-        if (pos < 0.0)
-            pos = 0.0;
-        k = floor(pos);
-        if (k > 35)
-            k = 35;
-        frac = pos - k;
-        if (frac > 1.0)
-            frac = 1.0;
-`include "req_select.vams"
-        req = r_lo + (r_hi - r_lo) * frac;
-        a2 = a_lo + (a_hi - a_lo) * frac;
-
-        // pair current
+        // M2: forward less reverse, so that it saturates beyond vov / n and fades below threshold
         vr = V(iin, t);
-        I(iin, t) <+ vr / req * (1.0 + a2 * vr);
+        vov = softplus(V(iin, vc) - vtp, 2.0 * nsub * $vt);
+        vrev = softplus(V(iin, vc) - vtp - n * vr, 2.0 * nsub * $vt);
+        i2 = k / (2.0 * n) * (vov * vov - vrev * vrev) / (1.0 + theta * vov);
 
-        // tap
+        // M1: triode at delta + n (1 + kappa) vr; held where it would saturate with vr reversed
+        c1 = 0.5 * n * (1.0 + 2.0 * kappa);
+        vm = vr;
+        if (vm < -delta / (2.0 * c1))
+            vm = -delta / (2.0 * c1);
+        i1 = k * (delta * vm + c1 * vm * vm) / (1.0 + theta * delta);
+        I(iin, t) <+ i1 + i2;
+
+        // tap, returned to r, which a unity buffer holds at vcm
+        V(r, vss) <+ V(vcm, vss);
         I(t, vout) <+ V(t, vout) / ra;
-        I(t, vcm) <+ V(t, vcm) / rb;
+        I(t, r) <+ V(t, r) / rb;
 
         // feedback capacitor
         I(iin, vout) <+ ddt(cf * V(iin, vout));
