@@ -71,7 +71,7 @@ proc wave::read_params {file} {
     set n 0
     foreach line [split [slurp $file] \n] {
         incr n
-        if {[string trim $line] eq ""} continue
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key val]} {
             fail "$file line $n: not `key = value`: [string trim $line]"
         }
