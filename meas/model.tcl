@@ -7,10 +7,11 @@ namespace eval mbench {
     variable ipd_lo 0.2e-6
     variable ipd_hi 0.8e-6
     variable ipd_ac 0.5e-6
-    variable forced {0.1 0.4}      ;# V, vout under vcm in the two forced sweeps
-    variable fine_step 0.05        ;# V, the forced sweep of the square term
-    variable fine_span 0.6         ;# V
+    variable levels {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6}   ;# V, vout under vcm
+    variable forced_step 0.05      ;# V, Vc step of the forced sweeps
     variable osdi build/model/dalvane.osdi
+    variable return_node vcm       ;# the node that the tap's lower resistor returns to
+    variable vcm_source 1e-3       ;# Ohm, the vcm pin's source in every deck
 }
 
 proc mbench::say {msg} {
@@ -88,7 +89,7 @@ proc mbench::points_deck {title flat} {
     variable root
     variable ipd_lo
     set out [front $title $flat]
-    append out ".include $root/benches/lib/setup.spice\n"
+    append out [setup]
     append out [nodesets $flat]
     append out "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
     append out ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -104,8 +105,34 @@ echo \"vdd = \$vddv\" > point.txt
 echo \"iunitd = \$iunitd\" >> point.txt
 echo \"ratio = \$ratio\" >> point.txt
 echo \"rsample = \$rsample\" >> point.txt
+echo \"temp = \$tc\" >> point.txt
 .endc
 "
+}
+
+# The bench set-up with the vcm pin held stiff. Until the tap returns through its own buffer, the
+# pin carries the tap's current, and a source resistance there would move the transistors' Zt.
+proc mbench::setup {} {
+    variable root
+    variable vcm_source
+    return ".include $root/benches/lib/setup.spice\n.param rvcm = $vcm_source\n"
+}
+
+# Record the vcm pin's source resistance that the deck ran with, under the deck's name.
+proc mbench::stiff_ctl {name} {
+    return "let rcm_now = @rcm\[resistance\]\necho \"$name = \$&rcm_now\" >> rcm.txt\n"
+}
+
+# Every transistor deck must have run with the stiff vcm source.
+proc mbench::check_stiff {names} {
+    variable vcm_source
+    set seen [wave::read_params rcm.txt]
+    foreach name $names {
+        set r [wave::param $seen $name rcm.txt]
+        if {abs($r / $vcm_source - 1.0) > 1e-6} {
+            wave::fail "$name.sp ran with the vcm source at $r Ohm, not $vcm_source Ohm"
+        }
+    }
 }
 
 # A DC point reached by a sweep of Vc from zero; one line of readings into FILE.
@@ -129,10 +156,10 @@ proc mbench::measure {} {
     variable ipd_lo
     variable ipd_hi
     variable ipd_ac
-    variable forced
-    variable fine_step
-    variable fine_span
+    variable levels
+    variable forced_step
     variable osdi
+    variable return_node
 
     set dir [mbench::env SIGNOFF_DIR]
     set vdd [mbench::env SIGNOFF_VDD]
@@ -144,6 +171,8 @@ proc mbench::measure {} {
     }
     set flat [expr {![regexp -line {^\.subckt\s+vcr\y} [wave::slurp $netlist]]}]
     set tnode [node $flat vcr t]
+    set snode [node $flat vcr s]
+    set g1node [node $flat vcr g1]
     set rdy xdut.rdy
     set vcm [expr {$vdd - 0.3}]
     set vstop [expr {$vdd + 0.01}]
@@ -161,7 +190,7 @@ proc mbench::measure {} {
 
     # transistors: Vc swept at two photocurrents
     set deck [front "Model bench: Vc sweep of the front end" $flat]
-    append deck ".include $root/benches/lib/setup.spice\n"
+    append deck [setup]
     append deck [nodesets $flat]
     append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
     append deck [point_ctl]
@@ -171,8 +200,10 @@ proc mbench::measure {} {
         append deck "let iu = i(vun)\nlet isd = -i(vsup) - iu\nlet reg = v(iin) - v(vcm)\n"
         append deck "wrdata sweep_$tag.txt v(vout) iu isd v($rdy) reg\n"
     }
+    append deck [stiff_ctl loop_sweep]
     append deck ".endc\n.end\n"
     spice $dir loop_sweep $deck
+    set stiff loop_sweep
 
     set point [wave::read_params point.txt]
     set refused {}
@@ -197,8 +228,10 @@ proc mbench::measure {} {
                 append deck [reach $v $ipd search_$step.txt $reads]
             }
         }
+        append deck [stiff_ctl search_$step]
         append deck ".endc\n.end\n"
         spice $dir search_$step $deck
+        lappend stiff search_$step
         lassign [mfit::read_sweep search_$step.txt 7 6] si svc svout siu sisd srd sreg
         report_guards [mfit::guards "the Vc search" $point $siu $sisd $srd $sreg]
         set done 1
@@ -227,23 +260,27 @@ proc mbench::measure {} {
     set vc500 [lindex $vcs end]
     say "Vc for 250, 375 and 500 kOhm: [join [lmap x $vcs {format %.5f $x}] {, }] V"
 
-    # transistors: Zt at the three Vc, and the pole at 500 kOhm
-    set deck [points_deck "Model bench: the front end at the three Vc" $flat]
-    foreach v $vcs {
+    # transistors: Zt at the three Vc and at VDD, and the pole at 500 kOhm
+    set compared [concat $vcs $vdd]
+    set deck [points_deck "Model bench: the front end at the compared Vc" $flat]
+    foreach v $compared {
         foreach ipd [list $ipd_lo $ipd_hi] {
             append deck [reach $v $ipd points.txt $reads]
         }
     }
     append deck [reach $vc500 $ipd_ac acpoint.txt $reads]
     append deck "alter vcs dc = $vc500\nac dec 20 100 10meg\nlet zm = mag(v(vout))\nwrdata ac.txt zm\n"
+    append deck [stiff_ctl loop_points]
     append deck ".endc\n.end\n"
     spice $dir loop_points $deck
+    lappend stiff loop_points
+    check_stiff $stiff
 
-    lassign [mfit::read_sweep points.txt 7 6] pi pvc pvout piu pisd prdy preg
+    lassign [mfit::read_sweep points.txt 7 8] pi pvc pvout piu pisd prdy preg
     lassign [mfit::read_sweep acpoint.txt 7 1] ai avc avout aiu aisd ardy areg
-    set refused [mfit::guards "the points at the three Vc" $point $piu $pisd $prdy $preg]
+    set refused [mfit::guards "the points at the compared Vc" $point $piu $pisd $prdy $preg]
     lappend refused {*}[mfit::guards "the AC point" $point $aiu $aisd $ardy $areg]
-    foreach got [concat $pvc $avc] want [concat {*}[lmap v $vcs {list $v $v}] $vc500] {
+    foreach got [concat $pvc $avc] want [concat {*}[lmap v $compared {list $v $v}] $vc500] {
         if {abs($got - $want) > 1e-4} {
             lappend refused "guard sweep: a sweep ended at Vc $got V, not at $want V: no figure"
             break
@@ -265,64 +302,76 @@ proc mbench::measure {} {
     append deck "btemp tnode 0 v = temper\nrtemp tnode 0 1meg\n"
     append deck ".include $root/benches/lib/rsample.spice\n"
     append deck [nodesets $flat {vout iin}]
-    append deck [point_ctl]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach level $forced tag {lo hi} {
-        append deck "destroy all\nalter vof dc = [expr {$vcm - $level}]\ndc vcs 0 $vstop 0.1\n"
-        append deck "let vp = v(iin) - v($tnode)\nlet ip = -i(vif)\nlet iu = i(vun)\n"
-        append deck "wrdata forced_$tag.txt vp ip iu v($rdy)\n"
+    set k 0
+    foreach level $levels {
+        append deck "destroy all\nalter vof dc = [expr {$vcm - $level}]\ndc vcs 0 $vstop $forced_step\n"
+        append deck "let vsg = v(iin) - v(vc)\nlet vp = v(iin) - v($tnode)\nlet ip = -i(vif)\n"
+        append deck "let vrep = v(iin) - v($snode)\nlet e1 = v($snode) - v($g1node)\n"
+        append deck "let vtap = v($tnode) - v(vout)\nlet vret = v($return_node) - v($tnode)\n"
+        append deck "let iu = i(vun)\nwrdata forced_$k.txt vsg vp ip vrep e1 vtap vret iu v($rdy)\n"
+        incr k
     }
-    set lo [expr {$vcm - $fine_span}]
-    set hi [expr {$vcm - $fine_step + $fine_step / 1000.0}]
-    append deck "destroy all\nalter vcs dc = $vc500\ndc vof $lo $hi $fine_step\n"
-    append deck "let vp = v(iin) - v($tnode)\nlet ip = -i(vif)\nlet ib = -i(vcmf)\n"
-    append deck "let vrb = v(vcm) - v($tnode)\nlet vra = v($tnode) - v(vout)\nlet ira = ip + ib\n"
-    append deck "let iu = i(vun)\nwrdata fine.txt vp ip ib vrb vra ira iu v($rdy)\n"
     append deck ".endc\n.end\n"
     spice $dir forced $deck
 
     set refused {}
-    foreach tag {lo hi} {
-        lassign [mfit::read_sweep forced_$tag.txt 5] fvc($tag) vp($tag) ip($tag) iu rd
-        lappend refused {*}[mfit::guards "the forced Vc sweep $tag" $point $iu {} $rd {}]
-    }
-    lassign [mfit::read_sweep fine.txt 9 4] fv fvp fip fib fvrb fvra fira fiu frd
-    lappend refused {*}[mfit::guards "the forced sweep at 500 kOhm" $point $fiu {} $frd {}]
-    if {abs([lindex $fvc(lo) end] - $vdd) > 1e-3} {
-        lappend refused "guard sweep: the forced Vc sweep ended at [lindex $fvc(lo) end] V, not at VDD: no figure"
+    foreach name {vsg vp ip vrep e1 vtap vret} {set $name {}}
+    set k 0
+    foreach level $levels {
+        lassign [mfit::read_sweep forced_$k.txt 10 10] fvc a b c d e f g fiu frd
+        lappend refused {*}[mfit::guards "the forced sweep $level V under vcm" $point $fiu {} $frd {}]
+        if {abs([lindex $fvc end] - $vdd) > 1e-3} {
+            lappend refused "guard sweep: the forced sweep $level V under vcm ended at\
+                [lindex $fvc end] V, not at VDD: no figure"
+        }
+        lappend vsg {*}$a
+        lappend vp {*}$b
+        lappend ip {*}$c
+        lappend vrep {*}$d
+        lappend e1 {*}$e
+        lappend vtap {*}$f
+        lappend vret {*}$g
+        incr k
     }
     report_guards $refused
 
-    # fit
-    set sq [mfit::square_fit $fvp $fip]
-    set a2 [dict get $sq a2]
-    set rb [mfit::slope $fib $fvrb]
-    set ra [mfit::slope $fira $fvra]
-    lassign [mfit::pair_table $vp(lo) $ip(lo) $vp(hi) $ip(hi)] req sq_grid
-    set table [mfit::full_table $fvc(lo) $req]
-    set sq_table [mfit::full_table $fvc(lo) $sq_grid]
-    set cf [expr {1.0 / (2.0 * acos(-1) * $fp * $zt_ac)}]
-    say [format "fit: a2 %.4g /V, ra %.4g Ohm, rb %.4g Ohm, pole %.4g Hz, cf %.4g F" \
-        $a2 $ra $rb $fp $cf]
-
-    set params [list vc_step 0.1 ra $ra rb $rb cf $cf iactive $iactive cpd 0 idark 0]
-    set k 0
-    foreach r $table a $sq_table {
-        lappend params [format req_%02d $k] $r [format sq_%02d $k] $a
-        incr k
+    # fit: the replica's share and bias, then the pair, the tap and the loop
+    set temp [dict get $point temp]
+    set kappa [mfit::kappa $vp $vrep]
+    set e1_zero [mfit::e1_zero $vp $e1]
+    set ut [expr {$mfit::boltzmann_q * ($temp + 273.15)}]
+    set fit [mfit::pair_fit $vsg $vp $ip [dict create e1 $e1_zero kappa $kappa ut $ut]]
+    if {![dict get $fit converged]} {
+        say "the pair fit stopped at its limit of [dict get $fit steps] steps"
     }
-    wave::spill model.params [join [lmap {key val} $params {string cat "$key = $val\n"}] ""]
+    lassign [mfit::tap_fit $vtap $ip $vret] ra rb
+    set cf [expr {1.0 / (2.0 * acos(-1) * $fp * $zt_ac)}]
+    say [format "fit: K %.4g A/V^2, |Vtp| %.4g V, n %.4g, theta %.4g /V, nsub %.4g, delta %.4g V,\
+        kappa %.4g, ra %.4g Ohm, rb %.4g Ohm, pole %.4g Hz, cf %.4g F" \
+        [dict get $fit k] [dict get $fit vtp] [dict get $fit n] [dict get $fit theta] \
+        [dict get $fit nsub] [dict get $fit delta] $kappa $ra $rb $fp $cf]
+
+    set params {}
+    foreach key {k vtp n theta nsub delta kappa} {
+        lappend params $key [dict get $fit $key]
+    }
+    lappend params ra $ra rb $rb cf $cf iactive $iactive cpd 0 idark 0
+    set text [format "# Model parameters at %s (%s, %g V, %g C), written by the command bench model\
+        (meas/model.tcl)\n" [mbench::env SIGNOFF_CORNER] [mbench::env SIGNOFF_PROCESS] $vdd $temp]
+    foreach {key val} $params {append text "$key = $val\n"}
+    wave::spill model.params $text
 
     # model at the same points
     set card ".model dalmod dalvane"
     foreach {key val} $params {append card "\n+ $key=$val"}
     set deck "* Model bench: the Verilog-A model\n"
     append deck ".include [mbench::env SIGNOFF_HEADER]\n"
-    append deck ".include $root/benches/lib/setup.spice\n"
+    append deck [setup]
     append deck "$card\nndut vdd 0 iin vout vcm vc pd dalmod\n"
     append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
     append deck ".control\npre_osdi $osdi_path\nset wr_singlescale\nset wr_vecnames\n"
-    foreach v $vcs {
+    foreach v $compared {
         foreach ipd [list $ipd_lo $ipd_hi] {
             append deck [reach $v $ipd model_points.txt {v(vcs) v(vout)}]
         }
@@ -335,8 +384,8 @@ proc mbench::measure {} {
     append deck ".endc\n.end\n"
     spice $dir model $deck
 
-    lassign [mfit::read_sweep model_points.txt 3 6] mi mvc mvout
-    foreach got $mvc want [concat {*}[lmap v $vcs {list $v $v}]] {
+    lassign [mfit::read_sweep model_points.txt 3 8] mi mvc mvout
+    foreach got $mvc want [concat {*}[lmap v $compared {list $v $v}]] {
         if {abs($got - $want) > 1e-4} {
             wave::fail "the model's sweep ended at Vc $got V, not at $want V"
         }
@@ -363,16 +412,27 @@ proc mbench::measure {} {
         iunit_ua [format %.5g [expr {[lindex $aiu 0] * 1e6}]] \
         iunit_design_ua [format %.5g [expr {[dict get $point iunitd] * 1e6}]] \
         rsample_kohm [format %.5g [expr {[dict get $point rsample] / 1e3}]]]
-    foreach target {250 375 500} v $vcs a $zt_tr b $zt_model e $each {
-        lappend out vc_${target}k_v [format %.5g $v] \
-            zt_${target}k_transistors_kohm [format %.5g [expr {$a / 1e3}]] \
-            zt_${target}k_model_kohm [format %.5g [expr {$b / 1e3}]] \
-            err_${target}k_pct [format %.4g $e]
+    foreach target {250k 375k 500k vcdd} v $compared a $zt_tr b $zt_model e $each {
+        if {$target ne "vcdd"} {
+            lappend out vc_${target}_v [format %.5g $v]
+        }
+        lappend out \
+            zt_${target}_transistors_kohm [format %.5g [expr {$a / 1e3}]] \
+            zt_${target}_model_kohm [format %.5g [expr {$b / 1e3}]] \
+            err_${target}_pct [format %.4g $e]
     }
     lappend out \
-        req_vc0_kohm [format %.5g [expr {[lindex $table 0] / 1e3}]] \
-        req_vcdd_kohm [format %.5g [expr {[lindex $req end] / 1e3}]] \
-        a2_per_v [format %.4g $a2] \
+        k_ua_v2 [format %.5g [expr {[dict get $fit k] * 1e6}]] \
+        vtp_v [format %.5g [dict get $fit vtp]] \
+        n [format %.5g [dict get $fit n]] \
+        theta_per_v [format %.5g [dict get $fit theta]] \
+        nsub [format %.5g [dict get $fit nsub]] \
+        delta_v [format %.5g [dict get $fit delta]] \
+        e1_v [format %.5g $e1_zero] \
+        kappa [format %.5g $kappa] \
+        pair_rms_pct [format %.4g [expr {100.0 * [dict get $fit rms]}]] \
+        pair_worst_pct [format %.4g [expr {100.0 * [dict get $fit worst]}]] \
+        fit_steps [dict get $fit steps] \
         ra_kohm [format %.5g [expr {$ra / 1e3}]] \
         rb_kohm [format %.5g [expr {$rb / 1e3}]] \
         cf_pf [format %.5g [expr {$cf * 1e12}]] \

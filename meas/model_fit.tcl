@@ -6,9 +6,8 @@ namespace eval mfit {
     variable search_tol 0.005       ;# a Zt within 0.5 % of its target
     variable search_steps 12
     variable targets {250e3 375e3 500e3}   ;# Ohm, the three comparison points
-    variable grid_step 0.1                 ;# V, the Vc grid of the Req table
-    variable grid_points 37                ;# 0 V to 3.6 V
     variable regulation_max 10e-3          ;# V, |iin - vcm|
+    variable boltzmann_q 8.617333262e-5    ;# V/K, k/q
 }
 
 # The columns of a sweep file, each a list; exactly ncols columns, at least `least` points.
@@ -151,12 +150,17 @@ proc mfit::narrow {bracket v z target} {
 
 # Least-squares slope of y on x.
 proc mfit::slope {x y} {
+    return [lindex [line $x $y] 0]
+}
+
+# Least-squares line y = a x + b; returns {a b}.
+proc mfit::line {x y} {
     set n [llength $x]
     if {$n < 2 || [llength $y] != $n} {
-        wave::fail "a slope needs two or more pairs ($n and [llength $y] values)"
+        wave::fail "a line needs two or more pairs ($n and [llength $y] values)"
     }
-    set mx [expr {[tcl::mathop::+ {*}$x] / $n}]
-    set my [expr {[tcl::mathop::+ {*}$y] / $n}]
+    set mx [expr {[tcl::mathop::+ {*}$x] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$y] / double($n)}]
     set sxx 0.0
     set sxy 0.0
     foreach xi $x yi $y {
@@ -164,143 +168,282 @@ proc mfit::slope {x y} {
         set sxy [expr {$sxy + ($xi - $mx) * ($yi - $my)}]
     }
     if {$sxx <= 0} {
-        wave::fail "a slope over equal x values"
+        wave::fail "a line over equal x values"
     }
-    return [expr {$sxy / $sxx}]
+    set a [expr {$sxy / $sxx}]
+    return [list $a [expr {$my - $a * $mx}]]
 }
 
-# I = c + g V + b V^2 by least squares; returns dict g b c a2 (a2 = b / g, in 1/V).
-proc mfit::square_fit {v i} {
-    set n [llength $v]
-    if {$n < 4 || [llength $i] != $n} {
-        wave::fail "the square fit needs four or more points ($n voltages, [llength $i] currents)"
+# Solve a x = b by Gaussian elimination with partial pivoting; a is a list of rows.
+proc mfit::solve {a b} {
+    set n [llength $b]
+    set scale 0.0
+    foreach row $a {
+        foreach e $row {set scale [expr {max($scale, abs($e))}]}
     }
-
-    # normal equations on V scaled to its largest magnitude
-    set s [tcl::mathfunc::max {*}[lmap x $v {expr {abs($x)}}]]
-    if {$s <= 0} {
-        wave::fail "the square fit has no voltage across the resistor"
+    for {set r 0} {$r < $n} {incr r} {
+        lset a $r [lmap e [concat [lindex $a $r] [lindex $b $r]] {expr {double($e)}}]
     }
-    foreach name {s0 s1 s2 s3 s4 t0 t1 t2} {set $name 0.0}
-    foreach x $v y $i {
-        set u [expr {$x / $s}]
-        set s0 [expr {$s0 + 1}]
-        set s1 [expr {$s1 + $u}]
-        set s2 [expr {$s2 + $u ** 2}]
-        set s3 [expr {$s3 + $u ** 3}]
-        set s4 [expr {$s4 + $u ** 4}]
-        set t0 [expr {$t0 + $y}]
-        set t1 [expr {$t1 + $y * $u}]
-        set t2 [expr {$t2 + $y * $u ** 2}]
+    for {set c 0} {$c < $n} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $pivot $c])} {set pivot $r}
+        }
+        set big [lindex $a $pivot $c]
+        if {abs($big) <= 1e-12 * $scale} {
+            wave::fail "a singular system: the data do not fix every unknown"
+        }
+        set row [lindex $a $pivot]
+        lset a $pivot [lindex $a $c]
+        lset a $c $row
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            set f [expr {[lindex $a $r $c] / $big}]
+            if {$f == 0.0} continue
+            set other [lindex $a $r]
+            lset a $r [lmap u $other v $row {expr {$u - $f * $v}}]
+        }
     }
-    lassign [solve3 [list $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4] [list $t0 $t1 $t2]] c g b
-    set g [expr {$g / $s}]
-    set b [expr {$b / $s / $s}]
-    if {$g <= 0} {
-        wave::fail [format "the resistor's conductance fits as %.4g S, not positive" $g]
+    set x [lrepeat $n 0.0]
+    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+        set s [lindex $a $r $n]
+        for {set c [expr {$r + 1}]} {$c < $n} {incr c} {
+            set s [expr {$s - [lindex $a $r $c] * [lindex $x $c]}]
+        }
+        lset x $r [expr {$s / [lindex $a $r $r]}]
     }
-    return [dict create g $g b $b c $c a2 [expr {$b / $g}]]
+    return $x
 }
 
-# 3 x 3 linear system by Cramer's rule; a is row-major.
-proc mfit::solve3 {a r} {
-    lassign $a a11 a12 a13 a21 a22 a23 a31 a32 a33
-    set det [expr {$a11 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($a21 * $a33 - $a23 * $a31)
-        + $a13 * ($a21 * $a32 - $a22 * $a31)}]
-    if {abs($det) < 1e-12 * max(abs($a11 * $a22 * $a33), 1e-300)} {
-        wave::fail "the square fit is singular: the voltages do not spread"
+# Linear least squares: each element of `columns` is one unknown's column; returns the
+# coefficients. The columns are scaled to unit size first, so that a current in amperes and a
+# voltage in volts can share one system.
+proc mfit::lsq {columns y} {
+    set m [llength $columns]
+    set npts [llength $y]
+    foreach col $columns {
+        if {[llength $col] != $npts} {
+            wave::fail "least squares over columns of [llength $col] and $npts values"
+        }
     }
+    if {$npts < $m} {
+        wave::fail "least squares of $m unknowns on $npts points"
+    }
+    set sizes {}
+    set scaled {}
+    foreach col $columns {
+        set size [expr {sqrt([tcl::mathop::+ {*}[lmap u $col {expr {$u * $u}}]] / $npts)}]
+        if {$size <= 0} {
+            wave::fail "least squares with a column of zeros"
+        }
+        lappend sizes $size
+        lappend scaled [lmap u $col {expr {$u / $size}}]
+    }
+    set a {}
+    set b {}
+    foreach ci $scaled {
+        set row {}
+        foreach cj $scaled {
+            set s 0.0
+            foreach u $ci v $cj {set s [expr {$s + $u * $v}]}
+            lappend row $s
+        }
+        lappend a $row
+        set s 0.0
+        foreach u $ci v $y {set s [expr {$s + $u * $v}]}
+        lappend b $s
+    }
+    return [lmap x [solve $a $b] size $sizes {expr {$x / $size}}]
+}
+
+# softplus(z) = w ln(1 + exp(z / w)), without overflow
+proc mfit::softplus {z w} {
+    if {$z > 0} {
+        return [expr {$z + $w * log(1.0 + exp(-$z / $w))}]
+    }
+    return [expr {$w * log(1.0 + exp($z / $w))}]
+}
+
+# The pair's current at a gate drive vsg = V(iin) - V(vc) and a voltage v = V(iin) - V(t), as in
+# model/dalvane.va. p: dict k vtp n theta nsub delta kappa ut.
+proc mfit::pair_current {p vsg v} {
+    dict with p {}
+    set w [expr {2.0 * $nsub * $ut}]
+    set x [expr {$vsg - $vtp}]
+    set vov [softplus $x $w]
+    set vrev [softplus [expr {$x - $n * $v}] $w]
+    set i2 [expr {$k / (2.0 * $n) * ($vov * $vov - $vrev * $vrev) / (1.0 + $theta * $vov)}]
+    set c1 [expr {0.5 * $n * (1.0 + 2.0 * $kappa)}]
+    set vm [expr {max($v, -$delta / (2.0 * $c1))}]
+    set i1 [expr {$k * ($delta * $vm + $c1 * $vm * $vm) / (1.0 + $theta * $delta)}]
+    return [expr {$i1 + $i2}]
+}
+
+# The replica's extra share of the swing: V(iin) - V(s) against V(iin) - V(t), slope less one.
+proc mfit::kappa {vpair vreplica} {
+    return [expr {[slope $vpair $vreplica] - 1.0}]
+}
+
+# E1 = V(s) - V(g1) at no voltage across the pair: the intercept of its line on V(iin) - V(t).
+proc mfit::e1_zero {vpair e1} {
+    return [lindex [line $vpair $e1] 1]
+}
+
+# The tap from its own nodes: V(t) - V(vout) = ra (Ipair + (V(ret) - V(t)) / rb) + c, with the
+# replica's bias current in c. Returns {ra rb}.
+proc mfit::tap_fit {vtap ipair vret} {
+    set ones [lrepeat [llength $vtap] 1.0]
+    lassign [lsq [list $ipair $vret $ones] $vtap] ra ratio c
+    if {!($ra > 0 && $ratio > 0)} {
+        wave::fail [format "the tap fits as ra %.4g Ohm, ra/rb %.4g: not two resistors" $ra $ratio]
+    }
+    return [list $ra [expr {$ra / $ratio}]]
+}
+
+namespace eval mfit {
+    # fitted parameters of the pair, their starting values and bounds; k in uA/V^2
+    variable pair_names {k vtp n theta nsub}
+    variable pair_start {6.0 0.65 1.3 0.1 2.0}
+    variable pair_low {0.01 0.0 1.0 0.0 0.5}
+    variable pair_high {1000.0 3.0 3.0 2.0 10.0}
+    variable pair_steps 100
+}
+
+# Relative residuals of the pair's model on the points, or "" when it cannot be evaluated.
+proc mfit::pair_residuals {q fixed vsg v i} {
+    variable pair_names
+    set p $fixed
+    foreach name $pair_names value $q {dict set p $name $value}
+    dict set p k [expr {[dict get $p k] * 1e-6}]
+    dict set p delta [expr {[dict get $fixed e1] - [dict get $p vtp]}]
+    if {[dict get $p delta] <= 0} {return ""}
     set out {}
-    for {set c 0} {$c < 3} {incr c} {
-        set m $a
-        for {set row 0} {$row < 3} {incr row} {
-            lset m [expr {3 * $row + $c}] [lindex $r $row]
-        }
-        lassign $m b11 b12 b13 b21 b22 b23 b31 b32 b33
-        lappend out [expr {($b11 * ($b22 * $b33 - $b23 * $b32) - $b12 * ($b21 * $b33 - $b23 * $b31)
-            + $b13 * ($b21 * $b32 - $b22 * $b31)) / $det}]
+    foreach a $vsg b $v c $i {
+        lappend out [expr {[pair_current $p $a $b] / $c - 1.0}]
     }
     return $out
 }
 
-# Req at each grid point: the chord between the two forced points with the square term taken
-# out, Req = (1 + a2 (V1 + V2)) (V2 - V1) / (I2 - I1).
-proc mfit::req_table {v1 i1 v2 i2 a2} {
-    set out {}
-    set k 0
-    foreach a $v1 ia $i1 b $v2 ib $i2 {
-        if {$a eq "" || $b eq ""} {
-            wave::fail "the two forced sweeps hold [llength $v1] and [llength $v2] points"
-        }
-        set dv [expr {$b - $a}]
-        set di [expr {$ib - $ia}]
-        if {!($dv > 0 && $di > 0)} {
-            wave::fail [format "Req at grid point %d: the current does not rise with the voltage\
-                (dV %.4g V, dI %.4g A)" $k $dv $di]
-        }
-        lappend out [expr {(1.0 + $a2 * ($a + $b)) * $dv / $di}]
-        incr k
+# Fit k, vtp, n, theta and nsub to the pair's currents by Levenberg-Marquardt on relative errors,
+# with delta = e1 - vtp. fixed: dict e1 kappa ut. Returns dict of the parameters, with rms and
+# worst (relative), steps and converged.
+proc mfit::pair_fit {vsg v i fixed} {
+    variable pair_names
+    variable pair_start
+    variable pair_low
+    variable pair_high
+    variable pair_steps
+    set npts [llength $i]
+    if {$npts < 10 || [llength $v] != $npts || [llength $vsg] != $npts} {
+        wave::fail "the pair fit needs ten or more points ([llength $vsg], [llength $v], $npts values)"
     }
+    foreach x $v c $i {
+        if {!($x > 0 && $c > 0)} {
+            wave::fail [format "the pair's point %.4g V, %.4g A is not a forward one" $x $c]
+        }
+    }
+    foreach key {e1 kappa ut} {
+        if {![dict exists $fixed $key]} {
+            wave::fail "the pair fit has no $key"
+        }
+    }
+
+    # Levenberg-Marquardt; a parameter held at a bound is left out of the step
+    set q $pair_start
+    set r [pair_residuals $q $fixed $vsg $v $i]
+    if {$r eq ""} {
+        wave::fail "the pair fit cannot start: E1 [dict get $fixed e1] V lies under the starting threshold"
+    }
+    set cost [tcl::mathop::+ {*}[lmap e $r {expr {$e * $e}}]]
+    set lambda 1e-3
+    set converged 0
+    set np [llength $q]
+    for {set step 1} {$step <= $pair_steps} {incr step} {
+        set jac {}
+        for {set j 0} {$j < $np} {incr j} {
+            set h [expr {1e-6 * max(abs([lindex $q $j]), 1e-3)}]
+            set qh $q
+            lset qh $j [expr {[lindex $q $j] + $h}]
+            set rh [pair_residuals $qh $fixed $vsg $v $i]
+            if {$rh eq ""} {
+                set h [expr {-$h}]
+                lset qh $j [expr {[lindex $q $j] + $h}]
+                set rh [pair_residuals $qh $fixed $vsg $v $i]
+            }
+            lappend jac [lmap a $rh b $r {expr {($a - $b) / $h}}]
+        }
+        set jtj {}
+        set grad {}
+        foreach cj $jac {
+            set row {}
+            foreach ck $jac {
+                set s 0.0
+                foreach a $cj b $ck {set s [expr {$s + $a * $b}]}
+                lappend row $s
+            }
+            lappend jtj $row
+            set s 0.0
+            foreach a $cj b $r {set s [expr {$s + $a * $b}]}
+            lappend grad $s
+        }
+        set free {}
+        for {set j 0} {$j < $np} {incr j} {
+            set x [lindex $q $j]
+            set g [lindex $grad $j]
+            if {($x <= [lindex $pair_low $j] && $g > 0) || ($x >= [lindex $pair_high $j] && $g < 0)} continue
+            lappend free $j
+        }
+        set accepted 0
+        while {$lambda < 1e10} {
+            set a {}
+            set b {}
+            foreach j $free {
+                set row {}
+                foreach l $free {
+                    set e [lindex $jtj $j $l]
+                    if {$j == $l} {set e [expr {$e * (1.0 + $lambda) + 1e-30}]}
+                    lappend row $e
+                }
+                lappend a $row
+                lappend b [expr {-[lindex $grad $j]}]
+            }
+            set trial $q
+            if {[llength $free]} {
+                foreach j $free d [solve $a $b] {
+                    set x [expr {[lindex $q $j] + $d}]
+                    set x [expr {min(max($x, [lindex $pair_low $j]), [lindex $pair_high $j])}]
+                    lset trial $j $x
+                }
+            }
+            set rt [pair_residuals $trial $fixed $vsg $v $i]
+            if {$rt ne ""} {
+                set ct [tcl::mathop::+ {*}[lmap e $rt {expr {$e * $e}}]]
+                if {$ct < $cost} {
+                    set gain [expr {($cost - $ct) / $cost}]
+                    set q $trial
+                    set r $rt
+                    set cost $ct
+                    set lambda [expr {max($lambda / 10.0, 1e-12)}]
+                    set accepted 1
+                    break
+                }
+            }
+            set lambda [expr {$lambda * 10.0}]
+        }
+        if {!$accepted || $gain < 1e-9} {
+            set converged 1
+            break
+        }
+    }
+    set out [dict create]
+    foreach name $pair_names value $q {dict set out $name $value}
+    dict set out k [expr {[dict get $out k] * 1e-6}]
+    dict set out delta [expr {[dict get $fixed e1] - [dict get $out vtp]}]
+    dict set out kappa [dict get $fixed kappa]
+    dict set out rms [expr {sqrt($cost / $npts)}]
+    dict set out worst [tcl::mathfunc::max {*}[lmap e $r {expr {abs($e)}}]]
+    dict set out steps [expr {min($step, $pair_steps)}]
+    dict set out converged $converged
     return $out
-}
-
-# Req and the square term at each grid point, from the two forced sweeps: with
-# I = V / Req (1 + a2 V), I/V is a line in V whose intercept is 1/Req and whose slope is a2/Req.
-proc mfit::pair_table {v1 i1 v2 i2} {
-    set req {}
-    set sq {}
-    set k 0
-    foreach a $v1 ia $i1 b $v2 ib $i2 {
-        if {$a eq "" || $b eq ""} {
-            wave::fail "the two forced sweeps hold [llength $v1] and [llength $v2] points"
-        }
-        if {!($a > 0 && $b > $a && $ia > 0 && $ib > $ia)} {
-            wave::fail [format "grid point %d: the forced points are not two rising ones\
-                (%.4g V %.4g A, %.4g V %.4g A)" $k $a $ia $b $ib]
-        }
-        set y1 [expr {$ia / $a}]
-        set y2 [expr {$ib / $b}]
-        set slope [expr {($y2 - $y1) / ($b - $a)}]
-        set g [expr {$y1 - $slope * $a}]
-        if {!($g > 0)} {
-            wave::fail [format "grid point %d: no positive conductance at 0 V (%.4g S)" $k $g]
-        }
-        lappend req [expr {1.0 / $g}]
-        lappend sq [expr {$slope / $g}]
-        incr k
-    }
-    return [list $req $sq]
-}
-
-# The grid's Vc must run 0, step, 2 step, ...; the table is held at its last value to 3.6 V.
-proc mfit::full_table {vc req} {
-    variable grid_step
-    variable grid_points
-    if {[llength $vc] != [llength $req] || [llength $vc] < 2} {
-        wave::fail "the Req table has [llength $req] values for [llength $vc] grid points"
-    }
-    if {[llength $vc] > $grid_points} {
-        wave::fail "the Req table has [llength $vc] grid points, more than $grid_points"
-    }
-    set k 0
-    foreach x $vc {
-        if {abs($x - $k * $grid_step) > 1e-6} {
-            wave::fail [format "grid point %d lies at Vc %.6g V, not %.1f V" $k $x \
-                [expr {$k * $grid_step}]]
-        }
-        incr k
-    }
-    set out $req
-    while {[llength $out] < $grid_points} {
-        lappend out [lindex $req end]
-    }
-    return $out
-}
-
-# Zt of the model's network at DC with an ideal loop: Req + ra + Req ra / rb, and rs, the source
-# resistance of vcm, adds Req rs / rb.
-proc mfit::zt_network {req ra rb {rs 0}} {
-    return [expr {$req + $ra + $req * ($ra + $rs) / $rb}]
 }
 
 # The -3 dB frequency of |Zt(f)| against its first point, interpolated on log f.
