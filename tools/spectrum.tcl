@@ -11,7 +11,7 @@ namespace eval spectrum {
     variable periods 64        ;# periods analysed
     variable tstep 0.5e-6      ;# s, also the largest step
     variable ipd_500k 0.6e-6   ;# A, the thd bench's offset and amplitude at 500 kOhm
-    variable required {sq_00 ra rb cf req_00}
+    variable required {k vtp n theta nsub delta kappa ra rb cf}
 }
 
 proc spectrum::say {msg} {
