@@ -9,20 +9,20 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     electrical t, r, x;
 
     // pair: M2 under vc and M1 under the replica's bias, one K for both
-    parameter real k = 6.66e-6 from (0:inf);         // A/V^2
-    parameter real vtp = 0.68;                       // V
-    parameter real n = 1.29 from [1:inf);            // bulk-charge factor
-    parameter real theta = 0.126 from [0:inf);       // 1/V
-    parameter real nsub = 2.15 from (0:inf);         // slope factor below threshold
+    parameter real k = 6.666e-6 from (0:inf);        // A/V^2
+    parameter real vtp = 0.681;                      // V
+    parameter real n = 1.287 from [1:inf);           // bulk-charge factor
+    parameter real theta = 0.1262 from [0:inf);      // 1/V
+    parameter real nsub = 2.173 from (0:inf);        // slope factor below threshold
     parameter real delta = 0.324 from (0:inf);       // V, overdrive of E1
-    parameter real kappa = 0.058 from (-0.5:inf);    // the replica's extra share of the swing
+    parameter real kappa = 0.05827 from (-0.5:inf);  // the replica's extra share of the swing
 
     // tap: t to vout, t to the buffered vcm
     parameter real ra = 22.53e3 from (0:inf);        // Ohm
     parameter real rb = 18.41e3 from (0:inf);        // Ohm
 
     // loop: feedback capacitance from the measured pole, OTA gain and bandwidth
-    parameter real cf = 4.15e-12 from [0:inf);       // F
+    parameter real cf = 4.651e-12 from [0:inf);      // F
     parameter real a0 = 1.0e5 from (0:inf);
     parameter real gbw = 10.0e6 from (0:inf);        // Hz
     parameter real rout = 100.0 from (0:inf);        // Ohm
@@ -34,7 +34,7 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     // power-down: pd above vdd/2 parks vout and iin at vcm
     parameter real rpark = 5.0e3 from (0:inf);       // Ohm
     parameter real vpd_width = 0.05 from (0:inf);    // V
-    parameter real iactive = 42.2e-6 from [0:inf);   // A
+    parameter real iactive = 41.96e-6 from [0:inf);  // A
     parameter real ipark = 0.5e-9 from [0:inf);      // A
 
     // photodiode, cathode on vdd; set both to 0 when the bench has its own
