@@ -71,7 +71,7 @@ proc model_run {name log params} {
     return $dir
 }
 set LOG "isup_ua = 42.15\nvc_250k_v = 0.9459\nvc_375k_v = 1.6023\nvc_500k_v = 1.8798\nzt_err_pct = 1.09\n"
-set PARAMS "vc_step = 0.1\nsq_00 = 0.042\nra = 22532.1\nrb = 18407.1\ncf = 4.2e-12\nreq_00 = 71108.3\n"
+set PARAMS "# Model parameters at tt\nk = 6.666e-6\nvtp = 0.681\nn = 1.287\ntheta = 0.1262\nnsub = 2.173\ndelta = 0.324\nkappa = 0.05827\nra = 22532.1\nrb = 18407.1\ncf = 4.2e-12\n"
 
 test spectrum-1.1 {each target reads its own Vc} -body {
     set dir [model_run vc $LOG $PARAMS]
@@ -90,13 +90,13 @@ test spectrum-1.2 {no Vc, a garbled Vc, two Vc: refused} -body {
 test spectrum-1.3 {the card carries every parameter; an override replaces its value} -body {
     set dir [model_run card $LOG $PARAMS]
     set c [spectrum::card [file join $dir model.params] {ra=1000 vsat=0.2}]
-    lines_matching $c {^(\.model|\+ (sq_00|ra|vsat|req_00)=)}
-} -result {{.model dalmod dalvane} {+ sq_00=0.042} {+ ra=1000.0} {+ req_00=71108.3} {+ vsat=0.2}}
+    lines_matching $c {^(\.model|\+ (k|kappa|ra|vsat)=)}
+} -result {{.model dalmod dalvane} {+ k=6.666e-6} {+ kappa=0.05827} {+ ra=1000.0} {+ vsat=0.2}}
 
-test spectrum-1.4 {a parameters file without the square term, or a bad override: refused} -body {
-    set dir [model_run noa2 $LOG [regsub {sq_00 = 0.042\n} $PARAMS ""]]
+test spectrum-1.4 {a parameters file without the pair's K, or a bad override: refused} -body {
+    set dir [model_run nok $LOG [regsub {\nk = 6.666e-6\n} $PARAMS "\n"]]
     set ok [model_run over $LOG $PARAMS]
-    list [catch {spectrum::card [file join $dir model.params] {}} m1] [string match {*no `sq_00`*} $m1] \
+    list [catch {spectrum::card [file join $dir model.params] {}} m1] [string match {*no `k`*} $m1] \
         [catch {spectrum::card [file join $ok model.params] {vsat}} m2] [string match {*NAME=VALUE*} $m2] \
         [catch {spectrum::card [file join $ok model.params] {vsat=abc}} m3] [string match {*not a number*} $m3]
 } -result {1 1 1 1 1 1}
