@@ -117,7 +117,6 @@ devices do not add up to `onoise_total`.
 | `$PYTHON_EXE tools/layout_png.py IN.gds OUT.png ?WIDTH?` | a picture of a layout in the kit's colours, by KLayout |
 | `tclsh tests/all.tcl ?tcltest options?` | runs every `tests/*/*.test` in its own tclsh (for example `-match thd-1.*` or `-verbose bpe`); exits 1 when a test fails, a file stops with an error, or a file runs no test. `tests/cases/synth.tcl` writes the synthetic inputs of the measurement tests afresh under `$TMPDIR` (or /tmp) and removes them at the end |
 | `tclsh meas/model.tcl` | the command bench `model`, run by signoff at each corner (doc/model.md); `meas/model_fit.tcl` holds its fit and comparison |
-| `tclsh model/req_table.tcl PARAMS` | types out `model/req_params.vams` and `model/req_select.vams`, the regular Req-table part of the model, with the defaults of a bench run's `model.params` (`make model-table`) |
 | `tclsh tools/model_pvt.tcl RUNS OUTPUT` | the model's tuning curves and agreement over the grid, `doc/model_pvt.md` (`make model-pvt`) |
 | `tclsh tools/plot_config.tcl` | prints a configuration that includes `signoff/dalvane.toml` and adds the plot decks of `plots/` as benches (`make plot-runs`) |
 | `tclsh tools/plots.tcl RUNS IMAGES ?--data-only?` | draws the datasheet's curves with gnuplot from the plot runs under RUNS into IMAGES; with `--data-only` it writes the data files and no picture (`make plots`) |
