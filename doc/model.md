@@ -1,31 +1,54 @@
 # The Verilog-A model
 
 `model/dalvane.va` is a behavioural model of the whole front end, with the ports of the top cell
-(`vdd vss iin vout vcm vc pd`). It models the feedback network as it is built: the PMOS linear
-resistor from iin to the tap node t, the tap's two resistors from t to vout and from t to vcm, and
-the feedback capacitor from iin to vout, closed by an OTA with high gain that holds iin at vcm.
-It is continuous-time only and compiles with OpenVAF. Its parameters are fitted by the command
-bench `model` at each corner from simulations of the extracted front end, and the same bench
-compares the model's transimpedance with the transistors'.
+(`vdd vss iin vout vcm vc pd`). It models the feedback network as it is built. The linear
+resistor is written as its two devices, M2 under Vc and M1 under the replica's bias, with one K
+for both. The tap's upper resistor runs from the pair's node t to vout, and its lower resistor
+from t to a node that a unity buffer holds at vcm. The feedback capacitor runs from iin to vout,
+and an OTA with high gain holds iin at vcm. The model is continuous-time only and compiles with
+OpenVAF. Its parameters are fitted by the command bench `model` at each corner from simulations
+of the extracted front end, and the same bench compares the model's transimpedance with the
+transistors'.
 
 ## Equations
 
-The linear resistor carries
+The pair sees V = V(iin) - V(t), and M2's gate drive is VSG,c = V(iin) - V(vc). M2 is written as
+a forward less a reverse term, each the square of a smooth overdrive:
 
-    I(iin, t) = V / Req(Vc) x (1 + a2(Vc) V),    V = V(iin) - V(t)
+    Vf = S(VSG,c - |Vtp|),   Vr = S(VSG,c - |Vtp| - n V),   S(z) = w ln(1 + exp(z / w)),   w = 2 nsub kT/q
 
-where Req(Vc) and a2(Vc) are interpolated linearly between the table values `req_00` .. `req_36`
-and `sq_00` .. `sq_36` at Vc = 0, 0.1, ... 3.6 V, and held at the end values outside that range.
-a2 is the residual square term that the replica's bias leaves of the two devices' square-law
-terms; it depends on Vc because the replica's share of the swing is matched to M2's square term
-at one overdrive only.
+    I2 = K / (2 n) x (Vf^2 - Vr^2) / (1 + theta Vf)
 
-The tap carries I(t, vout) = V(t, vout) / ra and I(t, vcm) = V(t, vcm) / rb. With iin held at
-vcm and vcm driven through a source resistance rs, the DC transimpedance is
+In triode (both terms above threshold) this is K [Vov V - (n/2) V^2] / (1 + theta Vov). Beyond
+V = Vov / n the reverse term vanishes and I2 holds its saturation value K Vov^2 / (2 n), divided
+by the same mobility term. Below threshold both terms fall off exponentially, with the slope
+factor nsub, so M2 turns off smoothly as Vc approaches VDD.
 
-    Zt = Req + ra + Req (ra + rs) / rb
+M1's gate sits E1 below the node s, which sees (1 + kappa) V. The replica's body effect raises E1
+by (n - 1)(1 + kappa) V, so M1's overdrive is delta + n (1 + kappa) V with delta = E1 - |Vtp|, and
+in triode
 
-and the feedback capacitor cf sets the closed loop's pole at 1 / (2 pi Zt cf).
+    I1 = K [delta V + (n/2)(1 + 2 kappa) V^2] / (1 + theta delta)
+
+When the pair is reversed beyond V = -delta / [n (1 + 2 kappa)], where M1 would saturate, I1 is
+held at its value there.
+
+The pair carries I(iin, t) = I1 + I2. While M2 is in triode, and with theta = 0, the square terms
+cancel up to K n kappa V^2 and
+
+    Req = 1 / [K (VSG,c - 2|Vtp| + E1)]
+
+At Vc near VDD, M2 is off and M1 alone remains, with Req = (1 + theta delta) / (K delta). The
+two-device form has no pole where M2 stops conducting.
+
+The tap carries I(t, vout) = V(t, vout) / ra and I(t, r) = V(t, r) / rb. The node r is held at
+V(vcm) by an ideal unity buffer, so the model draws no current from the vcm pin while it is
+active. With iin held at vcm, the DC transimpedance is
+
+    Zt = Req + ra + Req ra / rb
+
+with Req the pair's chord resistance, and the feedback capacitor cf sets the closed loop's pole
+at 1 / (2 pi Zt cf).
 
 The OTA has the DC gain a0 and a single pole at gbw / a0, and its output drives vout through
 rout. The output is limited to the range from vss + vsat to vdd - vsat by smooth knees of width
@@ -41,72 +64,86 @@ on a quiet cathode, and then set cpd = 0 and idark = 0.
 
 | parameter | default | unit | how it is taken |
 |---|---|---|---|
-| `req_00` .. `req_36` | tt fit | Ohm | Req of the pair on the Vc grid, fitted at each corner (below) |
-| `sq_00` .. `sq_36` | tt fit | 1/V | the residual square term a2 on the same grid |
-| `vc_step` | 0.1 | V | grid step of the tables |
-| `ra`, `rb` | 22.53 k, 18.41 k | Ohm | tap resistors, fitted near 500 kOhm |
-| `cf` | 4.15 p | F | from the closed loop's pole at 500 kOhm |
+| `k` | 6.666 u | A/V^2 | K of each pair device, fitted |
+| `vtp` | 0.681 | V | \|Vtp\|, fitted |
+| `n` | 1.287 | | bulk-charge factor, fitted |
+| `theta` | 0.1262 | 1/V | mobility reduction, fitted |
+| `nsub` | 2.173 | | slope factor below threshold, fitted |
+| `delta` | 0.324 | V | E1 - \|Vtp\|, from the replica's node voltages and the fitted threshold |
+| `kappa` | 0.0583 | | the replica's extra share of the swing, from the tap's node voltages |
+| `ra`, `rb` | 22.53 k, 18.41 k | Ohm | tap resistors, from the tap's node voltages |
+| `cf` | 4.651 p | F | from the closed loop's pole at 500 kOhm |
 | `a0` | 1e5 | | OTA DC gain, fixed |
 | `gbw` | 10 M | Hz | OTA gain-bandwidth, fixed |
 | `rout` | 100 | Ohm | OTA output resistance, fixed |
 | `vsat`, `vknee` | 0.1, 0.02 | V | output range from each rail and the width of its knee, fixed; the upper knee lies above vcm (VDD - 0.3 V), where the output's crest sits |
 | `rpark` | 5 k | Ohm | park switches, fixed |
 | `vpd_width` | 0.05 | V | width of the pd threshold, fixed |
-| `iactive` | 42.2 u | A | the front end's own supply current at the AC point |
+| `iactive` | 41.96 u | A | the front end's own supply current at the AC point |
 | `ipark` | 0.5 n | A | parked supply current, the fast corner's figure of the schematic sign-off |
 | `cpd`, `idark` | 10 p, 1 n | F, A | photodiode; 0 in every bench |
 | `tdark`, `tdouble` | 27, 10 | C | dark current doubles every tdouble above tdark |
 
-The defaults are the tt fit of the bench, kept in `model/defaults.params`. The table's part of
-the source (`model/req_params.vams` and `model/req_select.vams`) is typed out by
-`model/req_table.tcl` from that file (`make model-table`), because OpenVAF has no arrays. The rest
-of `dalvane.va` is hand-written.
+The fitted defaults are the tt fit of the bench. `model/defaults.params` is that run's
+`model.params` as the bench wrote it (its first line names the bench), and the defaults in
+`dalvane.va` are its values to four digits. The test model-10.1 holds the two within 0.2 %.
 
 ## How the parameters are taken
 
-The command bench `model` (`meas/model.tcl`, with the fit in `meas/model_fit.tcl`) runs four
+The command bench `model` (`meas/model.tcl`, with the fit in `meas/model_fit.tcl`) runs its
 ngspice decks in its run folder, all on the netlist and models that signoff gives it at the
-corner.
+corner. The tap still returns to the vcm pin in the circuit, so every transistor deck in the
+bench set-up holds the pin stiff (`.param rvcm = 1m` after the set-up), and the bench refuses a
+figure unless each deck reports that value for `rcm`.
 
-1. The front end in the bench set-up of `benches/lib/setup.spice` (vcm through 1 kOhm, the
-   photodiode with 10 pF on a quiet cathode, 5 pF load) is swept in Vc from 0 to VDD in 0.1 V
-   steps at Ipd = 0.2 and 0.8 uA. Zt is the chord dVout/dIpd between the two, as in the zt bench,
-   and the Vc where Zt rises through 250, 375 and 500 kOhm are interpolated.
-2. The front end is brought to each of those three Vc by a sweep of Vc from zero, at both
-   photocurrents, which gives the transistors' Zt at exactly those Vc. At the 500 kOhm Vc and
-   0.5 uA an AC run of the photocurrent gives |Zt(f)|, and the pole is its -3 dB frequency
-   against 100 Hz.
-3. The linear resistor is driven in place: iin and vcm are held at VDD - 0.3 V by their own
+1. The front end in the bench set-up of `benches/lib/setup.spice` (the photodiode with 10 pF on a
+   quiet cathode, 5 pF load) is swept in Vc from 0 to VDD in 0.1 V steps at Ipd = 0.2 and
+   0.8 uA. Zt is the chord dVout/dIpd between the two, as in the zt bench, and the grid points
+   that bracket 250, 375 and 500 kOhm are found.
+2. Each of the three Vc is searched by false position on the transistors, each point reached by a
+   sweep of Vc from zero at both photocurrents, until Zt lies within 0.5 % of its target.
+3. The front end is brought to the three Vc and to Vc = VDD, which gives the transistors' Zt at
+   the four points of the comparison. At the 500 kOhm Vc and 0.5 uA an AC run of the
+   photocurrent gives |Zt(f)|, and the pole is its -3 dB frequency against 100 Hz.
+4. The linear resistor is driven in place: iin and vcm are held at VDD - 0.3 V by their own
    sources and vout is forced, so the tap and the replica work as in the loop and the OTA's output
-   is overridden. The extraction is flat, so the pair's lower node is read as `xdut.xvcr_t`.
-   Vc is swept over the grid with vout 0.1 V and 0.4 V below vcm, and at the 500 kOhm Vc vout is
-   swept from 0.6 V to 0.05 V below vcm in 0.05 V steps.
-4. The model is simulated in the same set-up at the same three Vc and photocurrents, with the
-   same AC run, and over the whole Vc sweep.
+   is overridden. Vout is set 0.05 to 0.6 V under vcm in 0.05 V steps, and at each level Vc is
+   swept from 0 to VDD in 0.05 V steps (804 points at 3.3 V). The extraction is flat, so the
+   vcr's nodes are read as `xdut.xvcr_t`, `xdut.xvcr_s` and `xdut.xvcr_g1`. The node that the tap
+   returns to is the variable `return_node` of `meas/model.tcl` (today the pin `vcm`).
+5. The model is simulated in the bench set-up at the same four Vc and photocurrents, with the same
+   AC run, and over the whole Vc sweep.
 
-The parameters follow from these runs:
+The parameters follow from the forced grid of step 4, except cf and iactive:
 
 | parameter | taken from |
 |---|---|
-| a2_per_v (printed, not a parameter) | the fine forced sweep at 500 kOhm: I = c + g V + b V^2 by least squares on the pair's current and voltage, a2 = b / g over the whole 0.6 V output range |
-| ra | the same sweep: the slope of V(t) - V(vout) against the current into t (the pair's and vcm's) |
-| rb | the same sweep: the slope of V(vcm) - V(t) against the current into vcm |
-| req_k, sq_k | the two forced Vc sweeps at grid point k (vout 0.1 and 0.4 V under vcm): I/V is a line in V, whose intercept is 1/Req and whose slope is a2/Req, so the model passes through both points of the pair |
+| kappa | the least-squares slope of V(iin) - V(s) on V(iin) - V(t) over the grid, less one |
+| E1 | the intercept at V = 0 of the least-squares line of V(s) - V(g1) on V over the grid |
+| k, vtp, n, theta, nsub | Levenberg-Marquardt on the relative error of the pair's current at every point of the grid, with delta = E1 - vtp; each is held within bounds (n 1 to 3, theta 0 to 2 /V, nsub 0.5 to 10, vtp 0 to 3 V); the fit ends when a step gains less than 1e-9 of the squared error, or after 100 steps |
+| delta | E1 - vtp with the fitted vtp |
+| ra, rb | least squares of V(t) - V(vout) = ra [Ipair + (V(ret) - V(t)) / rb] + c over the grid, where ret is the tap's return node; c takes up the replica's bias current through the upper resistor |
 | cf | 1 / (2 pi fp Zt(100 Hz)), from the AC run |
 | iactive | the supply current less the unit probe's, at the AC point |
 
-Above the run's VDD the table is held at its last value. The table is specific to the supply of
-the corner it was fitted at, because the pair's gate drive is vcm - Vc.
+Delta and kappa are read from the replica's own nodes, not fitted, so M1's strength follows from
+K and the replica's bias as it does in the circuit. A wide or narrow M2 then shows as a misfit
+rather than being absorbed by M1's terms (see Planted fault).
+
+The fit is specific to the supply and temperature of the corner it was taken at, because the
+pair's gate drive is vcm - Vc and the slope below threshold scales with kT/q.
 
 ## Figures of the bench
 
 | figure | unit | meaning |
 |---|---|---|
-| `zt_err_pct` | % | the worst \|Zt_model / Zt_transistors - 1\| x 100 of the three Vc, judged by model_agreement (at most 3 %) |
+| `zt_err_pct` | % | the worst \|Zt_model / Zt_transistors - 1\| x 100 of the four points, judged by model_agreement (at most 3 %) |
 | `vc_250k_v`, `vc_375k_v`, `vc_500k_v` | V | the three Vc |
-| `zt_250k_transistors_kohm`, `zt_250k_model_kohm`, `err_250k_pct` (and 375k, 500k) | kOhm, % | Zt of both at each Vc and its error |
-| `req_vc0_kohm`, `req_vcdd_kohm` | kOhm | Req at Vc = 0 and at VDD |
-| `a2_per_v`, `ra_kohm`, `rb_kohm`, `cf_pf` | | the fitted parameters |
+| `zt_250k_transistors_kohm`, `zt_250k_model_kohm`, `err_250k_pct` (and 375k, 500k, vcdd) | kOhm, % | Zt of both at each point and its error; vcdd is Vc = VDD |
+| `k_ua_v2`, `vtp_v`, `n`, `theta_per_v`, `nsub`, `delta_v`, `kappa`, `ra_kohm`, `rb_kohm`, `cf_pf` | | the fitted parameters |
+| `e1_v` | V | the replica's bias E1 at V = 0 |
+| `pair_rms_pct`, `pair_worst_pct` | % | the rms and worst relative error of the pair's current over the grid |
+| `fit_steps` | | the steps that the pair fit took |
 | `fp_khz`, `fp_model_khz` | kHz | the pole of the transistors and of the model at 500 kOhm |
 | `isup_ua`, `iunit_ua`, `iunit_design_ua`, `rsample_kohm` | | guard readings at the AC point, as in doc/benches.md |
 
@@ -115,75 +152,117 @@ unit current within 0.5x..2x of its design value, rdy above 0.9 VDD, and, in the
 supply current within 0.5x..2x of the design ratio times the unit current and iin within 10 mV of
 vcm. The forced runs skip the supply and regulation guards because the OTA's output is
 overridden there. A guard that fails prints its line `guard NAME: ... no figure`, and the bench
-prints no figure and exits 1, as it does when ngspice stops, a file is missing or garbled, or Zt
-never crosses a target. Each run leaves its decks, logs, `model.params` (the fitted parameters)
-and `zt_curve.txt` (Zt over the Vc sweep, transistors and model) in its folder.
+prints no figure and exits 1, as it does when ngspice stops, a file is missing or garbled, a deck
+ran with another vcm source, the fit has too few points or a reversed one, or Zt never crosses a
+target. Each run leaves its decks, logs, `model.params` (the fitted parameters) and
+`zt_curve.txt` (Zt over the Vc sweep, transistors and model) in its folder.
 
 ## Results
 
-`signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 2` on the extracted front end
-(drawn view, the tree of commit 7eaf575 with the square-term table that the next commit holds):
+`signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 3` on commit 15ed840, view:
+the extracted front end (the drawn top cell, Magic's extraction with its capacitance). The same
+figures came out of model_agreement in the clean run of `signoff run signoff/dalvane.toml --only
+faults` on the same tree.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| zt_err_pct | 1.116 | 0.663 | 1.558 |
-| err_250k_pct | 0.180 | 0.087 | 0.274 |
-| err_375k_pct | 0.605 | 0.321 | 0.806 |
-| err_500k_pct | 1.116 | 0.663 | 1.558 |
-| vc_500k_v | 1.880 | 1.468 | 2.366 |
-| req_vc0_kohm | 71.82 | 75.39 | 67.52 |
-| a2_per_v (fine fit at 500 kOhm) | 0.0420 | 0.0473 | 0.0838 |
-| ra_kohm | 22.53 | 31.32 | 15.31 |
-| rb_kohm | 18.41 | 25.59 | 12.50 |
-| cf_pf | 4.227 | 4.486 | 3.885 |
-| fp_khz (transistors) | 75.43 | 71.21 | 81.92 |
-| fp_model_khz | 83.44 | 76.21 | 96.09 |
+| zt_err_pct | 0.720 | 1.075 | 0.685 |
+| err_250k_pct | 0.720 | 0.641 | 0.574 |
+| err_375k_pct | 0.561 | 0.366 | 0.685 |
+| err_500k_pct | 0.527 | 1.075 | 0.040 |
+| err_vcdd_pct | 0.235 | 0.003 | 0.327 |
+| vc_250k_v, vc_375k_v, vc_500k_v | 1.002, 1.635, 1.912 | 0.645, 1.240, 1.490 | 1.450, 2.111, 2.421 |
+| zt_vcdd_transistors_kohm | 639.4 | 658.0 | 570.2 |
+| k_ua_v2 | 6.666 | 7.655 | 5.940 |
+| vtp_v | 0.681 | 0.778 | 0.583 |
+| n | 1.287 | 1.309 | 1.256 |
+| theta_per_v | 0.1262 | 0.1285 | 0.1257 |
+| nsub | 2.173 | 2.195 | 2.215 |
+| e1_v | 1.005 | 0.992 | 1.096 |
+| delta_v | 0.324 | 0.214 | 0.513 |
+| kappa | 0.0583 | 0.0589 | 0.0579 |
+| pair_rms_pct, pair_worst_pct | 0.59, 2.49 | 0.65, 3.14 | 0.54, 2.08 |
+| fit_steps | 7 | 7 | 7 |
+| ra_kohm, rb_kohm | 22.53, 18.41 | 31.32, 25.59 | 15.31, 12.50 |
+| cf_pf | 4.651 | 4.797 | 4.487 |
+| fp_khz (transistors) | 68.47 | 66.43 | 70.77 |
+| fp_model_khz | 69.03 | 67.32 | 71.05 |
 
-The transistors' Zt at each of the three Vc lies within 0.5 % of its target: the bench searches
-each Vc by false position on the transistors until it does, and refuses a figure otherwise. The
-model reads low at 500 kOhm at every corner. The largest part of that error is the linear
-interpolation of Req between grid points where Req curves as M2 turns off. The model's pole lies
-7 to 17 % above the transistors' because cf is taken as if the OTA were ideal, so use the model
-for Zt and its tuning, not for the loop's dynamics.
+The transistors' Zt at each of the three Vc lies within 0.5 % of its target. The pair's current
+is fitted within 0.65 % rms over the whole grid. Its largest errors, 2 to 3 % low, lie about
+0.1 V above M2's threshold at the smallest voltage across the pair. At Vc = 0 the equations read
+0.6 to 1.1 % high, because the mobility falls faster at large overdrive than
+1 / (1 + theta Vov). At the four points of the comparison the model lies within 1.1 %. M1 alone,
+at Vc = VDD, is matched within 0.33 % at every corner by K, E1 and the fitted threshold, with no
+parameter of its own. The model's pole lies within 1.3 % of the transistors'.
 
 ## Distortion
 
-`make spectra` records the model's THD over 64 periods beside the transistors' thd bench at 250,
-375 and 500 kOhm at the three corners (`doc/spectra.md`). The model follows the transistors at
-500 kOhm at tt and fast (0.16 and 0.17 % against 0.17 and 0.16 %) but not across the span: at tt,
-250 kOhm it reads 0.30 % where the transistors give 0.09 %, and at fast, 375 kOhm 0.07 % where
-they give 0.58 %. Its square term comes from two points of the pair's curve at each Vc (0.05 and
-0.18 V across the pair), while the distortion at 0.6 Vpp comes from the whole curve up to about
-0.27 V, with the replica's response and the OTA in the loop. A first version with one square term
-fitted at 500 kOhm read 0.22 to 0.49 % at every point. The model's THD is a rough estimate, off by
-a factor of up to 8 (fast, 375 kOhm): take a figure from the transistors' thd bench.
+The pair's residual square term is the small difference of M1's and M2's. A least-squares fit of
+I = g V + b V^2 to the forced sweeps of the runs of Results, at the grid Vc nearest 500 kOhm (1.9,
+1.5 and 2.4 V at tt, slow and fast), puts the transistors' b at 1/24, 1/22 and 1/8 of M1's square
+term, and the model's b at 2.0 to 2.8 times the transistors'. At the crest that residual adds
+only 1 to 3 % to the pair's current, no more than the fit's error near M2's threshold, so the
+model's THD is a rough estimate. Take THD from the thd bench.
+
+`tools/spectrum.tcl` on the runs of Results (64 periods, 0.6 Vpp at 1 kHz) gives the model's THD
+below, beside the thd bench on the transistors at 500 kOhm with the vcm pin stiff, as the model
+takes it (`signoff sim signoff/dalvane.toml thd --corner tt,slow,fast --at rvcm=1e-3` on the tree
+of commit 302f206, whose circuit and thd bench are those of 15ed840, extracted front end):
+
+| THD (%) | tt | slow | fast |
+|---|---|---|---|
+| model, 250 kOhm | 0.52 | 0.57 | 0.43 |
+| model, 375 kOhm | 0.50 | 0.65 | 0.30 |
+| model, 500 kOhm | 0.74 | 0.70 | 1.58 |
+| transistors, 500 kOhm, vcm stiff | 0.34 | 0.32 | 0.86 |
+
+The model reads about twice the transistors' THD at 500 kOhm. `doc/spectra.md` was recorded with
+the earlier model, whose Req was a table on a 0.1 V grid of Vc, and has not been run again.
 
 ## Planted fault
 
 `tests/cases/vcr_m2_wide.patch` enters M2 26 um wide for 6 um in the schematic and the layout
-(the fault `m2_wide_model`). M2's conductance then falls steeply with Vc near its turn-off, and
-the model, whose Req is interpolated linearly on the 0.1 V grid, misses the transistors' Zt by
-3.1 to 6.6 % at the three corners (design run on the extracted front end), so model_agreement
-fails. Slips that leave the tuning curve smooth, such as Ra2 ten times long, are absorbed by the
-fit, because the model is fitted on the circuit as it stands.
+(the fault `m2_wide_model`). K2 is then 4.3 times K1, while the model takes M1 and M2 of one K and
+M1's overdrive from the replica. No single K fits both devices: the fit's error on the pair's
+current rises to 25 to 28 % rms, with n and theta at their lower bounds. In the run of
+`signoff run signoff/dalvane.toml --only faults -j 3` on commit 15ed840 (extracted front end) the
+fault failed model_agreement at every corner:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| zt_err_pct | 45.98 | 54.14 | 33.34 |
+| err_250k_pct | 45.98 | 54.14 | 33.34 |
+| err_375k_pct | 7.98 | 15.83 | 2.45 |
+| err_500k_pct | 16.22 | 10.45 | 24.01 |
+| err_vcdd_pct | 30.85 | 31.25 | 26.61 |
+| k_ua_v2 | 27.35 | 27.56 | 27.74 |
+| pair_rms_pct | 26.0 | 28.3 | 24.8 |
+
+At Vc = VDD, where M1 alone conducts, the model reads 27 to 31 % low. The other planted faults
+(ra2_decade, startup_on_vbn) failed their rows in the same run, and the clean copy passed every
+row of the configuration.
 
 ## Tuning curves over the PVT grid
 
 `make model-pvt` runs the bench at all 27 points of process, supply and temperature on the
 extracted front end and writes `doc/model_pvt.md` with `tools/model_pvt.tcl`: zt_err_pct at each
 point, and Zt over the whole Vc sweep of the transistors and of the model fitted at that point.
-In the recorded run (commit 38bf409) zt_err_pct lies between 0.66 % (ss, 3.3 V, -20 C) and
-1.68 % (ff, 3.6 V, -20 C).
+In the recorded run (commit 15ed840) zt_err_pct lies between 0.58 % (tt, 3.0 V, 70 C) and 1.29 %
+(ss, 3.6 V, -20 C).
 
 ## Limits
 
 - The model wakes at once when pd falls: the reference's start-up is not modelled, so it gives no
   wake-up time.
+- The tap's return buffer is ideal, with no offset and no output resistance.
 - The replica's bias current through the tap's upper resistor shifts the transistors' vout by
   about 20 mV at tt. The model leaves it out, so its DC output level differs by that much. Its
   chord Zt is not affected.
+- One n serves both M2's bulk charge and the replica's body effect, and kappa is one value over
+  the whole Vc range, although the tap gives the replica a slightly larger share where Req is
+  low. Both set the residual square term (Distortion, above).
 - The OTA's gain, bandwidth, output range and the park switches are fixed values, not fitted.
-- The distortion is a rough estimate, off by a factor of up to 8 (Distortion, above).
 - The photodiode's supply coupling appears only when cpd is on and vdd carries the signal.
 
 ## Using the model
@@ -203,4 +282,4 @@ run's `model.params` (or the defaults, which are the tt fit):
 
 Run the bench alone at the three corners:
 
-    signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 2
+    signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 3
