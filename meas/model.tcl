@@ -10,8 +10,7 @@ namespace eval mbench {
     variable levels {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6}   ;# V, vout under vcm
     variable forced_step 0.05      ;# V, Vc step of the forced sweeps
     variable osdi build/model/dalvane.osdi
-    variable return_node vcm       ;# the node that the tap's lower resistor returns to
-    variable vcm_source 1e-3       ;# Ohm, the vcm pin's source in every deck
+    variable return_node xdut.vcmt ;# the node that the tap's lower resistor returns to (vcmb's output)
 }
 
 proc mbench::say {msg} {
@@ -110,29 +109,10 @@ echo \"temp = \$tc\" >> point.txt
 "
 }
 
-# The bench set-up with the vcm pin held stiff. Until the tap returns through its own buffer, the
-# pin carries the tap's current, and a source resistance there would move the transistors' Zt.
+# The bench set-up
 proc mbench::setup {} {
     variable root
-    variable vcm_source
-    return ".include $root/benches/lib/setup.spice\n.param rvcm = $vcm_source\n"
-}
-
-# Record the vcm pin's source resistance that the deck ran with, under the deck's name.
-proc mbench::stiff_ctl {name} {
-    return "let rcm_now = @rcm\[resistance\]\necho \"$name = \$&rcm_now\" >> rcm.txt\n"
-}
-
-# Every transistor deck must have run with the stiff vcm source.
-proc mbench::check_stiff {names} {
-    variable vcm_source
-    set seen [wave::read_params rcm.txt]
-    foreach name $names {
-        set r [wave::param $seen $name rcm.txt]
-        if {abs($r / $vcm_source - 1.0) > 1e-6} {
-            wave::fail "$name.sp ran with the vcm source at $r Ohm, not $vcm_source Ohm"
-        }
-    }
+    return ".include $root/benches/lib/setup.spice\n"
 }
 
 # A DC point reached by a sweep of Vc from zero; one line of readings into FILE.
@@ -200,10 +180,8 @@ proc mbench::measure {} {
         append deck "let iu = i(vun)\nlet isd = -i(vsup) - iu\nlet reg = v(iin) - v(vcm)\n"
         append deck "wrdata sweep_$tag.txt v(vout) iu isd v($rdy) reg\n"
     }
-    append deck [stiff_ctl loop_sweep]
     append deck ".endc\n.end\n"
     spice $dir loop_sweep $deck
-    set stiff loop_sweep
 
     set point [wave::read_params point.txt]
     set refused {}
@@ -228,10 +206,8 @@ proc mbench::measure {} {
                 append deck [reach $v $ipd search_$step.txt $reads]
             }
         }
-        append deck [stiff_ctl search_$step]
         append deck ".endc\n.end\n"
         spice $dir search_$step $deck
-        lappend stiff search_$step
         lassign [mfit::read_sweep search_$step.txt 7 6] si svc svout siu sisd srd sreg
         report_guards [mfit::guards "the Vc search" $point $siu $sisd $srd $sreg]
         set done 1
@@ -270,11 +246,8 @@ proc mbench::measure {} {
     }
     append deck [reach $vc500 $ipd_ac acpoint.txt $reads]
     append deck "alter vcs dc = $vc500\nac dec 20 100 10meg\nlet zm = mag(v(vout))\nwrdata ac.txt zm\n"
-    append deck [stiff_ctl loop_points]
     append deck ".endc\n.end\n"
     spice $dir loop_points $deck
-    lappend stiff loop_points
-    check_stiff $stiff
 
     lassign [mfit::read_sweep points.txt 7 8] pi pvc pvout piu pisd prdy preg
     lassign [mfit::read_sweep acpoint.txt 7 1] ai avc avout aiu aisd ardy areg

@@ -92,9 +92,8 @@ The fitted defaults are the tt fit of the bench. `model/defaults.params` is that
 
 The command bench `model` (`meas/model.tcl`, with the fit in `meas/model_fit.tcl`) runs its
 ngspice decks in its run folder, all on the netlist and models that signoff gives it at the
-corner. The tap still returns to the vcm pin in the circuit, so every transistor deck in the
-bench set-up holds the pin stiff (`.param rvcm = 1m` after the set-up), and the bench refuses a
-figure unless each deck reports that value for `rcm`.
+corner. The tap returns through vcmb, whose output is the top cell's net vcmt, so the pin's
+source resistance in the set-up does not enter the transistors' Zt.
 
 1. The front end in the bench set-up of `benches/lib/setup.spice` (the photodiode with 10 pF on a
    quiet cathode, 5 pF load) is swept in Vc from 0 to VDD in 0.1 V steps at Ipd = 0.2 and
