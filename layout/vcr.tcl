@@ -4,27 +4,27 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval vcr {
     # Column of 40u-long PMOS units, bottom to top: instance, width, role.
-    # Every active unit is a 3u half, so M1, M2 and the replica are built of one device (two
-    # 3u halves in parallel carry 1.2 to 1.6 % more than one 6u unit). The order is
+    # Every active unit is a 3.25u half, so M1, M2 and the replica are built of one device (two
+    # 3.25u halves in parallel carry 1.1 to 1.5 % more than one 6.5u unit). The order is
     # mirror-symmetric, so M1, M2 and the replica share one centroid in the middle. M1 sits
     # next to M2 (their square terms cancel), and M1's halves lie about as far from the centre
-    # as the replica's (20.0 and 20.8 um rms), so a curved gradient moves M1 and Mr alike.
+    # as the replica's (20.9 and 21.7 um rms), so a curved gradient moves M1 and Mr alike.
     # The dummies at both ends give the end units the same surroundings as the inner ones.
     variable column {
-        Dm1 6 dummy
-        Mr1a 3 mr
-        Mr1b 3 mr
-        M1a 3 m1
-        M2a 3 m2
-        Mr2a 3 mr
-        Mr2b 3 mr
-        Mr3a 3 mr
-        Mr3b 3 mr
-        M2b 3 m2
-        M1b 3 m1
-        Mr4a 3 mr
-        Mr4b 3 mr
-        Dm2 6 dummy
+        Dm1 6.5 dummy
+        Mr1a 3.25 mr
+        Mr1b 3.25 mr
+        M1a 3.25 m1
+        M2a 3.25 m2
+        Mr2a 3.25 mr
+        Mr2b 3.25 mr
+        Mr3a 3.25 mr
+        Mr3b 3.25 mr
+        M2b 3.25 m2
+        M1b 3.25 m1
+        Mr4a 3.25 mr
+        Mr4b 3.25 mr
+        Dm2 6.5 dummy
     }
 
     # Unit geometry (generator, guard 1): n-well 42.94 wide and W + 2.72 tall, centre xc.
@@ -45,7 +45,7 @@ namespace eval vcr {
     }
 
     # Cell outline: pads touch the top and bottom edges
-    variable top 89.2
+    variable top 93.2
     variable bottom -19.0
 }
 
@@ -134,6 +134,7 @@ proc draw_vcr {} {
     foreach {name w role} $vcr::column {
         set yc [vcr::unit $name $w $y $role]
         dict set centre $name $yc
+        dict set width $name $w
         set y [expr {$y + $w + 2.72}]
     }
     set column_top $y
@@ -153,21 +154,27 @@ proc draw_vcr {} {
     # Bias and clamp NMOS, stacked at the foot of g1, both drains facing the g1 bus.
     # Sources are bridged to their guard rings, a metal1 strap joins the two rings, and the
     # vss bus covers the right side of the Mrs ring.
+    # Mrs runs under the column; its drain and gate contacts keep their place from the left.
     set xn -4.4
-    lay::device Mrs sg13_hv_nmos $xn -10.1 w 5 l 20 nf 1 guard 1
-    set xrs [expr {$xn + 11.16}]
-    set yrs -6.55
+    set yn -10.1
+    set wrs 4
+    set lrs 40
+    lay::device Mrs sg13_hv_nmos $xn $yn w $wrs l $lrs nf 1 guard 1
+    set xrs [expr {$xn + $lrs + 1.16}]
+    set yrs [expr {$yn + ($wrs + 2.1) / 2.0}]
+    set yrs_top [expr {$yn + $wrs + 2.1}]
     lay::device Mcl sg13_hv_nmos $xn -15.1 w 1 l 1 nf 1 guard 1
     set xcl [expr {$xn + 1.66}]
     set ycl -13.55
-    vcr::stub g1 [expr {$xrs - 10.19}] $yrs
+    vcr::stub g1 [expr {$xn + 0.97}] $yrs
     vcr::stub g1 [expr {$xcl - 0.69}] $ycl
-    lay::rect metal1 [expr {$xrs + 10.04}] [expr {$yrs - 2.4}] [expr {$xrs + 10.78}] [expr {$yrs + 2.4}]
+    set hrs [expr {$wrs / 2.0 - 0.1}]
+    lay::rect metal1 [expr {$xrs + 0.04}] [expr {$yrs - $hrs}] [expr {$xrs + 0.78}] [expr {$yrs + $hrs}]
     lay::rect metal1 [expr {$xcl + 0.54}] [expr {$ycl - 0.4}] [expr {$xcl + 1.28}] [expr {$ycl + 0.4}]
-    lay::rect metal1 [expr {$xcl - 1.28}] [expr {$ycl + 1.01}] [expr {$xcl - 0.98}] [expr {$yrs - 3.01}]
-    set vss_x1 [expr {$xrs + 10.62}]
+    lay::rect metal1 [expr {$xcl - 1.28}] [expr {$ycl + 1.01}] [expr {$xcl - 0.98}] [expr {$yn + 0.54}]
+    set vss_x1 [expr {$xrs + 0.62}]
     set vss_x2 [expr {$vss_x1 + 2.0}]
-    lay::rect metal1 $vss_x1 $vcr::bottom $vss_x2 [expr {$yrs + 3.17}]
+    lay::rect metal1 $vss_x1 $vcr::bottom $vss_x2 [expr {$yrs_top - 0.38}]
 
     # Divider: three straight 4u rhigh bars side by side, s and t ends at the bottom.
     # Ra1 is the outermost bar so that vout stays far from g1.
@@ -175,10 +182,10 @@ proc draw_vcr {} {
     set xa2 [expr {$xb + 6.4}]
     set xa1 [expr {$xa2 + 6.4}]
     lay::device Rb rhigh [expr {$xb - 2}] 0 w 4 l 52.94 bar 0 guard 0
-    lay::device Ra2 rhigh [expr {$xa2 - 2}] 0 w 4 l 2.647 bar 0 guard 0
+    lay::device Ra2 rhigh [expr {$xa2 - 2}] 0 w 4 l 1.2 bar 0 guard 0
     lay::device Ra1 rhigh [expr {$xa1 - 2}] 0 w 4 l 62.06 bar 0 guard 0
     set rb_top [expr {52.94 + 0.86}]
-    set ra2_top [expr {2.647 + 0.86}]
+    set ra2_top [expr {1.2 + 0.86}]
     set ra1_top [expr {62.06 + 0.86}]
 
     # Node t: Rb foot, Ra2 head, and the track under the column to the t bus
@@ -200,12 +207,12 @@ proc draw_vcr {} {
     lay::rect metal2 [expr {$xw - 0.18}] -17.0 [expr {$xw + 0.18}] [expr {$yw - 1.1}]
 
     # vbn: bias gate out to the left of g1
-    lay::rect metal2 [expr {$xrs - 8.76}] -11.25 [expr {$xrs - 8.4}] [expr {$yrs - 2.65}]
-    lay::rect metal2 -7.0 -11.25 [expr {$xrs - 8.4}] -10.75
+    lay::rect metal2 [expr {$xn + 2.4}] -11.25 [expr {$xn + 2.76}] [expr {$yn + 0.9}]
+    lay::rect metal2 -7.0 -11.25 [expr {$xn + 2.76}] -10.75
 
     # Buses
     vcr::bus g1 [expr {$ycl - 0.25}] [expr {[dict get $centre Mr4b] + 0.25}]
-    vcr::bus vc [expr {[dict get $centre M2a] + 1.5 + 0.615}] $vcr::top
+    vcr::bus vc [expr {[dict get $centre M2a] + [dict get $width M2a] / 2.0 + 0.615}] $vcr::top
     vcr::bus t -2.0 [expr {[dict get $centre M1b] + 0.25}]
     vcr::bus iin [expr {$yw - 1.1}] $vcr::top
     vcr::bus rs [expr {$yw + 2.0}] [expr {[dict get $centre Mr4b] + 0.25}]
@@ -223,7 +230,7 @@ proc draw_vcr {} {
     set xi [vcr::at iin]
     vcr::pad vc [expr {$xv - 1}] $pad_top [expr {$xv + 1}] $top
     vcr::pad iin [expr {$xi - 1}] $pad_top [expr {$xi + 1}] $top
-    vcr::pad vcm [expr {$xb - 1}] $pad_top [expr {$xb + 1}] $top 0
+    vcr::pad vcmt [expr {$xb - 1}] $pad_top [expr {$xb + 1}] $top 0
     vcr::pad vout [expr {$xa1 - 1}] $pad_top [expr {$xa1 + 1}] $top 0
     lay::rect metal2 -8.0 $foot -6.0 -10.75
     vcr::pad vbn -8.0 $foot -6.0 $pad_foot 0
