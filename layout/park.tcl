@@ -10,8 +10,8 @@ proc draw_park {} {
 
     # Rows and channel
     set yN 2.2
-    set yTop 27.5
-    rows::channel 9.5 1.0 {pd pdb vbn pg rdyb rdy vcm d x1}
+    set yTop 28.5
+    rows::channel 9.5 1.0 {pd pdb vbn pg rdyb rdy vcm vcmt d x1}
     rows::rails 0 [expr {$yN - 0.2}] [expr {$yTop + 0.2}] [expr {$yTop + 2.2}]
 
     # Cr at the left end, its top plate taken down beside it below the channel
@@ -45,11 +45,11 @@ proc draw_park {} {
     # from one gap
     set x [rows::pmos msia $x $yTop 6 0.45 vcm rdy iin]
     set x [rows::pmos msib $x $yTop 6 0.45 iin rdy vcm]
-    set x [rows::pmos msoa $x $yTop 6 0.45 vcm rdy vout]
-    set x [rows::pmos msob $x $yTop 6 0.45 vout rdy vcm]
+    set x [rows::pmos msoa $x $yTop 6 0.45 vcmt rdy vout]
+    set x [rows::pmos msob $x $yTop 6 0.45 vout rdy vcmt]
 
     # Ports
-    rows::ports_down {pd pdb vbn pg rdyb rdy vcm} [expr {$xNend + 1.0}]
+    rows::ports_down {pd pdb vbn pg rdyb rdy vcm vcmt} [expr {$xNend + 1.0}]
     rows::port_up iin
     rows::port_up vout
     rows::finish
