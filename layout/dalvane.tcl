@@ -2,15 +2,18 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
-foreach leaf {iref park ota vcr cfb} {
+foreach leaf {iref park vcmb ota vcr cfb} {
     source [file join $here $leaf.tcl]
 }
 
 namespace eval top {
     # Leaves left to right: instance, cell; the gaps between them carry the Metal4 risers
+    # vcmb sits between park and vcr: vcmt then joins three neighbours, and vcmb's vcm pad
+    # lies on the way from park to ota's inp
     variable row {
         xiref iref
         xpark park
+        xvcmb vcmb
         xvcr  vcr
         xcf   cfb
         xota  ota
@@ -19,15 +22,16 @@ namespace eval top {
 
     # Nets of the top cell: leaf ports on each, and whether it is a pin of dalvane
     variable nets {
-        vdd  {pin 1 width 3.0 ports {xiref vdd xpark vdd xota vdd}}
-        vss  {pin 1 width 3.0 ports {xiref vss xpark vss xota vss xvcr vss xcf vss}}
+        vdd  {pin 1 width 3.0 ports {xiref vdd xpark vdd xvcmb vdd xota vdd}}
+        vss  {pin 1 width 3.0 ports {xiref vss xpark vss xvcmb vss xota vss xvcr vss xcf vss}}
         pd   {pin 1 width 1.0 ports {xiref pd xpark pd}}
-        pdb  {pin 0 width 1.0 ports {xiref pdb xpark pdb}}
-        vbn  {pin 0 width 1.0 ports {xiref vbn xpark vbn xota vbn xvcr vbn}}
+        pdb  {pin 0 width 1.0 ports {xiref pdb xpark pdb xvcmb pdb}}
+        vbn  {pin 0 width 1.0 ports {xiref vbn xpark vbn xvcmb vbn xota vbn xvcr vbn}}
         pg   {pin 0 width 1.0 ports {xiref pg xpark pg}}
         rdy  {pin 0 width 1.0 ports {xpark rdy xota rdy}}
         rdyb {pin 0 width 1.0 ports {xpark rdyb xvcr rdyb}}
-        vcm  {pin 1 width 1.0 ports {xpark vcm xota inp xvcr vcm}}
+        vcm  {pin 1 width 1.0 ports {xpark vcm xota inp xvcmb vcm}}
+        vcmt {pin 0 width 1.0 ports {xpark vcmt xvcmb fb xvcmb out xvcr vcmt}}
         iin  {pin 1 width 1.0 ports {xpark iin xota inn xvcr iin xcf iin}}
         vout {pin 1 width 1.0 ports {xpark vout xota out xvcr vout xcf vout}}
         vc   {pin 1 width 1.0 ports {xvcr vc}}
@@ -173,6 +177,7 @@ proc draw_dalvane {} {
             if {$best eq ""} { error "top: no riser left for $net" }
             set risers [lsearch -all -inline -not -exact $risers $best]
             dict set riser_of $net $best
+            puts "dalvane: $net rises at x = [format %.1f $best]"
             dict set spans $net top [concat $tx $best $best]
             dict set spans $net bottom [concat $bx $best $best]
         }
