@@ -237,6 +237,15 @@ option was changed, and func keeps its reltol of 1e-5.
   from below without crossing the upper edge, the measure of that crossing failed, and a later
   line used it, which voids the run. Fix: g1's settling is the last sample outside its band, with
   no measure.
+- **Most operating points of the extracted front end with vcmb failed** in the first runs of the
+  zt, thd and wake benches on the layout of commit 845a76c: zt, thd and wake gave no figure at
+  slow, zt and wake none at tt, and wake none at ff, 3.0 V, -20 C. Newton failed at the first
+  operating point, with vcmb's Rz far past its model's vmax, and ngspice's transient fallback
+  left the reference at about half its current (rdy low at slow) or off. Cause: vcmb's inner nodes
+  and vcmt had no nodesets. The zt bench on the schematic converged at slow without them. Fix:
+  nodesets on xvcmb.x1, d2, tail and z and on vcmt in `benches/lib/nodeset.spice`. The same
+  benches then converged at the three corners and the twelve crossings, with either vcm source
+  resistance.
 
 ## Model
 
