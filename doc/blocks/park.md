@@ -154,11 +154,11 @@ Other figures, from decks with iref and park alone unless named:
 ## Layout
 
 `layout/park.tcl` draws the cell in Magic from the kit's device generators (`make
-build/gds/park.gds`). The cell is 130.0 um wide and 31.7 um high (4 120 um2), with its lower left
+build/gds/park.gds`). The cell is 131.9 um wide and 32.7 um high (4 313 um2), with its lower left
 corner at the origin. Cr, the 16u x 16u MIM, takes the left end, with its bottom plate strapped
 down to the vss rail and its top plate brought down a via stack beside it to the rdy track. To its
-right two rows of devices face each other across a channel of nine Metal2 tracks, which carry pd,
-pdb, vbn, pg, rdyb, rdy, vcm, d and x1 from the bottom up.
+right two rows of devices face each other across a channel of ten Metal2 tracks, which carry pd,
+pdb, vbn, pg, rdyb, rdy, vcm, vcmt, d and x1 from the bottom up.
 
 The NMOS row stands on a 2 um vss rail along the bottom edge and holds Mi1n, Mk, Mi2n, Mi3n and
 Mi4n. The PMOS row hangs from a 2 um vdd rail and holds Mi1p, Mq, Mpu, Mw, Mi2p, Mi3p, Mi4p and the
@@ -170,17 +170,18 @@ Every MOS has its own guard ring, tied at its corners to its rail, so the wells 
 on vdd. The two units of Msi face each other with their iin contacts across one gap, and so do
 those of Mso with vout. iin and vout stay on Metal2 from that gap straight up to their pads, which
 sit above the vdd rail on the top edge. Each is about 10 um of wire, crosses the vdd rail once at
-0.6 um width, and runs beside no other net. The vcm contacts at the outer sides of the switches go
-down to the vcm track. The only shapes on Metal3 and Metal4 are the 1.8 um landing pads of Cr's two
-via stacks, at x 8.7 to 10.5, y 0.1 to 1.9 (bottom plate to vss) and x 19.8 to 21.6, y 4.1 to 5.9
-(top plate to rdy), so you should route the top cell around those two squares.
+0.6 um width, and runs beside no other net. The contacts at the outer sides of the switches go
+down to the channel, Msi's to the vcm track and Mso's to the vcmt track. The only shapes on Metal3
+and Metal4 are the 1.8 um landing pads of Cr's two via stacks, at x 8.7 to 10.5, y 0.1 to 1.9
+(bottom plate to vss) and x 19.8 to 21.6, y 4.1 to 5.9 (top plate to rdy), so you should route
+the top cell around those two squares.
 
 Each port is a Metal2 pad on the cell's outline (coordinates in um from the cell's lower left
 corner):
 
 | port | pad x | pad y | edge |
 |---|---|---|---|
-| vdd | 23.5 to 27.5 | 29.7 to 31.7 | top |
+| vdd | 23.5 to 27.5 | 30.7 to 32.7 | top |
 | vss | 0.5 to 4.5 | 0 to 2 | bottom |
 | pd | 65.9 to 67.9 | 0 to 2 | bottom |
 | pdb | 68.9 to 70.9 | 0 to 2 | bottom |
@@ -189,11 +190,15 @@ corner):
 | rdyb | 77.9 to 79.9 | 0 to 2 | bottom |
 | rdy | 93.95 to 95.95 | 0 to 2 | bottom |
 | vcm | 126.885 to 128.885 | 0 to 2 | bottom |
-| iin | 110.41 to 112.41 | 29.7 to 31.7 | top |
-| vout | 121.99 to 123.99 | 29.7 to 31.7 | top |
+| vcmt | 129.885 to 131.885 | 0 to 2 | bottom |
+| iin | 110.41 to 112.41 | 30.7 to 32.7 | top |
+| vout | 121.99 to 123.99 | 30.7 to 32.7 | top |
 
-`make leaf-check CELL=park` on commit 6954988 passes drc (the kit's KLayout deck, no violation)
-and lvs (15 devices and 11 ports match the schematic without its wire loads). With Mk's gate moved
-from vbn to pg in a scratch copy of the script, lvs failed, as it should. The taps from the sources
-to the rails are 0.3 um Metal1 risers a few um long, narrower than the rails. They carry under 1 uA at rest and the
+`make leaf-check CELL=park` at commit 845a76c passes drc (the kit's KLayout deck, no violation)
+and lvs (15 devices and 12 ports match the schematic without its wire loads). `tclsh
+meas/layout_rules.tcl build/gds/park.gds park` finds no violation: the farthest N+ active lies
+1.94 um from a substrate tie, and the least wide-line margins are 1.88 um on Metal1 and 0.36 um on
+Metal2. On an earlier layout (commit 6954988, before vcmt), lvs failed with Mk's gate moved from
+vbn to pg in a scratch copy of the script, as it should. The taps from the sources to the rails are
+0.3 um Metal1 risers a few um long, narrower than the rails. They carry under 1 uA at rest and the
 inverters' switching currents.

@@ -52,7 +52,7 @@ formula). The wire loads in its bottom row are left out of the LVS netlist.
 ## Layout
 
 `layout/vcr.tcl` draws the cell in Magic (`make build/gds/vcr.gds`). The outline is
-72.44 x 108.20 um, from (-8.00, -19.00) to (64.44, 89.20) in the cell's own coordinates.
+72.44 x 112.20 um, from (-8.00, -19.00) to (64.44, 93.20) in the cell's own coordinates.
 
 ![vcr layout](vcr_layout.png)
 
@@ -70,29 +70,32 @@ in the gap above it.
 The divider's three rhigh bars stand to the right of the column, 4 um wide, straight and 2.4 um
 apart, with their s and t ends at the bottom. Ra1 is the outermost bar, so vout is the node
 furthest from g1. Msw sits below the foot of Rb, just right of the rs bus, between rs and the
-s node. Mrs and Mcl are stacked under the g1 bus with their guard rings on vss. Node t crosses
-under the column to the t bus, and rdyb runs along the foot of the cell from Mcl to Msw.
+s node. Mrs (4u/40u) lies under the column, its drain at the foot of the g1 bus, and Mcl sits
+below its left end. Both guard rings are on vss, and the vss bus runs down the right end of Mrs
+to the pad. Node t crosses under the column to the t bus, and rdyb runs along the foot of the cell
+from Mcl to Msw.
 
 ### Matching
 
-M1, M2 and each of the four replica units are drawn as two parallel 3u/40u halves, which LVS
-merges back into the schematic's 6u/40u devices. From the bottom, the column reads
+M1, M2 and each of the four replica units are drawn as two parallel 3.25u/40u halves, which LVS
+merges back into the schematic's 6.5u/40u devices. From the bottom, the column reads
 
     dummy  Mr1a Mr1b  M1a  M2a  Mr2a Mr2b Mr3a Mr3b  M2b  M1b  Mr4a Mr4b  dummy
 
 This order is mirror-symmetric, so M1, M2 and the replica share one centroid at the middle of
 the column, and a linear gradient in either direction cancels. M1's halves sit next to M2's
 (the square terms that cancel). M1's halves lie nearly as far from the centre as the replica's
-(20.0 um against 20.8 um root mean square), so a curved gradient moves M1 and Mr about alike.
-The two 6u/40u dummies at the ends have their gate, drain and source tied to their guard rings,
+(20.9 um against 21.7 um root mean square), so a curved gradient moves M1 and Mr about alike.
+The two 6.5u/40u dummies at the ends have their gate, drain and source tied to their guard rings,
 and LVS drops them.
 
-Every active unit is the same 3u half because two 3u/40u halves in parallel carry 1.2 to 1.6 %
-more current than one 6u/40u unit (the kit's tt model at VDS = 0.2 V and VSG = 0.8 to 1.6 V).
-The first layout split only M1 and M2, which made M1 that much stronger than the replica; with
-the replica split too, THD at ff, 3.0 V, -20 C on the extracted front end went from 0.72 to
-0.70 % (tt unchanged at 0.17 %). The schematic keeps single 6u devices and does not show the
-halves; the extracted netlist, on which the sign-off rows are judged, does.
+Every active unit is the same half because two halves in parallel carry more current than one
+unit of their total width: 1.1 to 1.5 % for two 3.25u/40u halves against one 6.5u/40u unit (the
+kit's tt model at VDS = 0.2 V and VSG = 0.8 to 1.6 V, a scratch deck). On the 6u design the first
+layout split only M1 and M2, which made M1 that much stronger than the replica; with the replica
+split too, THD at ff, 3.0 V, -20 C on the extracted front end went from 0.72 to 0.70 % (tt
+unchanged at 0.17 %). The schematic keeps single 6.5u devices and does not show the halves; the
+extracted netlist, on which the sign-off rows are judged, does.
 
 ### Ports
 
@@ -101,21 +104,22 @@ drawn on metal3 or above.
 
 | port | edge | pad (um) |
 |---|---|---|
-| vc | top | (-4.50, 87.20) to (-2.50, 89.20) |
-| iin | top | (42.09, 87.20) to (44.09, 89.20) |
-| vcm | top | (48.44, 87.20) to (50.44, 89.20) |
-| vout | top | (61.24, 87.20) to (63.24, 89.20) |
+| vc | top | (-4.50, 91.20) to (-2.50, 93.20) |
+| iin | top | (42.09, 91.20) to (44.09, 93.20) |
+| vcmt | top | (48.44, 91.20) to (50.44, 93.20) |
+| vout | top | (61.24, 91.20) to (63.24, 93.20) |
 | vbn | bottom | (-8.00, -19.00) to (-6.00, -17.00) |
-| vss | bottom | (17.38, -19.00) to (19.38, -17.00) |
+| vss | bottom | (37.38, -19.00) to (39.38, -17.00) |
 | rdyb | bottom | (47.00, -19.00) to (49.00, -17.00) |
+
+vcmt is the tap's return, which the top cell takes to vcmb's output.
 
 ### Checks
 
-`make leaf-check CELL=vcr` passes DRC against the kit's KLayout deck with no violation, and
-it passes LVS with 12 devices and 7 ports matched (first at commit 3c3605a, again with the
-replica in halves). The project's own rule
-measurement (`tclsh meas/layout_rules.tcl build/gds/vcr.gds`) finds no short wide-line spacing
-(least margin 0.06 um on Metal1) and the farthest N+ active 2.7 um from a substrate tie.
+`make leaf-check CELL=vcr` at commit 845a76c passes DRC against the kit's KLayout deck with no
+violation and LVS with 12 devices and 7 ports matched. The project's own rule measurement
+(`tclsh meas/layout_rules.tcl build/gds/vcr.gds vcr`) finds no short wide-line spacing (least
+margin 0.06 um on Metal1) and the farthest N+ active 2.22 um from a substrate tie.
 
 ## Design failures
 
