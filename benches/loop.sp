@@ -34,6 +34,7 @@ xun dun vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 + v(vout)={vdd - 0.45} v(voa)={vdd - 0.45} v(vx)={vdd - 0.45} v(iin)={vdd - 0.3} v(vcmt)={vdd - 0.3}
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
++ v(xvcmb.x1)={vdd - 0.85} v(xvcmb.d2)={vdd - 0.88} v(xvcmb.tail)={vdd - 1.35} v(xvcmb.z)={vdd - 0.85}
 .control
 set ztarget = 250e3
 set rdynode = rdy
