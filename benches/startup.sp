@@ -29,6 +29,8 @@ XLM  dum xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 + v(xdut.pdb)={vdd} v(xdut.rdy)={vdd} v(xdut.rdyb)=0 v(xdut.xpark.d)=0.1 v(xdut.xpark.x1)={vdd}
 + v(xdut.xota.x1)={vdd - 0.93} v(xdut.xota.d2)={vdd - 0.94} v(xdut.xota.tail)={vdd - 1.4}
 + v(xdut.xvcr.g1)={vdd - 1.55} v(vout)={vdd - 0.3} v(iin)={vdd - 0.3}
++ v(xdut.xvcmb.x1)={vdd - 0.85} v(xdut.xvcmb.d2)={vdd - 0.88} v(xdut.xvcmb.tail)={vdd - 1.35}
++ v(xdut.xvcmb.z)={vdd - 0.85} v(xdut.vcmt)={vdd - 0.3}
 * temperature as a node
 btemp tnode 0 v = temper
 rtemp tnode 0 1meg
