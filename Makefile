@@ -125,7 +125,7 @@ recorded: netlists
 # the full grid of process, supply and temperature, recorded in doc/pvt.md
 # signoff sim exits 1 when a row is missed, which the table records, so only a run that did not
 # start stops the target.
-PVT_BENCHES ?= zt thd wake loop noise psrr supply func startup
+PVT_BENCHES ?= zt thd wake loop noise psrr supply func startup vcmb
 PVT_JOBS    ?= 2
 pvt: netlists lvs-netlists layout build/lvs/dalvane.spice
 	rm -rf build/pvt build/pvt_skew

@@ -8,6 +8,9 @@ namespace eval pvt {
     variable supplies {3.0 3.3 3.6}
     variable temperatures {-20 27 70}
 
+    # vcm's source: the benches' own 1 kOhm first, then the rows' stiff and soft sources
+    variable sources {1000 "1 kOhm (the benches' default)" 0.001 "1 mOhm" 10000 "10 kOhm"}
+
     # bench {figure unit title ...}
     variable figures {
         zt      {at_vc0_kohm kOhm {Transimpedance at Vc = 0}
@@ -21,6 +24,8 @@ namespace eval pvt {
                  ipd_na nA {Power-down supply current}}
         func    {err_pct {% of full scale} {Function error}}
         startup {min_pct % {Start-up}}
+        vcmb    {pm_dark_deg deg {Phase margin of vcmb at 500 kOhm, dark}
+                 pm_swing_deg deg {Phase margin of vcmb at 500 kOhm, full swing}}
     }
 
     # bench {numerator denominator title}
@@ -69,6 +74,22 @@ proc pvt::point_of {dir} {
         }
     }
     return [list $process $vdd $temp]
+}
+
+# The vcm source resistance of a run folder, from the first `.param rvcm` of its deck (the value
+# that a row or --at gives comes ahead of the set-up's default); 1000 for a deck with none.
+proc pvt::source_of {dir} {
+    set deck [file join $dir run.sp]
+    foreach line [split [slurp $deck] \n] {
+        if {[regexp -nocase {^\.param\s+rvcm\s*=\s*(\S+)\s*$} $line -> value]} {
+            set value [regsub -nocase {k$} $value e3]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "$deck: rvcm is not a positive number: $line"
+            }
+            return [expr {double($value)}]
+        }
+    }
+    return 1000.0
 }
 
 # Figures, guard tags and failure of one run folder.
@@ -120,8 +141,8 @@ proc pvt::read_run {dir names} {
     return $run
 }
 
-# Every run folder of a bench: dict {process vdd temp} -> run.
-proc pvt::read_bench {runs bench names} {
+# Every run folder of a bench with vcm from one source: dict {process vdd temp} -> run.
+proc pvt::read_bench {runs bench names {source 1000}} {
     set points [dict create]
     set dir [file join $runs $bench]
     if {![file isdirectory $dir]} {
@@ -129,6 +150,7 @@ proc pvt::read_bench {runs bench names} {
     }
     foreach sub [lsort [glob -nocomplain -directory $dir -type d *]] {
         if {[string match *_sample_* [file tail $sub]]} continue
+        if {abs([source_of $sub] / $source - 1.0) > 1e-6} continue
         set key [point_of $sub]
         if {[dict exists $points $key]} {
             fail "$sub: a second run of the point $key"
@@ -264,7 +286,9 @@ proc pvt::document {runs benches} {
         transistors: ss MOS with rhigh and MIM at bcs, ff MOS with them at wcs, at the slow and\
         fast corners' own supply and temperature. A cell without a value reads \"no figure\" when the bench printed\
         none, followed by the guards that refused it (doc/benches.md), \"failed\" when the run\
-        stopped on a simulator error, and \"not run\" when the grid has no run for that point.\n\n"
+        stopped on a simulator error, and \"not run\" when the grid has no run for that point.\
+        The tables hold vcm from the benches' 1 kOhm, and a bench that also ran with vcm from\
+        1 mOhm or 10 kOhm has those tables after them.\n\n"
     append text "Benches in this run: [join $benches {, }].\n\n"
     foreach bench $benches {
         if {![dict exists $figures $bench]} {
@@ -279,13 +303,18 @@ proc pvt::document {runs benches} {
                 lappend names $num $den
             }
         }
-        set points [normalise [read_bench $runs $bench $names]]
-        foreach {name unit title} [dict get $figures $bench] {
-            append text [table $points "$title, $bench.$name" $unit $name] \n
-        }
-        if {[dict exists $ratios $bench]} {
-            foreach {num den title} [dict get $ratios $bench] {
-                append text [table $points $title "" $num $den] \n
+        variable sources
+        foreach {source label} $sources {
+            set points [normalise [read_bench $runs $bench $names $source]]
+            if {$source != 1000 && [dict size $points] == 0} continue
+            set from [expr {$source == 1000 ? "" : ", vcm from $label"}]
+            foreach {name unit title} [dict get $figures $bench] {
+                append text [table $points "$title$from, $bench.$name" $unit $name] \n
+            }
+            if {$source == 1000 && [dict exists $ratios $bench]} {
+                foreach {num den title} [dict get $ratios $bench] {
+                    append text [table $points $title "" $num $den] \n
+                }
             }
         }
     }

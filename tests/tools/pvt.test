@@ -161,5 +161,43 @@ test pvt-2.4 {a missing runs folder, an unknown bench: no table} -body {
     list $code1 [string match {*no run folder*} $text1] $code2 [string match {*no figures known*} $text2]
 } -result {1 1 1 1}
 
+# A run folder with vcm from another source: the deck's own .param rvcm ahead of the set-up's
+proc source_folder {runs bench vdd temp rvcm log} {
+    set dir [file join $runs $bench tt_rvcm_${rvcm}_temp_${temp}_vdd_$vdd]
+    file mkdir $dir
+    synth::write_text [file join $dir run.sp] \
+        "* run at tt, $vdd V, $temp C\n.temp $temp\n.param rvcm=$rvcm\n.param rvcm = 1k\n"
+    synth::write_text [file join $dir run.log] $log
+    return $dir
+}
+
+test pvt-3.1 {runs with vcm from 1 mOhm and 10 kOhm get tables of their own} -body {
+    set runs [file join [synth::case sources] spec]
+    run_folder $runs thd tt 3.0 -20.0 "" "thd_pct = 0.1278\n"
+    source_folder $runs thd 3.0 -20.0 0.001 ""
+    synth::write_text [file join $runs thd tt_rvcm_0.001_temp_-20.0_vdd_3.0 post.log] "thd_pct = 0.9\n"
+    source_folder $runs thd 3.0 -20.0 10000.0 ""
+    synth::write_text [file join $runs thd tt_rvcm_10000.0_temp_-20.0_vdd_3.0 post.log] "thd_pct = 0.3\n"
+    lassign [pvt_run $runs thd] code text
+    list $code \
+        [row_of $text "THD at 500 kOhm, thd" tt 3.0] \
+        [row_of $text "THD at 500 kOhm, vcm from 1 mOhm" tt 3.0] \
+        [row_of $text "THD at 500 kOhm, vcm from 10 kOhm" tt 3.0]
+} -result {0 {0.1278 {not run} {not run}} {0.9 {not run} {not run}} {0.3 {not run} {not run}}}
+
+test pvt-3.2 {a bench that never ran with another source has no such table} -body {
+    set runs [file join [synth::case onesource] spec]
+    run_folder $runs thd tt 3.0 -20.0 "" "thd_pct = 0.1278\n"
+    lassign [pvt_run $runs thd] code text
+    list $code [string match {*## THD at 500 kOhm, vcm from*} $text]
+} -result {0 0}
+
+test pvt-3.3 {a garbled source resistance stops the table} -body {
+    set runs [file join [synth::case badsource] spec]
+    source_folder $runs zt 3.0 -20.0 "1x" "at_vc0_kohm = 200\nat_vcdd_kohm = 600\n"
+    lassign [pvt_run $runs zt] code text
+    list $code [string match {*rvcm is not a positive number*} $text]
+} -result {1 1}
+
 synth::done
 cleanupTests
