@@ -304,9 +304,20 @@ proc pvt::document {runs benches} {
             }
         }
         variable sources
+        set by_source [dict create]
+        set others 0
         foreach {source label} $sources {
             set points [normalise [read_bench $runs $bench $names $source]]
-            if {$source != 1000 && [dict size $points] == 0} continue
+            dict set by_source $source $points
+            if {$source != 1000} {
+                incr others [dict size $points]
+            }
+        }
+
+        # A bench that ran only with the rows' sources has no table at the default one
+        foreach {source label} $sources {
+            set points [dict get $by_source $source]
+            if {[dict size $points] == 0 && ($source != 1000 || $others > 0)} continue
             set from [expr {$source == 1000 ? "" : ", vcm from $label"}]
             foreach {name unit title} [dict get $figures $bench] {
                 append text [table $points "$title$from, $bench.$name" $unit $name] \n

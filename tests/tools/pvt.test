@@ -192,6 +192,14 @@ test pvt-3.2 {a bench that never ran with another source has no such table} -bod
     list $code [string match {*## THD at 500 kOhm, vcm from*} $text]
 } -result {0 0}
 
+test pvt-3.4 {a bench that ran only with the rows' sources has no table at the default one} -body {
+    set runs [file join [synth::case rowsonly] spec]
+    source_folder $runs vcmb 3.0 -20.0 0.001 "pm_dark_deg = 64.9\npm_swing_deg = 70.6\n"
+    lassign [pvt_run $runs vcmb] code text
+    list $code [string match {*## Phase margin of vcmb at 500 kOhm, dark, vcmb*} $text] \
+        [row_of $text "Phase margin of vcmb at 500 kOhm, dark, vcm from 1 mOhm" tt 3.0]
+} -result {0 0 {64.9 {not run} {not run}}}
+
 test pvt-3.3 {a garbled source resistance stops the table} -body {
     set runs [file join [synth::case badsource] spec]
     source_folder $runs zt 3.0 -20.0 "1x" "at_vc0_kohm = 200\nat_vcdd_kohm = 600\n"
