@@ -1,19 +1,21 @@
 Design review
 =============
 
-The plan of the front end was reviewed twice before it was built on: once as first written
-(findings R1 to R12, with one case found later, C1), and once after the first circuit had been
-run across the specification's range (S1 to S6 from simulation, T1 to T5 from reading the revised
-plan). This table keeps every finding, its failing case, its severity, what was done and the test
-or run that shows it.
+The plan of the front end was reviewed three times: once as first written (findings R1 to R12,
+with one case found later, C1), once after the first circuit had been run across the
+specification's range (S1 to S6 from simulation, T1 to T5 from reading the revised plan), and once
+on the drawn front end, with the bench's source at the vcm pin changed (U1 and U2 from
+simulation, V1 to V5 from reading the third revision of the plan). This table keeps every
+finding, its failing case, its severity, what was done and the test or run that shows it.
 
-Figures are from the extracted view of the drawn front end unless a row says otherwise. "Grid"
-is the run of ``make pvt`` that wrote ``doc/pvt.md`` (commit 38bf409, 27 points of
-{tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the passives against the transistors).
-"Recorded" is ``make recorded`` on the same design. "Sign-off run" is the run of README.md.
-"Recorded" is ``make recorded`` on the same tree, which applies a deliberate test bug from
-``tests/cases/`` to a copy of the project. "Crossings" are the 12 points {tt, ss, ff} x
-{3.0, 3.6 V} x {-20, 70 C}, which the sign-off checks as rows of their own. Severity: high means
+Figures are from the extracted view of the drawn front end with vcmb unless a row says otherwise.
+"Grid" is the run of ``make pvt`` that wrote ``doc/pvt.md`` (27 points of
+{tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the passives against the transistors,
+with vcm from 1 kOhm and, for the benches of the rows below, from 1 mOhm and 10 kOhm).
+"Sign-off run" is the run of README.md. "Recorded" is ``make recorded`` on the same tree, which
+applies a deliberate test bug from ``tests/cases/`` to a copy of the project. "Crossings" are the
+12 points {tt, ss, ff} x {3.0, 3.6 V} x {-20, 70 C}, which the sign-off checks as rows of their
+own. "Schematic" names a run on the leaves' schematics with their wire loads. Severity: high means
 a binding row fails or a check passes a broken circuit; medium means a figure is wrong or
 missing at some point; low means a margin or a figure of record.
 
@@ -30,33 +32,35 @@ missing at some point; low means a margin or a figure of record.
      - Square terms do not cancel through bulk charge: THD 3 to 8 % at 500 kOhm.
      - high
      - Replica Mr's wells on iin, so E1 carries the (n - 1)V term; M1 and M2 on their sources.
-     - thd at every corner and crossing (grid: 0.08 to 0.70 %). Recorded run
+     - thd at every corner and crossing (grid: 0.083 to 0.334 %). Recorded run
        ``vcr_mr_well_on_source.patch`` (Mr's wells on their own source side s, on the schematic,
-       because the drawn column shares one well): 4.08 % at tt, 3.62 to 4.68 % at its crossings.
+       because the drawn column shares one well): 4.50 % at tt, 3.95 to 5.26 % at its crossings.
        Planted fault ``ra2_decade`` (Ra2, which sets the replica's extra share of the swing, ten
-       times long in schematic and layout): 3.13 % at tt, 2.58 to 3.89 % at its crossings
+       times long in schematic and layout): 2.08 % at tt, 1.74 to 2.57 % at its crossings
        (recorded), and failing thd at the three corners in the sign-off run. Planted fault
-       ``m2_wide_model`` (M2 26 um wide for 6 um): the model misses Zt by 3.1 to 6.6 %, so
-       model_agreement fails (doc/model.md).
+       ``m2_wide_model`` (M2 26 um wide for 6.5 um): the model, which takes M1 and M2 of one K,
+       misses Zt by 48.5 to 53.4 % at the three corners, so model_agreement fails (sign-off run,
+       doc/model.md).
    * - R2
      - M2 leaves triode inside the 0.6 V crest at the slow corner; no K meets span and THD.
      - high
-     - VCM = VDD - 0.3 V. Since the second review: the tap gives the pair 0.45 of the swing, so
-       the crest across it is 0.26 V, and K is set by the span alone (pair 6u/40u).
-     - zt and thd at every corner and crossing; ``make kwindow`` (K 5.43 / 6.33 / 4.75 uA/V^2 at
+     - VCM = VDD - 0.3 V. Since the second review: the tap gives the pair 0.46 of the swing, so
+       the crest across it is 0.27 V. Since the third: a small replica bias leaves M2 in triode
+       over the crest, and K holds the span (pair 6.5u/40u).
+     - zt and thd at every corner and crossing; ``make kwindow`` (K 5.87 / 6.85 / 5.14 uA/V^2 at
        tt / slow / fast).
    * - R3
      - g1 slow and starting on the wrong side: 6 to 30 us after release.
      - medium
      - Mcl holds g1 at vss and Msw opens the replica while not ready, so Mr lifts g1 from below.
-     - wake at every corner and crossing prints g1_settle_us beside the wake-up (12.6 / 15.3 /
-       10.2 us at tt / slow / fast in the sign-off run).
+     - wake at every corner and crossing prints g1_settle_us beside the wake-up (grid: g1
+       within 1 % 8.1 to 13.6 us after pd falls, vout within 1 % 8.9 to 15.7 us).
    * - R4
      - No release signal for the park switches: iin floats, vout runs 0.9 V off.
      - high
      - Ready detector in park; the one rdy edge releases switches, OTA hold and g1.
-     - wake and func (two wakes) at every corner and crossing: wake-up at most 15.3 us, function
-       error at most 0.12 % over the grid.
+     - wake and func (two wakes) at every corner and crossing: wake-up at most 15.7 us, function
+       error at most 0.104 % over the grid.
    * - R5
      - Wake-up took its final value from its own run.
      - medium
@@ -71,9 +75,10 @@ missing at some point; low means a margin or a figure of record.
        point, and the supply against the design ratio times that current; startup checks its
        forced point the same way.
      - startup at every corner and crossing, now on the whole front end so that the reference
-       carries its own next stage (min_pct 99.99 to 100 over the grid). Planted fault
+       carries its own next stage (min_pct 99.999 to 100 over the grid). Planted fault
        ``startup_on_vbn`` (Ms's drain on vbn instead of pg, in schematic and layout): min_pct
-       1.2e-6 / 3.4e-7 / 2.4e-5 % at tt / slow / fast (recorded).
+       1.2e-6 / 4.4e-7 / 2.4e-5 % at tt / slow / fast (recorded), failing the row in the sign-off
+       run.
    * - R7
      - A search could measure at the wrong Zt.
      - medium
@@ -86,26 +91,27 @@ missing at some point; low means a margin or a figure of record.
      - Photodiode cathode unnamed; 1 V on the supply injects 63 nA through 10 pF.
      - medium
      - The bench photodiode's cathode on a quiet bias; psrr drives vdd alone.
-     - psrr at every corner and crossing (55.5 to 68.6 dB over the grid); README, notes for
+     - psrr at every corner and crossing (60.9 to 69.4 dB over the grid); README, notes for
        users; doc/datasheet.md, Supply and bias coupling.
    * - R9
      - Wake budget over 20 us with g1 in series.
      - medium
      - Cf = 3.5 pF; OTA GBW near 3 MHz.
-     - wake and loop at every corner and crossing (phase margin 74.4 to 80.9 deg over the grid,
-       on the leaves' schematics with wire loads, as the specification states it).
+     - wake and loop at every corner and crossing (phase margin 75.6 to 80.8 deg over the grid,
+       dark and at 0.5 uA, on the leaves' schematics with wire loads, as the specification
+       states it).
    * - R10
      - Noise split wrong: the OTA line and the reference's path onto E1.
      - high
      - OTA input pair 160u/12u; the reference's devices at 64x the unit's area; the tap's
        resistors 4u wide.
-     - noise at every corner and crossing with its split by block (23.6 to 27.3 pA over the
-       grid; doc/budget.md).
+     - noise at every corner and crossing (21.3 to 23.9 pA over the grid), with its split by
+       block on the schematic (doc/budget.md).
    * - R11
      - Power-down current read the turn-off charge.
      - low
      - Parked for 100 us, mean over the last 20 us.
-     - supply at fast: 0.30 nA.
+     - supply at fast: 0.47 nA (sign-off run).
    * - R12
      - K's corner spread too narrow in the plan.
      - medium
@@ -121,24 +127,24 @@ missing at some point; low means a margin or a figure of record.
      - high
      - Ratio detector: a copy of pg at a third of a copy of vbn, so VDD does not enter the
        decision (doc/blocks/park.md).
-     - wake and func at every corner and crossing; all 27 grid points print (rdy 1.9 to 4.2 us
-       after pd falls, schematic run of bca135d).
+     - wake and func at every corner and crossing; all 27 grid points print (rdy 2.1 to 4.6 us
+       after pd falls).
    * - S2
      - THD over 1 % away from the locked pairings (1.38 % at tt, -20 C; 1.46 % at ss, 3.0 V,
        70 C).
      - high
-     - The structural option: the tap (f = 0.45) removes M2's crest saturation, and the replica
-       sees 5 % more swing than the pair, which matches M1's square term to M2's at M2's
-       overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of the
-       reference.
+     - The structural option: the tap (f = 0.46) lowers the crest across the pair, and the
+       replica sees a little more swing than the pair (kappa), which matches M1's square term to
+       M2's at M2's overdrive (doc/budget.md, Linearity). The replica bias stays a plain copy of
+       the reference, smaller since the third review (U1).
      - thd_crossings; thd_mismatch_fast_cold (30 samples at ff, 3.0 V, -20 C, the point with
-       least margin): at most 0.82 % in the sign-off run (0.65 % on the schematic at e3dc9a1);
-       grid: 0.08 to 0.70 %.
+       least margin): 0.276 to 0.359 % in the sign-off run; grid: 0.083 to 0.334 %.
    * - S3
      - Span low end 270.5 kOhm at ss, 3.0 V, 70 C.
      - high
-     - Pair 6u/40u, Mrs 5u/20u, tap of 40 kOhm.
-     - zt_span_low_crossings; grid: 147.8 to 232.5 kOhm.
+     - Pair 6u/40u, Mrs 5u/20u, tap of 40 kOhm; since the third review pair 6.5u/40u and Mrs
+       4u/40u (U1).
+     - zt_span_low_crossings; grid: 140.4 to 225.1 kOhm.
    * - S4
      - Benches gave no figure at a third of the crossings: guards keyed to the locked corners.
      - medium
@@ -175,15 +181,78 @@ missing at some point; low means a margin or a figure of record.
      - A blanket "rdy high" check kills the power-down row.
      - medium
      - Ready checked per window (S5); the supply bench expects rdy low in its parked window.
-     - supply_powerdown met at fast (0.30 nA).
+     - supply_powerdown met at fast (0.47 nA).
    * - T4
      - Crossing rows would carry the typical-only supply row to ff, 70 C (71 uA by design).
      - low
      - Supply rows keep their points; the crossings are recorded without a limit.
-     - doc/pvt.md (active 23.8 to 96.5 uA over the grid; 45.5 uA at tt against 60).
+     - doc/pvt.md (active 29.2 to 113.6 uA over the grid; 54.5 uA at tt against 60).
    * - T5
      - A second self-biased loop escapes the start-up check and the ready gate.
      - medium
      - Not applicable: no second loop was built. The ready decision compares two copies of the
        one reference.
      - reference_startup_crossings.
+   * - U1
+     - THD rested on the bench's 1 kOhm at vcm: 1.71 % at ff, 3.0 V, -20 C with vcm from
+       1 mOhm (limit 1 %), 1.56 to 2.09 % from 4.7 kOhm.
+     - high
+     - vcmb buffers the pin and drives the tap's return, so the pin carries only gate current
+       while active. With the return stiff, THD is the pair's own, and M2 saturated in the crest
+       at ff, -20 C: the replica bias is now 0.4 times as large (Mrs 4u/40u), the span's low end
+       is held by K (units 6.5u/40u), and kappa is 0.023 (doc/failures.md).
+     - thd_vcm_source and thd_vcm_source_crossings (vcm from 1 mOhm and 10 kOhm): at most
+       0.334 % in the sign-off run, the same as from 1 kOhm; vcm_pin_current and its crossings:
+       at most 0.023 nA while active. Grid tables at all three sources in doc/pvt.md.
+   * - U2
+     - A 10 kOhm source at vcm broke THD (2.1 to 4.2 %), the span (Zt(Vc = 0) 275.3 kOhm at ss,
+       3.0 V, 70 C) and wake (no figure at three points).
+     - high
+     - As U1. While not ready, the park switch holds vout at vcmt rather than at the pin, so that
+       vcmb, not the user's source, carries the OTA's 40 uA sink.
+     - zt_span_low_vcm_source, zt_span_high_vcm_source, wake_up_vcm_source and their crossings:
+       Zt(Vc = 0) at most 225.1 kOhm, Zt(Vc = VDD) at least 623.5 kOhm, wake-up at most 15.7 us
+       (sign-off run). The wake bench prints the pin's current after the edge (7.4 to 24.4 uA
+       over the grid, the photocurrent's release included).
+   * - V1
+     - A vcm node behind a resistor inside the main loop (the OTA's input on it) would return a
+       fraction of vout with the wrong sign: about 53 to 57 deg at 250 kOhm.
+     - medium
+     - The OTA's input stays on the pin; vcmb drives the tap's return alone, with no series
+       resistor. The loop bench includes vcmb and runs in the dark and at 0.5 uA.
+     - phase_margin_vcm_source and its crossings: 67.3 to 81.1 deg, the least with vcm from
+       10 kOhm at ff (schematic of the leaves, sign-off run). vcmb's own loop:
+       vcmb_phase_margin_dark and _swing and their crossings, 63.1 to 78.2 deg (limit 60).
+   * - V2
+     - The equation alone has a pole where M2 stops conducting; a model built on it would latch.
+     - medium
+     - The model's pair is M2 with a square law continuous through threshold and M1 as
+       K[delta V + (n/2)(1 + 2 kappa)V^2], fitted at each corner over the whole Vc range; no
+       table (doc/model.md).
+     - model_agreement at 250, 375 and 500 kOhm and at Vc = VDD (the bench prints err_vcdd_pct):
+       at most 1.92 % in the sign-off run; planted fault ``m2_wide_model``.
+   * - V3
+     - A ratio trim is not the bench's trim: kappa alone left ff, 3.0 V, -20 C at 1.09 to 1.84 %
+       with a stiff vcm (schematic probe); a halved replica bias gave 0.48 % but Zt(Vc = 0)
+       243.3 kOhm at ss, 3.0 V, 70 C.
+     - high
+     - As U1: the replica bias, K and kappa re-set together on a stiff return, checked at the
+       worst points of THD and of both ends of the span before the grid (doc/failures.md).
+     - thd_crossings, zt_span_low_crossings, zt_span_high_crossings; thd_mismatch at tt
+       (0.134 to 0.167 %) and thd_mismatch_fast_cold (0.276 to 0.359 %), sign-off run.
+   * - V4
+     - The tap's current moves onto vdd: about 54 uA at tt, 58 uA at full swing (row 60 uA).
+     - medium
+     - Budgeted: vcmb draws 7.6 uA besides the tap's current; the OTA's sink is fixed, so the
+       supply hardly moves with the swing.
+     - supply_active: 54.5 uA at tt (sign-off run); the thd bench prints isup_peak_ua, 55.2 uA at
+       tt at 500 kOhm and 0.6 Vpp.
+   * - V5
+     - vcmb's noise reaches vout as 1.22 times its own; 4 uV rms would bring the row to about
+       29 pA.
+     - medium
+     - vcmb's input pair 160u/12u with a 40u/20u mirror; the smaller replica bias also lowered
+       the reference's share onto E1 (13 to 16 pA before, 8 to 10 pA now).
+     - input_noise and input_noise_crossings: at most 23.9 pA (sign-off run); the split by
+       block on the schematic gives vcmb 5.1 to 6.8 pA, 2.1 to 2.8 uV rms at vcmt
+       (doc/budget.md).

@@ -1,115 +1,142 @@
 # Error budget
 
-The budgets below set the sizes of the front end. Every simulated figure here is from the schematic
-view (junction areas and estimated wire loads), as it was sized before the layout. "Grid run" is
-the schematic-view run of `make pvt` on commit bca135d (all 27 points of {tt, ss, ff} x
-{3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at wcs, ff at bcs), whose table
-`doc/pvt.md` held until the front end was drawn. `doc/pvt.md` now holds the same grid on the
-extracted front end (commit 38bf409): Zt(Vc = 0) 147.8 to 232.5 kOhm, Zt(Vc = VDD) 574.8 to
-714.6 kOhm, THD at 500 kOhm 0.08 to 0.70 %, noise 23.6 to 27.3 pA, wake-up 10.2 to 15.3 us. "Design run" is a run of the same benches on trial
-netlists while sizing, recorded here and in `doc/failures.md`, and not part of CI. The three locked
-corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C).
+The budgets below set the sizes of the front end. Three kinds of run give the figures, and each
+figure names its kind:
+
+- "Grid" is `make pvt` on the drawn front end (extracted) with vcmb, recorded in `doc/pvt.md`:
+  all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at
+  wcs, ff at bcs, and the passives against the transistors. Zt(Vc = 0) 140.4 to 225.1 kOhm,
+  Zt(Vc = VDD) 623.5 to 765.8 kOhm, THD at 500 kOhm 0.083 to 0.334 %, noise 21.3 to 23.9 pA,
+  wake-up 8.9 to 15.7 us, with vcm from 1 mOhm, 1 kOhm and 10 kOhm alike.
+- "Sign-off" is `make signoff` on the same tree (commit 044c7ed, extracted, SIGNOFF PASS on both
+  configurations); the README's results come from the clean-clone run of `.ci/run`.
+- "Schematic" is the same benches on the leaves' schematics with their wire loads (commit
+  1795719, the same circuit), used where the extraction cannot give the figure: the noise split
+  by block, because the extraction renumbers the devices, and the loop benches, which break the
+  loop inside the top cell. "Design run" is a run on trial netlists while sizing, recorded in
+  `doc/failures.md`, and not part of CI.
+
+The three locked corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V,
+70 C).
 
 ## Tuning span
 
 The pair conducts Gpair = K(VSG,c - |Vtp| + delta) between iin and the tap t, and the tap gives it
-the fraction f = 0.45 of the output swing, so that
+the fraction f = 0.456 of the output swing, so that
 
-    Zt = 1/(f Gpair) + Ra,    Ra = Ra1 + Ra2 = 22 kOhm
+    Zt = 1/(f Gpair) + Ra,    Ra = Ra1 + Ra2 = 21.5 kOhm
 
-K and |Vtp| of one pair device (6u/40u), from `make kwindow` (a line fit of the conductance at
+K and |Vtp| of one pair device (6.5u/40u), from `make kwindow` (a line fit of the conductance at
 20 mV over VSG = 1.2 to 2.0 V):
 
 | corner | K (uA/V^2) | \|Vtp\| (V) | fall of the conductance at VSG = VCM |
 |---|---|---|---|
-| tt | 5.43 | 0.612 | 10.6 % |
-| slow | 6.33 | 0.726 | 8.9 % |
-| fast | 4.75 | 0.495 | 12.1 % |
+| tt | 5.87 | 0.612 | 10.6 % |
+| slow | 6.85 | 0.726 | 8.9 % |
+| fast | 5.14 | 0.495 | 12.1 % |
 
-The low end is set where K and VCM are least, at ss, 3.0 V, 70 C. The grid run gives Zt(Vc = 0)
-from 150.1 to 235.4 kOhm (the latter at ss, 3.0 V, 70 C; limit 250) and Zt(Vc = VDD) from 580.1
-(ff, 3.0 V, -20 C) to 720.2 kOhm (limit 500). A larger replica bias (delta) lowers Zt(0) most where
-the reference runs hottest, and raises Zt(VDD) at cold, where the reference runs least: Mrs at
-5u/20u uses this. The first circuit missed the low end at ss, 3.0 V, 70 C by 8 % (270.5 kOhm).
+The low end is set where K and VCM are least, at ss, 3.0 V, 70 C: Zt(Vc = 0) reaches 225.1 kOhm
+there (grid, limit 250). The high end is set where K is largest and delta smallest, at ff,
+3.0 V, -20 C: 623.5 kOhm (limit 500). The span sets the ratio of Vov(Vc = 0) at the weakest point
+to Vov at 500 kOhm at the strongest, so K and delta move the two ends together. The first design
+used a large delta (Mrs 5u/20u, Ib about 1 uA) to pull the low end down at ss, 70 C, where the
+reference runs hottest. The present one takes the low end from K instead (units 6.5u, 8 % more
+than 6u) and keeps delta small (Mrs 4u/40u, Ib about 0.4 uA), which the linearity needs.
 
 ## Linearity
 
 THD at 500 kOhm must stay under 1 % at every point and in every mismatch sample (stretch 0.3 % at
-tt). Two effects set it:
+tt). Three effects set it:
 
-- M2's crest. M2 leaves triode at V = (VSG,c - |Vtp|)/n. Because Zt scales as 1/(K f) at both ends
-  of the span, M2's overdrive at 500 kOhm is about half its overdrive at Vc = 0, 0.6 to 0.9 V over
-  the range, whatever f is. With f = 1 the 0.6 V crest crossed the triode edge at cold, strong
-  points (H3 0.75 % at the first circuit's fast corner). At f = 0.45 the pair sees at most 0.26 V.
-- The square terms. The cancellation assumes that M1's and M2's square terms are equal. In this kit
-  they are not at M2's overdrive: pair-only DC sweeps (design runs) gave M2's V^2 coefficient 9 %
-  larger than M1's at the overdrive of 500 kOhm and 7 % smaller at twice that overdrive. The
-  residual, -0.075/V of the linear term, gives H2 near 0.7 % at a 0.35 V crest, and no replica bias
-  removes it, because M1's square term falls only slowly as Ib rises.
-
-The replica's source is therefore taken at s, a fraction kappa = Ra2/Rb = 0.05 further down the
-tap than the pair's drains. A replica that sees (1 + kappa) V sets VSG,1 = |Vt0| + delta +
-n(1 + kappa)V, so M1 carries K[delta V + n(1/2 + kappa)V^2]: its square term grows by 2 kappa,
-which matches M2's excess at the overdrive of 500 kOhm. The trim is a ratio of two rhigh
-resistors. What it does not follow is the change of M2's excess with overdrive over process and
-temperature. Design runs at tt, pair 4u/40u, f = 0.6: THD 0.405 % at kappa = 0.03, 0.054 % at 0.06,
-0.560 % at 0.10.
+- M2's crest. M2 leaves triode at V = (VSG,c - |Vtp|)/n. At 500 kOhm the pair's overdrive
+  Vov2 + delta is fixed by K, so every volt of delta is taken from M2. Where K is largest and the
+  reference runs hot (ff, -20 C), the first design's delta left M2 only 45 % of the conductance,
+  and M2 saturated about 0.2 V into the 0.27 V crest across the pair (pair-only DC sweeps, design
+  run). With Ib at 0.4 times that value, M2 keeps the larger share and stays in triode over the
+  crest at every point of the grid.
+- The square terms. The cancellation assumes that M1's and M2's square terms are equal. In this
+  kit M2's is larger at the overdrive of 500 kOhm. The replica's source is therefore taken at s,
+  a fraction kappa = Ra2/Rb = 0.023 further down the tap than the pair's drains. A replica that
+  sees (1 + kappa) V sets VSG,1 = |Vt0| + delta + n(1 + kappa)V, so M1 carries
+  K[delta V + n(1/2 + kappa)V^2]: its square term grows by 2 kappa. The trim is a ratio of two
+  rhigh resistors.
+- The reference pin. With the tap returning to the pin, a source resistance at vcm turned the
+  tap's signal current into a signal on vcm and trimmed H2 (the bench's 1 kOhm gave the first
+  design its margin at ff, cold). vcmb now drives the tap's return, so THD is the pair's own and
+  the same with vcm from 1 mOhm, 1 kOhm or 10 kOhm (grid: equal to four digits).
 
 | figure | simulated |
 |---|---|
-| THD, grid run, every point | 0.080 % (tt, 3.0 V, -20 C) to 0.540 % (ff, 3.0 V, -20 C) |
-| THD at tt / slow / fast, grid run | 0.198 / 0.091 / 0.179 % (H2 0.194 / 0.087 / 0.113, H3 0.039 / 0.028 / 0.136) |
-| THD, 30 mismatch samples at tt (sign-off run of README.md) | 0.161 to 0.215 % |
-| THD, 30 mismatch samples at ff, 3.0 V, -20 C (sign-off run of README.md) | 0.394 to 0.654 % |
-| THD with the replica's wells on s (planted fault), tt crossings | 3.6 to 4.7 % (`make recorded`) |
-
-At ff and -20 C the reference runs 1.2 times its tt value (rhigh at bcs), so delta is largest where
-M2 has least overdrive: that point keeps the least margin, and has its own mismatch row.
+| THD, grid, every point and source | 0.083 % to 0.334 % (ff, 3.0 V, -20 C) |
+| THD at tt / slow / fast, sign-off | 0.151 / 0.211 / 0.088 % |
+| THD, 30 mismatch samples at tt, sign-off | 0.134 to 0.167 % |
+| THD, 30 mismatch samples at ff, 3.0 V, -20 C, sign-off | 0.276 to 0.359 % |
+| THD with the replica's wells on s (recorded, schematic), tt and its crossings | 3.95 to 5.26 % |
+| THD with Ra2 ten times long (recorded, extracted), tt and its crossings | 1.74 to 2.57 % |
 
 ## Noise (at most 30 pA rms, 0.5 Hz to 1 kHz, 500 kOhm)
 
 The noise is 1/f noise almost throughout: the thermal floor of 500 kOhm is 5.8 pA rms. The tap
 costs noise in two ways. The OTA's input noise reaches the input multiplied by 1/f, and the tap's
-rhigh carries 1/f noise in proportion to its current. The split below is from the noise bench's
-post (meas/noise_split.tcl), input-referred, grid run.
+rhigh carries 1/f noise in proportion to its current. vcmb's noise reaches vout as
+Ra/Rb = 1.22 times its own. The split below is from the noise bench's post
+(meas/noise_split.tcl), input-referred, on the schematic view (commit 1795719).
 
 | block | tt | slow | fast | what sets it |
 |---|---|---|---|---|
-| OTA | 15.0 | 14.4 | 16.1 | input pair 160u/12u, mirror 40u/10u; multiplied by 1/f = 2.2 |
-| vcr | 14.4 | 13.8 | 15.3 | M1 and M2 (8.7 and 7.8 pA at tt), the tap's resistors at 4u wide |
-| iref | 13.5 | 12.7 | 15.5 | the reference's noise on vbn, which reaches E1 through Mrs; devices at 64x the unit's area |
+| OTA | 14.8 | 14.3 | 15.7 | input pair 160u/12u, mirror 40u/10u; multiplied by 1/f = 2.2 |
+| vcr | 13.0 | 12.5 | 13.7 | M1 and M2, the tap's resistors at 4u wide |
+| iref | 8.5 | 8.0 | 9.9 | the reference's noise on vbn, which reaches E1 through Mrs; devices at 64x the unit's area |
+| vcmb | 6.0 | 6.0 | 5.9 | input pair 160u/12u, mirror 40u/20u: 2.1 to 2.8 uV rms at vcmt over the crossings |
 | park, bench | 0.5 | 0.5 | 0.5 | |
-| total | 24.8 | 23.6 | 27.0 | |
+| total | 22.3 | 21.4 | 23.8 | |
 
-Of the totals, the rhigh resistors (the reference's R1, the OTA's Rz and the tap) give 6.6 / 6.0 /
-8.0 pA. Over the grid the total lies between 23.5 and 27.2 pA (ff, 3.0 V, 70 C).
+The smaller replica bias lowered the reference's share from 12.7 to 15.5 pA in the first design
+to 8.0 to 10.0 pA, which pays for vcmb. On the schematic view the total lies between 21.2 and
+23.9 pA over the crossings and both sources; on the extraction (grid) between 21.3 and 23.9 pA.
+On the extraction the post prints one line a device rather than a block, because the flat
+netlist carries no block names.
 
 ## Wake-up (at most 20 us, 500 kOhm, 1 uA, to 1 %)
 
 | share | tt | slow | fast | source |
 |---|---|---|---|---|
-| rdy after pd falls | 2.92 | 3.25 | 2.63 us | wake bench (t_rdy_us) |
-| vbn within 1 % of final after pd falls | 6.05 | 9.15 | 6.54 us | startup bench (t_pd_us) |
-| total, vout within 1 % | 11.96 | 14.46 | 9.65 us | wake bench |
+| rdy after pd falls | 3.17 | 3.54 | 2.85 us | wake bench, sign-off |
+| vbn within 1 % of final after pd falls | 8.06 | 10.76 | 5.06 us | startup bench, sign-off |
+| g1 within 1 % after pd falls | 11.03 | 11.88 | 9.79 us | wake bench, sign-off |
+| total, vout within 1 % | 12.59 | 11.26 | 13.20 us | wake bench, sign-off |
 
-The loop settles with about 4.6 Zt Cf (3.5 pF, 3.85 pF at wcs), and vout follows the reference's
-last percent through Ib and delta, so the larger reference (noise) costs about 3 us of wake-up
-against the first circuit. Over the grid the wake-up lies between 9.3 and 14.5 us.
+The loop settles with about 4.6 Zt Cf, and vout follows the reference's last percent through Ib
+and delta. At release vout dips to 0.73 to 1.64 V (sign-off, tt / slow / fast) because vcmb is
+still slewing: vcmt lies 0.84 to 0.89 V under the pin when rdy starts to rise (doc/blocks/vcmb.md).
+Over the grid the wake-up lies between 8.9 and 15.7 us for every source.
 
-## Stability (at least 55 deg at 250 kOhm with 10 pF)
+## Stability
 
-Phase margin 77.7 / 80.5 / 74.7 deg, crossover 557 / 402 / 806 kHz, gain margin 19.2 dB at tt
-(loop bench, grid run); over the grid 74.5 to 81.0 deg. The tap adds no pole of its own: Cf spans
-the whole network, and the tap's Thevenin resistance (10 kOhm) is small against the pair.
+The main loop (at least 55 deg at 250 kOhm with 10 pF), dark and at 0.5 uA, the lower of the two:
+78.0 / 80.2 / 76.0 deg at tt / slow / fast (sign-off, leaves' schematics), crossover 654 / 456 /
+1005 kHz, gain margin 18.5 to 18.8 dB. Over the grid 75.6 to 80.8 deg with vcm from 1 kOhm, 76.4
+to 81.1 deg from 1 mOhm, and 67.3 to 77.9 deg from 10 kOhm: the pin's source and the OTA's input
+capacitance make a pole on vcm that the loop sees through the OTA's tail. The tap adds no pole of
+its own: Cf spans the whole network, and the tap's Thevenin resistance (10 kOhm) is small against
+the pair.
+
+vcmb's own loop (at least 60 deg in the project's rows), with its load, at 500 kOhm: 63.1 to
+72.3 deg in the dark and 68.0 to 78.2 deg at full swing over the grid with vcm from 1 mOhm and
+10 kOhm.
 
 ## Supply
 
 | figure | simulated | limit |
 |---|---|---|
-| active at tt | 45.5 uA | 60 uA |
-| power-down at fast | 0.47 nA | 100 nA |
+| active at tt (Vc = 0, 0.6 uA), sign-off | 54.5 uA | 60 uA |
+| active at tt, 500 kOhm, highest over the 0.6 Vpp THD run, sign-off | 55.2 uA | |
+| power-down at fast, sign-off | 0.47 nA | 100 nA |
 
 The OTA's output stage takes most of it: M7 sinks 40 uA at tt (22 uA at slow), because it also
-carries the tap's current, up to 15 uA at the 0.6 V crest. At the crossings the active current
-ranges from 23.8 uA (ss, 3.0 V, -20 C) to 96.6 uA (ff, 3.6 V, 70 C) by design; the specification
-sets the supply row at tt only (doc/pvt.md records every point).
+carries the tap's current, up to 15 uA at the 0.6 V crest. vcmb draws 7.6 uA at tt besides the
+tap's current, which now comes from vdd through vcmb rather than from the pin. Since the OTA's
+sink is fixed, the supply current hardly moves with the swing (54.5 against 55.2 uA). At the
+crossings the active current ranges from 29.2 uA (ss, 3.0 V, -20 C) to 113.6 uA (ff, 3.6 V,
+70 C) by design; the specification sets the supply row at tt only (doc/pvt.md records every
+point).
