@@ -5,15 +5,17 @@ on IHP SG13G2 (sg13_hv MOS, rhigh, cap_cmim; 3.0 to 3.6 V, -20 to 70 C). Its fee
 the enhancement-mode PMOS voltage-controlled linear resistor: two matched PMOS devices in
 parallel, one in triode under the tuning voltage Vc and one behind a bias E1 that a
 diode-connected replica makes, so that their square-law terms cancel and
-Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sits in a resistive tap that gives it 0.45 of the
-output swing, which keeps the triode device far from saturation at the crest. The transimpedance
-tunes from below 250 kOhm to above 500 kOhm with Vc alone, and the front end wakes from
-power-down in under 20 us.
+Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sits in a resistive tap that gives it 0.46 of the
+output swing, which keeps the triode device far from saturation at the crest. A buffer of the
+reference pin (vcmb) drives the tap's return, so the vcm pin carries only gate current and every
+figure holds with vcm from a stiff or a soft source. The transimpedance tunes from below
+250 kOhm to above 500 kOhm with Vc alone, and the front end wakes from power-down in under 20 us.
 
 The whole front end is drawn in Magic by Tcl scripts, DRC and LVS clean, and every row is judged
 on its extracted netlist at the three locked corners and at every crossing of process, 3.0 and
-3.6 V, and -20 and 70 C. A Verilog-A model, fitted on the extracted front end at each corner,
-carries the records too long for CI. `doc/datasheet.md` is the datasheet.
+3.6 V, and -20 and 70 C, the rows of the reference pin with vcm from 1 mOhm and from 10 kOhm as
+well. A Verilog-A model, written as the pair's equations and fitted on the extracted front end at
+each corner, carries the records too long for CI. `doc/datasheet.md` is the datasheet.
 
 ![layout](doc/img/dalvane_layout.png)
 
@@ -22,16 +24,17 @@ carries the records too long for CI. `doc/datasheet.md` is the datasheet.
 ```
               vdd                                   vdd
                |                                     |
-      pd --> [ park ] --pdb--> [ iref ] --vbn,pg-+-> [ ota ] <-- vcm (inp)
+      pd --> [ park ] --pdb--> [ iref ] --vbn,pg-+-> [ ota ] <-- vcm (inp, gate only)
                |  rdy, rdyb       beta mult.     |     | inn = iin    out
                |  (ready once the reference      |     |               |
-               |   runs; holds iin, vout at vcm) |     |               |
+               |   runs; holds iin at vcm,       |   [ vcmb ] <-- vcm  |
+               |   vout at vcmt)                 |     | vcmt          |
  photodiode    |                                 |     |               |
- vk --|<|-- iin +---------------+----------------+-----+               +---- vout --> 5 pF
+ vk --|<|-- iin +---------------+----------------+-----|---------------+---- vout --> 5 pF
                |                |  [ vcr ]  M2 (gate vc), M1 (gate g1)  |
                |                +--[     ]--t--Ra2--s--Ra1 (21.1 kOhm)--+
                |                |  [     ]  |                          |
-               |                |  Mr x4    Rb (18 kOhm) to vcm         |
+               |                |  Mr x4    Rb (18 kOhm) to vcmt        |
                |                |  (source at s, wells on iin)         |
                |                +--[ cfb ] 3.5 pF cap_cmim ------------+
                vc --> M2's gate
@@ -42,9 +45,9 @@ carries the records too long for CI. `doc/datasheet.md` is the datasheet.
 The figure is drawn from `xschem/dalvane_top.sch`, a drawing of the hand-written top cell that
 `make schem-png` checks against it. Top cell `spice/dalvane.spice` (hand-written), ports
 `vdd vss iin vout vcm vc pd`; leaves in
-`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `cfb`, `park`. The layout is drawn
-by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of the blocks are in
-`doc/blocks/`.
+`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `vcmb`, `cfb`, `park`. The layout
+is drawn by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of the
+blocks are in `doc/blocks/`.
 
 ## Pins
 
@@ -53,80 +56,88 @@ by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of
 | vdd, vss | supply, 3.0 to 3.6 V |
 | iin | photodiode anode; the photocurrent flows in, vout = VCM - Zt Ipd |
 | vout | output, to the next stage's sampling capacitor (5 pF in the benches) |
-| vcm | common-mode reference, VDD - 0.3 V, from a low-impedance source |
+| vcm | common-mode reference, VDD - 0.3 V; a sense input that draws gate current only while active (rows from 1 mOhm to 10 kOhm of source) |
 | vc | tuning voltage, 0 V to VDD: Zt rises with Vc |
 | pd | power-down, high = parked and off |
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit f8613bb, view: extracted (the
-drawn front end, Magic's extraction with its capacitance); both configurations ended SIGNOFF
-PASS. The table is printed by `tclsh tools/results.tcl` from that run's
-`build/signoff/dalvane/spec/values.csv`. The one exception to the view is phase_margin, whose
-bench breaks the loop inside the top cell and so builds the front end from the leaves' schematics
-with their wire loads; the specification states the phase margin on the schematic.
-model_agreement compares the Verilog-A model, fitted in the same run, with the extracted front
-end. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM wcs; fast = ff, 3.6 V, 70 C,
-bcs. For the rows `*_crossings` the columns are the tt, ss and ff processes, each the worst over
-3.0 and 3.6 V and -20 and 70 C. Each figure is the worst over the samples or points of its row.
+RUNLINE
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| zt_span_low | <= 250 kOhm | 185.2 | 200.6 | 170.2 | met |
-| zt_span_high | >= 500 kOhm | 654.4 | 669 | 590.1 | met |
-| thd | <= 1.0 % | 0.1675 | 0.07625 | 0.161 | met |
-| thd_mismatch | <= 1.0 % | 0.1875 |  |  | met |
-| wake_up | <= 20 us | 12.59 | 15.27 | 10.18 | met |
-| phase_margin | >= 55 deg | 77.68 | 80.44 | 74.69 | met |
-| input_noise | <= 30 pA rms | 24.92 | 23.72 | 27.12 | met |
-| supply_active | <= 60 uA | 45.49 |  |  | met |
-| supply_powerdown | <= 100 nA |  |  | 0.3042 | met |
-| thd_typical | <= 0.3 % | 0.1675 |  |  | met (stretch) |
-| psrr | >= 50 dB | 61.3 | 56.84 | 64.47 | met (stretch) |
-| model_agreement | <= 3 % | 1.116 | 0.6625 | 1.558 | met |
-| function_typical | <= 1.0 % of full scale | 0.09308 |  |  | met |
-| function | <= 1.0 % of full scale | 0.09308 | 0.1136 | 0.0624 | met |
+| zt_span_low | <= 250 kOhm | 177.3 | 191.8 | 163.6 | met |
+| zt_span_high | >= 500 kOhm | 704.9 | 695.4 | 667.5 | met |
+| thd | <= 1.0 % | 0.1509 | 0.2109 | 0.08783 | met |
+| thd_mismatch | <= 1.0 % | 0.1672 |  |  | met |
+| wake_up | <= 20 us | 12.59 | 11.26 | 13.2 | met |
+| phase_margin | >= 55 deg | 78.01 | 80.19 | 75.97 | met |
+| input_noise | <= 30 pA rms | 22.36 | 21.5 | 23.83 | met |
+| supply_active | <= 60 uA | 54.48 |  |  | met |
+| supply_powerdown | <= 100 nA |  |  | 0.4672 | met |
+| thd_typical | <= 0.3 % | 0.1509 |  |  | met (stretch) |
+| psrr | >= 50 dB | 66.75 | 64.36 | 68.3 | met (stretch) |
+| model_agreement | <= 3 % | 1.561 | 1.921 | 0.8192 | met |
+| function_typical | <= 1.0 % of full scale | 0.08776 |  |  | met |
+| function | <= 1.0 % of full scale | 0.08776 | 0.08748 | 0.08397 | met |
 | reference_startup | >= 98 % | 100 | 100 | 100 | met |
-| zt_span_low_crossings | <= 250 kOhm | 213.3 | 232.5 | 193.9 | met |
-| zt_span_high_crossings | >= 500 kOhm | 628.2 | 669 | 574.8 | met |
-| thd_crossings | <= 1.0 % | 0.2878 | 0.2662 | 0.6951 | met |
-| wake_up_crossings | <= 20 us | 13.24 | 15.27 | 10.97 | met |
-| phase_margin_crossings | >= 55 deg | 77.33 | 79.91 | 74.44 | met |
-| input_noise_crossings | <= 30 pA rms | 26.43 | 26.04 | 27.3 | met |
-| function_crossings | <= 1.0 % of full scale | 0.1108 | 0.116 | 0.1018 | met |
+| zt_span_low_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
+| zt_span_high_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
+| thd_crossings | <= 1.0 % | 0.1868 | 0.2333 | 0.334 | met |
+| wake_up_crossings | <= 20 us | 15.02 | 15.67 | 14.25 | met |
+| phase_margin_crossings | >= 55 deg | 77.71 | 79.73 | 75.68 | met |
+| input_noise_crossings | <= 30 pA rms | 23.67 | 23.74 | 23.91 | met |
+| function_crossings | <= 1.0 % of full scale | 0.09631 | 0.09007 | 0.1035 | met |
 | reference_startup_crossings | >= 98 % | 100 | 100 | 100 | met |
-| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.8161 | met |
+| zt_span_low_vcm_source | <= 250 kOhm | 177.3 | 191.8 | 163.6 | met |
+| zt_span_high_vcm_source | >= 500 kOhm | 704.9 | 695.4 | 667.5 | met |
+| thd_vcm_source | <= 1.0 % | 0.1509 | 0.2109 | 0.08783 | met |
+| wake_up_vcm_source | <= 20 us | 12.69 | 11.35 | 13.28 | met |
+| phase_margin_vcm_source | >= 55 deg | 73.21 | 77.41 | 67.4 | met |
+| vcm_pin_current | <= 500 nA | 0.02046 | 0.01819 | 0.02228 | met |
+| vcmb_phase_margin_dark | >= 60 deg | 68.11 | 71.83 | 63.2 | met |
+| vcmb_phase_margin_swing | >= 60 deg | 73.39 | 77.15 | 68.08 | met |
+| zt_span_low_vcm_source_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
+| zt_span_high_vcm_source_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
+| thd_vcm_source_crossings | <= 1.0 % | 0.1868 | 0.2333 | 0.334 | met |
+| wake_up_vcm_source_crossings | <= 20 us | 15.08 | 15.73 | 14.31 | met |
+| phase_margin_vcm_source_crossings | >= 55 deg | 72.41 | 76.24 | 67.26 | met |
+| vcm_pin_current_crossings | <= 500 nA | 0.02046 | 0.02046 | 0.02228 | met |
+| vcmb_phase_margin_dark_crossings | >= 60 deg | 67.43 | 70.49 | 63.1 | met |
+| vcmb_phase_margin_swing_crossings | >= 60 deg | 72.23 | 75.14 | 67.98 | met |
+| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.3587 | met |
 
-Every row of the specification is met on the extracted front end. THD is at most 0.70 % over the
-corners and crossings and 0.82 % over the 30 mismatch samples at ff, 3.0 V, -20 C, the point with
-least margin; the stretch THD of 0.3 % is met at tt (0.168 %). The analog configuration,
+Every row of the specification is met on the extracted front end, and every row of the project's
+own, with vcm from 1 mOhm, 1 kOhm and 10 kOhm. THD is at most 0.334 % over the corners, the
+crossings and the three sources, 0.167 % over the 30 mismatch samples at tt and 0.359 % over the
+30 at ff, 3.0 V, -20 C; the stretch THD of 0.3 % is met at tt (0.151 %). The vcm pin's source
+draws at most 0.023 nA while the front end is active. The analog configuration,
 `signoff/dalvane_drawn.toml`, passed in the same run: the kit's DRC deck finds no violation, LVS
-matches 59 devices and 7 ports, the function row passes on the extraction, and the planted layout
+matches 72 devices and 7 ports, the function row passes on the extraction, and the planted layout
 fault is caught. The project's own measurement (`make rules`) puts the farthest N+ active 8.4 um
 from a substrate tie and finds no short space beside a wide line.
 
 Nothing is open in `signoff/pending`. The review table of every finding is
 `doc/design_review.rst`, the error budget `doc/budget.md`, the design failures `doc/failures.md`,
 and the benches at all 27 points of process, supply and temperature, with the passives against
-the transistors, `doc/pvt.md` (extracted, commit 38bf409, the same design).
+the transistors and, for the benches of the reference pin's rows, with vcm from 1 mOhm and
+10 kOhm, `doc/pvt.md` (extracted, the same design).
 
-In that run all of `.ci/run` took 5 min 32 s of wall time (33 min of CPU) on 8 cores, the models
-configuration's spec check 235 s (60 mismatch samples included) and its three planted faults 57 s
-(ra2_decade failing thd by 2.5 to 3.8 %, startup_on_vbn failing reference_startup, m2_wide_model
-failing model_agreement by 3.1 to 6.6 %). CI aims at 30 minutes.
+TIMELINE
 
 ## The model
 
 `model/dalvane.va` is a Verilog-A model of the whole front end with the top cell's ports: the
-linear resistor's Req(Vc) as a table on a 0.1 V grid of Vc with its residual square term, the tap
-resistors, the feedback capacitance from the loop's pole, an OTA with high gain and a limited
-output range, power-down (vout held at vcm, parked supply current), and the photodiode's 10 pF and
-dark current, which you set to 0 when the bench has its own photodiode. `make model` compiles it
+pair as its two devices (M2 with a square law that is continuous through threshold, M1 as
+K[delta V + (n/2)(1 + 2 kappa)V^2]), the tap resistors returned to an ideal buffer of vcm, the
+feedback capacitance from the loop's pole, an OTA with high gain and a limited output range,
+power-down (vout held at vcm, parked supply current), and the photodiode's 10 pF and dark
+current, which you set to 0 when the bench has its own photodiode. `make model` compiles it
 with OpenVAF into `build/model/dalvane.osdi`. In ngspice you load it with `pre_osdi` in a
 `.control` block and place it as `ndut vdd 0 iin vout vcm vc pd dalmod` with
 `.model dalmod dalvane` and its parameters. The command bench `model` fits the parameters at each
 corner from the extracted front end and compares the model's Zt with the transistors' at the Vc
-for 250, 375 and 500 kOhm (model_agreement, at most 3 %). The equations, parameters and their
+for 250, 375 and 500 kOhm and at Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their
 fit are in `doc/model.md`.
 
 ## Tools
@@ -169,13 +180,14 @@ measurement scripts and tools in `doc/measurements.md`.
 
 ## Tree
 
-- `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref and
-  park, `park_sch.py` typed out park's schematic; both committed beside their output), and
+- `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref,
+  park and vcmb, `park_sch.py` typed out park's schematic; both committed beside their output), and
   `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
   cell; `spice/bench.spice` the bench's photodiode model.
-- `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup`,
-  and `kwindow`); `benches/lib/` the bench set-up, the point readings and guards, the Vc search
-  and the nodesets that the decks include.
+- `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup
+  vcmb`, and `kwindow`); `benches/lib/` the bench set-up (vcm's source is the parameter `rvcm`),
+  the point readings and guards, the Vc search, the Tian probe and the nodesets that the decks
+  include.
 - `meas/` the Tcl measurement scripts run as a bench's `post` (THD, settling, line fit, noise
   split); `tests/meas/*.test` their tcltest suites on synthetic inputs written by
   `tests/cases/synth.tcl`; `tests/cases/*.patch` the deliberate test bugs of the recorded runs
@@ -186,8 +198,8 @@ measurement scripts and tools in `doc/measurements.md`.
 - `signoff/` the two configurations (the models one with its rows at the crossings and two
   planted circuit faults, the analog one with DRC, LVS, extraction and the planted layout fault),
   the copy of the locked limits, the pending list.
-- `model/` the Verilog-A model and the script that types out its Req table; `plots/` the decks
-  behind the datasheet's curves.
+- `model/` the Verilog-A model and its defaults (the tt fit, written by the model bench);
+  `plots/` the decks behind the datasheet's curves.
 - `tools/` the corner header for scratch decks, the patched-run, PVT-table and results-table
   scripts; `tests/tools/*.test` the tcltest suites of the patched-run check and the PVT table.
 - `doc/` the datasheet, the design review table, the error budget, the design failures, the block
@@ -195,18 +207,22 @@ measurement scripts and tools in `doc/measurements.md`.
 
 ## Notes for users
 
-- vcm must come from a low-impedance source. The tap's lower resistor (18 kOhm) runs from the pair
-  to vcm, so the pin carries up to 15 uA at a 0.6 V output swing, about 10 times the photocurrent.
-  Through the benches' 1 kOhm it moves vcm by up to 15 mV, linearly with the signal, which the
-  Vc setting absorbs. While parked, the photocurrent flows into vcm as well.
+- vcm is a sense input. While the front end is active the pin carries only the gate current of
+  the OTA's and vcmb's input pairs (at most 0.023 nA in the THD runs), so its source may be up to
+  10 kOhm; the rows with vcm from 1 mOhm and from 10 kOhm hold the span, THD, wake-up and both
+  loops. While parked and until the front end is ready, the photocurrent flows into vcm; the OTA's
+  sink current while not ready comes from vcmb, not from the pin.
 - The photodiode's cathode must sit on a quiet bias (the benches use vk = VDD from its own
   source): with the cathode on a noisy VDD, 1 V at 1 kHz couples through its 10 pF as 63 nA, 31 mV
   at 500 kOhm. The psrr row drives vdd alone.
 - The reference's current, and with it the supply current and the replica bias, moves with the
-  corner: 0.54x at slow and 2.08x at fast of its 1.83 uA a unit at tt, and 23.8 to 96.6 uA of
-  supply over the grid (45.5 uA at tt).
-- Differences from the plan (shared architecture): the pair sits in a resistive tap (f = 0.45), and
-  the replica's source is taken 5 % further down the tap than the pair's drains, to match the two
-  square terms at M2's overdrive (doc/budget.md); vcr has a vcm port for the tap; the replica bias
-  is a plain copy of the reference (no second self-biased loop); `cfb` has a vss port for its wire
-  loads; the OTA mirrors vbn directly, with no separate bias branch.
+  corner: 0.54x at slow and 2.08x at fast of its 1.83 uA a unit at tt, and 29.2 to 113.6 uA of
+  supply over the grid (54.5 uA at tt).
+- Differences from the plan (shared architecture): the pair sits in a resistive tap (f = 0.46), and
+  the replica's source is taken 2.3 % further down the tap than the pair's drains, to match the two
+  square terms at M2's overdrive (doc/budget.md); vcr has a vcmt port for the tap's return; the
+  replica bias is a plain copy of the reference (no second self-biased loop); `cfb` has a vss port
+  for its wire loads; the OTA mirrors vbn directly, with no separate bias branch; vcmb has a fb
+  port, tied to its output in the top cell; park's vout switch returns to vcmt, not to the pin;
+  vcmt is 0.7 to 1.0 V under the pin when rdy starts to rise, not within 1 mV of it
+  (doc/blocks/vcmb.md).

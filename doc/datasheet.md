@@ -4,14 +4,17 @@ Dalvane is a duty-cycled transimpedance front end for the photodiode of a wearab
 monitor, on IHP SG13G2 with sg13_hv MOS devices, rhigh resistors and MIM capacitors. It turns the
 photocurrent into a voltage below a common-mode reference, vout = VCM - Zt Ipd, with a
 transimpedance Zt that you tune from 250 kOhm to 500 kOhm with one voltage, Vc. It runs from 3.0 V
-to 3.6 V over -20 C to 70 C, draws 45 uA at 3.3 V and 27 C, and under a nanoampere in power-down,
-and it is ready to sample 20 us after you wake it.
+to 3.6 V over -20 C to 70 C, draws 55 uA at 3.3 V and 27 C, and under a nanoampere in power-down,
+and it is ready to sample 20 us after you wake it. The common-mode reference pin is a sense input:
+it draws gate current only while the front end is active, so you can drive it from a source of
+up to 10 kOhm.
 
 The feedback element is a voltage-controlled linear resistor made of two matched enhancement-mode
 PMOS devices in parallel. One is in triode under Vc, and the other sits behind a bias E1 that a
 diode-connected replica makes, so that their square-law terms cancel and
-Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sees 0.45 of the output swing through a resistive tap,
-which keeps the triode device far from saturation at the crest. A 3.5 pF MIM capacitor across the
+Req = 1/[K(VSG,c - 2|Vtp| + E1)]. The pair sees 0.46 of the output swing through a resistive tap,
+which keeps the triode device far from saturation at the crest, and a unity-gain buffer of VCM
+(vcmb) drives the tap's return, so the tap's signal current never reaches the pin. A 3.5 pF MIM capacitor across the
 feedback path sets the bandwidth and keeps the loop stable with the photodiode's capacitance, and a
 two-stage Miller OTA holds the photodiode's anode at VCM. A self-biased beta-multiplier reference
 feeds the OTA and the replica, and a ready detector holds the input and output at VCM until the
@@ -22,23 +25,24 @@ reference runs.
 ```
               vdd                                   vdd
                |                                     |
-      pd --> [ park ] --pdb--> [ iref ] --vbn,pg-+-> [ ota ] <-- vcm (inp)
+      pd --> [ park ] --pdb--> [ iref ] --vbn,pg-+-> [ ota ] <-- vcm (inp, gate only)
                |  rdy, rdyb       beta mult.     |     | inn = iin    out
                |  (ready once the reference      |     |               |
-               |   runs; holds iin, vout at vcm) |     |               |
+               |   runs; holds iin at vcm,       |   [ vcmb ] <-- vcm  |
+               |   vout at vcmt)                 |     | vcmt          |
  photodiode    |                                 |     |               |
- vk --|<|-- iin +---------------+----------------+-----+               +---- vout --> 5 pF
+ vk --|<|-- iin +---------------+----------------+-----|---------------+---- vout --> 5 pF
                |                |  [ vcr ]  M2 (gate vc), M1 (gate g1)  |
                |                +--[     ]--t--Ra2--s--Ra1 (21.1 kOhm)--+
                |                |  [     ]  |                          |
-               |                |  Mr x4    Rb (18 kOhm) to vcm         |
+               |                |  Mr x4    Rb (18 kOhm) to vcmt        |
                |                |  (source at s, wells on iin)         |
                |                +--[ cfb ] 3.5 pF cap_cmim ------------+
                vc --> M2's gate
 ```
 
-The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcr` and `cfb`
-(`xschem/`, design notes in `doc/blocks/`). The drawn cell is 853.4 um x 134.2 um
+The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcmb`, `vcr` and
+`cfb` (`xschem/`, design notes in `doc/blocks/`). The drawn cell is 1118.2 um x 146.2 um
 (`doc/layout.md`).
 
 ## Pins
@@ -49,7 +53,7 @@ The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vc
 | vss | supply | ground, also the substrate |
 | iin | input | photodiode anode; the photocurrent flows into the pin |
 | vout | output | VCM - Zt Ipd, to the next stage's sampling capacitor |
-| vcm | input | common-mode reference, VDD - 0.3 V, from a low-impedance source |
+| vcm | input | common-mode reference, VDD - 0.3 V; gate current only while active |
 | vc | input | tuning voltage, 0 V to VDD; Zt rises with Vc |
 | pd | input | power-down, high = parked and off, driven to vss or VDD |
 
@@ -63,7 +67,7 @@ as described in `doc/benches.md`.
 | supply VDD | 3.0 | 3.3 | 3.6 | V |
 | temperature | -20 | 27 | 70 | C |
 | VCM | | VDD - 0.3 | | V |
-| source resistance at vcm | | | 1 | kOhm |
+| source resistance at vcm | 0 | 1 | 10 | kOhm |
 | Vc | 0 | | VDD | V |
 | photodiode capacitance | | 10 | | pF |
 | photocurrent | 0 | | 0.6 V / Zt | A |
@@ -71,8 +75,7 @@ as described in `doc/benches.md`.
 | load capacitance at vout | | 5 | | pF |
 
 The photodiode's cathode must sit on a quiet bias of its own (the benches use VDD from a separate
-source), and vcm must come from a low-impedance source. Both are explained under "Supply and bias
-coupling" below.
+source). This is explained under "Supply and bias coupling" below, with what vcm carries.
 
 ## Electrical characteristics
 
@@ -81,11 +84,12 @@ with its capacitance (view extracted) unless the row says otherwise.
 
 | run | what it is |
 |---|---|
-| pvt | `make pvt` on commit 38bf409, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample |
-| sign-off | the sign-off run of commit f8613bb (`.ci/run` on a clean clone, SIGNOFF PASS), as tabulated in the README's results |
-| plots | `make plots` on the front end of commit 38bf409, the runs behind the curves below (`build/plots/`) |
+| pvt | `make pvt`, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample, with vcm from 1 kOhm and, for the benches of the reference pin's rows, from 1 mOhm and 10 kOhm |
+| sign-off | the sign-off run in the README's results (SIGNOFF PASS) |
+| plots | `make plots` on the same front end, the runs behind the curves below (`build/plots/`) |
 
-Min and max are taken over the 27 points of the pvt run, and typ is its point tt, 3.3 V, 27 C.
+Min and max are taken over the 27 points of the pvt run and its three vcm sources, and typ is its
+point tt, 3.3 V, 27 C with vcm from 1 kOhm.
 The two further points of that run with the passives against the transistors (ss MOS with rhigh
 and MIM at bcs at 3.0 V and -20 C, ff MOS with them at wcs at 3.6 V and 70 C) lie inside these
 bounds for every row. The two rows of VDD - Vc are read from the same run's zt logs
@@ -94,27 +98,29 @@ specification's bar and where it applies.
 
 | parameter | conditions | min | typ | max | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| transimpedance, low end | Vc = 0, Zt from Ipd = 0.2 and 0.8 uA | 147.8 | 185.2 | 232.5 | kOhm | <= 250 | pvt |
-| transimpedance, high end | Vc = VDD | 574.8 | 654.4 | 714.6 | kOhm | >= 500 | pvt |
-| VDD - Vc for 250 kOhm | | 1.982 | 2.354 | 2.767 | V | | pvt (zt bench, `vc_250k_v`) |
-| VDD - Vc for 500 kOhm | | 1.230 | 1.420 | 1.566 | V | | pvt (zt bench, `vc_500k_v`) |
-| THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.076 | 0.167 | 0.695 | % | <= 1.0, stretch 0.3 at tt | pvt |
-| THD, mismatch | as above, 30 samples at tt | | | 0.188 | % | <= 1.0 | sign-off |
-| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | | | 0.816 | % | <= 1.0 | sign-off |
-| THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.061 | | 0.695 | % | | plots |
-| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 10.18 | 12.59 | 15.27 | us | <= 20 | pvt |
-| phase margin | 250 kOhm, 10 pF at iin, view: leaf schematics with wire loads | 74.44 | 77.68 | 80.93 | deg | >= 55 | pvt |
-| phase margin | as above, view: leaves extracted, tt, slow, fast | 73.69 | 76.65 | 79.38 | deg | >= 55 | plots |
-| loop crossover | as above, tt, slow, fast | 393 | 545 | 789 | kHz | | plots |
-| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 23.62 | 24.92 | 27.30 | pA rms | <= 30 | pvt |
-| supply rejection | 1 kHz, vdd alone | 55.48 | 61.30 | 68.55 | dB | >= 50 (stretch) | pvt |
-| supply current, active | Vc = 0, 0.6 uA | 23.81 | 45.49 | 96.50 | uA | <= 60 at tt | pvt |
-| supply current, power-down | pd high | 0.096 | 0.117 | 0.304 | nA | <= 100 at fast | pvt |
-| function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.048 | 0.093 | 0.116 | % of full scale | <= 1.0 | pvt |
-| reference start-up | three start-ups against the forced operating point | 99.99 | 100 | 100 | % | >= 98 | pvt |
+| transimpedance, low end | Vc = 0, Zt from Ipd = 0.2 and 0.8 uA | 140.4 | 177.3 | 225.1 | kOhm | <= 250 | pvt |
+| transimpedance, high end | Vc = VDD | 623.5 | 704.9 | 765.8 | kOhm | >= 500 | pvt |
+| VDD - Vc for 250 kOhm | | 1.975 | 2.315 | 2.695 | V | | pvt (zt bench, `vc_250k_v`) |
+| VDD - Vc for 500 kOhm | | 1.343 | 1.483 | 1.626 | V | | pvt (zt bench, `vc_500k_v`) |
+| THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.083 | 0.151 | 0.334 | % | <= 1.0, stretch 0.3 at tt | pvt |
+| THD, mismatch | as above, 30 samples at tt | 0.134 | | 0.167 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | 0.276 | | 0.359 | % | <= 1.0 | sign-off |
+| THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.050 | | 0.334 | % | | plots |
+| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 8.86 | 12.59 | 15.73 | us | <= 20 | pvt |
+| phase margin | 250 kOhm, 10 pF at iin, dark and 0.5 uA, view: leaf schematics with wire loads | 67.26 | 78.01 | 81.07 | deg | >= 55 | pvt |
+| phase margin | as above at 0.5 uA, view: leaves extracted, tt, slow, fast | 75.06 | 77.59 | 79.73 | deg | >= 55 | plots |
+| loop crossover | as above, tt, slow, fast | 448 | 644 | 991 | kHz | | plots |
+| vcmb phase margin | 500 kOhm, dark and 0.6 V under vcm, view: leaf schematics, vcm from 1 mOhm and 10 kOhm | 63.1 | | 78.2 | deg | | pvt |
+| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 21.29 | 22.36 | 23.91 | pA rms | <= 30 | pvt |
+| supply rejection | 1 kHz, vdd alone | 60.94 | 66.75 | 69.39 | dB | >= 50 (stretch) | pvt |
+| supply current, active | Vc = 0, 0.6 uA | 29.16 | 54.48 | 113.6 | uA | <= 60 at tt | pvt |
+| supply current, power-down | pd high | 0.199 | | 0.467 | nA | <= 100 at fast | pvt |
+| vcm pin current, active | peak over the THD run | 0.013 | | 0.023 | nA | | pvt |
+| function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.073 | 0.088 | 0.104 | % of full scale | <= 1.0 | pvt |
+| reference start-up | three start-ups against the forced operating point | 99.999 | 100 | 100 | % | >= 98 | pvt |
 
 Note that the supply current follows the reference, which scales with temperature and process,
-so it exceeds 60 uA at tt and 70 C from 3.3 V up, and at ff from 27 C up. The limit of
+so it exceeds 60 uA at tt and 70 C, at ff at every point, and at ss with its passives at bcs. The limit of
 60 uA applies at tt, 3.3 V, 27 C only. The phase margin bench breaks the loop at the OTA output,
 which lies inside the drawn top cell, so the pvt and sign-off runs build the front end there
 from the leaves' schematics, and the plots run builds it from the leaves' own extractions, which
@@ -133,7 +139,7 @@ rhigh and MIM at wcs) at 3.0 V and -20 C, and fast (ff, rhigh and MIM at bcs) at
 
 Zt from the photocurrents 0.2 and 0.8 uA, with Vc swept from 0 to VDD in 50 mV steps
 (`plots/ztvc.sp`, run plot_ztvc). Zt rises monotonically with Vc to a shallow peak above
-500 kOhm, at most 3.6 % over its final value (slow corner), and flattens once M2 stops
+500 kOhm, at most 7.4 % over its final value (slow corner), and flattens once M2 stops
 conducting. The dashed lines mark 250 and 500 kOhm.
 
 ### THD against transimpedance
@@ -144,10 +150,10 @@ THD of a 0.6 Vpp output at 1 kHz, with Vc found by bisection for each Zt from 25
 50 kOhm steps (`plots/thdzt.sp`, run plot_thd), at the three corners and at ff, 3.0 V, -20 C, the
 crossing with the least THD margin. The tap's resistor ratio trims the square-law cancellation for
 the overdrive of 500 kOhm, and the cancellation is exact at one overdrive only, which moves with
-process and temperature. THD therefore has a peak inside the span, near 400 kOhm at the three
-corners and near 350 kOhm at ff, 3.0 V, -20 C, mostly as the second harmonic. Over 250 to 500 kOhm
-it stays under 0.70 % in these runs, 0.59 % at the fast corner at 400 kOhm. Above 500 kOhm it rises
-steeply at ff: 1.15 % at the fast corner and 2.44 % at ff, 3.0 V, -20 C, at 550 kOhm. The
+process and temperature. THD therefore has a dip near 300 kOhm and a peak near 400 to 450 kOhm at
+the three corners, mostly as the second harmonic. Over 250 to 500 kOhm it stays under 0.34 % in
+these runs, the most at ff, 3.0 V, -20 C at 500 kOhm. Above 500 kOhm M2 nears the end of its
+triode range at ff: 0.34 % at the fast corner and 1.05 % at ff, 3.0 V, -20 C, at 550 kOhm. The
 specification judges THD at 500 kOhm only.
 
 ### Input noise density
@@ -155,8 +161,8 @@ specification judges THD at 500 kOhm only.
 ![input noise density](img/noise_density.png)
 
 Input-referred current noise density at 500 kOhm and 0.6 uA, from 0.5 Hz to 100 kHz
-(`plots/noise.sp`, run plot_noise). Flicker noise dominates the heart-rate band, with 12 to
-15 pA/rtHz at 0.5 Hz. Above about 1 kHz the density is flat near 0.37 pA/rtHz, and it rises
+(`plots/noise.sp`, run plot_noise). Flicker noise dominates the heart-rate band, with 11.0 to
+12.7 pA/rtHz at 0.5 Hz. Above about 1 kHz the density is flat near 0.35 pA/rtHz, and it rises
 again towards 100 kHz.
 
 ### Wake transient
@@ -165,9 +171,11 @@ again towards 100 kHz.
 
 vout less its final value after pd falls at t = 0, at 500 kOhm and 1 uA (`benches/wake.sp`, run
 plot_wake). While parked, vout sits at VCM, 0.5 V above its final value. The reference starts,
-and the ready detector opens the park switches 2.8 to 3.5 us after pd falls. vout then falls
-0.38 to 0.45 V below its final value, comes back about 0.25 V above it, and settles within 1 %
-of its step after 10.2 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed line marks 20 us.
+and the ready detector opens the park switches 2.9 to 3.5 us after pd falls. At that moment the
+OTA's sink has pulled vcmt, and with it vout through the park switch, under VCM, because vcmb's
+output stage is still slewing from its power-down hold. vout then falls 1.2 to 1.5 V below its
+final value and settles within 1 % of its step after 11.3 us (slow), 12.6 us (tt) and 13.2 us
+(fast). The dashed line marks 20 us.
 
 ### Loop gain and phase
 
@@ -176,44 +184,45 @@ of its step after 10.2 us (fast), 12.6 us (tt) and 15.3 us (slow). The dashed li
 Return ratio of the loop at 250 kOhm with 10 pF at iin, broken at the OTA output by a Middlebrook
 probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own extractions
 (`signoff extract` on each leaf), because it is broken inside the top cell. The phase margin is
-73.7 degrees (fast), 76.7 degrees (tt) and 79.4 degrees (slow), at crossovers of 789, 545 and
-393 kHz.
+75.1 degrees (fast), 77.6 degrees (tt) and 79.7 degrees (slow), at crossovers of 991, 644 and
+448 kHz, at 0.5 uA.
 
 ### Layout
 
 ![dalvane layout](img/dalvane_layout.png)
 
-The drawn front end, 853.4 um x 134.2 um, from `make layout-png`. From the left: iref, park,
-vcr, cfb and ota, with routing channels above and below the row (`doc/layout.md`).
+The drawn front end, 1118.2 um x 146.2 um, from `make layout-png`. From the left: iref, park,
+vcmb, vcr, cfb and ota, with routing channels above and below the row (`doc/layout.md`).
 
 ## Setting Vc
 
 Zt is set by M2's source-gate voltage, and M2's source sits near VCM = VDD - 0.3 V. Zt therefore
 follows VDD - Vc, not Vc itself. In the pvt run the VDD - Vc that gives 500 kOhm changes by under
-4 mV from 3.0 V to 3.6 V at any process and temperature, and by under 12 mV over temperature at
-tt. You should therefore make Vc as VDD less a set voltage, for example from a DAC referred to
+1.3 mV from 3.0 V to 3.6 V at any process and temperature, and by 32 mV over temperature at tt. You should therefore make Vc as VDD less a set voltage, for example from a DAC referred to
 VDD, so that supply changes do not move Zt.
 
-Process sets most of the rest: the set voltage for 500 kOhm lies from 1.23 V (ff) to 1.56 V (ss),
-and for 250 kOhm from 1.98 V to 2.77 V. From -20 C to 70 C the set voltage moves by 34 to 40 mV
-for 500 kOhm at ss and ff (10 mV at tt), and by 0.25 to 0.38 V for 250 kOhm. Vc is the only
+Process sets most of the rest: the set voltage for 500 kOhm lies from 1.34 V (ff) to 1.63 V (ss),
+and for 250 kOhm from 1.97 V to 2.70 V. From -20 C to 70 C the set voltage moves by 7 mV (ff) to
+57 mV (ss) for 500 kOhm (32 mV at tt), and by 0.26 to 0.36 V for 250 kOhm. Vc is the only
 adjustment, with no trim, so you must calibrate it on each part, for example against a known
 photocurrent, and repeat the calibration as the temperature changes, above all at the low end of
 the span. Zt rises monotonically with Vc up to its peak (see the curve above), so a bisection on
 Vc finds any Zt in the span, as the benches' own search does. Vc = 0 gives the lowest Zt
-(147.8 to 232.5 kOhm).
+(140.4 to 225.1 kOhm).
 
 ## Power-down and wake-up
 
-Drive pd high to park the front end. The ready signal falls at once, two switches hold iin and
-vout at VCM with the feedback capacitor discharged, the OTA's second stage is held off, the
-replica's gate is pulled to vss, and the reference stops. The supply current falls to 0.1 to
-0.3 nA. While parked, the photocurrent flows into vcm.
+Drive pd high to park the front end. The ready signal falls at once, two switches hold iin at
+VCM and vout at vcmt with the feedback capacitor discharged, the OTA's second stage is held off,
+the replica's gate is pulled to vss, and the reference and vcmb stop. The supply current falls to
+0.2 to 0.5 nA. While parked, the photocurrent flows into vcm.
 
 Drive pd low to wake it. The reference starts, and once it carries about its operating current
-the ready detector releases everything at one edge, 2.8 to 3.5 us after pd falls in the plots
-run. vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 10.2 to
-15.3 us over the grid. Sample vout after that time in every cycle.
+the ready detector releases everything at one edge, 2.1 to 4.6 us after pd falls in the pvt run.
+vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 8.9 to 15.7 us
+over the grid and the three vcm sources. Sample vout after that time in every cycle. Between pd
+falling and the settling, vcm's source carries the photocurrent and the release transient (at
+most 24.4 uA over the grid).
 
 Hold pd high while the supply ramps, and release it once VDD is up. The startup bench also
 checks start-up with pd low on 1 us and 1 ms supply ramps, and the reference reached its
@@ -225,18 +234,20 @@ operating point in all three cases at every point of the grid (start-up row abov
   straight into iin: 1 V at 1 kHz on the cathode gives 63 nA of current, which is 31 mV at the
   output at 500 kOhm. The supply rejection figures above drive vdd alone, with the cathode on its
   own quiet source.
-- vcm carries current. The tap's lower resistor (18 kOhm) runs from the pair to vcm, so the pin
-  sinks or sources up to 15 uA at a 0.6 V output swing, about 10 times the photocurrent. Through
-  the benches' 1 kOhm this moves vcm by up to 15 mV, linearly with the signal, which the Vc
-  setting absorbs. Drive vcm from a source of 1 kOhm or less. While parked, the photocurrent also
-  flows into vcm.
+- vcm is a sense input while the front end is active: the tap returns its signal current, up
+  to 15 uA at a 0.6 V output swing, through vcmb, and the pin carries only the gate current of
+  two input pairs (at most 0.023 nA in the THD runs). Every figure above holds with vcm from
+  1 mOhm, 1 kOhm or 10 kOhm. While parked and until the front end is ready, the photocurrent flows
+  into vcm, and the wake-up's release transient draws up to 24.4 uA from it for a few
+  microseconds.
 
 ## Behavioural model
 
 `model/dalvane.va` is a Verilog-A model of the whole front end with the ports of the top cell, for
 system simulations in which the transistors would be too slow. It carries the linear resistor as
-a table of Req against Vc with its residual square term, the tap, the feedback capacitance, an
-OTA with high gain and a limited output range, and power-down. `make model` compiles it with
+its two devices (M2 with a square law continuous through threshold, M1 behind the replica's
+bias), the tap returned to an ideal buffer of vcm, the feedback capacitance, an OTA with high gain
+and a limited output range, and power-down. `make model` compiles it with
 OpenVAF, and you load it in ngspice with `pre_osdi` and place it in place of `xdut`:
 
     .control
