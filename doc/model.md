@@ -158,87 +158,71 @@ target. Each run leaves its decks, logs, `model.params` (the fitted parameters) 
 
 ## Results
 
-`signoff sim signoff/dalvane.toml model --corner tt,slow,fast -j 3` on commit 15ed840, view:
-the extracted front end (the drawn top cell, Magic's extraction with its capacitance). The same
-figures came out of model_agreement in the clean run of `signoff run signoff/dalvane.toml --only
-faults` on the same tree.
+The sign-off run of the tree of commit 044c7ed (`make signoff`, SIGNOFF PASS), view: the extracted
+front end with vcmb (the drawn top cell, Magic's extraction with its capacitance).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| zt_err_pct | 0.720 | 1.075 | 0.685 |
-| err_250k_pct | 0.720 | 0.641 | 0.574 |
-| err_375k_pct | 0.561 | 0.366 | 0.685 |
-| err_500k_pct | 0.527 | 1.075 | 0.040 |
-| err_vcdd_pct | 0.235 | 0.003 | 0.327 |
-| vc_250k_v, vc_375k_v, vc_500k_v | 1.002, 1.635, 1.912 | 0.645, 1.240, 1.490 | 1.450, 2.111, 2.421 |
-| zt_vcdd_transistors_kohm | 639.4 | 658.0 | 570.2 |
-| k_ua_v2 | 6.666 | 7.655 | 5.940 |
-| vtp_v | 0.681 | 0.778 | 0.583 |
-| n | 1.287 | 1.309 | 1.256 |
-| theta_per_v | 0.1262 | 0.1285 | 0.1257 |
-| nsub | 2.173 | 2.195 | 2.215 |
-| e1_v | 1.005 | 0.992 | 1.096 |
-| delta_v | 0.324 | 0.214 | 0.513 |
-| kappa | 0.0583 | 0.0589 | 0.0579 |
-| pair_rms_pct, pair_worst_pct | 0.59, 2.49 | 0.65, 3.14 | 0.54, 2.08 |
-| fit_steps | 7 | 7 | 7 |
-| ra_kohm, rb_kohm | 22.53, 18.41 | 31.32, 25.59 | 15.31, 12.50 |
-| cf_pf | 4.651 | 4.797 | 4.487 |
-| fp_khz (transistors) | 68.47 | 66.43 | 70.77 |
-| fp_model_khz | 69.03 | 67.32 | 71.05 |
+| zt_err_pct | 1.561 | 1.921 | 0.819 |
+| err_250k_pct | 0.854 | 0.847 | 0.747 |
+| err_375k_pct | 0.503 | 0.191 | 0.730 |
+| err_500k_pct | 1.561 | 1.921 | 0.819 |
+| err_vcdd_pct | 0.087 | 0.204 | 0.275 |
+| vc_250k_v, vc_375k_v, vc_500k_v | 0.985, 1.566, 1.817 | 0.667, 1.208, 1.434 | 1.363, 1.981, 2.253 |
+| zt_vcdd_transistors_kohm | 704.9 | 695.5 | 667.5 |
+| k_ua_v2 | 7.126 | 8.040 | 6.390 |
+| vtp_v | 0.676 | 0.770 | 0.582 |
+| n | 1.304 | 1.328 | 1.276 |
+| theta_per_v | 0.1201 | 0.1102 | 0.1229 |
+| nsub | 2.084 | 2.027 | 2.112 |
+| e1_v | 0.854 | 0.886 | 0.871 |
+| delta_v | 0.178 | 0.116 | 0.290 |
+| kappa | 0.0274 | 0.0274 | 0.0277 |
+| pair_rms_pct, pair_worst_pct | 0.75, 3.71 | 0.85, 3.76 | 0.67, 3.03 |
+| fit_steps | 6 | 6 | 7 |
+| ra_kohm, rb_kohm | 22.03, 18.41 | 30.62, 25.59 | 14.97, 12.50 |
+| cf_pf | 4.646 | 4.747 | 4.530 |
+| fp_khz (transistors) | 68.66 | 67.04 | 70.46 |
+| fp_model_khz | 70.04 | 68.61 | 71.34 |
 
 The transistors' Zt at each of the three Vc lies within 0.5 % of its target. The pair's current
-is fitted within 0.65 % rms over the whole grid. Its largest errors, 2 to 3 % low, lie about
-0.1 V above M2's threshold at the smallest voltage across the pair. At Vc = 0 the equations read
-0.6 to 1.1 % high, because the mobility falls faster at large overdrive than
-1 / (1 + theta Vov). At the four points of the comparison the model lies within 1.1 %. M1 alone,
-at Vc = VDD, is matched within 0.33 % at every corner by K, E1 and the fitted threshold, with no
-parameter of its own. The model's pole lies within 1.3 % of the transistors'.
+is fitted within 0.85 % rms over the whole grid. Its largest errors, 3 to 4 % low, lie just above
+M2's threshold at the smallest voltage across the pair. The model reads low at 500 kOhm at every
+corner, by up to 1.9 % (slow), where M2 carries a smaller overdrive than at 250 kOhm and the fit
+of the conductance near threshold matters most. M1 alone, at Vc = VDD, is matched within 0.28 %
+at every corner by K, E1 and the fitted threshold, with no parameter of its own. The model's pole
+lies within 2.3 % of the transistors'. The measured kappa (0.027) lies above the drawn ratio
+Ra2/Rb (0.023) because the short Ra2 bar carries its contact resistance, about 40 Ohm, as well,
+and the pair's own current also flows through Ra2.
 
 ## Distortion
 
-The pair's residual square term is the small difference of M1's and M2's. A least-squares fit of
-I = g V + b V^2 to the forced sweeps of the runs of Results, at the grid Vc nearest 500 kOhm (1.9,
-1.5 and 2.4 V at tt, slow and fast), puts the transistors' b at 1/24, 1/22 and 1/8 of M1's square
-term, and the model's b at 2.0 to 2.8 times the transistors'. At the crest that residual adds
-only 1 to 3 % to the pair's current, no more than the fit's error near M2's threshold, so the
-model's THD is a rough estimate. Take THD from the thd bench.
-
-`tools/spectrum.tcl` on the runs of Results (64 periods, 0.6 Vpp at 1 kHz) gives the model's THD
-below, beside the thd bench on the transistors at 500 kOhm with the vcm pin stiff, as the model
-takes it (`signoff sim signoff/dalvane.toml thd --corner tt,slow,fast --at rvcm=1e-3` on the tree
-of commit 302f206, whose circuit and thd bench are those of 15ed840, extracted front end):
-
-| THD (%) | tt | slow | fast |
-|---|---|---|---|
-| model, 250 kOhm | 0.52 | 0.57 | 0.43 |
-| model, 375 kOhm | 0.50 | 0.65 | 0.30 |
-| model, 500 kOhm | 0.74 | 0.70 | 1.58 |
-| transistors, 500 kOhm, vcm stiff | 0.34 | 0.32 | 0.86 |
-
-The model reads about twice the transistors' THD at 500 kOhm. `doc/spectra.md` was recorded with
-the earlier model, whose Req was a table on a 0.1 V grid of Vc, and has not been run again.
+The pair's residual square term is the small difference of M1's and M2's, so the model's THD is a
+rough estimate. `make spectra` records the model's THD over 64 periods beside the thd bench on the
+transistors at 250, 375 and 500 kOhm at the three corners (`doc/spectra.md`, extracted front end,
+the same tree). The model reads 0.32 to 0.50 % where the transistors read 0.072 to 0.235 %, up to
+5.9 times as much (fast, 250 kOhm), and it does not follow the transistors' shape over the span.
+Take THD from the thd bench.
 
 ## Planted fault
 
-`tests/cases/vcr_m2_wide.patch` enters M2 26 um wide for 6 um in the schematic and the layout
-(the fault `m2_wide_model`). K2 is then 4.3 times K1, while the model takes M1 and M2 of one K and
-M1's overdrive from the replica. No single K fits both devices: the fit's error on the pair's
-current rises to 25 to 28 % rms, with n and theta at their lower bounds. In the run of
-`signoff run signoff/dalvane.toml --only faults -j 3` on commit 15ed840 (extracted front end) the
-fault failed model_agreement at every corner:
+`tests/cases/vcr_m2_wide.patch` enters M2 26 um wide for 6.5 um in the schematic and the layout
+(the fault `m2_wide_model`). K2 is then four times K1, while the model takes M1 and M2 of one K
+and M1's overdrive from the replica. No single K fits both devices: the fit's error on the pair's
+current rises to 23 to 28 % rms. In the sign-off run of Results the fault failed model_agreement
+at every corner:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| zt_err_pct | 45.98 | 54.14 | 33.34 |
-| err_250k_pct | 45.98 | 54.14 | 33.34 |
-| err_375k_pct | 7.98 | 15.83 | 2.45 |
-| err_500k_pct | 16.22 | 10.45 | 24.01 |
-| err_vcdd_pct | 30.85 | 31.25 | 26.61 |
-| k_ua_v2 | 27.35 | 27.56 | 27.74 |
-| pair_rms_pct | 26.0 | 28.3 | 24.8 |
+| zt_err_pct | 53.41 | 53.41 | 48.48 |
+| err_250k_pct | 53.41 | 53.41 | 48.48 |
+| err_375k_pct | 21.70 | 26.86 | 12.14 |
+| err_500k_pct | 4.20 | 0.62 | 11.91 |
+| err_vcdd_pct | 31.63 | 29.70 | 30.37 |
+| k_ua_v2 | 23.75 | 24.16 | 23.24 |
+| pair_rms_pct | 24.6 | 27.8 | 22.8 |
 
-At Vc = VDD, where M1 alone conducts, the model reads 27 to 31 % low. The other planted faults
+At Vc = VDD, where M1 alone conducts, the model misses by 30 to 32 %. The other planted faults
 (ra2_decade, startup_on_vbn) failed their rows in the same run, and the clean copy passed every
 row of the configuration.
 
@@ -247,8 +231,8 @@ row of the configuration.
 `make model-pvt` runs the bench at all 27 points of process, supply and temperature on the
 extracted front end and writes `doc/model_pvt.md` with `tools/model_pvt.tcl`: zt_err_pct at each
 point, and Zt over the whole Vc sweep of the transistors and of the model fitted at that point.
-In the recorded run (commit 15ed840) zt_err_pct lies between 0.58 % (tt, 3.0 V, 70 C) and 1.29 %
-(ss, 3.6 V, -20 C).
+In the recorded run (commit 1835995, the front end with vcmb) zt_err_pct lies between 0.73 %
+(ff, 3.0 V, 70 C) and 2.51 % (ss, 3.6 V, -20 C).
 
 ## Limits
 
