@@ -92,7 +92,7 @@ The exponent of R is the reference's measured dependence on rhigh at tt (doc/blo
 constant and the exponent of T were fitted once at tt, 3.3 V, over -20, 27 and 70 C, on the
 reference of the first circuit (devices at 16x the unit's area). On the reference as it stands
 (64x) the probe's current over this design value lies between 0.93 and 1.03 at the 27 points of
-the grid, and the supply current over the unit current between 18.6 and 23.3 (doc/pvt.md lists
+the grid, and the supply current over the unit current between 28.7 and 30.0 with vcmb (doc/pvt.md lists
 both for every point); both sit well inside the guards' 0.5x..2x windows.
 
 ### Vc search

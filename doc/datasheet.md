@@ -259,12 +259,13 @@ OpenVAF, and you load it in ngspice with `pre_osdi` and place it in place of `xd
 The defaults are the tt fit. For another corner, take the parameters from the `model.params` of
 that corner's run of the bench `model`. The model places its own 10 pF photodiode with its cathode
 on vdd, so set `cpd` and `idark` to 0 when your testbench has its own photodiode. In the runs that
-`doc/model.md` records, the model's Zt lies within 1.56 % of the extracted front end's at the
-three corners and within 1.68 % over the PVT grid, against the model_agreement limit of 3 %.
+`doc/model.md` records, the model's Zt lies within 1.92 % of the extracted front end's at 250,
+375 and 500 kOhm and at Vc = VDD at the three corners, and within 2.51 % over the PVT grid,
+against the model_agreement limit of 3 %.
 
 Use the model for Zt and its tuning. It wakes at once when pd falls, so it gives no wake-up time,
-its closed-loop pole lies 7 to 17 % above the transistors', its DC output level differs by
-about 20 mV, and its THD is a rough estimate, off by a factor of up to 8 against the transistors'
+its closed-loop pole lies within 2.3 % of the transistors', its DC output level differs by
+about 20 mV, and its THD is a rough estimate, up to 5.9 times the transistors'
 (`doc/spectra.md`). The equations, parameters, fit and limits are in `doc/model.md`.
 
 ## Making the curves

@@ -21,7 +21,7 @@ load to vss (`lvs_ignore=open`, 2 fF per 10 um of estimated route). There is no 
 branch: tail and sink mirror vbn directly, so the OTA draws about 48 uA at tt with no tap current.
 
 While rdy is low and vbn is live, M7 still sinks 40 uA from out: the park switch that holds vout at
-vcm must carry it.
+vcmt carries it from vcmb (doc/blocks/park.md).
 
 ## Layout
 
