@@ -92,7 +92,7 @@ No figure with fewer than three points, or when every point has the same ipd.
 
 | figure | unit | meaning |
 |---|---|---|
-| `split_BLOCK_pa` | pA rms | root sum of squares of the devices of each block (`xdut.xBLOCK...`), input-referred; `split_bench_pa` for the bench's own devices |
+| `split_BLOCK_pa` | pA rms | root sum of squares of the devices of each block (`xdut.xBLOCK...`), input-referred; `split_bench_pa` for the bench's own devices. On an extraction the devices are renumbered and carry no block name, so BLOCK is then a device's number |
 | `rhigh_pa` | pA rms | the same over the rhigh resistors alone (the kit's r3_cmc instance `nr1`) |
 | `rss_pa` | pA rms | all devices together, which must match `onoise_total` within 1 % |
 | `dev_BLOCK_NAME_pa` | pA rms | the five largest devices, input-referred |
@@ -145,9 +145,13 @@ The script reads the run folders that `signoff sim` left under RUNS (`RUNS/BENCH
 each run's point from the first line of its `run.sp` (`* run at PROCESS, VDD V, TEMP C, ...`),
 and reads the figures from `run.log` and `post.log`. It writes OUTPUT, one table a figure (and,
 for zt, the two guard ratios), with a row for each process and supply and a column for each
-temperature. A cell reads a value, "no figure" followed by the guards named in the log (and
+temperature. A run's vcm source is the first `.param rvcm` of its deck (1 kOhm when there is
+none): the tables hold the runs at 1 kOhm, and each figure of a bench that also ran from 1 mOhm
+or 10 kOhm gets a table for each of those sources after them. A bench that ran only at those
+two sources (vcmb) has no table at 1 kOhm. A cell reads a value, "no figure" followed by the guards named in the log (and
 `post` when the measurement script refused), "failed" when the run stopped on a simulator error,
 or "not run". The header names the command and the commit, with any local changes. It writes
 nothing and exits 1 when a figure is not a number or is printed twice with two values, when a
-run's deck does not name its point, when a point has two runs, or when a bench is unknown.
+run's deck does not name its point, when a point has two runs at one source, when a source
+resistance is not a positive number, or when a bench is unknown.
 `make pvt` runs it as `tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md BENCH...`.
