@@ -217,6 +217,21 @@ proc mfit::solve {a b} {
 # Linear least squares: each element of `columns` is one unknown's column; returns the
 # coefficients. The columns are scaled to unit size first, so that a current in amperes and a
 # voltage in volts can share one system.
+# Normal equations of columns against y: {matrix right-hand side}
+proc mfit::normal {columns y} {
+    set matrix {}
+    set rhs {}
+    foreach ci $columns {
+        set row {}
+        foreach cj $columns {
+            lappend row [tcl::mathop::+ 0.0 {*}[lmap u $ci v $cj {expr {$u * $v}}]]
+        }
+        lappend matrix $row
+        lappend rhs [tcl::mathop::+ 0.0 {*}[lmap u $ci v $y {expr {$u * $v}}]]
+    }
+    return [list $matrix $rhs]
+}
+
 proc mfit::lsq {columns y} {
     set m [llength $columns]
     set npts [llength $y]
@@ -238,20 +253,7 @@ proc mfit::lsq {columns y} {
         lappend sizes $size
         lappend scaled [lmap u $col {expr {$u / $size}}]
     }
-    set a {}
-    set b {}
-    foreach ci $scaled {
-        set row {}
-        foreach cj $scaled {
-            set s 0.0
-            foreach u $ci v $cj {set s [expr {$s + $u * $v}]}
-            lappend row $s
-        }
-        lappend a $row
-        set s 0.0
-        foreach u $ci v $y {set s [expr {$s + $u * $v}]}
-        lappend b $s
-    }
+    lassign [normal $scaled $y] a b
     return [lmap x [solve $a $b] size $sizes {expr {$x / $size}}]
 }
 
@@ -371,20 +373,7 @@ proc mfit::pair_fit {vsg v i fixed} {
             }
             lappend jac [lmap a $rh b $r {expr {($a - $b) / $h}}]
         }
-        set jtj {}
-        set grad {}
-        foreach cj $jac {
-            set row {}
-            foreach ck $jac {
-                set s 0.0
-                foreach a $cj b $ck {set s [expr {$s + $a * $b}]}
-                lappend row $s
-            }
-            lappend jtj $row
-            set s 0.0
-            foreach a $cj b $r {set s [expr {$s + $a * $b}]}
-            lappend grad $s
-        }
+        lassign [normal $jac $r] jtj grad
         set free {}
         for {set j 0} {$j < $np} {incr j} {
             set x [lindex $q $j]
