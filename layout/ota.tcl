@@ -108,6 +108,30 @@ proc ota::bridge {a b} {
     lay::rect metal1 $x1 [expr {$cy - 0.5}] $x2 [expr {$cy + 0.5}]
 }
 
+# vss pad on the bottom edge, its trunk up the left edge to the upper dummy, the bus under the
+# sink up to its last column, and the dummies' rings
+proc ota::vss_pad {dummies near_b last_sink_col} {
+    set ydum [ota::get [lindex $dummies end] cy]
+    lay::rect metal2 0 0 4.0 2.6
+    lay::rect metal2 0 0 2.0 [expr {$ydum + 0.5}]
+    lay::rect metal2 0 [expr {$near_b - 2.9}] [expr {[ota::col m7 $last_sink_col] + 1.08}] [expr {$near_b - 0.9}]
+    lay::port vss metal2 0 0 4.0 2.0
+    foreach d $dummies {
+        set cy [ota::get $d cy]
+        lay::via 1 2 1.0 $cy
+        lay::wire metal1 0.6 1.0 $cy [expr {[ota::col $d 0] - 0.45}] $cy
+    }
+}
+
+# vbn: the gate buses of the tail M5 (from its column tail_col) and the sink M7, down at x to the pad
+proc ota::vbn_pad {tail_col x gate_b} {
+    lay::rect metal1 [ota::col m5 $tail_col] [expr {$gate_b - 0.3}] [ota::col m7 0] [expr {$gate_b + 0.3}]
+    lay::wire metal1 0.6 $x 1.0 $x $gate_b
+    lay::via 1 2 $x 1.0
+    lay::rect metal2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.0
+    lay::port vbn metal2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.0
+}
+
 proc draw_ota {} {
     lay::start ota
 
@@ -185,24 +209,10 @@ proc draw_ota {} {
     set ytop 83.6
 
     # vss: pad, trunk up the left edge, bottom bus, dummy rings
-    set yd2 [ota::get d2l cy]
-    lay::rect metal2 0 0 4.0 2.6
-    lay::rect metal2 0 0 2.0 [expr {$yd2 + 0.5}]
-    lay::rect metal2 0 [expr {$near_b - 2.9}] [expr {[ota::col m7 20] + 1.08}] [expr {$near_b - 0.9}]
-    lay::port vss metal2 0 0 4.0 2.0
-    foreach d {d1l d2l} {
-        set cy [ota::get $d cy]
-        lay::via 1 2 1.0 $cy
-        lay::wire metal1 0.6 1.0 $cy [expr {[ota::col $d 0] - 0.45}] $cy
-    }
+    ota::vss_pad {d1l d2l} $near_b 20
 
     # vbn: gate buses of M5 and M7, down the gap to the pad
-    lay::rect metal1 [ota::col m5 4] [expr {$gate_b - 0.3}] [ota::col m7 0] [expr {$gate_b + 0.3}]
-    set xvbn 28.38
-    lay::wire metal1 0.6 $xvbn 1.0 $xvbn $gate_b
-    lay::via 1 2 $xvbn 1.0
-    lay::rect metal2 [expr {$xvbn - 1.0}] 0 [expr {$xvbn + 1.0}] 2.0
-    lay::port vbn metal2 [expr {$xvbn - 1.0}] 0 [expr {$xvbn + 1.0}] 2.0
+    ota::vbn_pad 4 28.38 $gate_b
 
     # out: M7 drains, M6 drains and the bottom plates, pad below the via stack
     lay::wire metal1 0.6 [ota::col m7 19] $near_b $xout $near_b

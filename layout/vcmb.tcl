@@ -61,6 +61,15 @@ proc vcmb::gate_bus {name} {
     return [expr {[lindex [ota::get $name box] 3] + 0.5}]
 }
 
+# Gate pad on the top edge: the upper row's gate bus and the lower row's lane up to a 2 x 2 um pad
+proc vcmb::gate_pad {name x gate ytop} {
+    lay::via 1 2 $x $gate
+    lay::via 1 2 $x [vcmb::lane $name]
+    lay::rect metal2 [expr {$x - 0.4}] $gate [expr {$x + 0.4}] $ytop
+    lay::rect metal2 [expr {$x - 1.0}] [expr {$ytop - 2.0}] [expr {$x + 1.0}] $ytop
+    lay::port $name metal2 [expr {$x - 1.0}] [expr {$ytop - 2.0}] [expr {$x + 1.0}] $ytop
+}
+
 proc draw_vcmb {} {
     lay::start vcmb
     set x0 $vcmb::x0
@@ -139,24 +148,11 @@ proc draw_vcmb {} {
     lay::via 1 5 $xout $yo 2.0
 
     # vss: pad, trunk up the left edge, bottom bus, dummy rings
-    set ydum [ota::get dl2 cy]
-    lay::rect metal2 0 0 4.0 2.6
-    lay::rect metal2 0 0 2.0 [expr {$ydum + 0.5}]
-    lay::rect metal2 0 [expr {$near_b - 2.9}] [expr {[ota::col m7 3] + 1.08}] [expr {$near_b - 0.9}]
-    lay::port vss metal2 0 0 4.0 2.0
-    foreach d {dl1 dl2} {
-        set cy [ota::get $d cy]
-        lay::via 1 2 1.0 $cy
-        lay::wire metal1 0.6 1.0 $cy [expr {[ota::col $d 0] - 0.45}] $cy
-    }
+    ota::vss_pad {dl1 dl2} $near_b 3
 
     # vbn: gate buses of M5 and M7, down the gap between them to the pad
-    lay::rect metal1 [ota::col m5 1] [expr {$gate_b - 0.3}] [ota::col m7 0] [expr {$gate_b + 0.3}]
     set xvbn [expr {([lindex [ota::get m5 box] 2] + [lindex [ota::get m7 box] 0]) / 2.0}]
-    lay::wire metal1 0.6 $xvbn 1.0 $xvbn $gate_b
-    lay::via 1 2 $xvbn 1.0
-    lay::rect metal2 [expr {$xvbn - 1.0}] 0 [expr {$xvbn + 1.0}] 2.0
-    lay::port vbn metal2 [expr {$xvbn - 1.0}] 0 [expr {$xvbn + 1.0}] 2.0
+    ota::vbn_pad 1 $xvbn $gate_b
 
     # out: M7 drains under the plates, M6 drains, the bottom plates; pad below the via stack
     lay::wire metal1 0.6 [ota::col m7 1] $near_b $xout $near_b
@@ -218,19 +214,11 @@ proc draw_vcmb {} {
     lay::wire metal1 0.6 $xfb $gate1 [ota::col m2a 0] $gate1
     vcmb::riser $xfb $gate1 [vcmb::lane fb]
     set xfb_pad [ota::col m2b 4]
-    lay::via 1 2 $xfb_pad $gate2
-    lay::via 1 2 $xfb_pad [vcmb::lane fb]
-    lay::rect metal2 [expr {$xfb_pad - 0.4}] $gate2 [expr {$xfb_pad + 0.4}] $ytop
-    lay::rect metal2 [expr {$xfb_pad - 1.0}] [expr {$ytop - 2.0}] [expr {$xfb_pad + 1.0}] $ytop
-    lay::port fb metal2 [expr {$xfb_pad - 1.0}] [expr {$ytop - 2.0}] [expr {$xfb_pad + 1.0}] $ytop
+    vcmb::gate_pad fb $xfb_pad $gate2 $ytop
 
     # vcm: M1b gates straight up to the pad, M1a gates out to the right trunk
     set xvcm_pad [ota::col m1b 4]
-    lay::via 1 2 $xvcm_pad $gate2
-    lay::via 1 2 $xvcm_pad [vcmb::lane vcm]
-    lay::rect metal2 [expr {$xvcm_pad - 0.4}] $gate2 [expr {$xvcm_pad + 0.4}] $ytop
-    lay::rect metal2 [expr {$xvcm_pad - 1.0}] [expr {$ytop - 2.0}] [expr {$xvcm_pad + 1.0}] $ytop
-    lay::port vcm metal2 [expr {$xvcm_pad - 1.0}] [expr {$ytop - 2.0}] [expr {$xvcm_pad + 1.0}] $ytop
+    vcmb::gate_pad vcm $xvcm_pad $gate2 $ytop
     set xvcm [vcmb::trunk right vcm]
     lay::wire metal1 0.6 [ota::col m1a 8] $gate1 $xvcm $gate1
     vcmb::riser $xvcm $gate1 [vcmb::lane vcm]
