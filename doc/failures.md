@@ -246,6 +246,11 @@ option was changed, and func keeps its reltol of 1e-5.
   nodesets on xvcmb.x1, d2, tail and z and on vcmt in `benches/lib/nodeset.spice`. The same
   benches then converged at the three corners and the twelve crossings, with either vcm source
   resistance.
+- **reference_startup gave no value at 11 of its 15 points in the first sign-off run with vcmb**
+  ('Transient op failed, timestep too small' in the forced operating point). Cause: the startup
+  bench keeps nodesets of its own, which lacked vcmb's nodes. Fix: the same guesses there, and
+  the leaf benches (loop, vcmb, plots/loop.sp) carry them too. The row then read 99.999 to 100 %
+  at every point.
 
 ## Model
 
