@@ -62,7 +62,20 @@ blocks are in `doc/blocks/`.
 
 ## Results
 
-RUNLINE
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit f616237 with an empty HOME,
+view: extracted (the drawn front end, Magic's extraction with its capacitance); both
+configurations ended SIGNOFF PASS. The lock check reads "not applicable" in a clone, because no
+`../shared/lock` stands beside it; in the working tree it passed against the locked limits. The
+table is printed by `tclsh tools/results.tcl` from that run's
+`build/signoff/dalvane/spec/values.csv`. The exceptions to the view are the rows of the loop and
+vcmb benches (phase_margin and vcmb_phase_margin), which break a loop inside the top cell and so
+build the front end from the leaves' schematics with their wire loads; the specification states
+the phase margin on the schematic. model_agreement compares the Verilog-A model, fitted in the
+same run, with the extracted front end. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh
+and MIM wcs; fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the tt, ss
+and ff processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. For the rows
+`*_vcm_source*`, `vcm_pin_current*` and `vcmb_*` each cell is also the worst over vcm from
+1 mOhm and from 10 kOhm. Each figure is the worst over the samples or points of its row.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
@@ -123,7 +136,11 @@ and the benches at all 27 points of process, supply and temperature, with the pa
 the transistors and, for the benches of the reference pin's rows, with vcm from 1 mOhm and
 10 kOhm, `doc/pvt.md` (extracted, the same design).
 
-TIMELINE
+In that run all of `.ci/run` took 9 min 3 s of wall time (57 min of CPU) on 8 cores, the models
+configuration's spec check 424 s (60 mismatch samples and the rows at both vcm sources included)
+and its three planted faults 65 s (ra2_decade failing thd by 1.87 to 2.36 %, startup_on_vbn
+failing reference_startup, m2_wide_model failing model_agreement by 48.5 to 53.4 %). CI aims at
+30 minutes.
 
 ## The model
 
