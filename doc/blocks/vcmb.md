@@ -151,4 +151,6 @@ OTA.
   g1 through the tap. vout dips to 0.91 to 1.73 V at release and the wake-up still settles in
   7.4 to 14.6 us (limit 20). Gating the two sinks with rdy, and hanging vout on the pin as before,
   were tried and left the error at 0.2 to 0.5 V (doc/failures.md).
-- The offset in mismatch is recorded by the mismatch rows' runs (thd prints `vcmt_offset_mv`).
+- The offset in mismatch: the thd bench prints `vcmt_offset_mv`, and over the 30 mismatch samples
+  at tt and the 30 at ff, 3.0 V, -20 C of the sign-off run it lies between -0.54 and +0.44 mV,
+  which moves vout's quiescent level by 1.22 times as much. No row holds it.
