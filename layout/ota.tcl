@@ -123,6 +123,21 @@ proc ota::vss_pad {dummies near_b last_sink_col} {
     }
 }
 
+# x1: M4's drains along the PMOS channel, across to the M6 gate bus at xa and back at xb, on to
+# Rz's near end at rx1, and down at xout to the input row's near channel
+proc ota::x1_bus {xa xb near_p gate6 rx1 xout near1} {
+    lay::wire metal1 0.6 [ota::col m4 3] $near_p $xa $near_p
+    lay::wire metal1 0.6 $xa $gate6 $xb $gate6
+    lay::wire metal1 0.6 $xb $near_p $rx1 $near_p
+    lay::rect metal1 $rx1 [expr {$near_p - 0.48}] [expr {$rx1 + 0.335}] [expr {$near_p + 0.48}]
+    foreach x [list $xa $xb] {
+        lay::via 1 2 $x $near_p
+        lay::via 1 2 $x $gate6
+        lay::wire metal2 0.5 $x $near_p $x $gate6
+    }
+    lay::wire metal1 0.6 $xout $gate6 $xout $near1
+}
+
 # vbn: the gate buses of the tail M5 (from its column tail_col) and the sink M7, down at x to the pad
 proc ota::vbn_pad {tail_col x gate_b} {
     lay::rect metal1 [ota::col m5 $tail_col] [expr {$gate_b - 0.3}] [ota::col m7 0] [expr {$gate_b + 0.3}]
@@ -260,16 +275,7 @@ proc draw_ota {} {
     set near1 [ota::get m1 near]
     set xa 100.31
     set xb 144.45
-    lay::wire metal1 0.6 [ota::col m4 3] $near_p $xa $near_p
-    lay::wire metal1 0.6 $xa $gate6 $xb $gate6
-    lay::wire metal1 0.6 $xb $near_p $rx1 $near_p
-    lay::rect metal1 $rx1 [expr {$near_p - 0.48}] [expr {$rx1 + 0.335}] [expr {$near_p + 0.48}]
-    foreach x [list $xa $xb] {
-        lay::via 1 2 $x $near_p
-        lay::via 1 2 $x $gate6
-        lay::wire metal2 0.5 $x $near_p $x $gate6
-    }
-    lay::wire metal1 0.6 $xout $gate6 $xout $near1
+    ota::x1_bus $xa $xb $near_p $gate6 $rx1 $xout $near1
 
     # z: far end of Rz down to the top plates
     set xz [expr {$rx2 + 0.3}]

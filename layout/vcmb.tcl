@@ -188,16 +188,7 @@ proc draw_vcmb {} {
     set gate6 [vcmb::gate_bus m6]
     set xa [expr {([lindex [ota::get m4 box] 2] + [lindex [ota::get m6 box] 0]) / 2.0}]
     set xb [expr {([lindex [ota::get m6 box] 2] + [lindex [ota::get m8 box] 0]) / 2.0}]
-    lay::wire metal1 0.6 [ota::col m4 3] $near_p $xa $near_p
-    lay::wire metal1 0.6 $xa $gate6 $xb $gate6
-    lay::wire metal1 0.6 $xb $near_p $rx1 $near_p
-    lay::rect metal1 $rx1 [expr {$near_p - 0.48}] [expr {$rx1 + 0.335}] [expr {$near_p + 0.48}]
-    foreach x [list $xa $xb] {
-        lay::via 1 2 $x $near_p
-        lay::via 1 2 $x $gate6
-        lay::wire metal2 0.5 $x $near_p $x $gate6
-    }
-    lay::wire metal1 0.6 $xout $gate6 $xout $near1
+    ota::x1_bus $xa $xb $near_p $gate6 $rx1 $xout $near1
     set xx1 [vcmb::trunk left x1]
     set xx1_r [vcmb::trunk right x1]
     lay::wire metal1 0.6 $xx1 $near2 [ota::col m1b 1] $near2
