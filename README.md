@@ -62,7 +62,7 @@ blocks are in `doc/blocks/`.
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit f616237 with an empty HOME,
+Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 2ed471b with an empty HOME,
 view: extracted (the drawn front end, Magic's extraction with its capacitance); both
 configurations ended SIGNOFF PASS. The lock check reads "not applicable" in a clone, because no
 `../shared/lock` stands beside it; in the working tree it passed against the locked limits. The
@@ -136,9 +136,9 @@ and the benches at all 27 points of process, supply and temperature, with the pa
 the transistors and, for the benches of the reference pin's rows, with vcm from 1 mOhm and
 10 kOhm, `doc/pvt.md` (extracted, the same design).
 
-In that run all of `.ci/run` took 9 min 3 s of wall time (57 min of CPU) on 8 cores, the models
-configuration's spec check 424 s (60 mismatch samples and the rows at both vcm sources included)
-and its three planted faults 65 s (ra2_decade failing thd by 1.87 to 2.36 %, startup_on_vbn
+In that run all of `.ci/run` took 9 min 39 s of wall time (62 min of CPU) on 8 cores, the models
+configuration's spec check 464 s (60 mismatch samples and the rows at both vcm sources included)
+and its three planted faults 70 s (ra2_decade failing thd by 1.87 to 2.36 %, startup_on_vbn
 failing reference_startup, m2_wide_model failing model_agreement by 48.5 to 53.4 %). CI aims at
 30 minutes.
 
