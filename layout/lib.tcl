@@ -164,7 +164,9 @@ proc rows::drop {net x y} {
 # Place a guarded MOS with lower-left x y0; return the next free x
 # The offsets (0.97 to a contact column, 0.83 to a gate strip, 0.31 more for the PMOS well)
 # are those of the kit generator's nf=1 guard=1 cells.
-proc rows::mos {kind name x y0 w l d g s} {
+# The ring goes to the row's rail, or with b set to the device's source or drain net, to that
+# terminal's riser (a well of its own, as a PMOS whose body is not vdd needs).
+proc rows::mos {kind name x y0 w l d g s {b ""}} {
     variable gap
     set o [expr {$kind eq "pmos" ? 0.31 : 0.0}]
     set wb [expr {$l + 2.32 + 2 * $o}]
@@ -203,6 +205,18 @@ proc rows::mos {kind name x y0 w l d g s} {
     }
     rows::drop $g $xg $yv
 
+    # Ring to its own net: a Metal1 strap at mid-height from the ring's outer side to the riser
+    if {$b ne "" && $b ne $rb} {
+        if {$b eq $s} {
+            lay::rect metal1 [expr {$x + $wb - $o - 0.5}] [expr {$ym - 0.2}] [expr {$x + $wb + 0.65}] [expr {$ym + 0.2}]
+        } elseif {$b eq $d} {
+            lay::rect metal1 [expr {$x - 0.65}] [expr {$ym - 0.2}] [expr {$x + $o + 0.5}] [expr {$ym + 0.2}]
+        } else {
+            error "rows: body $b of $name is neither its source nor its drain"
+        }
+        return [expr {$x + $wb + $gap}]
+    }
+
     # Ring to rail at the two corners only: a rail along the ring would make the ring a wide
     # line, too close to the gate strip beside it
     if {$kind eq "pmos"} {
@@ -222,10 +236,10 @@ proc rows::nmos {name x y0 w l d g s} {
     return [rows::mos nmos $name $x $y0 $w $l $d $g $s]
 }
 
-# A PMOS hangs from the top line yt, its ring on the vdd rail
-proc rows::pmos {name x yt w l d g s} {
+# A PMOS hangs from the top line yt, its ring on the vdd rail (or on b, its source or drain)
+proc rows::pmos {name x yt w l d g s {b ""}} {
     set hb [expr {$w + 2.72}]
-    return [rows::mos pmos $name $x [expr {$yt - $hb}] $w $l $d $g $s]
+    return [rows::mos pmos $name $x [expr {$yt - $hb}] $w $l $d $g $s $b]
 }
 
 # Straight rhigh from a track (top end) to the vss rail (bottom end)

@@ -38,4 +38,5 @@ sym $d/cfb.sym {-60 -40 60 40} {iin inout l -80 0  vout inout r 80 0  vss inout 
 sym $d/iref.sym {-80 -60 80 60} {vdd inout t 0 -80  vss inout b 0 80  pd in l -100 -20  pdb in l -100 20  vbn out r 100 -20  pg out r 100 20}
 sym $d/park.sym {-80 -120 80 120} {vdd inout t 0 -140  vss inout b 0 140  pd in l -100 -80  pdb out r 100 -80  vbn in l -100 -40  pg in l -100 0  rdy out r 100 -40  rdyb out r 100 0  vcm inout l -100 40  vcmt inout l -100 80  iin inout r 100 40  vout inout r 100 80}
 sym $d/vcmb.sym {-80 -60 80 60} {vdd inout t 0 -80  vss inout b 40 80  vcm in l -100 -20  fb in l -100 20  out out r 100 0  vbn in b -40 80  pdb in b 0 80}
-puts "symbols: wrote vcr, cfb, iref, park and vcmb in $d"
+sym $d/alc.sym {-80 -140 80 140} {vdd inout t 0 -160  vss inout b 0 160  iin inout r 100 60  vout in l -100 -100  vcm in l -100 -60  vcmt in l -100 -20  amb in l -100 20  rdyb in l -100 60  vbn in b -40 160  pg in b 40 160}
+puts "symbols: wrote vcr, cfb, iref, park, vcmb and alc in $d"
