@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
-foreach leaf {iref park vcmb ota vcr cfb} {
+foreach leaf {iref park vcmb ota vcr cfb alc} {
     source [file join $here $leaf.tcl]
 }
 
@@ -10,6 +10,8 @@ namespace eval top {
     # Leaves left to right: instance, cell; the gaps between them carry the Metal4 risers
     # vcmb sits between park and vcr: vcmt then joins three neighbours, and vcmb's vcm pad
     # lies on the way from park to ota's inp
+    # alc sits at the right end, its iin pad at its left edge: iin, the sink's drain, then runs
+    # on only from ota's inn pad, where any place inside the row would lengthen it by all of alc
     variable row {
         xiref iref
         xpark park
@@ -17,24 +19,26 @@ namespace eval top {
         xvcr  vcr
         xcf   cfb
         xota  ota
+        xalc  alc
     }
     variable gap 8.0
 
     # Nets of the top cell: leaf ports on each, and whether it is a pin of dalvane
     variable nets {
-        vdd  {pin 1 width 3.0 ports {xiref vdd xpark vdd xvcmb vdd xota vdd}}
-        vss  {pin 1 width 3.0 ports {xiref vss xpark vss xvcmb vss xota vss xvcr vss xcf vss}}
+        vdd  {pin 1 width 3.0 ports {xiref vdd xpark vdd xvcmb vdd xota vdd xalc vdd}}
+        vss  {pin 1 width 3.0 ports {xiref vss xpark vss xvcmb vss xota vss xvcr vss xcf vss xalc vss}}
         pd   {pin 1 width 1.0 ports {xiref pd xpark pd}}
         pdb  {pin 0 width 1.0 ports {xiref pdb xpark pdb xvcmb pdb}}
-        vbn  {pin 0 width 1.0 ports {xiref vbn xpark vbn xvcmb vbn xota vbn xvcr vbn}}
-        pg   {pin 0 width 1.0 ports {xiref pg xpark pg}}
+        vbn  {pin 0 width 1.0 ports {xiref vbn xpark vbn xvcmb vbn xota vbn xvcr vbn xalc vbn}}
+        pg   {pin 0 width 1.0 ports {xiref pg xpark pg xalc pg}}
         rdy  {pin 0 width 1.0 ports {xpark rdy xota rdy}}
-        rdyb {pin 0 width 1.0 ports {xpark rdyb xvcr rdyb}}
-        vcm  {pin 1 width 1.0 ports {xpark vcm xota inp xvcmb vcm}}
-        vcmt {pin 0 width 1.0 ports {xpark vcmt xvcmb fb xvcmb out xvcr vcmt}}
-        iin  {pin 1 width 1.0 ports {xpark iin xota inn xvcr iin xcf iin}}
-        vout {pin 1 width 1.0 ports {xpark vout xota out xvcr vout xcf vout}}
+        rdyb {pin 0 width 1.0 ports {xpark rdyb xvcr rdyb xalc rdyb}}
+        vcm  {pin 1 width 1.0 ports {xpark vcm xota inp xvcmb vcm xalc vcm}}
+        vcmt {pin 0 width 1.0 ports {xpark vcmt xvcmb fb xvcmb out xvcr vcmt xalc vcmt}}
+        iin  {pin 1 width 1.0 ports {xpark iin xota inn xvcr iin xcf iin xalc iin}}
+        vout {pin 1 width 1.0 ports {xpark vout xota out xvcr vout xcf vout xalc vout}}
         vc   {pin 1 width 1.0 ports {xvcr vc}}
+        amb  {pin 1 width 1.0 ports {xalc amb}}
     }
 
     # Channel tracks: Metal3 along x, pitch for a 1 um track; wide tracks take more

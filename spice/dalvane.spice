@@ -1,5 +1,5 @@
 * Dalvane front end
-.subckt dalvane vdd vss iin vout vcm vc pd
+.subckt dalvane vdd vss iin vout vcm vc pd amb
 
 * power-down buffer, ready detector, park switches
 xpark vdd vss pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
@@ -18,4 +18,7 @@ xvcr  iin vout vc vbn rdyb vss vcmt vcr
 
 * feedback capacitor
 xcf   iin vout vss cfb
+
+* ambient servo
+xalc  vdd vss iin vout vcm vcmt amb rdyb vbn pg alc
 .ends dalvane

@@ -100,3 +100,16 @@ N 20 140 20 160 {lab=vbn}
 N 60 140 60 190 {lab=pdb}
 N 100 140 100 160 {lab=vss}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} -600 560 0 0 {name=p8 lab=amb}
+C {alc.sym} 900 640 0 0 {name=xalc}
+T {ambient servo} 1000 820 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 480 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 800 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 700 0 1 {name=l33 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 800 540 0 0 {name=l34 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 800 580 0 0 {name=l35 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 800 620 0 0 {name=l36 sig_type=std_logic lab=vcmt}
+C {devices/lab_pin.sym} 800 660 0 0 {name=l37 sig_type=std_logic lab=amb}
+C {devices/lab_pin.sym} 800 700 0 0 {name=l38 sig_type=std_logic lab=rdyb}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l39 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 940 800 0 1 {name=l40 sig_type=std_logic lab=pg}
