@@ -1,7 +1,8 @@
 * Duty-cycled front end at Vc = 0
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
-xdut vdd 0 iin vout vcm vc pd dalvane
+xdut vdd 0 iin vout vcm vc pd amb dalvane
+vambs ambs 0 0
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 0.2u pwl(0 0.2u 50u 0.2u 50.1u 1.0u 80u 1.0u 80.1u 0.6u 110u 0.6u 110.1u 1.4u
 + 140u 1.4u 140.1u 0.2u 185u 0.2u 185.1u 1.0u)

@@ -19,7 +19,9 @@ cout vout 0 5p
 
 * whole front end: the reference's next stage is its own
 .include $ROOT/spice/dalvane.spice
-xdut vdd 0 iin vout vcm vc pd dalvane
+xdut vdd 0 iin vout vcm vc pd amb dalvane
+ramb ambs amb 1k
+vambs ambs 0 0
 
 * metered unit on vbn
 vum vdd dum 0
@@ -31,6 +33,8 @@ XLM  dum xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 + v(xdut.xvcr.g1)={vdd - 1.55} v(vout)={vdd - 0.3} v(iin)={vdd - 0.3}
 + v(xdut.xvcmb.x1)={vdd - 0.85} v(xdut.xvcmb.d2)={vdd - 0.88} v(xdut.xvcmb.tail)={vdd - 1.35}
 + v(xdut.xvcmb.z)={vdd - 0.85} v(xdut.vcmt)={vdd - 0.3}
++ v(xdut.xalc.ambb)={vdd} v(xdut.xalc.act)=0 v(xdut.xalc.actb)={vdd} v(xdut.xalc.q)=0 v(xdut.xalc.qb)={vdd}
++ v(xdut.xalc.u)=0 v(xdut.xalc.ub)={vdd} v(xdut.xalc.h)=0 v(xdut.xalc.ho)=0 v(xdut.xalc.td)=0
 * temperature as a node
 btemp tnode 0 v = temper
 rtemp tnode 0 1meg

@@ -8,6 +8,7 @@
 .include $ROOT/build/spice/vcr.spice
 .include $ROOT/build/spice/vcmb.spice
 .include $ROOT/build/spice/cfb.spice
+.include $ROOT/build/spice/alc.spice
 
 * front end broken at the buffer's output
 xpark vdd 0 pd pdb vbn pg rdy rdyb vcm vcmt iin vout park
@@ -19,6 +20,8 @@ vi vbo vx dc 0 ac 0
 ii 0 vx dc 0 ac 0
 rvx vx vcmt 1m
 xcf   iin vout 0 cfb
+xalc  vdd 0 iin vout vcm vcmt amb rdyb vbn pg alc
+vambs ambs 0 0
 ipd vk iin dc 0
 vpds pds 0 0
 
@@ -33,6 +36,8 @@ xun dun vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 + v(xiref.st)=0 v(xiref.sx)=0 v(xiref.ns)=0.1 v(xota.z)={vdd - 0.93}
 + v(pdb)={vdd} v(rdy)={vdd} v(rdyb)=0 v(xpark.d)=0.1 v(xpark.x1)={vdd}
 + v(xvcmb.x1)={vdd - 0.85} v(xvcmb.d2)={vdd - 0.88} v(xvcmb.tail)={vdd - 1.35} v(xvcmb.z)={vdd - 0.85}
++ v(xalc.ambb)={vdd} v(xalc.act)=0 v(xalc.actb)={vdd} v(xalc.q)=0 v(xalc.qb)={vdd}
++ v(xalc.u)=0 v(xalc.ub)={vdd} v(xalc.h)=0 v(xalc.ho)=0 v(xalc.td)=0
 .control
 set ztarget = 500e3
 set rdynode = rdy

@@ -1,7 +1,8 @@
 * Wake-up at 500 kOhm
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
-xdut vdd 0 iin vout vcm vc pd dalvane
+xdut vdd 0 iin vout vcm vc pd amb dalvane
+vambs ambs 0 0
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 1u
 vpds pds 0 dc 0 pulse({vdd} 0 20u 10n 10n 1 2)

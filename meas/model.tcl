@@ -32,13 +32,19 @@ proc mbench::node {flat block name} {
     return "xdut.x${block}.$name"
 }
 
-# The nodesets of the benches, with names for this netlist; forced nodes left out.
+# The nodesets of the benches and the parameters they use, with names for this netlist; forced
+# nodes left out.
 proc mbench::nodesets {flat {drop {}}} {
     variable root
     set text [wave::slurp [file join $root benches lib nodeset.spice]]
     set text [regsub -all {\n\+} $text " "]
+    set params {}
     set out {}
     foreach line [split $text \n] {
+        if {[string match .param* $line]} {
+            append params "$line\n"
+            continue
+        }
         if {![string match .nodeset* $line]} continue
         foreach item [regexp -all -inline {v\([^)]+\)=(?:\{[^\}]*\}|\S+)} $line] {
             regexp {v\(([^)]+)\)} $item -> name
@@ -49,7 +55,7 @@ proc mbench::nodesets {flat {drop {}}} {
             lappend out $item
         }
     }
-    return ".nodeset [join $out { }]\n"
+    return "$params.nodeset [join $out { }]\n"
 }
 
 # Run one deck in the run folder; any ngspice error voids the run.
@@ -77,7 +83,8 @@ proc mbench::front {title flat} {
     set out "* $title\n"
     append out ".include [mbench::env SIGNOFF_HEADER]\n"
     append out ".include [mbench::env SIGNOFF_NETLIST]\n"
-    append out "xdut vdd 0 iin vout vcm vc pd dalvane\n"
+    append out "xdut vdd 0 iin vout vcm vc pd amb dalvane\n"
+    append out "vambs ambs 0 0\n"
     append out "vun vdd dun 0\n"
     append out "xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1\n"
     return $out
@@ -271,7 +278,7 @@ proc mbench::measure {} {
     set deck [front "Model bench: the linear resistor driven in place" $flat]
     append deck "vsup vsup 0 {vdd}\nrsup vsup vdd 1\n"
     append deck "vcmf vcm 0 {vdd - 0.3}\nvif iin 0 {vdd - 0.3}\nvof vout 0 {vdd - 0.4}\n"
-    append deck "vcs vcs 0 0\nrvc vcs vc 10k\nvpds pd 0 0\n"
+    append deck "vcs vcs 0 0\nrvc vcs vc 10k\nvpds pd 0 0\nramb ambs amb 1k\n"
     append deck "btemp tnode 0 v = temper\nrtemp tnode 0 1meg\n"
     append deck ".include $root/benches/lib/rsample.spice\n"
     append deck [nodesets $flat {vout iin}]
@@ -341,7 +348,7 @@ proc mbench::measure {} {
     set deck "* Model bench: the Verilog-A model\n"
     append deck ".include [mbench::env SIGNOFF_HEADER]\n"
     append deck [setup]
-    append deck "$card\nndut vdd 0 iin vout vcm vc pd dalmod\n"
+    append deck "$card\nndut vdd 0 iin vout vcm vc pd amb dalmod\nvambs ambs 0 0\n"
     append deck "ipd vk iin dc $ipd_lo ac 1\nvpds pds 0 0\n"
     append deck ".control\npre_osdi $osdi_path\nset wr_singlescale\nset wr_vecnames\n"
     foreach v $compared {

@@ -6,11 +6,11 @@ namespace eval settle {
     variable min_step 1e-3   ;# V
 }
 
-proc settle::measure {dir} {
+proc settle::measure {dir {stem wake}} {
     variable min_step
 
-    set pfile [file join $dir wake.params]
-    set wfile [file join $dir wake.txt]
+    set pfile [file join $dir $stem.params]
+    set wfile [file join $dir $stem.txt]
     set params [wave::read_params $pfile]
     set t0 [wave::param $params t0 $pfile]
     set v_final [wave::param $params v_final $pfile]
@@ -19,6 +19,17 @@ proc settle::measure {dir} {
     set tail_us [wave::param $params tail_us $pfile {$v > 0} "must be positive"]
     set tail_pct [wave::param $params tail_pct $pfile {$v > 0 && $v < 100} "must lie in (0, 100)"]
     lassign [wave::read_wave $wfile] t v
+
+    # An optional t_end closes the record early
+    if {[dict exists $params t_end]} {
+        set t_end [wave::param $params t_end $pfile]
+        if {$t_end <= $t0 || $t_end > [lindex $t end]} {
+            wave::fail "t_end = $t_end s lies outside ($t0 .. [lindex $t end] s)"
+        }
+        set k [wave::locate $t $t_end]
+        set t [lrange $t 0 $k]
+        set v [lrange $v 0 $k]
+    }
 
     set step [expr {abs($v_start - $v_final)}]
     if {$step < $min_step} {
@@ -100,4 +111,17 @@ proc settle::measure {dir} {
         final_err_pct [format %.6f [expr {100.0 * abs([lindex $v end] - $v_final) / $step}]]]
 }
 
-wave::main settle.tcl {settle::measure [wave::run_dir $argv]}
+# Split an optional -stem NAME (the files NAME.params and NAME.txt, wake by default)
+proc settle::args {argv} {
+    set stem wake
+    if {[lindex $argv 0] eq "-stem"} {
+        if {[llength $argv] < 2 || ![regexp {^[a-z]+$} [lindex $argv 1]]} {
+            wave::fail "-stem wants a name of lower-case letters"
+        }
+        set stem [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    return [list [wave::run_dir $argv] $stem]
+}
+
+wave::main settle.tcl {settle::measure {*}[settle::args $argv]}

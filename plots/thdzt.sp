@@ -1,7 +1,8 @@
 * Harmonic distortion against transimpedance
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
-xdut vdd 0 iin vout vcm vc pd dalvane
+xdut vdd 0 iin vout vcm vc pd amb dalvane
+vambs ambs 0 0
 .include $ROOT/benches/lib/nodeset.spice
 
 * 0.6 Vpp at the output for every Zt: zt comes from signoff sim --at zt=...

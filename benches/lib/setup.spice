@@ -16,6 +16,9 @@ rvc vcs vc 10k
 * power-down driver through 1 kOhm
 rpd pds pd 1k
 
+* ambient servo pin through 1 kOhm, low unless a deck drives it
+ramb ambs amb 1k
+
 * photodiode on a quiet cathode bias
 vkq vk 0 {vdd}
 xpd vk iin pdiode

@@ -236,5 +236,38 @@ test settle-3.3 {a missing key and an unparsed parameters line: refused} -body {
     list [synth::verdict [synth::run settle.tcl $a]] [synth::verdict [synth::run settle.tcl $b]]
 } -result {refused refused}
 
+test settle-4.1 {-stem acq reads acq.txt and acq.params; without it the same folder is refused} -body {
+    set dir [wake_case stem {exp(-$x / 2e-6)}]
+    file rename [file join $dir wake.txt] [file join $dir acq.txt]
+    file rename [file join $dir wake.params] [file join $dir acq.params]
+    set r [synth::run settle.tcl -stem acq $dir]
+    list [synth::verdict $r] [synth::near [dict get $r figs t_us] [expr {2 * $::LN100}] 0.005] \
+        [synth::verdict [synth::run settle.tcl $dir]]
+} -result {ok 1 refused}
+
+test settle-4.2 {a -stem with no name or with a path in it: refused} -body {
+    set dir [wake_case stembad {exp(-$x / 2e-6)}]
+    list [synth::verdict [synth::run settle.tcl -stem]] \
+        [synth::verdict [synth::run settle.tcl -stem ../wake $dir]]
+} -result {refused refused}
+
+test settle-4.3 {t_end closes the record before a later jump: t_us = tau ln 100; without it refused} -body {
+    set dir [wake_case jump {$x < 50e-6 ? exp(-$x / 2e-6) : 0.2}]
+    set p [params]
+    synth::write_params [file join $dir wake.params] [dict merge $p [list t_end 65e-6]]
+    set r [synth::run settle.tcl $dir]
+    set a [list [synth::verdict $r] [synth::near [dict get $r figs t_us] [expr {2 * $::LN100}] 0.005]]
+    synth::write_params [file join $dir wake.params] $p
+    lappend a [synth::verdict [synth::run settle.tcl $dir]]
+} -result {ok 1 refused}
+
+test settle-4.4 {t_end before t0 or past the record: refused} -body {
+    set a [wake_case early {exp(-$x / 2e-6)}]
+    synth::write_params [file join $a wake.params] [params [list t_end 10e-6]]
+    set b [wake_case past {exp(-$x / 2e-6)}]
+    synth::write_params [file join $b wake.params] [params [list t_end 90e-6]]
+    list [synth::verdict [synth::run settle.tcl $a]] [synth::verdict [synth::run settle.tcl $b]]
+} -result {refused refused}
+
 synth::done
 cleanupTests
