@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
-    inout vdd, vss, iin, vout, vcm, vc, pd;
-    electrical vdd, vss, iin, vout, vcm, vc, pd;
-    electrical t, r, x;
+module dalvane(vdd, vss, iin, vout, vcm, vc, pd, amb);
+    inout vdd, vss, iin, vout, vcm, vc, pd, amb;
+    electrical vdd, vss, iin, vout, vcm, vc, pd, amb;
+    electrical t, r, x, h;
 
     // pair: M2 under vc and M1 under the replica's bias, one K for both
     parameter real k = 6.666e-6 from (0:inf);        // A/V^2
@@ -43,7 +43,20 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
     parameter real tdark = 27.0;                     // C
     parameter real tdouble = 10.0 from (0:inf);      // C
 
+    // ambient servo: the node h carries the sink current, 1 V for 1 uA
+    parameter real vped = 0.1 from [0:inf);          // V, vout's target under vcm
+    parameter real ki = 0.43 from [0:inf);           // A/(V s), the sink's slope per volt of error
+    parameter real gp = 2.0e-6 from [0:inf);         // S, proportional path
+    parameter real imax = 30.0e-6 from (0:inf);      // A, largest sink current
+    parameter real ipmax = 1.5e-6 from (0:inf);      // A, limit of the proportional path
+    parameter real vamb_width = 0.05 from (0:inf);   // V, width of the amb threshold
+    parameter real iwin = 50.0e-9 from (0:inf);      // A, window at 0 and imax where the slope fades
+    parameter real eknee = 1.0e-6 from (0:inf);      // V, knee of the error where it changes sign
+    parameter real tclear = 0.1e-6 from (0:inf);     // s, clearing of h in power-down
+    parameter real thold = 1.0e3 from (0:inf);       // s, decay of the held current
+
     real vr, vov, vrev, i2, c1, vm, i1, en, tau, vlin, vlo, vhi, vlim, idk;
+    real acquire, shortfall, isink;
 
     analog function real softplus;
         input z, w;
@@ -53,6 +66,34 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
                 softplus = z + w * ln(1.0 + exp(-z / w));
             else
                 softplus = w * ln(1.0 + exp(z / w));
+        end
+    endfunction
+
+    // ramp: zero below zero, unit slope beyond knee, a parabola between
+    analog function real ramp;
+        input z, knee;
+        real z, knee;
+        begin
+            if (z <= 0.0)
+                ramp = 0.0;
+            else if (z < knee)
+                ramp = 0.5 * z * z / knee;
+            else
+                ramp = z - 0.5 * knee;
+        end
+    endfunction
+
+    // smoothstep: zero below zero, one above one, 3u^2 - 2u^3 between
+    analog function real smoothstep;
+        input u;
+        real u;
+        begin
+            if (u <= 0.0)
+                smoothstep = 0.0;
+            else if (u < 1.0)
+                smoothstep = u * u * (3.0 - 2.0 * u);
+            else
+                smoothstep = 1.0;
         end
     endfunction
 
@@ -105,5 +146,21 @@ module dalvane(vdd, vss, iin, vout, vcm, vc, pd);
         idk = idark * pow(2.0, ($temperature - `P_CELSIUS0 - tdark) / tdouble);
         I(vdd, iin) <+ idk;
         I(vdd, iin) <+ ddt(cpd * V(vdd, iin));
+
+        // servo weights: acquire while amb is high and the front end is enabled
+        acquire = en * 0.5 * (1.0 + tanh((V(amb, vss) - 0.5 * V(vdd, vss)) / vamb_width));
+        shortfall = V(vcm, vout) - vped;
+
+        // hold node: every term is a rate of isink in A/s; it integrates while acquiring, clears while
+        // parked and holds otherwise
+        isink = 1.0e-6 * V(h);
+        I(h) <+ ddt(isink);
+        I(h) <+ -acquire * ki * ramp(shortfall, eknee) * smoothstep((imax - isink) / iwin);
+        I(h) <+ acquire * ki * ramp(-shortfall, eknee) * smoothstep(isink / iwin);
+        I(h) <+ (1.0 - en) * isink / tclear + isink / thold;
+
+        // sink and proportional path, both out of iin
+        I(iin, vss) <+ isink;
+        I(iin, vss) <+ acquire * ipmax * tanh(gp * shortfall / ipmax);
     end
 endmodule

@@ -107,6 +107,11 @@ test spectrum-1.5 {the deck: photocurrent scaled to the target, 66 periods, the 
     list [lines_matching $d250 {^(ipd|alter|tran) }] [lines_matching $d500 {^ipd }]
 } -result {{{ipd vk iin dc 1.2e-06 sin(1.2e-06 1.2e-06 1000)} {alter vcs dc = 0.9459} {tran 0.5e-6 0.066 0 0.5e-6}} {{ipd vk iin dc 6e-07 sin(6e-07 6e-07 1000)}}}
 
+test spectrum-1.6 {the deck places the model on all eight pins and holds amb low through the set-up's resistor} -body {
+    set d [spectrum::deck ".model dalmod dalvane" 1.8798 500]
+    list [lines_matching $d {^ndut }] [lines_matching $d {^vambs }] [llength [lines_matching $d {^vambs }]]
+} -result {{{ndut vdd 0 iin vout vcm vc pd amb dalmod}} {{vambs ambs 0 0}} 1}
+
 test spectrum-2.1 {no model bench run: exit 1, failed.txt with the reason, no figures.txt} -body {
     set out [file join $synth::scratch out_norun]
     lassign [tool spectrum.tcl [file join $synth::scratch nowhere] 250 $out] code text
