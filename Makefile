@@ -162,7 +162,7 @@ plot-tools:
 # which is broken inside the top cell, the leaves from their own extractions; THD also at ff,
 # 3.0 V, -20 C, the crossing with least THD margin
 PLOT_JOBS   ?= 2
-PLOT_LEAVES := park iref vcmb ota vcr cfb
+PLOT_LEAVES := park iref vcmb ota vcr cfb alc
 PLOT_ZT     := 250e3,300e3,350e3,400e3,450e3,500e3,550e3
 plot-runs: netlists lvs-netlists layout build/lvs/dalvane.spice $(PLOT_LEAVES:%=build/gds/%.gds)
 	rm -rf build/plots $(PLOT_LEAVES:%=build/extracted/%.spice)
