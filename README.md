@@ -10,6 +10,9 @@ output swing, which keeps the triode device far from saturation at the crest. A 
 reference pin (vcmb) drives the tap's return, so the vcm pin carries only gate current and every
 figure holds with vcm from a stiff or a soft source. The transimpedance tunes from below
 250 kOhm to above 500 kOhm with Vc alone, and the front end wakes from power-down in under 20 us.
+An ambient-light servo (alc) sinks up to 20 uA of ambient photocurrent at the input while you
+hold the amb pin high, and holds it while the LED is read, so the high gains do not saturate in
+daylight.
 
 The whole front end is drawn in Magic by Tcl scripts, DRC and LVS clean, and every row is judged
 on its extracted netlist at the three locked corners and at every crossing of process, 3.0 and
@@ -37,6 +40,8 @@ each corner, carries the records too long for CI. `doc/datasheet.md` is the data
                |                |  Mr x4    Rb (18 kOhm) to vcmt        |
                |                |  (source at s, wells on iin)         |
                |                +--[ cfb ] 3.5 pF cap_cmim ------------+
+               |                                                       |
+               +--< sink Msk, Rs <-- h (held) --[ alc ] <-- vout, vcmt, vcm, amb
                vc --> M2's gate
 ```
 
@@ -44,8 +49,8 @@ each corner, carries the records too long for CI. `doc/datasheet.md` is the data
 
 The figure is drawn from `xschem/dalvane_top.sch`, a drawing of the hand-written top cell that
 `make schem-png` checks against it. Top cell `spice/dalvane.spice` (hand-written), ports
-`vdd vss iin vout vcm vc pd`; leaves in
-`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `vcmb`, `cfb`, `park`. The layout
+`vdd vss iin vout vcm vc pd amb`; leaves in
+`xschem/` (one schematic and symbol each): `vcr`, `iref`, `ota`, `vcmb`, `cfb`, `park`, `alc`. The layout
 is drawn by `layout/` (one Magic Tcl script a cell, `doc/layout.md`). The design notes of the
 blocks are in `doc/blocks/`.
 
@@ -59,6 +64,7 @@ blocks are in `doc/blocks/`.
 | vcm | common-mode reference, VDD - 0.3 V; a sense input that draws gate current only while active (rows from 1 mOhm to 10 kOhm of source) |
 | vc | tuning voltage, 0 V to VDD: Zt rises with Vc |
 | pd | power-down, high = parked and off |
+| amb | ambient servo, high = acquire the ambient photocurrent (LED off), low = hold it; tie low if unused |
 
 ## Results
 
@@ -151,11 +157,13 @@ feedback capacitance from the loop's pole, an OTA with high gain and a limited o
 power-down (vout held at vcm, parked supply current), and the photodiode's 10 pF and dark
 current, which you set to 0 when the bench has its own photodiode. `make model` compiles it
 with OpenVAF into `build/model/dalvane.osdi`. In ngspice you load it with `pre_osdi` in a
-`.control` block and place it as `ndut vdd 0 iin vout vcm vc pd dalmod` with
-`.model dalmod dalvane` and its parameters. The command bench `model` fits the parameters at each
-corner from the extracted front end and compares the model's Zt with the transistors' at the Vc
-for 250, 375 and 500 kOhm and at Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their
-fit are in `doc/model.md`.
+`.control` block and place it as `ndut vdd 0 iin vout vcm vc pd amb dalmod` with
+`.model dalmod dalvane` and its parameters. The ambient servo is modelled as an integrator into
+an ideal sink that acquires while amb is high, and with amb held low from power-up the sink stays
+off. The command bench `model` fits the parameters at each corner from the extracted front end
+and compares the model's Zt with the transistors' at the Vc for 250, 375 and 500 kOhm and at
+Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their fit are in
+`doc/model.md`.
 
 ## Tools
 
@@ -198,11 +206,12 @@ measurement scripts and tools in `doc/measurements.md`.
 ## Tree
 
 - `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref,
-  park and vcmb, `park_sch.py` typed out park's schematic; both committed beside their output), and
+  park, vcmb and alc, `park_sch.py` typed out park's schematic and `alc_sch.tcl` alc's; all
+  committed beside their output), and
   `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
   cell; `spice/bench.spice` the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup
-  vcmb`, and `kwindow`); `benches/lib/` the bench set-up (vcm's source is the parameter `rvcm`),
+  vcmb`, the ambient servo's `alc alcloop alcnoise alcmode`, and `kwindow`); `benches/lib/` the bench set-up (vcm's source is the parameter `rvcm`),
   the point readings and guards, the Vc search, the Tian probe and the nodesets that the decks
   include.
 - `meas/` the Tcl measurement scripts run as a bench's `post` (THD, settling, line fit, noise
@@ -212,8 +221,8 @@ measurement scripts and tools in `doc/measurements.md`.
 - `layout/` the Magic Tcl scripts: one a leaf, `dalvane.tcl` for the top cell, `lib.tcl` the shared
   helpers, `rhigh_marks.tcl` the rhigh marker layers; `meas/layout_rules.tcl` measures LU.b and the
   wide-line spacings, with drawn test cases in `tests/cases/layout/`.
-- `signoff/` the two configurations (the models one with its rows at the crossings and two
-  planted circuit faults, the analog one with DRC, LVS, extraction and the planted layout fault),
+- `signoff/` the two configurations (the models one with its rows at the crossings and four
+  planted faults, the analog one with DRC, LVS, extraction and the planted layout fault),
   the copy of the locked limits, the pending list.
 - `model/` the Verilog-A model and its defaults (the tt fit, written by the model bench);
   `plots/` the decks behind the datasheet's curves.
@@ -243,3 +252,13 @@ measurement scripts and tools in `doc/measurements.md`.
   port, tied to its output in the top cell; park's vout switch returns to vcmt, not to the pin;
   vcmt is 0.7 to 1.0 V under the pin when rdy starts to rise, not within 1 mV of it
   (doc/blocks/vcmb.md).
+- The ambient servo (doc/blocks/alc.md): raise amb with the LED off, after or before pd falls
+  (the servo waits until the front end has settled), for the acquisition time of your ambient
+  (at most 50 us at 500 kOhm over the range; doc/datasheet.md gives it by ambient and corner);
+  drop it before the LED phase. vout then sits about 0.1 V under vcm (the pedestal), and the
+  LED's photocurrent reads as Zt Iled below that. With amb low all frame the sink stays off and
+  the front end is the one without alc. Its differences from the plan: one sink over one Rs, not
+  two segments; the loop's zero from a proportional path into iin, not a resistor in series
+  with Ch; Ch is 6 pF of MIM beside the sink's 9 pF of gate, not 10 pF of MIM; the servo draws
+  about 4.7 uA while acquiring at tt, not 3 uA; the settle condition is vcmt within about 25 mV
+  of vcm.

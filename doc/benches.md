@@ -2,8 +2,9 @@
 
 Each bench is a plain ngspice deck in `benches/` that `signoff sim` runs at a corner, with the
 models, temperature, supply (`{vdd}`) and leaf netlists put in front of it. The front-end benches
-place the whole front end as `xdut vdd 0 iin vout vcm vc pd dalvane` (the loop and vcmb benches
-place the blocks one by one from their schematics, broken at the OTA's or the buffer's output) and share the set-up, the point
+place the whole front end as `xdut vdd 0 iin vout vcm vc pd amb dalvane` (the loop, vcmb and alcloop
+benches place the blocks one by one from their schematics, broken at the OTA's, the buffer's or
+the servo's input) and share the set-up, the point
 readings, the Vc search and the guards in `benches/lib/`. Two benches stand apart: `startup`
 ramps the whole front end on its own supply source, and `kwindow` measures a single pair device. A bench prints its figures as `name = value`
 lines, and a bench that refuses a figure prints a line `guard NAME: ...` in its log that says why.
@@ -35,6 +36,7 @@ the IP.
 | common mode | VDD - 0.3 V from its own source through `rvcm` (node `vcm`) | quiet; `rvcm` is 1 kOhm unless a row or `--at rvcm=...` sets it |
 | tuning voltage | `vcs` through 10 kOhm (node `vc`) | the Vc search alters `vcs` |
 | power-down | the deck's `vpds` (0 or VDD, 10 ns edges) through 1 kOhm (node `pd`) | |
+| ambient servo | the deck's `vambs` (0 V unless the deck drives it) through 1 kOhm (node `amb`) | every deck defines `vambs` |
 | photodiode | 10 pF and a dark current (1 nA at 27 C, doubling every 10 C) from `vk` into `iin` | `vk` = VDD from its own quiet source |
 | photocurrent | the deck's `ipd` from `vk` into `iin` | |
 | load | 5 pF from `vout` to ground | the next stage's sampling capacitor |
@@ -278,6 +280,91 @@ A command bench (`meas/model.tcl`, with `cell = "dalvane"`), described in `doc/m
 fits the model on the extracted front end at the corner, searches the Vc at which the transistors
 give 250, 375 and 500 kOhm (within 0.5 %), and prints `zt_err_pct`, the worst difference of the
 model's Zt from the transistors' there, beside the fitted parameters and the guard readings.
+
+### alc: the ambient servo's frame
+
+`iamb` (1, 5 or 20 uA; a row's `at` sets it) of ambient photocurrent from `vk` into `iin`, from the
+start of the transient; the target Zt is the parameter `ztk` (500 kOhm unless `--at ztk=...`
+sets it). The deck searches Vc for the target with the servo idle, guards that DC point with
+Ipd = 0.2 uA, and starts the frame from it; the search current steps to zero in the first 10 ns.
+The frame is parked to 10 us, amb is high from 40 to 100 us, a 0.5 uA LED pulse lies on
+230..270 us, and the transient ends at 280 us. Every source starts from its DC value and reaches
+its first level within 10 ns (ngspice's transient operating point failed on one extracted
+crossing when a waveform began elsewhere, doc/failures.md).
+
+The frame must hold rdy under 0.1 VDD with pd above 0.9 VDD while parked (1 to 10 us) and above
+0.9 VDD from 30 us; the servo's act must stay low before amb (12..40 us), high while acquiring (45..100 us)
+and low once held (after 101 us); and 150..220 us passes the unit and supply guards.
+
+| figure | unit | meaning |
+|---|---|---|
+| `t_us` | us | acquisition: the last time from amb's edge (40 us) that vout lies more than 6 mV from its value at 99.5 us, with the record ended there (`meas/settle.tcl -stem acq`) |
+| `pedestal_acq_mv`, `pedestal_mv` | mV | vout - vcm at 99.5 us (acquiring) and at 120 us (held) |
+| `hold_step_mv` | mV | vout at 120 us less vout at 99.5 us: the hold switch's step |
+| `drift_na` | nA | \|vout(220 us) - vout(120 us)\| / Zt: the held current's change over 100 us |
+| `led_ratio`, `led_err_pct` | 1, % | (vout at 228 us - vout at 268 us) / (0.5 uA Zt), and its distance from one |
+| `h_idle_mv` | mV | the sink's gate at 39 us, after wake-up with amb still low |
+| `servo_supply_ua` | uA | mean supply current over 80..99 us less the mean over 150..220 us |
+
+### alcloop: the ambient servo's phase margin
+
+The front end from the leaves' schematics with their wire loads, as in the loop bench, with alc's
+sense input (the gate of its input device, vout in the top cell) on a port of its own. The
+servo's loop is broken there by the same probe: vout drives `vx` through a 0 V source, and `vx`
+reaches the sense input through 1 mOhm. The break catches both the integrator into the hold node
+and the proportional path into iin, which meet again at vout. The servo acquires in DC (amb high)
+at four points: the Vc for 500 kOhm and Vc = VDD, each with 1 and 20 uA of ambient. Each DC
+point is guarded, and must have act above 0.9 VDD and vout - vcm inside -250..-20 mV.
+
+| figure | unit | meaning |
+|---|---|---|
+| `pm_deg` | deg | the least phase margin of the four points |
+| `pm_mid_weak`, `pm_mid_strong`, `pm_top_weak`, `pm_top_strong` | deg | at 500 kOhm and at Vc = VDD, with 1 and 20 uA |
+| `fc_...` | kHz | crossover frequency at each point |
+
+### alcnoise: input noise with the ambient held
+
+Vc for 500 kOhm. For each of 1, 5 and 20 uA of ambient, a frame (parked to 10 us, amb high from
+30 to 90 us, stopped at 89.5 us) acquires the ambient, and must end with act and rdy high and
+the pedestal inside -250..-20 mV. The sink's gate h at that moment is then held by a source
+(`vhold` through `rhold`, 1e15 Ohm during the frame, 1 Ohm after) and set as h's nodeset
+(`hset`), amb is low, and `.noise` of v(vout) over the photocurrent runs at that held point,
+0.5 Hz..1 kHz. The dark reference is the same front end with the sink off (h at 0 V) and the
+photocurrent that puts vout where it was held, so both figures come from the same operating
+point of the pair. ngspice has no shot noise of a current source, so the ambient's own
+2 q Iamb over the band is added to both by equation (18, 40 and 80 pA rms). The held point must
+keep the pedestal inside -250..-20 mV, and the dark sweep must reach the held vout.
+
+| figure | unit | meaning |
+|---|---|---|
+| `ratio` | 1 | the largest of the three ratios sqrt(held^2 + shot^2) / sqrt(dark^2 + shot^2) |
+| `ratio_weak`, `ratio_mid`, `ratio_strong` | 1 | at 1, 5 and 20 uA |
+| `in_held_pa_...`, `in_dark_pa_...`, `shot_pa_...` | pA rms | the three terms |
+| `inet_ua_...` | uA | the dark photocurrent that matches the held vout |
+
+The sampled noise of the hold (kT/Ch through the sink) is not in `.noise`; doc/blocks/alc.md
+gives it as an estimate.
+
+### alcmode: the ambient servo at the edges of its use
+
+Vc for 500 kOhm, three frames from the same DC point, each read by a 0.5 uA LED pulse against
+0.5 uA x Zt:
+
+- early: 1 uA of ambient, amb high from t = 0, while still parked, to 90 us; the LED on 120..160 us;
+- overload: 40 uA of ambient through a whole frame (amb high 30..90 us, then held), parked at
+  110 us, the ambient at 1 uA from 112 us, woken at 130 us, amb high 160..220 us; the LED on
+  250..290 us;
+- resumed: 5 uA, amb driven from -0.5 V to VDD + 0.5 V (the source's levels, through the bench's
+  1 kOhm), high for 8 us from 30 us, low, then high again from 60 to 120 us; the LED on
+  150..190 us.
+
+Each frame must hold rdy above 0.9 VDD from 20 us after its last wake, act under 0.1 VDD from
+15 us before the held reading, and run to its end.
+
+| figure | unit | meaning |
+|---|---|---|
+| `led_err_pct_early`, `led_err_pct_overload`, `led_err_pct_resumed` | % | the LED reading's distance from 0.5 uA x Zt |
+| `pedestal_mv_...` | mV | vout - vcm once held |
 
 ## Integration settings
 

@@ -7,7 +7,9 @@ transimpedance Zt that you tune from 250 kOhm to 500 kOhm with one voltage, Vc. 
 to 3.6 V over -20 C to 70 C, draws 55 uA at 3.3 V and 27 C, and under a nanoampere in power-down,
 and it is ready to sample 20 us after you wake it. The common-mode reference pin is a sense input:
 it draws gate current only while the front end is active, so you can drive it from a source of
-up to 10 kOhm.
+up to 10 kOhm. An ambient-light servo, which you start with the amb pin before the LED phase,
+sinks up to 20 uA of ambient photocurrent at the input and holds it while the LED is read, so the
+high gains do not saturate in daylight.
 
 The feedback element is a voltage-controlled linear resistor made of two matched enhancement-mode
 PMOS devices in parallel. One is in triode under Vc, and the other sits behind a bias E1 that a
@@ -18,7 +20,9 @@ which keeps the triode device far from saturation at the crest, and a unity-gain
 feedback path sets the bandwidth and keeps the loop stable with the photodiode's capacitance, and a
 two-stage Miller OTA holds the photodiode's anode at VCM. A self-biased beta-multiplier reference
 feeds the OTA and the replica, and a ready detector holds the input and output at VCM until the
-reference runs.
+reference runs. The servo alc samples vout against a target about 0.1 V under VCM while amb is
+high, integrates the error onto the gate of a degenerated NMOS sink on iin, and holds that gate
+while amb is low.
 
 ## Block diagram
 
@@ -38,11 +42,13 @@ reference runs.
                |                |  Mr x4    Rb (18 kOhm) to vcmt        |
                |                |  (source at s, wells on iin)         |
                |                +--[ cfb ] 3.5 pF cap_cmim ------------+
+               |                                                       |
+               +--< sink Msk, Rs <-- h (held) --[ alc ] <-- vout, vcmt, vcm, amb
                vc --> M2's gate
 ```
 
-The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcmb`, `vcr` and
-`cfb` (`xschem/`, design notes in `doc/blocks/`). The drawn cell is 1118.2 um x 146.2 um
+The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vcmb`, `vcr`, `cfb`
+and `alc` (`xschem/`, design notes in `doc/blocks/`). The drawn cell is 1564.5 um x 148.2 um
 (`doc/layout.md`).
 
 ## Pins
@@ -56,6 +62,7 @@ The top cell is `spice/dalvane.spice` with the leaves `park`, `iref`, `ota`, `vc
 | vcm | input | common-mode reference, VDD - 0.3 V; gate current only while active |
 | vc | input | tuning voltage, 0 V to VDD; Zt rises with Vc |
 | pd | input | power-down, high = parked and off, driven to vss or VDD |
+| amb | input | ambient servo, high = acquire the ambient, low = hold it; driven to vss or VDD; tie low if unused |
 
 ## Operating conditions
 
@@ -71,6 +78,8 @@ as described in `doc/benches.md`.
 | Vc | 0 | | VDD | V |
 | photodiode capacitance | | 10 | | pF |
 | photocurrent | 0 | | 0.6 V / Zt | A |
+| ambient photocurrent, with amb | 0 | | 20 | uA |
+| LED photocurrent on a held ambient | 0 | | (0.6 V - pedestal) / Zt | A |
 | output swing below VCM | 0 | | 0.6 | V |
 | load capacitance at vout | | 5 | | pF |
 
@@ -191,8 +200,8 @@ probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own e
 
 ![dalvane layout](img/dalvane_layout.png)
 
-The drawn front end, 1118.2 um x 146.2 um, from `make layout-png`. From the left: iref, park,
-vcmb, vcr, cfb and ota, with routing channels above and below the row (`doc/layout.md`).
+The drawn front end, 1564.5 um x 148.2 um, from `make layout-png`. From the left: iref, park,
+vcmb, vcr, cfb, ota and alc, with routing channels above and below the row (`doc/layout.md`).
 
 ## Setting Vc
 
@@ -254,14 +263,15 @@ OpenVAF, and you load it in ngspice with `pre_osdi` and place it in place of `xd
     pre_osdi build/model/dalvane.osdi
     .endc
     .model dalmod dalvane cpd=0 idark=0
-    ndut vdd 0 iin vout vcm vc pd dalmod
+    ndut vdd 0 iin vout vcm vc pd amb dalmod
 
-The defaults are the tt fit. For another corner, take the parameters from the `model.params` of
-that corner's run of the bench `model`. The model places its own 10 pF photodiode with its cathode
-on vdd, so set `cpd` and `idark` to 0 when your testbench has its own photodiode. In the runs that
-`doc/model.md` records, the model's Zt lies within 1.92 % of the extracted front end's at 250,
-375 and 500 kOhm and at Vc = VDD at the three corners, and within 2.51 % over the PVT grid,
-against the model_agreement limit of 3 %.
+The ambient servo is modelled as an integrator into an ideal sink, and with amb held low from
+power-up the sink stays off. The defaults are the tt fit. For another corner, take the parameters
+from the `model.params` of that corner's run of the bench `model`. The model places its own 10 pF
+photodiode with its cathode on vdd, so set `cpd` and `idark` to 0 when your testbench has its own
+photodiode. In the runs that `doc/model.md` records, the model's Zt lies within 1.92 % of the
+extracted front end's at 250, 375 and 500 kOhm and at Vc = VDD at the three corners, and within
+2.51 % over the PVT grid, against the model_agreement limit of 3 %.
 
 Use the model for Zt and its tuning. It wakes at once when pd falls, so it gives no wake-up time,
 its closed-loop pole lies within 2.3 % of the transistors', its DC output level differs by

@@ -315,6 +315,58 @@ commit 302f206 and trial netlists of vcr, park and vcmb, 2026-12-25.
 - **`make schem-png` wrote no picture.** Cause: ImageMagick's SVG reader found no font for the
   SVG's Sans-Serif. Fix: the Makefile names DejaVu-Sans for `convert`.
 
+## The ambient servo (fourth review)
+
+Design runs on the schematic view with the sign-off's benches and scratch decks of alc alone, on
+commit 651dcd9 and trial netlists of alc, 2026-12-25 and 26; the last four items on the
+extracted front end of the working tree.
+
+- **Phase margin against acquisition.** A plain integrator into Ch (the plan's loop) gave either
+  the margin or the acquisition at slow, not both. Tried and not kept: scheduling the
+  transconductor's gain with the error (the comparator's extra stages gave ngspice DC points that
+  did not converge), a MOS capacitor on the hold node whose value falls with the gate (the slow
+  end of the acquisition grew), steering half the output away once near the target (53 to 56 us
+  at 5 and 20 uA), a replica of the proportional path through a resistor Rz (19 to 35 deg), a
+  larger integrator gain (the hold step grows with the proportional path's standing current).
+  Fix: a proportional path, 3.5 times the integrator's output, straight into iin beside the
+  integrator into h, which makes the loop's zero without a resistor on Ch (doc/blocks/alc.md):
+  61.1 to 63.6 deg on the schematic, and the acquisition at most 47.0 us on the schematic,
+  49.7 us extracted, at ss, 3.0 V, -20 C, 5 uA.
+- **The noise ratio at 1 uA.** Cause: the sink's 1/f noise, which reaches iin as Gs vn. Wider
+  sinks read 1.21 to 1.23 in the trial runs, and a 120u/30u sink 1.199 at ff, 70 C, 1 uA, too
+  close to the limit to keep. Fix: 160u/40u with 16 fingers (6400 um2) on Rs = 45 kOhm: 1.10 to 1.15 on the
+  schematic. The segmented sink of the plan was not built (doc/blocks/alc.md).
+- **The hold node floated before the first acquisition of a frame.** With Ch isolated by the
+  hold switch, h kept whatever the last frame or the wake-up left, and the sink drew current with
+  amb never raised. Fix: the `used` latch, set by act and cleared while parked, keeps a clear
+  device on h until the first acquisition of each frame (h_idle_mv, under 0.1 uV).
+- **False DC solutions in the loop bench.** Nodesets on the probe's nodes vx and vs, which a
+  source ties to vout, held the first Newton steps away from the regulated point, and the
+  operating point settled with the servo's pair at one rail. Fix: no nodesets on those nodes; the
+  guards read act and the pedestal at each point.
+- **The latches had two DC solutions.** The settled latch q and the `used` latch could solve
+  either way at an operating point. Fix: nodesets for the servo's idle state (amb low, act low,
+  h at its clear value) in `benches/lib/nodeset.spice`, and the decks read act in every guard.
+- **alc's rdy port.** The first cut had an rdy port with no device on it; LVS accepted the lone
+  pad, but it crowded the vss column. Fix: the port was taken out of the schematic, the symbol,
+  the top cell and the layout, and the vss column moved 4 um right; DRC and LVS pass.
+- **Extracted: the held operating point of the noise bench at 20 uA fell back to a transient
+  operating point** with vout on vcm (the guard refused it; 2 of 3 corners and 9 of 12
+  crossings had no figure). Cause: the shared nodeset held h at 0 V while the bench held it at
+  about 2 V, so the first Newton steps ran with the sink off and 20 uA of ambient saturating the
+  front end. Fix: h's nodeset is the parameter `hset` (0 V unless a bench sets it), and the noise
+  bench sets it to the held value: all 15 points read 1.10 to 1.15.
+- **Extracted: the frame's transient operating point failed at tt, 3.0 V, -20 C, 20 uA** (gmin
+  and source stepping, then the transient operating point, 'timestep too small'), while the
+  DC operating point at the same values converged. Cause: the sources' waveforms began away from
+  their DC values (the ambient at 20 uA, pd at VDD); with each waveform starting from its DC value
+  and reaching its level in 10 ns, the same point converges. Fix: the alc, alcnoise and alcmode
+  decks start every waveform from its DC value.
+- **Acquisition at ss, 3.0 V, -20 C, 5 uA: 49.7 us extracted** (limit 50). Cause: at 5 uA the
+  main loop saturates, and the boost's current falls as the sink nears the ambient. A larger
+  integrator gain would shorten it and cut the phase margin, which is 61.1 deg at slow. Not
+  changed; it is the thinnest margin of the servo.
+
 ## Build
 
 - **`make sim`, the README's main command, would have failed on a fresh clone** once the

@@ -1,7 +1,7 @@
 # The Verilog-A model
 
 `model/dalvane.va` is a behavioural model of the whole front end, with the ports of the top cell
-(`vdd vss iin vout vcm vc pd`). It models the feedback network as it is built. The linear
+(`vdd vss iin vout vcm vc pd amb`). It models the feedback network as it is built. The linear
 resistor is written as its two devices, M2 under Vc and M1 under the replica's bias, with one K
 for both. The tap's upper resistor runs from the pair's node t to vout, and its lower resistor
 from t to a node that a unity buffer holds at vcm. The feedback capacitor runs from iin to vout,
@@ -87,6 +87,72 @@ on a quiet cathode, and then set cpd = 0 and idark = 0.
 The fitted defaults are the tt fit of the bench. `model/defaults.params` is that run's
 `model.params` as the bench wrote it (its first line names the bench), and the defaults in
 `dalvane.va` are its values to four digits. The test model-10.1 holds the two within 0.2 %.
+
+## Ambient servo
+
+The servo is written as one state, the sink current Is, which the internal node h carries in
+microamps (1 V for 1 uA). It acquires while amb is high and the front end is enabled, with the
+weight
+
+    ea = en x (1 + tanh((V(amb) - VDD/2) / vamb_width)) / 2
+
+and its error is the shortfall of vout under the target, e = V(vcm) - vped - V(vout), positive
+while the ambient pulls vout below the target. The state follows
+
+    dIs/dt = ea ki [R(e) S((imax - Is) / iwin) - R(-e) S(Is / iwin)] - (1 - en) Is / tclear - Is / thold
+
+R(z) is zero below zero, a parabola z^2 / (2 eknee) up to eknee and z - eknee / 2 beyond. S(u) is
+zero below zero, 3u^2 - 2u^3 up to one and one beyond. A shortfall raises Is until it comes within
+iwin of imax, and an excess lowers it until it comes within iwin of zero, so Is stays between 0
+and imax with no stiff term, and the limits are continuous in value and slope. While amb is low,
+Is holds and decays only with thold (3 pA over 100 us at 30 uA), which also keeps h defined at
+DC. While pd is high, Is is cleared with tclear.
+
+The sink draws Is from iin to vss. While acquiring, the proportional path draws
+
+    Ip = ea ipmax tanh(gp e / ipmax)
+
+out of iin, gp e at small errors and limited to +-ipmax. When amb falls, Ip stops and Is holds, so
+the photocurrent of the LED phase reads on top of the pedestal with the front end's own Zt.
+
+Both paths act through the front end's Zt and its closed-loop pole, tau_f = Zt cf, so the
+acquisition has the characteristic equation
+
+    tau_f s^2 + (1 + gp Zt) s + ki Zt = 0
+
+At 500 kOhm (tau_f = 2.3 us, gp Zt = 1) the default ki puts the slow root at 8 us, and with 1 uA
+of ambient vout settles within 2 mV of vcm - vped 36 us after amb rises. At 250 kOhm the slow
+root is 13 us.
+
+With amb at 0 V, ea is exactly zero in double precision, so Is stays at zero and the model is
+the front end without its servo. An operating point with amb high finds the servo settled, with
+vout at vcm - vped. The bench `model` holds amb at 0 V, and the servo's parameters are design
+values, not fitted:
+
+| parameter | default | unit | meaning |
+|---|---|---|---|
+| `vped` | 0.1 | V | vout's target under vcm (the transistors' pedestal lies between 0.07 and 0.14 V over the corners) |
+| `ki` | 0.43 | A/(V s) | the sink current's slope per volt of error |
+| `gp` | 2 u | S | proportional path |
+| `imax` | 30 u | A | largest sink current (25 to 35 uA in the transistors) |
+| `ipmax` | 1.5 u | A | limit of the proportional path |
+| `vamb_width` | 0.05 | V | width of the amb threshold at VDD/2 |
+| `iwin` | 50 n | A | window at 0 and imax over which the slope fades |
+| `eknee` | 1 u | V | knee of R where the error changes sign |
+| `tclear` | 0.1 u | s | time constant of the clearing while parked |
+| `thold` | 1 k | s | time constant of the held current's decay |
+
+The model leaves out the circuit's dead zone, preset and boost, the servo's own supply current,
+the hold capacitor's droop and switch charge, and the wait for the front end to settle. It
+acquires as soon as pd is low and amb is high.
+
+The test `tests/meas/model_servo.test` runs the model in the bench set-up at Vc = 1.92 V (about
+500 kOhm) with 1 uA of ambient, amb high from 20 to 120 us, a 0.5 uA step from 140 to 180 us and
+power-down from 200 to 220 us. It checks that with amb never raised Is stays under 1 pA and vout
+is the value of the equations without the servo within 0.1 mV, that vout settles within 2 mV of
+vcm - vped before amb falls, that the tail's time constant is the slow root above within 10 %,
+that the held step reads 0.5 uA x Zt within 1 %, that power-down clears Is, and that 40 uA of
+ambient stops Is at imax.
 
 ## How the parameters are taken
 
@@ -261,7 +327,7 @@ run's `model.params` (or the defaults, which are the tt fit):
     pre_osdi build/model/dalvane.osdi
     .endc
     .model dalmod dalvane cpd=0 idark=0
-    ndut vdd 0 iin vout vcm vc pd dalmod
+    ndut vdd 0 iin vout vcm vc pd amb dalmod
 
 Run the bench alone at the three corners:
 
