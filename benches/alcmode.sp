@@ -81,7 +81,7 @@ foreach k 1 2 3
       set tend = 200e-6
     end
 
-    tran 20n $tend 0 50n
+    tran 20n $tend 0 200n
     let n = length(time)
     let tstop = time[n - 1]
     let ac = v(xdut.xalc.act)

@@ -28,7 +28,7 @@ if $searchok = 1
 * two periods to settle, four to analyse
   destroy all
   save v(vout) i(vsup) i(vun) v(xdut.rdy) i(vcmq) v(xdut.vcmt) v(vcm)
-  tran 0.5u 6m 0 1u
+  tran 0.5u 6m 0 2u
 
 * read the whole run
   let iu = i(vun)

@@ -106,9 +106,12 @@ proc settle::measure {dir {stem wake}} {
             %g%%): not settled" $tail_us [expr {100 * $worst / $step}] $tail_pct]
     }
 
+    # Name the figures: t_us for the wake, NAME_us for another stem
+    set prefix [expr {$stem eq "wake" ? "t" : $stem}]
+    set final [expr {$stem eq "wake" ? "final_err_pct" : "${stem}_final_err_pct"}]
     return [list \
-        t_us [format %.6f [expr {($t_cross - $t0) * 1e6}]] \
-        final_err_pct [format %.6f [expr {100.0 * abs([lindex $v end] - $v_final) / $step}]]]
+        ${prefix}_us [format %.6f [expr {($t_cross - $t0) * 1e6}]] \
+        $final [format %.6f [expr {100.0 * abs([lindex $v end] - $v_final) / $step}]]]
 }
 
 # Split an optional -stem NAME (the files NAME.params and NAME.txt, wake by default)

@@ -236,14 +236,15 @@ test settle-3.3 {a missing key and an unparsed parameters line: refused} -body {
     list [synth::verdict [synth::run settle.tcl $a]] [synth::verdict [synth::run settle.tcl $b]]
 } -result {refused refused}
 
-test settle-4.1 {-stem acq reads acq.txt and acq.params; without it the same folder is refused} -body {
+test settle-4.1 {-stem acquire reads acquire.txt and .params and prints acquire_us; without it refused} -body {
     set dir [wake_case stem {exp(-$x / 2e-6)}]
-    file rename [file join $dir wake.txt] [file join $dir acq.txt]
-    file rename [file join $dir wake.params] [file join $dir acq.params]
-    set r [synth::run settle.tcl -stem acq $dir]
-    list [synth::verdict $r] [synth::near [dict get $r figs t_us] [expr {2 * $::LN100}] 0.005] \
+    file rename [file join $dir wake.txt] [file join $dir acquire.txt]
+    file rename [file join $dir wake.params] [file join $dir acquire.params]
+    set r [synth::run settle.tcl -stem acquire $dir]
+    list [synth::verdict $r] [synth::near [dict get $r figs acquire_us] [expr {2 * $::LN100}] 0.005] \
+        [dict exists $r figs t_us] [dict exists $r figs acquire_final_err_pct] \
         [synth::verdict [synth::run settle.tcl $dir]]
-} -result {ok 1 refused}
+} -result {ok 1 0 1 refused}
 
 test settle-4.2 {a -stem with no name or with a path in it: refused} -body {
     set dir [wake_case stembad {exp(-$x / 2e-6)}]

@@ -211,7 +211,7 @@ measurement scripts and tools in `doc/measurements.md`.
   `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
   cell; `spice/bench.spice` the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup
-  vcmb`, the ambient servo's `alc alcloop alcnoise alcmode`, and `kwindow`); `benches/lib/` the bench set-up (vcm's source is the parameter `rvcm`),
+  vcmb`, the ambient servo's `alc alc_loop alcnoise alcmode`, and `kwindow`); `benches/lib/` the bench set-up (vcm's source is the parameter `rvcm`),
   the point readings and guards, the Vc search, the Tian probe and the nodesets that the decks
   include.
 - `meas/` the Tcl measurement scripts run as a bench's `post` (THD, settling, line fit, noise

@@ -2,7 +2,7 @@
 
 Each bench is a plain ngspice deck in `benches/` that `signoff sim` runs at a corner, with the
 models, temperature, supply (`{vdd}`) and leaf netlists put in front of it. The front-end benches
-place the whole front end as `xdut vdd 0 iin vout vcm vc pd amb dalvane` (the loop, vcmb and alcloop
+place the whole front end as `xdut vdd 0 iin vout vcm vc pd amb dalvane` (the loop, vcmb and alc_loop
 benches place the blocks one by one from their schematics, broken at the OTA's, the buffer's or
 the servo's input) and share the set-up, the point
 readings, the Vc search and the guards in `benches/lib/`. Two benches stand apart: `startup`
@@ -123,7 +123,8 @@ sweeps is guarded, and the sweep must end within 1 mV of VDD.
 ### thd: harmonic distortion
 
 Vc for 500 kOhm, then Ipd = 0.6 + 0.6 sin(2 pi 1 kHz t) uA, so vout swings from VCM to
-VCM - 0.6 V. Two periods settle and four are analysed by `meas/thd.tcl`. The whole 6 ms run is
+VCM - 0.6 V. Two periods settle and four are analysed by `meas/thd.tcl`, with steps of at most
+2 us. The whole 6 ms run is
 guarded: rdy above 0.9 VDD throughout, and the mean unit and supply currents. The deck writes the
 waveform only when the guards pass.
 
@@ -287,26 +288,30 @@ model's Zt from the transistors' there, beside the fitted parameters and the gua
 start of the transient; the target Zt is the parameter `ztk` (500 kOhm unless `--at ztk=...`
 sets it). The deck searches Vc for the target with the servo idle, guards that DC point with
 Ipd = 0.2 uA, and starts the frame from it; the search current steps to zero in the first 10 ns.
-The frame is parked to 10 us, amb is high from 40 to 100 us, a 0.5 uA LED pulse lies on
-230..270 us, and the transient ends at 280 us. Every source starts from its DC value and reaches
-its first level within 10 ns (ngspice's transient operating point failed on one extracted
-crossing when a waveform began elsewhere, doc/failures.md).
+The frame is parked for 20 us, amb is high from 40 to 90 us (20 to 70 us after pd falls), a
+0.5 uA LED pulse lies on 100..200 us, and the transient ends at 325 us. Every source starts from
+its DC value and reaches its first level within 10 ns (ngspice's transient operating point
+failed on one extracted crossing when a waveform began elsewhere, doc/failures.md).
 
-The frame must hold rdy under 0.1 VDD with pd above 0.9 VDD while parked (1 to 10 us) and above
-0.9 VDD from 30 us; the servo's act must stay low before amb (12..40 us), high while acquiring (45..100 us)
-and low once held (after 101 us); and 150..220 us passes the unit and supply guards.
+The frame must hold rdy under 0.1 VDD with pd above 0.9 VDD while parked (1 to 19 us) and above
+0.9 VDD from 40 us. The servo's act must stay low before amb (21..40 us), high while acquiring
+(50..90 us) and low once held (after 91 us), and 220..320 us passes the unit and supply guards.
+
+A second transient from the same DC point holds amb high for 200 us (40 to 240 us) with no LED.
+It must keep rdy and act high from 50 us, and `meas/settle.tcl -stem acquire` reads its record.
 
 | figure | unit | meaning |
 |---|---|---|
-| `t_us` | us | acquisition: the last time from amb's edge (40 us) that vout lies more than 6 mV from its value at 99.5 us, with the record ended there (`meas/settle.tcl -stem acq`) |
-| `pedestal_acq_mv`, `pedestal_mv` | mV | vout - vcm at 99.5 us (acquiring) and at 120 us (held) |
-| `hold_step_mv` | mV | vout at 120 us less vout at 99.5 us: the hold switch's step |
-| `drift_na` | nA | \|vout(220 us) - vout(120 us)\| / Zt: the held current's change over 100 us |
-| `led_ratio`, `led_err_pct` | 1, % | (vout at 228 us - vout at 268 us) / (0.5 uA Zt), and its distance from one |
+| `acquire_us` | us | second run: the last time after amb's rise (40 us) that vout lies more than 6 mV from its value at 240 us |
+| `pedestal_mv` | mV | vout - vcm at 99.5 us, held, before the LED pulse |
+| `pedestal_acq_mv`, `hold_step_mv` | mV | vout - vcm at 89.5 us (acquiring), and vout at 99.5 us less vout at 89.5 us (the hold's step) |
+| `err_pct`, `led_ratio` | %, 1 | (vout at 99.5 us - vout at 199.5 us) / (0.5 uA Zt): its distance from one, and the ratio |
+| `droop_na` | nA | \|vout(320 us) - vout(220 us)\| / Zt: the held current's change over the 100 us after the pulse |
 | `h_idle_mv` | mV | the sink's gate at 39 us, after wake-up with amb still low |
-| `servo_supply_ua` | uA | mean supply current over 80..99 us less the mean over 150..220 us |
+| `sink_ua` | uA | the held sink's current at 99.5 us: iamb and the dark current less (vcm - vout) / Zt |
+| `servo_supply_ua` | uA | mean supply current over 75..89 us less the mean over 220..320 us |
 
-### alcloop: the ambient servo's phase margin
+### alc_loop: the ambient servo's phase margin
 
 The front end from the leaves' schematics with their wire loads, as in the loop bench, with alc's
 sense input (the gate of its input device, vout in the top cell) on a port of its own. The
@@ -369,7 +374,10 @@ Each frame must hold rdy above 0.9 VDD from 20 us after its last wake, act under
 ## Integration settings
 
 Every deck runs with `method=gear reltol=1e-4` and the default second-order integrator (kwindow
-at reltol 1e-5). Earlier transients stopped on 'timestep too small' at the park and wake edges;
+at reltol 1e-5). The largest time step is 2 us in thd and 200 ns in the alc frames: at tt and at
+ff, 3.0 V, -20 C, halving or doubling them moved THD by under 0.0001 % (0.33396 % at 1 us,
+0.33394 % at 2 us) and the frame's figures by under 0.05 mV and 0.03 us (slow, 5 uA: 50 ns
+against 200 ns), and they cut the run times by 30 to 40 %. Earlier transients stopped on 'timestep too small' at the park and wake edges;
 the cause was in the circuit (nodes between stacked devices in park that floated and were pumped
 beyond the rails), and it was mended there (doc/failures.md), so no deck carries an integration
 workaround.

@@ -48,12 +48,22 @@ the whole window, so a DC offset falls out exactly. A `t_end` past the record's 
 No figure when A1 is zero or when the aperiodic part exceeds 0.1 % of A1, because such a record
 is not a steady tone at f0.
 
-## settle.tcl: wake-up time
+## settle.tcl: wake-up and acquisition time
+
+    tclsh meas/settle.tcl ?-stem NAME? ?RUN_FOLDER?
+
+The wake bench writes `wake.txt` and `wake.params`; with `-stem acquire` the script reads
+`acquire.txt` and `acquire.params` instead, which the alc bench writes for the servo's
+acquisition, and names its figures `acquire_us` and `acquire_final_err_pct` in place of `t_us` and
+`final_err_pct`.
 
 | input | content |
 |---|---|
 | `wake.txt` | waveform `t vout` |
-| `wake.params` | `t0` (s, the enable edge), `v_final` (V, from the DC point at the same conditions), `v_start` (V, the parked output), `tol_pct` (band, % of the step), `tail_us` (us), `tail_pct` (% of the step) |
+| `wake.params` | `t0` (s, the enable edge), `v_final` (V, from the DC point at the same conditions, or the value the record settles to), `v_start` (V, the output at t0), `tol_pct` (band, % of the step), `tail_us` (us), `tail_pct` (% of the step); optional `t_end` (s), which ends the record there |
+
+With `t_end`, samples after it are dropped before anything else is measured. A `t_end` at or before t0, or
+after the record's last sample, is a reason for no figure.
 
 The step is v_start - v_final. The band's exit is placed by linear interpolation between the last
 sample outside it and the next one inside. If vout lies inside the band at t0 itself and no later
