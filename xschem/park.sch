@@ -18,7 +18,7 @@ C {devices/iopin.sym} 800 820 0 0 {name=p9 lab=iin}
 C {devices/iopin.sym} 800 780 0 0 {name=p10 lab=vout}
 T {park: pd buffer, ready detector, park switches} -800 -700 0 0 0.4 0.4 {}
 T {pd buffer (pdb), ready detector on copies of vbn and pg (rdy, rdyb), park switches holding iin at vcm and vout at vcmt while rdy is low.
-Typed out by xschem/park_sch.py.} -800 -650 0 0 0.22 0.22 {}
+Typed out by xschem/park_sch.tcl.} -800 -650 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -580 -200 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Mi1p: 2u/0.45u, pd inverter,
 drives 5 gates (about 15 fF)} -800 -480 0 0 0.18 0.18 {}

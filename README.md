@@ -206,8 +206,8 @@ measurement scripts and tools in `doc/measurements.md`.
 ## Tree
 
 - `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref,
-  park, vcmb and alc, `park_sch.py` typed out park's schematic and `alc_sch.tcl` alc's; all
-  committed beside their output), and
+  park, vcmb and alc, `park_sch.tcl` and `alc_sch.tcl` type out the schematics
+  of park and alc; all committed beside their output), and
   `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
   cell; `spice/bench.spice` the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup
