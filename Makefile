@@ -44,7 +44,6 @@ build/model/dalvane.osdi: model/dalvane.va
 	openvaf model/dalvane.va -o $@
 	test -s $@
 
-PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_LIB := layout/lib.tcl layout/build.tcl layout/rhigh_marks.tcl
@@ -64,9 +63,13 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 rules: build/gds/dalvane.gds
 	tclsh meas/layout_rules.tcl build/gds/dalvane.gds dalvane
 
-# Picture of the drawn front end for the documents
-layout-png: build/gds/dalvane.gds
-	$(PYTHON_EXE) tools/layout_png.py build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
+# Pictures of the drawn front end and of three leaves for the documents, plotted by Magic
+LAYOUT_PNG  = MAGIC='$(MAGIC)' CONVERT='$(CONVERT)' tclsh tools/layout_png.tcl
+layout-png: build/gds/dalvane.gds build/gds/vcr.gds build/gds/vcmb.gds build/gds/alc.gds
+	$(LAYOUT_PNG) build/gds/dalvane.gds doc/img/dalvane_layout.png 1200
+	$(LAYOUT_PNG) build/gds/vcr.gds doc/blocks/vcr_layout.png 500
+	$(LAYOUT_PNG) build/gds/vcmb.gds doc/blocks/vcmb_layout.png 800
+	$(LAYOUT_PNG) build/gds/alc.gds doc/blocks/alc_layout.png 800
 
 # Pictures of the vcr and top-level schematics for the documents
 # ImageMagick's SVG reader finds no font for the SVG's Sans-Serif without one named

@@ -170,9 +170,9 @@ Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their fit
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
   row of the locked limits, and the project's own rows, at every corner; only a last line
   `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations.
-- xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
-  for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), OpenVAF (compiles the
-  model), gnuplot and ImageMagick (`make plots` only), tclsh
+- xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout and its pictures, and
+  extracts it for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck), OpenVAF (compiles the
+  model), gnuplot (`make plots`) and ImageMagick (the pictures in `doc/`), tclsh
   with tcltest (the measurement scripts and their tests), GNU make, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
 

@@ -77,7 +77,7 @@ that also carries iin's.
 | `make build/gds/CELL.gds` | one leaf alone |
 | `make leaf-check CELL=vcr` | DRC and LVS of one leaf while you work on it (about 10 s) |
 | `make rules` | the project's own measurement of the latch-up distance and the wide-line spacings |
-| `make layout-png` | the picture above, from the GDS, by KLayout |
+| `make layout-png` | the picture above and those of vcr, vcmb and alc, plotted by Magic from the GDS |
 
 Magic writes its rhigh cells without the EXTBlock (111/0) and nSD (7/0) layers that the kit's
 rule deck needs to recognise the device, so `layout/rhigh_marks.tcl` copies each rhigh cell's

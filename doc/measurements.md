@@ -114,7 +114,7 @@ devices do not add up to `onoise_total`.
 | `tclsh tools/skew_config.tcl` | prints a configuration that includes `signoff/dalvane.toml` and adds the corners `ss_passives_bcs` and `ff_passives_wcs`, for `make pvt` |
 | `tclsh layout/rhigh_marks.tcl IN.gds OUT.gds` | copies each rhigh cell's SalBlock shapes to EXTBlock (111/0) and its pSD shapes to nSD (7/0); the layout build runs it on every GDS it writes |
 | `tclsh meas/layout_rules.tcl LAYOUT.gds ?TOP?` | the latch-up distance and the wide-line spacings of a drawn layout (doc/layout.md); exits 1 on a violation, 2 when it cannot read the GDS |
-| `$PYTHON_EXE tools/layout_png.py IN.gds OUT.png ?WIDTH?` | a picture of a layout in the kit's colours, by KLayout |
+| `tclsh tools/layout_png.tcl IN.gds OUT.png ?WIDTH?` | a picture of the cell that IN.gds is named after, WIDTH pixels wide (800 by default): Magic plots it with `plot pnm` and ImageMagick's `convert` turns it into a palette PNG. Magic loads a copy of the kit's technology whose plot section gives each layer a colour of its own, because in batch Magic has no colour map and the kit's plot section draws every layer white. `MAGIC` and `CONVERT` in the environment replace the commands; `make layout-png` draws `doc/img/dalvane_layout.png` and the pictures of vcr, vcmb and alc in `doc/blocks/` |
 | `tclsh tests/all.tcl ?tcltest options?` | runs every `tests/*/*.test` in its own tclsh (for example `-match thd-1.*` or `-verbose bpe`); exits 1 when a test fails, a file stops with an error, or a file runs no test. `tests/cases/synth.tcl` writes the synthetic inputs of the measurement tests afresh under `$TMPDIR` (or /tmp) and removes them at the end |
 | `tclsh meas/model.tcl` | the command bench `model`, run by signoff at each corner (doc/model.md); `meas/model_fit.tcl` holds its fit and comparison |
 | `tclsh tools/model_pvt.tcl RUNS OUTPUT` | the model's tuning curves and agreement over the grid, `doc/model_pvt.md` (`make model-pvt`) |
