@@ -170,9 +170,9 @@ Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their fit
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
   row of the locked limits, and the project's own rows, at every corner; only a last line
   `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations.
-- xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout, and extracts it
-  for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck; `make layout-png`), OpenVAF (compiles the
-  model), gnuplot and ImageMagick (`make plots` only), tclsh
+- xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout and its pictures, and
+  extracts it for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck), OpenVAF (compiles the
+  model), gnuplot (`make plots`) and ImageMagick (the pictures in `doc/`), tclsh
   with tcltest (the measurement scripts and their tests), GNU make, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
 
@@ -206,8 +206,8 @@ measurement scripts and tools in `doc/measurements.md`.
 ## Tree
 
 - `xschem/` leaf schematics and symbols (`symbols.tcl` types out the symbols of vcr, cfb, iref,
-  park, vcmb and alc, `park_sch.py` typed out park's schematic and `alc_sch.tcl` alc's; all
-  committed beside their output), and
+  park, vcmb and alc, `park_sch.tcl` and `alc_sch.tcl` type out the schematics
+  of park and alc; all committed beside their output), and
   `dalvane_top.sch`, a drawing of the top cell for the figures; `spice/dalvane.spice` the top
   cell; `spice/bench.spice` the bench's photodiode model.
 - `benches/` one plain ngspice deck per bench (`zt thd wake loop noise psrr supply func startup
