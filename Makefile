@@ -11,7 +11,7 @@ CELLS      := $(filter-out dalvane_top,$(basename $(notdir $(wildcard xschem/*.s
 SIM_NL     := $(CELLS:%=build/spice/%.spice)
 LVS_NL     := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists lvs-netlists layout model rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs plots clean
+.PHONY: all netlists lvs-netlists layout model rules layout-png schem-png leaf-check sim check signoff test kwindow recorded pvt model-pvt spectra plot-tools plot-runs thd-amp acquire-plot plots clean
 all: netlists lvs-netlists
 netlists: $(SIM_NL)
 lvs-netlists: $(LVS_NL)
@@ -177,6 +177,32 @@ plot-runs: netlists lvs-netlists layout build/lvs/dalvane.spice $(PLOT_LEAVES:%=
 	    --samples 0 -j $(PLOT_JOBS) --out build/plots/thd 2>&1 | tee build/plots/thd.log
 	set -o pipefail; signoff sim build/plots.toml plot_thd --corner fast --at temp=-20 --at vdd=3.0 --at zt=$(PLOT_ZT) \
 	    --samples 0 -j $(PLOT_JOBS) --out build/plots/thd_cold 2>&1 | tee build/plots/thd_cold.log
+	$(thdamp_runs)
+	$(acquire_runs)
+
+# THD against output amplitude at 500 kOhm, and the servo's acquisition at tt, each also on its own
+PLOT_VPP  := 0.3,0.45,0.6,0.75,0.9,1.0,1.1,1.2
+PLOT_IAMB := 1e-6,5e-6,20e-6
+define thdamp_runs
+rm -rf build/plots/thdamp
+set -o pipefail; signoff sim build/plots.toml plot_thdamp --corner tt,slow,fast --at vpp=$(PLOT_VPP) \
+    --samples 0 -j $(PLOT_JOBS) --out build/plots/thdamp 2>&1 | tee build/plots/thdamp.log
+endef
+define acquire_runs
+rm -rf build/plots/acquire
+set -o pipefail; signoff sim build/plots.toml plot_acquire --corner tt --at iamb=$(PLOT_IAMB) \
+    --samples 0 -j $(PLOT_JOBS) --out build/plots/acquire 2>&1 | tee build/plots/acquire.log
+endef
+thd-amp: plot-tools netlists lvs-netlists layout build/lvs/dalvane.spice
+	mkdir -p build/plots
+	tclsh tools/plot_config.tcl > build/plots.toml
+	$(thdamp_runs)
+	tclsh tools/plots.tcl build/plots doc/img --only thd_amplitude
+acquire-plot: plot-tools netlists lvs-netlists layout build/lvs/dalvane.spice
+	mkdir -p build/plots
+	tclsh tools/plot_config.tcl > build/plots.toml
+	$(acquire_runs)
+	tclsh tools/plots.tcl build/plots doc/img --only alc_acquisition
 
 # the datasheet's curves in doc/img, from the runs above
 plots: plot-tools plot-runs layout-png

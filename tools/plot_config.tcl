@@ -4,11 +4,13 @@
 puts {include = "signoff/dalvane.toml"}
 puts {name = "dalvane_plots"}
 foreach {name deck post} {
-    plot_ztvc  plots/ztvc.sp  ""
-    plot_thd   plots/thdzt.sp "tclsh meas/thd.tcl"
-    plot_noise plots/noise.sp ""
-    plot_wake  benches/wake.sp "tclsh meas/settle.tcl"
-    plot_loop  plots/loop.sp  ""
+    plot_ztvc    plots/ztvc.sp   ""
+    plot_thd     plots/thdzt.sp  "tclsh meas/thd.tcl"
+    plot_noise   plots/noise.sp  ""
+    plot_wake    benches/wake.sp "tclsh meas/settle.tcl"
+    plot_loop    plots/loop.sp   ""
+    plot_thdamp  plots/thdamp.sp "tclsh meas/thd.tcl"
+    plot_acquire plots/acquire.sp "tclsh meas/settle.tcl -stem acq"
 } {
     puts ""
     puts {[[bench]]}

@@ -111,12 +111,53 @@ proc line_style {c} {
     return "with lines lc rgb '$colour($c)' title '$label($c)'"
 }
 
+# One picture's runs, read at the global level unless --only leaves the picture out
+proc section {name body} {
+    global only sections
+    lappend sections $name
+    if {[llength $only] == 0 || $name in $only} {
+        uplevel #0 $body
+    }
+}
+
+# The first x at which y rises through level, along straight segments; empty when it never does
+proc crossing {xs ys level} {
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        if {$y1 < $level && $y2 >= $level} {
+            return [expr {$x1 + ($x2 - $x1) * ($level - $y1) / ($y2 - $y1)}]
+        }
+    }
+    return ""
+}
+
 # Arguments
-set options [lrange $argv 2 end]
-if {[llength $argv] < 2 || [llength $options] > 1 || ($options ne "" && $options ne "--data-only")} {
-    fail "usage: tclsh tools/plots.tcl RUNS IMAGES ?--data-only?"
+set usage "usage: tclsh tools/plots.tcl RUNS IMAGES ?--data-only? ?--only PICTURE,...?"
+if {[llength $argv] < 2} {
+    fail $usage
 }
 lassign $argv runs images
+set options [lrange $argv 2 end]
+set data_only 0
+set only {}
+while {[llength $options] > 0} {
+    set options [lassign $options option]
+    switch -- $option {
+        --data-only {
+            set data_only 1
+        }
+        --only {
+            if {[llength $options] == 0} {
+                fail $usage
+            }
+            set options [lassign $options names]
+            set only [split $names ,]
+        }
+        default {
+            fail $usage
+        }
+    }
+}
+set sections {}
 set curves [file join $runs curves spec]
 set data [file join $runs data]
 set pictures {}
@@ -124,133 +165,238 @@ file mkdir $data
 puts "plots: runs in $runs"
 
 # Transimpedance against Vc
-set plot {}
-foreach c $corners {
-    set dir [run_folder $curves plot_ztvc $c]
-    lassign [columns $dir ztvc.txt] vc zt
-    set n [write_data [file join $data ztvc_$c.dat] $vc $zt]
-    puts "plots: ztvc $c, $n points, [format %.1f [lindex $zt 0]] to [format %.1f [lindex $zt end]] kOhm"
-    lappend plot "'$data/ztvc_$c.dat' using 1:2 [line_style $c]"
+section zt_vc {
+    set plot {}
+    foreach c $corners {
+        set dir [run_folder $curves plot_ztvc $c]
+        lassign [columns $dir ztvc.txt] vc zt
+        set n [write_data [file join $data ztvc_$c.dat] $vc $zt]
+        puts "plots: ztvc $c, $n points, [format %.1f [lindex $zt 0]] to [format %.1f [lindex $zt end]] kOhm"
+        lappend plot "'$data/ztvc_$c.dat' using 1:2 [line_style $c]"
+    }
+    picture zt_vc "
+    set xlabel 'Vc (V)'
+    set ylabel 'Zt (kOhm)'
+    set xrange \[0:3.6\]
+    set yrange \[100:800\]
+    set key top left
+    set arrow from 0,250 to 3.6,250 nohead dt 2 lc rgb '#808080'
+    set arrow from 0,500 to 3.6,500 nohead dt 2 lc rgb '#808080'
+    plot [join $plot {, }]"
 }
-picture zt_vc "
-set xlabel 'Vc (V)'
-set ylabel 'Zt (kOhm)'
-set xrange \[0:3.6\]
-set yrange \[100:800\]
-set key top left
-set arrow from 0,250 to 3.6,250 nohead dt 2 lc rgb '#808080'
-set arrow from 0,500 to 3.6,500 nohead dt 2 lc rgb '#808080'
-plot [join $plot {, }]"
 
 # THD against transimpedance, 0.6 Vpp at 1 kHz, with the crossing of least margin
-set label(cold) "ff, 3.0 V, -20 C, passives bcs"
-set colour(cold) "#e08a1e"
-set plot {}
-foreach {c folder pattern} {tt thd tt slow thd slow fast thd fast cold thd_cold fast} {
-    set thdruns [file join $runs $folder spec plot_thd]
-    set points {}
-    foreach dir [glob -nocomplain -type d [file join $thdruns $pattern*]] {
-        set figs [figures $dir]
-        lappend points [list [figure $dir $figs zt_kohm] [figure $dir $figs thd_pct]]
+section thd_zt {
+    set label(cold) "ff, 3.0 V, -20 C, passives bcs"
+    set colour(cold) "#e08a1e"
+    set plot {}
+    foreach {c folder pattern} {tt thd tt slow thd slow fast thd fast cold thd_cold fast} {
+        set thdruns [file join $runs $folder spec plot_thd]
+        set points {}
+        foreach dir [glob -nocomplain -type d [file join $thdruns $pattern*]] {
+            set figs [figures $dir]
+            lappend points [list [figure $dir $figs zt_kohm] [figure $dir $figs thd_pct]]
+        }
+        if {[llength $points] < 3} {
+            fail "$thdruns: [llength $points] runs at $pattern, at least 3 expected"
+        }
+        if {[info exists thdcount] && [llength $points] != $thdcount} {
+            fail "$thdruns: [llength $points] runs at $pattern, $thdcount at tt"
+        }
+        set thdcount [llength $points]
+        set points [lsort -real -index 0 $points]
+        set zt {}
+        set thd {}
+        foreach p $points {
+            lappend zt [lindex $p 0]
+            lappend thd [lindex $p 1]
+        }
+        write_data [file join $data thd_$c.dat] $zt $thd
+        puts "plots: thd $c, [llength $points] points, [join [lmap p $points {format %.0f:%.3f {*}$p}] { }] (kOhm:%)"
+        lappend plot "'$data/thd_$c.dat' using 1:2 [line_style $c]"
+        lappend plot "'$data/thd_$c.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour($c)' notitle"
     }
-    if {[llength $points] < 3} {
-        fail "$thdruns: [llength $points] runs at $pattern, at least 3 expected"
-    }
-    if {[info exists thdcount] && [llength $points] != $thdcount} {
-        fail "$thdruns: [llength $points] runs at $pattern, $thdcount at tt"
-    }
-    set thdcount [llength $points]
-    set points [lsort -real -index 0 $points]
-    set zt {}
-    set thd {}
-    foreach p $points {
-        lappend zt [lindex $p 0]
-        lappend thd [lindex $p 1]
-    }
-    write_data [file join $data thd_$c.dat] $zt $thd
-    puts "plots: thd $c, [llength $points] points, [join [lmap p $points {format %.0f:%.3f {*}$p}] { }] (kOhm:%)"
-    lappend plot "'$data/thd_$c.dat' using 1:2 [line_style $c]"
-    lappend plot "'$data/thd_$c.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour($c)' notitle"
+    picture thd_zt "
+    set xlabel 'Zt (kOhm)'
+    set ylabel 'THD (%)'
+    set xrange \[225:575\]
+    set yrange \[0:*\]
+    set key top left
+    plot [join $plot {, }]"
 }
-picture thd_zt "
-set xlabel 'Zt (kOhm)'
-set ylabel 'THD (%)'
-set xrange \[225:575\]
-set yrange \[0:*\]
-set key top left
-plot [join $plot {, }]"
 
 # Input noise density at 500 kOhm
-set plot {}
-foreach c $corners {
-    set dir [run_folder $curves plot_noise $c]
-    lassign [columns $dir noise.txt] f in
-    set n [write_data [file join $data noise_$c.dat] $f $in]
-    puts "plots: noise $c, $n points, [format %.0f [lindex $in 0]] fA/rtHz at [lindex $f 0] Hz"
-    lappend plot "'$data/noise_$c.dat' using 1:2 [line_style $c]"
+section noise_density {
+    set plot {}
+    foreach c $corners {
+        set dir [run_folder $curves plot_noise $c]
+        lassign [columns $dir noise.txt] f in
+        set n [write_data [file join $data noise_$c.dat] $f $in]
+        puts "plots: noise $c, $n points, [format %.0f [lindex $in 0]] fA/rtHz at [lindex $f 0] Hz"
+        lappend plot "'$data/noise_$c.dat' using 1:2 [line_style $c]"
+    }
+    picture noise_density "
+    set logscale xy
+    set format x '10^{%L}'
+    set xlabel 'frequency (Hz)'
+    set ylabel 'input current noise (fA/rtHz)'
+    set xrange \[0.5:1e5\]
+    set key top right
+    plot [join $plot {, }]"
 }
-picture noise_density "
-set logscale xy
-set format x '10^{%L}'
-set xlabel 'frequency (Hz)'
-set ylabel 'input current noise (fA/rtHz)'
-set xrange \[0.5:1e5\]
-set key top right
-plot [join $plot {, }]"
 
 # Wake transient at 500 kOhm, 1 uA
-set plot {}
-foreach c $corners {
-    set dir [run_folder $curves plot_wake $c]
-    lassign [columns $dir wake.txt] t v
-    set params [wave::read_params [file join $dir wake.params]]
-    set t0 [wave::param $params t0 $dir/wake.params]
-    set vf [wave::param $params v_final $dir/wake.params]
-    set tus [lmap x $t {expr {($x - $t0) * 1e6}}]
-    set dv [lmap x $v {expr {$x - $vf}}]
-    set figs [figures $dir]
-    set n [write_data [file join $data wake_$c.dat] $tus $dv]
-    puts "plots: wake $c, $n points, t_us [figure $dir $figs t_us]"
-    lappend plot "'$data/wake_$c.dat' using 1:2 [line_style $c]"
+section wake {
+    set plot {}
+    foreach c $corners {
+        set dir [run_folder $curves plot_wake $c]
+        lassign [columns $dir wake.txt] t v
+        set params [wave::read_params [file join $dir wake.params]]
+        set t0 [wave::param $params t0 $dir/wake.params]
+        set vf [wave::param $params v_final $dir/wake.params]
+        set tus [lmap x $t {expr {($x - $t0) * 1e6}}]
+        set dv [lmap x $v {expr {$x - $vf}}]
+        set figs [figures $dir]
+        set n [write_data [file join $data wake_$c.dat] $tus $dv]
+        puts "plots: wake $c, $n points, t_us [figure $dir $figs t_us]"
+        lappend plot "'$data/wake_$c.dat' using 1:2 [line_style $c]"
+    }
+    picture wake "
+    set xlabel 'time from pd falling (us)'
+    set ylabel 'vout - final value (V)'
+    set xrange \[-5:40\]
+    set key bottom right
+    set arrow from 20,graph 0 to 20,graph 1 nohead dt 2 lc rgb '#808080'
+    plot [join $plot {, }]"
 }
-picture wake "
-set xlabel 'time from pd falling (us)'
-set ylabel 'vout - final value (V)'
-set xrange \[-5:40\]
-set key bottom right
-set arrow from 20,graph 0 to 20,graph 1 nohead dt 2 lc rgb '#808080'
-plot [join $plot {, }]"
 
 # Loop gain and phase at 250 kOhm
-set gain {}
-set phase {}
-foreach c $corners {
-    set dir [run_folder $curves plot_loop $c]
-    lassign [columns $dir loop.txt] f tdb - tph
-    set figs [figures $dir]
-    set n [write_data [file join $data loop_$c.dat] $f $tdb $tph]
-    puts "plots: loop $c, $n points, pm_deg [figure $dir $figs pm_deg] at [figure $dir $figs fc_khz] kHz"
-    lappend gain "'$data/loop_$c.dat' using 1:2 [line_style $c]"
-    lappend phase "'$data/loop_$c.dat' using 1:3 with lines lc rgb '$colour($c)' notitle"
+section loop_gain {
+    set gain {}
+    set phase {}
+    foreach c $corners {
+        set dir [run_folder $curves plot_loop $c]
+        lassign [columns $dir loop.txt] f tdb - tph
+        set figs [figures $dir]
+        set n [write_data [file join $data loop_$c.dat] $f $tdb $tph]
+        puts "plots: loop $c, $n points, pm_deg [figure $dir $figs pm_deg] at [figure $dir $figs fc_khz] kHz"
+        lappend gain "'$data/loop_$c.dat' using 1:2 [line_style $c]"
+        lappend phase "'$data/loop_$c.dat' using 1:3 with lines lc rgb '$colour($c)' notitle"
+    }
+    picture loop_gain "
+    set multiplot layout 2,1
+    set logscale x
+    set format x '10^{%L}'
+    set xrange \[100:1e8\]
+    set lmargin 10
+    set ylabel 'loop gain (dB)'
+    set key top right
+    set arrow from 100,0 to 1e8,0 nohead dt 2 lc rgb '#808080'
+    plot [join $gain {, }]
+    unset arrow
+    set xlabel 'frequency (Hz)'
+    set ylabel 'phase (deg)'
+    plot [join $phase {, }]
+    unset multiplot"
 }
-picture loop_gain "
-set multiplot layout 2,1
-set logscale x
-set format x '10^{%L}'
-set xrange \[100:1e8\]
-set lmargin 10
-set ylabel 'loop gain (dB)'
-set key top right
-set arrow from 100,0 to 1e8,0 nohead dt 2 lc rgb '#808080'
-plot [join $gain {, }]
-unset arrow
-set xlabel 'frequency (Hz)'
-set ylabel 'phase (deg)'
-plot [join $phase {, }]
-unset multiplot"
+
+# THD against output amplitude at 500 kOhm, 1 kHz, with the 1 % line
+section thd_amplitude {
+    set ampruns [run_folder $runs thdamp spec plot_thdamp]
+    set plot {}
+    foreach c $corners {
+        set points {}
+        foreach dir [glob -nocomplain -type d [file join $ampruns $c*]] {
+            set figs [figures $dir]
+            lappend points [list [figure $dir $figs vpp_v] [figure $dir $figs thd_pct]]
+        }
+        if {[llength $points] < 3} {
+            fail "$ampruns: [llength $points] runs at $c, at least 3 expected"
+        }
+        if {[info exists ampcount] && [llength $points] != $ampcount} {
+            fail "$ampruns: [llength $points] runs at $c, $ampcount at tt"
+        }
+        set ampcount [llength $points]
+        set points [lsort -real -index 0 $points]
+        set vpp [lmap p $points {lindex $p 0}]
+        set thd [lmap p $points {lindex $p 1}]
+        write_data [file join $data thdamp_$c.dat] $vpp $thd
+
+        # Say where the curve reaches 1 %
+        set at [crossing $vpp $thd 1.0]
+        if {$at ne ""} {
+            set reach [format "1 %% at %.3f Vpp" $at]
+        } elseif {[lindex $thd 0] >= 1.0} {
+            set reach [format "over 1 %% from %.3f Vpp" [lindex $vpp 0]]
+        } else {
+            set reach [format "under 1 %% to %.3f Vpp" [lindex $vpp end]]
+        }
+        puts "plots: thdamp $c, [llength $points] points, [join [lmap p $points {format %.3f:%.3f {*}$p}] { }] (Vpp:%), $reach"
+        lappend plot "'$data/thdamp_$c.dat' using 1:2 [line_style $c]"
+        lappend plot "'$data/thdamp_$c.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour($c)' notitle"
+    }
+    picture thd_amplitude "
+    set xlabel 'output amplitude (Vpp)'
+    set ylabel 'THD (%)'
+    set xrange \[0.2:1.3\]
+    set yrange \[0:*\]
+    set key top left
+    set arrow from 0.2,1 to 1.3,1 nohead dt 2 lc rgb '#808080'
+    plot [join $plot {, }]"
+}
+
+# Servo acquisition at 500 kOhm, tt, one curve an ambient
+section alc_acquisition {
+    set acqruns [run_folder $runs acquire spec plot_acquire]
+    set found {}
+    foreach dir [glob -nocomplain -type d [file join $acqruns tt*]] {
+        set figs [figures $dir]
+        lappend found [list [figure $dir $figs iamb_ua] $dir [figure $dir $figs t_us]]
+    }
+    if {[llength $found] < 2} {
+        fail "$acqruns: [llength $found] runs at tt, at least 2 expected"
+    }
+    set found [lsort -real -index 0 $found]
+    set shades {"#1f4e9c" "#2a8a3c" "#c0392b" "#e08a1e"}
+    set plot {}
+    set i 0
+    foreach entry $found {
+        lassign $entry iamb dir settled
+        if {$i > 0 && $iamb == [lindex $found [expr {$i - 1}] 0]} {
+            fail "$acqruns: two runs at $iamb uA"
+        }
+        set cols [columns $dir acq.txt]
+        if {[llength $cols] != 4} {
+            fail "$dir/acq.txt: [llength $cols] columns, expected time, vout, time, vout - vcm"
+        }
+        lassign $cols t - - pedestal
+        set params [wave::read_params [file join $dir acq.params]]
+        set t0 [wave::param $params t0 $dir/acq.params]
+        set tus [lmap x $t {expr {($x - $t0) * 1e6}}]
+        set mv [lmap x $pedestal {expr {$x * 1e3}}]
+        set name [format acq_%gua $iamb]
+        set n [write_data [file join $data $name.dat] $tus $mv]
+        puts "plots: acquire [format %g $iamb] uA, $n points, t_us $settled"
+        set shade [lindex $shades [expr {$i % [llength $shades]}]]
+        lappend plot "'$data/$name.dat' using 1:2 with lines lc rgb '$shade' title '[format %g $iamb] uA ambient'"
+        incr i
+    }
+    picture alc_acquisition "
+    set xlabel 'time from amb rising (us)'
+    set ylabel 'vout - vcm (mV)'
+    set xrange \[-5:120\]
+    set key bottom right
+    plot [join $plot {, }]"
+}
+
+foreach name $only {
+    if {$name ni $sections} {
+        fail "no picture $name; the pictures are [join $sections {, }]"
+    }
+}
 
 # Draw
-if {$options eq "--data-only"} {
+if {$data_only} {
     puts "plots: [expr {[llength $pictures] / 2}] pictures read, none drawn (--data-only)"
     exit 0
 }

@@ -34,6 +34,42 @@ proc runs_folder {name} {
             thd_run $runs $folder $pattern $zt $thd
         }
     }
+    amplitude_runs $runs
+    acquire_runs $runs
+    return $runs
+}
+
+# The amplitude runs alone, as make thd-amp leaves them: the measured swing a little under the set
+proc amplitude_runs {runs} {
+    foreach c {tt slow fast} {
+        foreach {vpp swing thd} {0.9 0.888 1.4 0.3 0.296 0.1 0.6 0.592 0.6} {
+            amplitude_run $runs $c $vpp $swing $thd
+        }
+    }
+    return $runs
+}
+
+# One amplitude run: vpp_set_v and vpp_v in its log, thd_pct in its post log
+proc amplitude_run {runs c vpp swing thd} {
+    set dir [file join $runs thdamp spec plot_thdamp ${c}_vpp_$vpp]
+    file mkdir $dir
+    synth::write_text [file join $dir run.log] "zt_kohm = 500.0\nvpp_set_v = $vpp\nvpp_v = $swing\n"
+    synth::write_text [file join $dir post.log] "thd_pct = $thd\n"
+    return $dir
+}
+
+# The acquisition runs alone, as make acquire-plot leaves them: amb rises at 40 us, vcm at 3.0 V
+proc acquire_runs {runs} {
+    foreach {iamb folder} {20 2e-05 1 1e-06 5 5e-06} {
+        set dir [file join $runs acquire spec plot_acquire tt_iamb_$folder]
+        file mkdir $dir
+        write_pairs [file join $dir acq.txt] {
+            {39e-6 1.65 -1.35} {40e-6 1.70 -1.30} {60e-6 2.80 -0.20} {140e-6 2.909 -0.091}
+        }
+        synth::write_params [file join $dir acq.params] {t0 40e-6 v_final 2.909}
+        synth::write_text [file join $dir run.log] "iamb_ua = $iamb\npedestal_mv = -91\n"
+        synth::write_text [file join $dir post.log] "t_us = 35.0\n"
+    }
     return $runs
 }
 
@@ -57,9 +93,9 @@ proc write_pairs {file rows} {
 }
 
 # Run the tool on the data alone; returns {exit code, output}
-proc plots_run {runs} {
+proc plots_run {runs args} {
     set tool [file join $synth::root tools plots.tcl]
-    set fd [open |[list [info nameofexecutable] $tool $runs [file join $runs img] --data-only 2>@1] r]
+    set fd [open |[list [info nameofexecutable] $tool $runs [file join $runs img] --data-only {*}$args 2>@1] r]
     set text [read $fd]
     set code 0
     if {[catch {close $fd} msg opts]} {
@@ -100,8 +136,41 @@ test plots-1.3 {loop: gain and phase from their own columns; noise: the input de
 test plots-1.4 {ztvc: Vc and Zt as written; every picture read} -body {
     set runs [runs_folder ztvc]
     lassign [plots_run $runs] code text
-    list $code [data_rows $runs ztvc_fast] [string match {*5 pictures read, none drawn*} $text]
+    list $code [data_rows $runs ztvc_fast] [string match {*7 pictures read, none drawn*} $text]
 } -result {0 {{0 185} {1.5 420} {3 650}} 1}
+
+test plots-1.5 {thd against amplitude: the measured swing against THD in order, and the 1 % crossing} -body {
+    set runs [runs_folder amplitude]
+    lassign [plots_run $runs] code text
+    list $code [data_rows $runs thdamp_slow] [regexp {thdamp slow, 3 points, [^\n]*, 1 % at 0.740 Vpp} $text]
+} -result {0 {{0.296 0.1} {0.592 0.6} {0.888 1.4}} 1}
+
+test plots-1.6 {thd against amplitude: a curve over 1 % from its first point, and one under it throughout} -body {
+    set runs [synth::case bounds]
+    amplitude_runs $runs
+    foreach {vpp swing} {0.9 0.888 0.3 0.296 0.6 0.592} {
+        amplitude_run $runs tt $vpp $swing 1.2
+        amplitude_run $runs fast $vpp $swing 0.2
+    }
+    lassign [plots_run $runs --only thd_amplitude] code text
+    list $code [regexp {thdamp tt, [^\n]*, over 1 % from 0.296 Vpp} $text] \
+        [regexp {thdamp fast, [^\n]*, under 1 % to 0.888 Vpp} $text]
+} -result {0 1 1}
+
+test plots-1.7 {acquisition: time from amb's rise in us against vout - vcm in mV, one file an ambient} -body {
+    set runs [runs_folder acquire]
+    lassign [plots_run $runs] code text
+    list $code [data_rows $runs acq_5ua] [lsort [glob -tails -directory [file join $runs data] acq_*]]
+} -result {0 {{-1 -1350} {0 -1300} {20 -200} {100 -91}} {acq_1ua.dat acq_20ua.dat acq_5ua.dat}}
+
+test plots-1.8 {--only reads the runs of the pictures named and no other} -body {
+    set runs [synth::case only]
+    amplitude_runs $runs
+    acquire_runs $runs
+    lassign [plots_run $runs --only thd_amplitude,alc_acquisition] code text
+    list $code [string match {*2 pictures read, none drawn*} $text] \
+        [file exists [file join $runs data thdamp_tt.dat]] [file exists [file join $runs data acq_20ua.dat]]
+} -result {0 1 1 1}
 
 test plots-2.1 {a THD run without thd_pct stops the plots} -body {
     set runs [runs_folder no_thd]
@@ -146,6 +215,53 @@ test plots-2.6 {an empty wake record stops the plots} -body {
     lassign [plots_run $runs] code text
     list $code [string match {*wake.txt: empty*} $text]
 } -result {1 1}
+
+test plots-2.7 {an amplitude run without its measured swing stops the plots} -body {
+    set runs [synth::case no_swing]
+    amplitude_runs $runs
+    set dir [amplitude_run $runs fast 1.2 0 2.5]
+    synth::write_text [file join $dir run.log] "zt_kohm = 500.0\nvpp_set_v = 1.2\n"
+    lassign [plots_run $runs --only thd_amplitude] code text
+    list $code [string match {*no figure vpp_v*} $text]
+} -result {1 1}
+
+test plots-2.8 {a corner with fewer amplitude runs than tt's stops the plots} -body {
+    set runs [synth::case amplitude_count]
+    amplitude_runs $runs
+    amplitude_run $runs tt 1.2 1.18 2.5
+    lassign [plots_run $runs --only thd_amplitude] code text
+    list $code [string match {*runs at slow, 4 at tt*} $text]
+} -result {1 1}
+
+test plots-2.9 {an acquisition record without its vout - vcm column stops the plots} -body {
+    set runs [synth::case acquire_columns]
+    acquire_runs $runs
+    synth::write_table [file join $runs acquire spec plot_acquire tt_iamb_5e-06 acq.txt] \
+        {39e-6 40e-6 60e-6} {1.65 1.70 2.80}
+    lassign [plots_run $runs --only alc_acquisition] code text
+    list $code [string match {*acq.txt: 2 columns, expected time, vout, time, vout - vcm*} $text]
+} -result {1 1}
+
+test plots-2.10 {a garbled acquisition record, or one without its settling time, stops the plots} -body {
+    set runs [synth::case acquire_garbled]
+    acquire_runs $runs
+    set dir [file join $runs acquire spec plot_acquire tt_iamb_1e-06]
+    synth::write_text [file join $dir acq.txt] " 3.9e-05 1.65 3.9e-05 -1.3.5\n"
+    lassign [plots_run $runs --only alc_acquisition] garbled text1
+    acquire_runs $runs
+    file delete [file join $dir post.log]
+    lassign [plots_run $runs --only alc_acquisition] unsettled text2
+    list $garbled [string match {*not a number*} $text1] $unsettled [string match {*no figure t_us*} $text2]
+} -result {1 1 1 1}
+
+test plots-2.11 {missing acquisition runs, or a picture that does not exist, stop the plots} -body {
+    set runs [synth::case acquire_missing]
+    amplitude_runs $runs
+    lassign [plots_run $runs --only alc_acquisition] missing text1
+    lassign [plots_run $runs --only thd_amplitude,thd_amp] unknown text2
+    list $missing [string match {*no run folder*plot_acquire*} $text1] \
+        $unknown [string match {*no picture thd_amp;*} $text2]
+} -result {1 1 1 1}
 
 synth::done
 cleanupTests

@@ -119,7 +119,7 @@ devices do not add up to `onoise_total`.
 | `tclsh meas/model.tcl` | the command bench `model`, run by signoff at each corner (doc/model.md); `meas/model_fit.tcl` holds its fit and comparison |
 | `tclsh tools/model_pvt.tcl RUNS OUTPUT` | the model's tuning curves and agreement over the grid, `doc/model_pvt.md` (`make model-pvt`) |
 | `tclsh tools/plot_config.tcl` | prints a configuration that includes `signoff/dalvane.toml` and adds the plot decks of `plots/` as benches (`make plot-runs`) |
-| `tclsh tools/plots.tcl RUNS IMAGES ?--data-only?` | draws the datasheet's curves with gnuplot from the plot runs under RUNS into IMAGES; with `--data-only` it writes the data files and no picture (`make plots`) |
+| `tclsh tools/plots.tcl RUNS IMAGES ?--data-only? ?--only PICTURE,...?` | draws the datasheet's curves with gnuplot from the plot runs under RUNS into IMAGES; with `--data-only` it writes the data files and no picture (`make plots`), and with `--only` it reads the runs of the named pictures alone (`thd_amplitude` for `make thd-amp`, `alc_acquisition` for `make acquire-plot`). It prints where each THD curve against amplitude reaches 1 % and each ambient's acquisition time |
 | `tclsh tools/results.tcl ?VALUES_CSV?` | prints the README's results table from a sign-off run's `build/signoff/dalvane/spec/values.csv` and the rows of the two configuration files: each row, its limit, the worst figure at tt, slow and fast (every sample of a mismatch row, every `at` point of a row with one), and met or unmet by that figure |
 | `make schem-png` | the schematic figures `doc/img/vcr_schematic.png` and `doc/img/dalvane_top_schematic.png`: `tools/schem_png.tcl SCHEMATIC PNG WIDTH` has xschem write an SVG in the light colour scheme and ImageMagick's `convert` turn it into a palette PNG; before the top figure, `tools/top_check.tcl` compares the netlist of `xschem/dalvane_top.sch` with `spice/dalvane.spice` (ports in order, every instance on the same nets) and stops on any difference |
 
