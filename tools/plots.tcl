@@ -300,7 +300,9 @@ section loop_gain {
     unset multiplot"
 }
 
-# THD against output amplitude at 500 kOhm, 1 kHz, with the 1 % line
+# THD against output amplitude at 500 kOhm, 1 kHz, with the 1 % line. The amplitude is the set one,
+# the photocurrent's peak-to-peak times 500 kOhm: the swing measured on vout stops growing where
+# the output clips, and a curve against it turns vertical there.
 section thd_amplitude {
     set ampruns [run_folder $runs thdamp spec plot_thdamp]
     set plot {}
@@ -308,7 +310,8 @@ section thd_amplitude {
         set points {}
         foreach dir [glob -nocomplain -type d [file join $ampruns $c*]] {
             set figs [figures $dir]
-            lappend points [list [figure $dir $figs vpp_v] [figure $dir $figs thd_pct]]
+            lappend points [list [figure $dir $figs vpp_set_v] [figure $dir $figs thd_pct] \
+                [figure $dir $figs vpp_v]]
         }
         if {[llength $points] < 3} {
             fail "$ampruns: [llength $points] runs at $c, at least 3 expected"
@@ -320,26 +323,29 @@ section thd_amplitude {
         set points [lsort -real -index 0 $points]
         set vpp [lmap p $points {lindex $p 0}]
         set thd [lmap p $points {lindex $p 1}]
-        write_data [file join $data thdamp_$c.dat] $vpp $thd
+        set swing [lmap p $points {lindex $p 2}]
+        write_data [file join $data thdamp_$c.dat] $vpp $thd $swing
 
-        # Say where the curve reaches 1 %
+        # Say where the curve reaches 1 %, by the set amplitude and by the measured swing
         set at [crossing $vpp $thd 1.0]
         if {$at ne ""} {
-            set reach [format "1 %% at %.3f Vpp" $at]
+            set reach [format "1 %% at %.3f Vpp set, %.3f Vpp measured" $at [crossing $swing $thd 1.0]]
         } elseif {[lindex $thd 0] >= 1.0} {
-            set reach [format "over 1 %% from %.3f Vpp" [lindex $vpp 0]]
+            set reach [format "over 1 %% from %.3f Vpp set" [lindex $vpp 0]]
         } else {
-            set reach [format "under 1 %% to %.3f Vpp" [lindex $vpp end]]
+            set reach [format "under 1 %% to %.3f Vpp set" [lindex $vpp end]]
         }
-        puts "plots: thdamp $c, [llength $points] points, [join [lmap p $points {format %.3f:%.3f {*}$p}] { }] (Vpp:%), $reach"
+        puts "plots: thdamp $c, [llength $points] points, [join [lmap p $points {format %.3f:%.3f:%.3f {*}$p}] { }] (Vpp set:%:Vpp measured), $reach"
         lappend plot "'$data/thdamp_$c.dat' using 1:2 [line_style $c]"
         lappend plot "'$data/thdamp_$c.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour($c)' notitle"
     }
     picture thd_amplitude "
-    set xlabel 'output amplitude (Vpp)'
+    set logscale y
+    set format y '%g'
+    set xlabel 'output amplitude, photocurrent p-p x 500 kOhm (Vpp)'
     set ylabel 'THD (%)'
     set xrange \[0.2:1.3\]
-    set yrange \[0:*\]
+    set yrange \[0.05:20\]
     set key top left
     set arrow from 0.2,1 to 1.3,1 nohead dt 2 lc rgb '#808080'
     plot [join $plot {, }]"
@@ -384,8 +390,9 @@ section alc_acquisition {
     picture alc_acquisition "
     set xlabel 'time from amb rising (us)'
     set ylabel 'vout - vcm (mV)'
-    set xrange \[-5:120\]
+    set xrange \[-5:100\]
     set key bottom right
+    set arrow from 50,graph 0 to 50,graph 1 nohead dt 2 lc rgb '#808080'
     plot [join $plot {, }]"
 }
 

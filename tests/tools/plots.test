@@ -139,11 +139,12 @@ test plots-1.4 {ztvc: Vc and Zt as written; every picture read} -body {
     list $code [data_rows $runs ztvc_fast] [string match {*7 pictures read, none drawn*} $text]
 } -result {0 {{0 185} {1.5 420} {3 650}} 1}
 
-test plots-1.5 {thd against amplitude: the measured swing against THD in order, and the 1 % crossing} -body {
+test plots-1.5 {thd against amplitude: set amplitude, THD and measured swing in order, and the 1 % crossing} -body {
     set runs [runs_folder amplitude]
     lassign [plots_run $runs] code text
-    list $code [data_rows $runs thdamp_slow] [regexp {thdamp slow, 3 points, [^\n]*, 1 % at 0.740 Vpp} $text]
-} -result {0 {{0.296 0.1} {0.592 0.6} {0.888 1.4}} 1}
+    list $code [data_rows $runs thdamp_slow] \
+        [regexp {thdamp slow, 3 points, [^\n]*, 1 % at 0.750 Vpp set, 0.740 Vpp measured} $text]
+} -result {0 {{0.3 0.1 0.296} {0.6 0.6 0.592} {0.9 1.4 0.888}} 1}
 
 test plots-1.6 {thd against amplitude: a curve over 1 % from its first point, and one under it throughout} -body {
     set runs [synth::case bounds]
@@ -153,8 +154,8 @@ test plots-1.6 {thd against amplitude: a curve over 1 % from its first point, an
         amplitude_run $runs fast $vpp $swing 0.2
     }
     lassign [plots_run $runs --only thd_amplitude] code text
-    list $code [regexp {thdamp tt, [^\n]*, over 1 % from 0.296 Vpp} $text] \
-        [regexp {thdamp fast, [^\n]*, under 1 % to 0.888 Vpp} $text]
+    list $code [regexp {thdamp tt, [^\n]*, over 1 % from 0.300 Vpp set} $text] \
+        [regexp {thdamp fast, [^\n]*, under 1 % to 0.900 Vpp set} $text]
 } -result {0 1 1}
 
 test plots-1.7 {acquisition: time from amb's rise in us against vout - vcm in mV, one file an ambient} -body {
