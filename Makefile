@@ -188,16 +188,21 @@ rm -rf build/plots/thdamp
 set -o pipefail; signoff sim build/plots.toml plot_thdamp --corner tt,slow,fast --at vpp=$(PLOT_VPP) \
     --samples 0 -j $(PLOT_JOBS) --out build/plots/thdamp 2>&1 | tee build/plots/thdamp.log
 endef
+
 define acquire_runs
 rm -rf build/plots/acquire
 set -o pipefail; signoff sim build/plots.toml plot_acquire --corner tt --at iamb=$(PLOT_IAMB) \
     --samples 0 -j $(PLOT_JOBS) --out build/plots/acquire 2>&1 | tee build/plots/acquire.log
 endef
+
+# the THD curve alone, beside the other runs in build/plots
 thd-amp: plot-tools netlists lvs-netlists layout build/lvs/dalvane.spice
 	mkdir -p build/plots
 	tclsh tools/plot_config.tcl > build/plots.toml
 	$(thdamp_runs)
 	tclsh tools/plots.tcl build/plots doc/img --only thd_amplitude
+
+# the acquisition curve alone
 acquire-plot: plot-tools netlists lvs-netlists layout build/lvs/dalvane.spice
 	mkdir -p build/plots
 	tclsh tools/plot_config.tcl > build/plots.toml
