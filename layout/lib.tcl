@@ -323,6 +323,18 @@ proc rows::finish {} {
         }
     }
 
+    # Bridge via pads of one net that land closer than Metal1's spacing on their track
+    foreach net [array names track] {
+        if {![info exists risers($net)]} continue
+        set xs [lsort -real [lmap p $risers($net) {lindex $p 0}]]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa > 0 && $xb - $xa < 0.6} {
+                set t $track($net)
+                lay::rect metal1 [expr {$xa - 0.2}] [expr {$t - 0.2}] [expr {$xb + 0.2}] [expr {$t + 0.2}]
+            }
+        }
+    }
+
     # Tracks
     foreach net [array names span] {
         lassign $span($net) a b

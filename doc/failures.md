@@ -366,6 +366,60 @@ extracted front end of the working tree.
   main loop saturates, and the boost's current falls as the sink nears the ambient. A larger
   integrator gain would shorten it and cut the phase margin, which is 61.1 deg at slow. Not
   changed; it is the thinnest margin of the servo.
+- **Acquisition read against a 200 us record: 53.2 us at slow, 5 uA, and 50.6 us at slow, 1 uA**
+  (limit 50; sign-off run of commit 697d6d5). Read against vout as amb fell, 50 us after its
+  rise, the figure could not show a tail that outlasts the phase. Cause: after the preset (about
+  9 us at slow) and the integrator's slew, vout closes on its target with one time constant,
+  tau = Ch (1 + Zt gm_p) / (Gs gm_i Zt), about 8.5 us at slow (Ch 15 pF, gm_i 0.6 uS, gm_p 2.1 uS,
+  Gs 12 uS, Zt 500 kOhm; a probe of h and the sink's source shows the same). The proportional
+  path, which makes the loop's zero, halves the integrator's speed, and both of the servo's
+  gains follow 1/rhigh, so slow is where they are least. Raising gm_i by 1.3 or cutting the
+  proportional share to 2.5 would each bring the tail near 6.5 us, but both move the loop's
+  zero against its crossover, where the margin at slow is 61.1 deg (limit 60). Not changed: the
+  row is pending with its figure (signoff/pending); the plan's segmented sink, which narrows the
+  spread of Gs, is the remedy that remains.
+- **The held pedestal over mismatch: -230.7 mV in 1 of 10 samples at tt, 20 uA** (limit -200;
+  the other nine -45.1 to -151.1 mV; sign-off run of commit 697d6d5). The pedestal while
+  acquiring spread only -68.7 to -137.9 mV, the hold's step -92.7 to +32.6 mV. Cause: the
+  integrator's output mirror (Mo7, Mo8, 2u/4u) offsets the error at which the integrator rests,
+  and the proportional path then carries that error's current into iin until amb falls; its own
+  mirror (Mi10, Mi11, 8 um long) adds an offset current that leaves at the same moment. In the
+  failing sample's netlist, four times the area for Mo7 and Mo8 alone moved the pedestal to
+  -147.5 mV, for Mi10 and Mi11 alone to -208.9 mV, for the tails Mt1 and Mt2 to -237.7 mV, and
+  for all three pairs to -129.8 mV (the nominal is -124.7 mV). Three attempts, none kept:
+  1. Mo7 and Mo8 4u/8u, Mi10 4u/16u, Mi11 14u/16u. The nominal hold step at ff, 1 uA rose from
+     +30.8 to +93.3 mV (pedestal -29.2 mV, and -9.6 mV with the LED reading 1.09 % off at ff,
+     3.0 V, 70 C), and three mismatch samples stopped on 'timestep too small' as amb rose. The
+     proportional path's balance at zero error rests on its two mirrors' output conductances
+     (Mi12 is trimmed a tenth over 3.5 times Mg3 for it), so a new length or even a new width of
+     Mi10 and Mi11 moves its standing current into iin: the same netlist at ff, 1 uA read hold
+     steps of +53.4 mV with Mi10 and Mi11 twice as wide at 8 um, and +70.3 mV at 16 um, against
+     +24.7 mV with Mo7 and Mo8 alone at four times the area.
+  2. Mo7 and Mo8 4u/8u alone: the layout's track packing found a cycle; not simulated beyond the
+     probe above.
+  3. Mo7 and Mo8 8u/4u (four times the area at the same length), Mi10 and Mi11 as they were:
+     sample 5 still read -212.0 mV at tt (-285.0 mV at ff in the same sample), and the frame at
+     ff, 3.0 V, -20 C, 20 uA and one sample at slow stopped on 'timestep too small' 0.3 to
+     0.7 us after amb rose.
+  The circuit is back at commit 697d6d5 (the GDS is the same), and the row is pending with its
+  figure. The spread comes from the current that the proportional path carries into iin at the
+  moment amb falls, so the remedy left is structural: turn the proportional path off a few
+  microseconds before the hold switch opens, so that the integrator takes its share into the
+  sink, or trim the path's standing current. Along the way the channel's risers showed one more
+  trap: a riser up from the NMOS row and one down from the PMOS row of the same net landed
+  0.435 um apart on their track, and their via pads left a 0.035 um Metal1 notch (DRC M1.b);
+  `rows::finish` now bridges the pads of one net that land closer than 0.6 um on a track.
+- **With no ambient, a frame with amb raised reads 1.28 to 1.37 % low** (recorded runs with
+  `--at iamb=0` at tt, slow and fast, commit ad72a0d). The servo can only sink, and its target
+  needs 0.2 uA through Zt, so in the dark it cannot settle: the integrator brings the sink down
+  only slowly through its threshold (37 to 46 nA left after 50 us), and the proportional path
+  still draws 100 to 150 nA as amb falls, so vout steps up by 48 to 108 mV and rests 13 to 20 mV
+  above vcm, where the pair runs backwards for the first part of the LED's step. At 0.1 uA the
+  reading errs 0.87 to 0.96 % and the pedestal is -14 to -19 mV; at 0.3 uA 0.44 to 0.59 % and
+  -52 to -57 mV. Not changed: the plan's preset to just under the sink's threshold (the sink
+  under 1 nA after it) would cure the dark case and slow the acquisition at 1 and 5 uA, which
+  already misses at slow. The datasheet tells you to leave amb low under about 0.3 uA, and the
+  row alc_dark is pending with its figure.
 
 ## Build
 

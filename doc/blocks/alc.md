@@ -94,6 +94,12 @@ vbn 4, pg 4, h 8, ho 4, act 6, actb 6, vbna 4, pga 4, d1 4, d2 4, sa1 2, sa2 2, 
 - amb is a logic input from vss to vdd. Driven 0.5 V past either rail through 1 kOhm, the frames
   read right (the alcmode bench); left mid-rail it draws up to tens of uA through its inverter.
 - Leave amb low all frame and alc is off: the sink's gate stays at vss.
+- Below about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
+  needs 0.2 uA through Zt at 500 kOhm, so under that it cannot settle: the proportional path
+  still draws current when amb falls, and vout steps up by 25 to 84 mV. In the dark the held sink
+  carries 37 to 46 nA, vout sits 13 to 20 mV above vcm, and the LED reads 1.28 to 1.37 % low
+  (recorded runs, doc/datasheet.md). You can read the ambient first with amb low: vout - vcm is
+  -Zt Iamb, and 0.3 uA takes only 0.15 V of the swing at 500 kOhm.
 
 ## Loop and phase margin
 
