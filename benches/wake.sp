@@ -48,7 +48,7 @@ if $measure = 1
 * parked 20 us, then woken
   destroy all
   save v(vout) v(xdut.xvcr.g1) v(xdut.xvcr.s) v(xdut.rdy) v(pd) v(xdut.vcmt) v(vcm) i(vcmq)
-  tran 10n 80u 0 20n
+  tran 10n 80u 0 50n
   let vs = v(vout)[0]
   let gs = v(xdut.xvcr.g1)[0]
   let n = length(time)

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the front end was reviewed three times: once as first written (findings R1 to R12,
+The plan of the front end was reviewed four times: once as first written (findings R1 to R12,
 with one case found later, C1), once after the first circuit had been run across the
-specification's range (S1 to S6 from simulation, T1 to T5 from reading the revised plan), and once
+specification's range (S1 to S6 from simulation, T1 to T5 from reading the revised plan), once
 on the drawn front end, with the bench's source at the vcm pin changed (U1 and U2 from
-simulation, V1 to V5 from reading the third revision of the plan). This table keeps every
+simulation, V1 to V5 from reading the third revision of the plan), and once on the plan for
+ambient-light cancellation (W1 to W5, by reading and hand analysis). This table keeps every
 finding, its failing case, its severity, what was done and the test or run that shows it.
 
 Figures are from the extracted view of the drawn front end with vcmb unless a row says otherwise.
@@ -115,7 +116,7 @@ missing at some point; low means a margin or a figure of record.
    * - R12
      - K's corner spread too narrow in the plan.
      - medium
-     - K and |Vtp| measured on one pair device before sizing.
+     - K and ``|Vtp|`` measured on one pair device before sizing.
      - ``make kwindow``.
    * - C1
      - Zt(Vc = 0) 270.5 kOhm at ss, 3.0 V, 70 C, a pairing that the locked corners leave out.
@@ -256,3 +257,62 @@ missing at some point; low means a margin or a figure of record.
      - input_noise and input_noise_crossings: at most 23.9 pA (sign-off run); the split by
        block on the schematic gives vcmb 5.1 to 6.8 pA, 2.1 to 2.8 uV rms at vcmt
        (doc/budget.md).
+   * - W1
+     - No fixed servo gain holds both the phase margin at Vc = VDD (35 deg by hand, where M1
+       alone conducts and the incremental Zt is about 1.16 MOhm) and the acquisition at ss,
+       3.0 V, -20 C (76 us by hand at 1 uA).
+     - high
+     - The loop's zero comes from a proportional path, 3.5 times the integrator's output,
+       straight into iin; gma is sized at slow (Rd 1.2 MOhm) and the margin checked at fast. The
+       segmented sink that would narrow the spread of Gs was not built (doc/blocks/alc.md).
+     - alc_phase_margin and its crossings (alc_loop bench, 500 kOhm and Vc = VDD, 1 and 20 uA,
+       leaf schematics): 61.1 to 63.6 deg (sign-off run). alc_acquisition and its crossings:
+       3.6 to 53.2 us, unmet at ss, 3.0 V, -20 C with 1 uA (50.6 us) and 5 uA (53.2 us); pending
+       with the tail's analysis (doc/failures.md). Planted fault ``alc_rd_third`` (Rd a third as
+       long, schematic and layout) fails alc_phase_margin. Recorded run at 250 kOhm: 20.4 to
+       72.5 us.
+   * - W2
+     - At 3.0 V and slow the sink stops at 15 to 18 uA, since 20 uA on a 60 kOhm Rs at wcs needs
+       3.1 to 3.3 V of gate.
+     - high
+     - Rs is 45 kOhm typical (12u x 397u rhigh), sized at ss, 3.0 V, -20 C, where 20 uA drops
+       about 1.25 V on it and the gate stays under about 2.7 V.
+     - The alc frame at 20 uA at slow and at every crossing: the sink's current 19.8 uA (sink_ua)
+       and the pedestal -109.1 mV at slow; the LED reading within 0.54 % over the crossings
+       (sign-off run).
+   * - W3
+     - The held sink's noise: a 1.1 ratio leaves 13.1 pA at 1 uA against 15.8 pA of the sink's
+       thermal noise and about 30 pA of its 1/f noise.
+     - medium
+     - One large sink, 160u/40u in 16 fingers (6400 um2 of gate), over Rs of 45 kOhm; the two
+       segments of the plan were not built.
+     - alc_noise_ratio (alcnoise bench, .noise with 2 q Iamb by equation): 1.103 / 1.126 / 1.145 at
+       slow / tt / fast at 1 uA, under 1.13 at 5 and 20 uA, so the limit of 1.2 is met and the
+       target of 1.1 is missed at 1 uA (sign-off run). A run of the same circuit at the 12
+       crossings, before the row was kept to the three corners, read 1.10 to 1.15.
+   * - W4
+     - The saturated error is 0.5 to 1.7 V, a boost keyed to vout would fire at 1 uA, and the
+       wake dip (vcmt 0.84 to 0.89 V low) reads as a large error.
+     - high
+     - A boost device from iin, with its gate a Vgs under vcmt, passes the excess photocurrent
+       into the hold node only once iin rises above vcm (the main loop out of regulation), and
+       ends by itself. The servo starts only once a comparator finds vcmt within about 25 mV of
+       vcm, and a latch then holds it on until amb falls.
+     - alcmode bench at the three corners: amb raised while parked reads within 0.152 %, amb
+       dropped 8 us into its phase and raised again, driven 0.5 V past both rails, within
+       0.094 %; acquisition at 5 and 20 uA (boosted) 19.1 to 53.2 us at the corners (sign-off
+       run).
+   * - W5
+     - A preset at a few nA cannot lift Ch across the sink's 0.8 V dead zone in time (115 us
+       alone at 1 uA).
+     - high
+     - When act rises, a one-shot of about 4 us (tt) lets a follower lift h to the gate of a
+       replica of the sink at about 0.5 uA. The `used` latch keeps h cleared until the first
+       acquisition of each frame.
+     - Acquisition at 1 uA: 3.6 to 50.6 us over the corners and crossings (sign-off run).
+       alc_idle_gate: the sink's gate before the first acquisition at most 0.5 uV. The frame
+       with no ambient (row alc_dark, unmet, pending): the preset leaves the sink above the dark
+       current, 37 to 46 nA after the acquisition, vout 13 to 20 mV above vcm, and the LED
+       reading 1.28 to 1.37 % low; the plan's preset to under 1 nA was not kept because it
+       would slow the acquisition at 1 uA, which already misses at slow. The datasheet tells you
+       to leave amb low under about 0.3 uA.

@@ -2,8 +2,17 @@
 # README results table
 
 set root [file normalize [file dirname [file dirname [info script]]]]
+
+# Arguments: ?VALUES_CSV? ?CONFIG.toml ...?, by default the sign-off's own
 set csv [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff dalvane spec values.csv]}]
+set configs [lrange $argv 1 end]
+if {![llength $configs]} {
+    set configs [list [file join $root signoff dalvane.limits.toml] [file join $root signoff dalvane.toml]]
+}
 if {![file readable $csv]} { puts stderr "results.tcl: no $csv (run signoff first)"; exit 1 }
+foreach c $configs {
+    if {![file readable $c]} { puts stderr "results.tcl: no $c"; exit 1 }
+}
 
 # the rows, in file order: name figure min max unit stretch
 proc rows_of {file} {
@@ -28,25 +37,47 @@ proc rows_of {file} {
     close $f
     return $rows
 }
-set rows [concat [rows_of [file join $root signoff dalvane.limits.toml]] \
-                 [rows_of [file join $root signoff dalvane.toml]]]
+set rows {}
+foreach c $configs { lappend rows {*}[rows_of $c] }
 
+# Read the values; a line that is not row,where,number,unit,... is refused
 set vals [dict create]
 set f [open $csv]
 gets $f
+set n 1
 while {[gets $f line] >= 0} {
+    incr n
+    if {[string trim $line] eq ""} continue
     lassign [split $line ,] row where value unit
+    if {[llength [split $line ,]] < 4 || ![string is double -strict $value] || $where eq ""} {
+        puts stderr "results.tcl: $csv line $n is not row,where,value,unit: $line"
+        exit 1
+    }
     set corner [lindex [split $where] 0]
     dict lappend vals $row $corner $value
 }
 close $f
+
+# The margin of a value to the row's bounds: the smallest is the worst, negative is unmet
+proc margin {r v} {
+    set m Inf
+    if {[dict exists $r max]} { set m [expr {min($m, [dict get $r max] - $v)}] }
+    if {[dict exists $r min]} { set m [expr {min($m, $v - [dict get $r min])}] }
+    return $m
+}
 
 puts "| row | limit | tt | slow | fast | state |"
 puts "|---|---|---|---|---|---|"
 foreach r $rows {
     set name [dict get $r name]
     set unit [dict get $r unit]
-    set lim [expr {[dict exists $r max] ? "<= [dict get $r max]" : ">= [dict get $r min]"}]
+    if {[dict exists $r max] && [dict exists $r min]} {
+        set lim "[dict get $r min] .. [dict get $r max]"
+    } elseif {[dict exists $r max]} {
+        set lim "<= [dict get $r max]"
+    } else {
+        set lim ">= [dict get $r min]"
+    }
     set cells {}
     set state met
     if {![dict exists $vals $name]} { set state "no figure" }
@@ -55,13 +86,12 @@ foreach r $rows {
         if {[dict exists $vals $name]} {
             foreach {cc v} [dict get $vals $name] {
                 if {$cc ne $c} continue
-                if {$worst eq "" || ([dict exists $r max] ? $v > $worst : $v < $worst)} { set worst $v }
+                if {$worst eq "" || [margin $r $v] < [margin $r $worst]} { set worst $v }
             }
         }
         if {$worst eq ""} { lappend cells "" ; continue }
         lappend cells [format %.4g $worst]
-        if {[dict exists $r max] && $worst > [dict get $r max]} { set state unmet }
-        if {[dict exists $r min] && $worst < [dict get $r min]} { set state unmet }
+        if {[margin $r $worst] < 0} { set state unmet }
     }
     if {[dict get $r stretch]} { set state "$state (stretch)" }
     puts "| $name | $lim $unit | [join $cells { | }] | $state |"

@@ -374,10 +374,11 @@ Each frame must hold rdy above 0.9 VDD from 20 us after its last wake, act under
 ## Integration settings
 
 Every deck runs with `method=gear reltol=1e-4` and the default second-order integrator (kwindow
-at reltol 1e-5). The largest time step is 2 us in thd and 200 ns in the alc frames: at tt and at
-ff, 3.0 V, -20 C, halving or doubling them moved THD by under 0.0001 % (0.33396 % at 1 us,
-0.33394 % at 2 us) and the frame's figures by under 0.05 mV and 0.03 us (slow, 5 uA: 50 ns
-against 200 ns), and they cut the run times by 30 to 40 %. Earlier transients stopped on 'timestep too small' at the park and wake edges;
+at reltol 1e-5). The largest time step is 2 us in thd, 50 ns in wake and 200 ns in the alc
+frames. Against the smaller steps used before (1 us, 20 ns, 50 ns) they moved THD by under
+0.0001 % (ff, 3.0 V, -20 C: 0.33396 % at 1 us, 0.33394 % at 2 us), the wake-up by under
+0.01 us (tt, ss at 3.0 V and 70 C, ff with vcm from 10 kOhm) and the frame's figures by under
+0.05 mV and 0.03 us (slow, 5 uA), and they cut the run times by 25 to 40 %. Earlier transients stopped on 'timestep too small' at the park and wake edges;
 the cause was in the circuit (nodes between stacked devices in park that floated and were pumped
 beyond the rails), and it was mended there (doc/failures.md), so no deck carries an integration
 workaround.

@@ -140,3 +140,60 @@ sink is fixed, the supply current hardly moves with the swing (54.5 against 55.2
 crossings the active current ranges from 29.2 uA (ss, 3.0 V, -20 C) to 113.6 uA (ff, 3.6 V,
 70 C) by design; the specification sets the supply row at tt only (doc/pvt.md records every
 point).
+
+## Ambient servo
+
+Figures from the sign-off run unless a line says otherwise, at 500 kOhm (doc/blocks/alc.md).
+
+**Acquisition** (at most 50 us, target 30 us). The slowest case is ss, 3.0 V, -20 C at 5 uA,
+where a probe of the acquisition run (commit ad72a0d, the same circuit) splits the 53.2 us as:
+
+| share | slow, 5 uA |
+|---|---|
+| settle comparator fires after amb rises | 0.8 us |
+| preset: the follower lifts h to the replica's gate, the sink to about 1.6 uA | 9 us |
+| proportional path and sink bring iin back to vcm; the integrator slews (0.35 uA into 15 pF) | 10 us |
+| tail: vout closes on the target with tau = Ch (1 + Zt gm_p) / (Gs gm_i Zt), about 8.5 us | 33 us |
+
+The tail sets the figure. Ch is 15 pF (6 pF of MIM and 9 pF of the sink's gate), gm_i is about
+0.6 uS and gm_p 2.1 uS at slow, where rhigh reads 1.39 times typical, and Gs about 12 uS at
+5 uA. At tt the same frame takes 35.2 us, at fast 23.0 us; at 1 uA 28.7 / 50.6 / 9.1 us and at
+20 uA 27.6 / 40.3 / 19.1 us (tt / slow / fast).
+
+**Pedestal** (-200 to -30 mV held). Mp1's 0.24 uA through Rped (420 kOhm) puts the target about
+0.1 V under vcmt. The integrator rests where its output mirror balances, and the hold's step
+(the switch's charge and the proportional path's current leaving iin as amb falls) adds -25.6 to
++30.8 mV at the corners. Held, -80.0 to -157.1 mV at the corners and crossings. Over 10
+mismatch samples at tt, 20 uA, the pedestal spreads from -45.1 to -230.7 mV, mostly through the
+hold's step (-92.7 to +32.6 mV), which is unmet in one sample (doc/failures.md).
+
+**Droop** (at most 1 nA in 100 us). 0.03 to 0.40 nA over the corners and crossings, the most at
+slow. The bench reads it from vout over Zt from 20 to 120 us after the LED pulse, so the figure
+also holds whatever settling the pulse leaves; the plan's estimate for the hold node's leakage
+alone was about 7 pA into 20 pF at ff, 70 C.
+
+**Noise** (held over dark, with 2 q Iamb, at most 1.2, target 1.1).
+
+| ambient | shot noise | tt | slow | fast |
+|---|---|---|---|---|
+| 1 uA | 17.9 pA | 1.126 | 1.103 | 1.145 |
+| 5 uA | 40.0 pA | 1.094 | 1.067 | 1.131 |
+| 20 uA | 80.0 pA | 1.087 | 1.081 | 1.101 |
+
+At 1 uA the sink adds 11.4 to 14.4 pA rms to the front end's own 16.6 to 18.7 pA (held 20.1 to
+23.6 pA against dark 16.6 to 18.7 pA, before the shot noise).
+
+**Supply** (budget 3 uA while acquiring, nothing while amb is low).
+
+| branch | tt |
+|---|---|
+| settle comparator, pedestal, preset replica (one reference unit each) | 0.72 uA |
+| transconductor's tails | 0.94 uA |
+| integrator's output copies | 0.94 uA |
+| proportional path's output copies (3.5 times) | about 2.3 uA |
+| boost bias, logic | about 0.1 uA |
+| measured (servo_supply_ua) | 4.68 to 4.74 uA |
+
+The proportional path carries the transconductor's branch currents times 3.5 as standing current,
+so the servo draws 4.7 uA at tt (2.5 uA at slow, 9.7 to 9.9 uA at fast), over its budget of
+3 uA. With amb low it draws nothing: supply_active is 54.5 uA at tt as without the servo.

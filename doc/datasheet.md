@@ -165,6 +165,18 @@ these runs, the most at ff, 3.0 V, -20 C at 500 kOhm. Above 500 kOhm M2 nears th
 triode range at ff: 0.34 % at the fast corner and 1.05 % at ff, 3.0 V, -20 C, at 550 kOhm. The
 specification judges THD at 500 kOhm only.
 
+### THD against output amplitude
+
+![THD against output amplitude](img/thd_amplitude.png)
+
+THD at 500 kOhm and 1 kHz against the output amplitude that the photocurrent sets, its
+peak-to-peak value times 500 kOhm, from 0.3 to 1.2 Vpp (`plots/thdamp.sp`, run plot_thdamp of
+`make thd-amp`). THD stays between 0.09 and 0.23 % up to 0.75 Vpp and rises steeply above
+0.9 Vpp, as M2 leaves triode at the crest and the OTA's output nears its lowest level. It crosses
+1 % at 1.04 Vpp (tt), 1.00 Vpp (slow) and 0.96 Vpp (fast). At slow the output clips above about
+1.05 Vpp (9.9 % at 1.2 Vpp). Size the LED's photocurrent, with the servo's pedestal, so that
+vout stays within about 0.9 V of VCM.
+
 ### Input noise density
 
 ![input noise density](img/noise_density.png)
@@ -200,8 +212,97 @@ probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own e
 
 ![dalvane layout](img/dalvane_layout.png)
 
-The drawn front end, 1564.5 um x 148.2 um, from `make layout-png`. From the left: iref, park,
+The drawn front end, 1564.5 um x 148.2 um, from `make layout-png` (Magic's own plot). From the left: iref, park,
 vcmb, vcr, cfb, ota and alc, with routing channels above and below the row (`doc/layout.md`).
+
+## Ambient-light cancellation
+
+A wrist sensor's photodiode carries 0.1 to 20 uA of ambient photocurrent besides the LED's
+pulses. At 500 kOhm a few microamps of it would take the whole output swing, so the servo alc
+sinks it at iin. You start it with amb while the LED is off, and it then holds the sink's
+current while you read the LED. vout rests about 0.1 V under VCM while the servo holds (the
+pedestal), and the LED's photocurrent reads as Zt Iled below that.
+
+### The frame
+
+| phase | you do | duration | vout |
+|---|---|---|---|
+| wake | pd low | at most 20 us | VCM - Zt (Iamb + Idark) |
+| acquire | amb high, LED off | the acquisition time below | settles to VCM + pedestal |
+| hold | amb low | 10 us before the LED, then as long as the LED phases last | VCM + pedestal |
+| read | LED on | as the front end without the servo | VCM + pedestal - Zt Iled |
+| park | pd high | | VCM; the sink is cleared |
+
+You may raise amb before pd falls: the servo waits until vcmb's output lies within about 25 mV
+of vcm, so the wake transient is never read as an error. With amb low all frame the sink stays
+off and the front end is exactly the one without the servo. amb is a logic input like pd, from
+vss to VDD.
+
+### Range and figures
+
+The figures come from the sign-off run (extracted, 500 kOhm, vcm from 1 kOhm) unless a row names
+another run. The frame of the alc bench parks for 20 us, raises amb from 20 to 70 us after pd
+falls, reads a 0.5 uA LED pulse from 80 to 180 us after it, and checks the hold to 305 us; the
+acquisition time comes from a second run with amb high for 200 us (`doc/benches.md`).
+
+| parameter | conditions | tt | slow | fast | unit | limit |
+|---|---|---|---|---|---|---|
+| acquisition time | 1 uA | 28.7 | 50.6 | 9.1 | us | <= 50 (unmet at slow) |
+| acquisition time | 5 uA | 35.2 | 53.2 | 23.0 | us | <= 50 (unmet at slow) |
+| acquisition time | 20 uA | 27.6 | 40.3 | 19.1 | us | <= 50 |
+| acquisition time | 1 / 5 / 20 uA, 250 kOhm, recorded run | 20.4 / 46.0 / 39.2 | 61.1 / 72.5 / 59.8 | 23.1 / 28.8 / 24.9 | us | |
+| pedestal, held | 1 / 5 / 20 uA | -81.6 / -98.5 / -124.7 | -80.0 / -97.8 / -109.1 | -89.5 / -118.4 / -157.1 | mV | -200 to -30 |
+| pedestal, held, 10 mismatch samples | 20 uA, tt | -45.1 to -230.7 | | | mV | -200 to -30 (unmet in one sample) |
+| LED reading error | 0.5 uA on 1 / 5 / 20 uA | 0.12 / 0.04 / 0.26 | 0.01 / 0.19 / 0.29 | 0.30 / 0.06 / 0.24 | % | <= 1 |
+| droop of the held current | 100 us after the LED, 1 / 5 / 20 uA | 0.23 / 0.22 / 0.18 | 0.33 / 0.31 / 0.28 | 0.15 / 0.10 / 0.03 | nA | <= 1 |
+| servo supply while acquiring | over the held front end | 4.7 | 2.5 | 9.7 to 9.9 | uA | budget 3 at tt (unmet) |
+| servo's phase margin | 500 kOhm and Vc = VDD, 1 and 20 uA, leaf schematics | 61.97 | 61.14 | 63.6 | deg | >= 60 |
+| input noise ratio | held over dark, with 2 q Iamb, 1 / 5 / 20 uA | 1.126 / 1.094 / 1.087 | 1.103 / 1.067 / 1.081 | 1.145 / 1.131 / 1.101 | | <= 1.2, target 1.1 |
+
+Over the 12 crossings of {tt, ss, ff} x {3.0, 3.6 V} x {-20, 70 C} at 1 and 20 uA the
+acquisition lies between 3.6 and 50.6 us (the most at ss, 3.0 V, -20 C, the slow corner
+itself), the pedestal between -157.1 and -67.5 mV, the LED reading within 0.54 % and the droop
+at most 0.40 nA; the servo's margin is at least 61.1 deg. The figures hold with vcm from 1 mOhm and
+from 10 kOhm: recorded runs at the three corners with 1 and 20 uA moved no figure by more than
+0.04 mV or 0.12 us.
+
+The acquisition is slowest at ss and -20 C, where both of the servo's gains are least, and at
+250 kOhm, where the loop gain is half. After the preset and the slew, vout closes on its target
+with a time constant of about 8.5 us at slow, so an amb phase of 50 us leaves up to 9 mV at 5 uA
+there. Since the residual simply adds to the pedestal, your reading holds as long as the
+pedestal stays in its window, which it did in every frame of the sign-off run at the corners
+and crossings with amb high for 50 us.
+
+![servo acquisition](img/alc_acquisition.png)
+
+vout less VCM after amb rises, at tt and 500 kOhm with 1, 5 and 20 uA of ambient (run
+plot_acquire of `make acquire-plot`). At 5 and 20 uA the front end is saturated before amb rises.
+The preset lifts the sink's gate in the first microseconds, and at 1 uA carries vout briefly
+above VCM. At 5 and 20 uA the boost takes the excess photocurrent into the hold node until the
+front end regulates again, and the integrator then settles vout 28.7, 35.2 and 27.6 us after amb
+rises. The dashed line marks 50 us.
+
+The servo's noise while holding is the sink's thermal and flicker noise, added to the ambient's
+own shot noise (18, 40 and 80 pA rms over 0.5 Hz to 1 kHz at 1, 5 and 20 uA), which ngspice's
+.noise does not give: the alcnoise bench adds it by equation. The noise ratio is that sum over
+the front end's dark noise with the same shot noise. The sampled kT/C noise of the hold node is
+not in .noise either. It is an estimate of 17 uV rms on about 15 pF, that is 0.2 to 0.3 nA rms
+of held current, fixed for the frame, so it cancels between the dark and lit readings of one
+frame.
+
+### Beyond the range
+
+- 40 uA of ambient: the sink runs out of gate and the front end stays saturated. After pd, the
+  next frame at 1 uA reads within 0.14 % (alcmode bench, the three corners).
+- amb raised while parked, dropped 8 us into its phase and raised again, or driven 0.5 V past
+  either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench).
+- Under about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
+  needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs at tt and fast,
+  0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and 0.1 uA within 0.96 % with a
+  pedestal of -14 to -19 mV, outside the window. With no ambient at all the held sink keeps
+  37 to 46 nA, vout rests 13 to 20 mV above VCM, and the LED reads 1.28 to 1.37 % low
+  (row alc_dark, unmet). Read the ambient first with amb low (vout - VCM is -Zt Iamb), and raise
+  amb only when it is above about 0.3 uA, where it takes 0.15 V of the swing at 500 kOhm.
 
 ## Setting Vc
 

@@ -127,8 +127,11 @@ within one frame).
 - The sink is one device over one Rs, not two segments. The single sink meets the noise ratio
   (limit 1.2) at every point, but the target of 1.1 is missed at 1 uA (1.10 to 1.15).
 - The loop's zero is a proportional path into iin, not a resistor in series with Ch.
-- Ch is 6 pF of cap_cmim beside the sink's 9 pF of gate, not 10 pF of cap_cmim alone.
+- Ch is 6 pF of cap_cmim beside the sink's 9 pF of gate, which the plan lets form part of Ch,
+  not 10 pF of cap_cmim alone. The 15 pF in all gives 17 uV rms of kT/C.
 - The servo draws about 4.7 uA while acquiring at tt, not 3 uA.
+- The preset lifts the sink to about 0.5 uA, not to under 1 nA, to shorten the acquisition at
+  1 uA; with no ambient the sink keeps 37 to 46 nA and the frame reads about 1.3 % low.
 - The loop is broken at the servo's input, not at Ch, so that the margin counts both paths.
 - The settle condition is vcmt within about 25 mV of vcm, not a few mV: a 2:1 pair's built-in
   offset, large against the comparator's own mismatch offset of a few mV, so that mismatch
@@ -136,7 +139,22 @@ within one frame).
 
 ## Figures
 
-FIGURES
+Sign-off run (extracted, 500 kOhm, vcm from 1 kOhm). doc/datasheet.md gives the full table,
+and doc/budget.md the acquisition's shares.
+
+| figure | 1 uA | 5 uA | 20 uA | limit |
+|---|---|---|---|---|
+| acquisition, tt / slow / fast (us) | 28.7 / 50.6 / 9.1 | 35.2 / 53.2 / 23.0 | 27.6 / 40.3 / 19.1 | <= 50 |
+| pedestal held, tt / slow / fast (mV) | -81.6 / -80.0 / -89.5 | -98.5 / -97.8 / -118.4 | -124.7 / -109.1 / -157.1 | -200 to -30 |
+| LED reading error, worst of the corners (%) | 0.30 | 0.19 | 0.29 | <= 1 |
+| droop over 100 us, worst of the corners (nA) | 0.33 | 0.31 | 0.28 | <= 1 |
+| noise ratio, worst of the corners | 1.145 | 1.131 | 1.101 | <= 1.2 |
+| servo supply while acquiring, tt (uA) | 4.68 | 4.71 | 4.74 | budget 3 |
+
+The servo's phase margin is 61.1 to 63.6 deg over the corners and crossings (alc_loop, leaf
+schematics). Four of the project's rows are unmet and pending (signoff/pending): the
+acquisition at slow with 1 and 5 uA, the pedestal in one of 10 mismatch samples (-230.7 mV),
+the supply budget, and the frame with no ambient (alc_dark). doc/failures.md has the attempts.
 
 ## Layout
 
