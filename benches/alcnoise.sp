@@ -103,6 +103,12 @@ foreach k 1 2 3
     let inheld = inoise_total * 1e12
     set inheld = "$&inheld"
 
+* keep the held point's contributions at 1 uA for the split by block
+    if $k = 1
+      print all > noise_contrib.txt
+      echo "zt_ohm = $ztfound" > noise.params
+    end
+
 * dark: the sink off, the photocurrent that puts vout where it was held
     destroy all
     alterparam hset = 0
