@@ -105,14 +105,14 @@ if $measure = 1
     let tolp = 100 * 6e-3 / step
     let tailp = 100 * 3e-3 / step
     let pedestal = v(vout) - v(vcm)
-    wrdata acq.txt v(vout) pedestal
-    echo "t0 = 40e-6" > acq.params
-    echo "t_end = 239.5e-6" >> acq.params
-    echo "v_final = $&vfinal" >> acq.params
-    echo "v_start = $&vstart" >> acq.params
-    echo "tol_pct = $&tolp" >> acq.params
-    echo "tail_us = 5" >> acq.params
-    echo "tail_pct = $&tailp" >> acq.params
+    wrdata acquire.txt v(vout) pedestal
+    echo "t0 = 40e-6" > acquire.params
+    echo "t_end = 239.5e-6" >> acquire.params
+    echo "v_final = $&vfinal" >> acquire.params
+    echo "v_start = $&vstart" >> acquire.params
+    echo "tol_pct = $&tolp" >> acquire.params
+    echo "tail_us = 5" >> acquire.params
+    echo "tail_pct = $&tailp" >> acquire.params
   else
     set told = 0
     if okpark = 0

@@ -10,7 +10,7 @@ foreach {name deck post} {
     plot_wake    benches/wake.sp "tclsh meas/settle.tcl"
     plot_loop    plots/loop.sp   ""
     plot_thdamp  plots/thdamp.sp "tclsh meas/thd.tcl"
-    plot_acquire plots/acquire.sp "tclsh meas/settle.tcl -stem acq"
+    plot_acquire plots/acquire.sp "tclsh meas/settle.tcl -stem acquire"
 } {
     puts ""
     puts {[[bench]]}

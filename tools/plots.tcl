@@ -357,7 +357,7 @@ section alc_acquisition {
     set found {}
     foreach dir [glob -nocomplain -type d [file join $acqruns tt*]] {
         set figs [figures $dir]
-        lappend found [list [figure $dir $figs iamb_ua] $dir [figure $dir $figs t_us]]
+        lappend found [list [figure $dir $figs iamb_ua] $dir [figure $dir $figs acquire_us]]
     }
     if {[llength $found] < 2} {
         fail "$acqruns: [llength $found] runs at tt, at least 2 expected"
@@ -371,18 +371,18 @@ section alc_acquisition {
         if {$i > 0 && $iamb == [lindex $found [expr {$i - 1}] 0]} {
             fail "$acqruns: two runs at $iamb uA"
         }
-        set cols [columns $dir acq.txt]
+        set cols [columns $dir acquire.txt]
         if {[llength $cols] != 4} {
-            fail "$dir/acq.txt: [llength $cols] columns, expected time, vout, time, vout - vcm"
+            fail "$dir/acquire.txt: [llength $cols] columns, expected time, vout, time, vout - vcm"
         }
         lassign $cols t - - pedestal
-        set params [wave::read_params [file join $dir acq.params]]
-        set t0 [wave::param $params t0 $dir/acq.params]
+        set params [wave::read_params [file join $dir acquire.params]]
+        set t0 [wave::param $params t0 $dir/acquire.params]
         set tus [lmap x $t {expr {($x - $t0) * 1e6}}]
         set mv [lmap x $pedestal {expr {$x * 1e3}}]
         set name [format acq_%gua $iamb]
         set n [write_data [file join $data $name.dat] $tus $mv]
-        puts "plots: acquire [format %g $iamb] uA, $n points, t_us $settled"
+        puts "plots: acquire [format %g $iamb] uA, $n points, acquire_us $settled"
         set shade [lindex $shades [expr {$i % [llength $shades]}]]
         lappend plot "'$data/$name.dat' using 1:2 with lines lc rgb '$shade' title '[format %g $iamb] uA ambient'"
         incr i

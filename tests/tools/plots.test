@@ -63,12 +63,12 @@ proc acquire_runs {runs} {
     foreach {iamb folder} {20 2e-05 1 1e-06 5 5e-06} {
         set dir [file join $runs acquire spec plot_acquire tt_iamb_$folder]
         file mkdir $dir
-        write_pairs [file join $dir acq.txt] {
+        write_pairs [file join $dir acquire.txt] {
             {39e-6 1.65 -1.35} {40e-6 1.70 -1.30} {60e-6 2.80 -0.20} {140e-6 2.909 -0.091}
         }
-        synth::write_params [file join $dir acq.params] {t0 40e-6 v_final 2.909}
+        synth::write_params [file join $dir acquire.params] {t0 40e-6 v_final 2.909}
         synth::write_text [file join $dir run.log] "iamb_ua = $iamb\npedestal_mv = -91\n"
-        synth::write_text [file join $dir post.log] "t_us = 35.0\n"
+        synth::write_text [file join $dir post.log] "acquire_us = 35.0\n"
     }
     return $runs
 }
@@ -237,22 +237,22 @@ test plots-2.8 {a corner with fewer amplitude runs than tt's stops the plots} -b
 test plots-2.9 {an acquisition record without its vout - vcm column stops the plots} -body {
     set runs [synth::case acquire_columns]
     acquire_runs $runs
-    synth::write_table [file join $runs acquire spec plot_acquire tt_iamb_5e-06 acq.txt] \
+    synth::write_table [file join $runs acquire spec plot_acquire tt_iamb_5e-06 acquire.txt] \
         {39e-6 40e-6 60e-6} {1.65 1.70 2.80}
     lassign [plots_run $runs --only alc_acquisition] code text
-    list $code [string match {*acq.txt: 2 columns, expected time, vout, time, vout - vcm*} $text]
+    list $code [string match {*acquire.txt: 2 columns, expected time, vout, time, vout - vcm*} $text]
 } -result {1 1}
 
 test plots-2.10 {a garbled acquisition record, or one without its settling time, stops the plots} -body {
     set runs [synth::case acquire_garbled]
     acquire_runs $runs
     set dir [file join $runs acquire spec plot_acquire tt_iamb_1e-06]
-    synth::write_text [file join $dir acq.txt] " 3.9e-05 1.65 3.9e-05 -1.3.5\n"
+    synth::write_text [file join $dir acquire.txt] " 3.9e-05 1.65 3.9e-05 -1.3.5\n"
     lassign [plots_run $runs --only alc_acquisition] garbled text1
     acquire_runs $runs
     file delete [file join $dir post.log]
     lassign [plots_run $runs --only alc_acquisition] unsettled text2
-    list $garbled [string match {*not a number*} $text1] $unsettled [string match {*no figure t_us*} $text2]
+    list $garbled [string match {*not a number*} $text1] $unsettled [string match {*no figure acquire_us*} $text2]
 } -result {1 1 1 1}
 
 test plots-2.11 {missing acquisition runs, or a picture that does not exist, stop the plots} -body {

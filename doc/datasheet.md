@@ -4,7 +4,7 @@ Dalvane is a duty-cycled transimpedance front end for the photodiode of a wearab
 monitor, on IHP SG13G2 with sg13_hv MOS devices, rhigh resistors and MIM capacitors. It turns the
 photocurrent into a voltage below a common-mode reference, vout = VCM - Zt Ipd, with a
 transimpedance Zt that you tune from 250 kOhm to 500 kOhm with one voltage, Vc. It runs from 3.0 V
-to 3.6 V over -20 C to 70 C, draws 55 uA at 3.3 V and 27 C, and under a nanoampere in power-down,
+to 3.6 V over -20 C to 70 C, draws 55 uA at 3.3 V and 27 C, and about a nanoampere in power-down,
 and it is ready to sample 20 us after you wake it. The common-mode reference pin is a sense input:
 it draws gate current only while the front end is active, so you can drive it from a source of
 up to 10 kOhm. An ambient-light servo, which you start with the amb pin before the LED phase,
@@ -192,10 +192,10 @@ again towards 100 kHz.
 
 vout less its final value after pd falls at t = 0, at 500 kOhm and 1 uA (`benches/wake.sp`, run
 plot_wake). While parked, vout sits at VCM, 0.5 V above its final value. The reference starts,
-and the ready detector opens the park switches 2.9 to 3.5 us after pd falls. At that moment the
+and the ready detector opens the park switches 2.9 to 3.6 us after pd falls. At that moment the
 OTA's sink has pulled vcmt, and with it vout through the park switch, under VCM, because vcmb's
-output stage is still slewing from its power-down hold. vout then falls 1.2 to 1.5 V below its
-final value and settles within 1 % of its step after 11.3 us (slow), 12.6 us (tt) and 13.2 us
+output stage is still slewing from its power-down hold. vout then falls 1.1 to 1.4 V below its
+final value and settles within 1 % of its step after 10.9 us (slow), 12.2 us (tt) and 12.9 us
 (fast). The dashed line marks 20 us.
 
 ### Loop gain and phase
@@ -205,8 +205,8 @@ final value and settles within 1 % of its step after 11.3 us (slow), 12.6 us (tt
 Return ratio of the loop at 250 kOhm with 10 pF at iin, broken at the OTA output by a Middlebrook
 probe (`plots/loop.sp`, run plot_loop). The loop is built from the leaves' own extractions
 (`signoff extract` on each leaf), because it is broken inside the top cell. The phase margin is
-75.1 degrees (fast), 77.6 degrees (tt) and 79.7 degrees (slow), at crossovers of 991, 644 and
-448 kHz, at 0.5 uA.
+75.0 degrees (fast), 77.4 degrees (tt) and 79.5 degrees (slow), at crossovers of 980, 636 and
+443 kHz, at 0.5 uA.
 
 ### Layout
 
@@ -386,10 +386,11 @@ about 20 mV, and its THD is a rough estimate, up to 5.9 times the transistors'
 `make plot-tools` installs gnuplot (Debian's `gnuplot-nox`) and ImageMagick when they are missing.
 `make plot-runs` extracts the leaves for the loop, writes the configuration `build/plots.toml` with
 `tools/plot_config.tcl` (the sign-off's configuration plus the plot decks as benches), and runs the
-decks into `build/plots/curves`, `build/plots/thd` and `build/plots/thd_cold`. `tools/plots.tcl`
+decks into `build/plots/curves`, `build/plots/thd`, `build/plots/thd_cold`, `build/plots/thdamp`
+and `build/plots/acquire`. `tools/plots.tcl`
 then reads each run's own data files and printed figures, writes the pictures to `doc/img/`, and
 stops with an error when a run, a file or a figure is missing. `make layout-png` draws the layout
-picture. Set `PLOT_JOBS` to change the number of simulations at a time (2 by default). With two, the
-whole of `make plots` takes about 4.5 minutes (40 simulations and five leaf extractions), with
-eight about one minute, and `make check` includes the tests of `tools/plots.tcl`
-(`tests/tools/plots.test`).
+picture. Set `PLOT_JOBS` to change the number of simulations at a time (2 by default). With four,
+beside `make pvt` on the other four cores, the whole of `make plots` took 14 minutes (67
+simulations and six leaf extractions). `make thd-amp` and `make acquire-plot` run and draw one
+curve each. `make check` includes the tests of `tools/plots.tcl` (`tests/tools/plots.test`).
