@@ -10,6 +10,9 @@ ambient-light cancellation (W1 to W5, by reading and hand analysis). This table 
 finding, its failing case, its severity, what was done and the test or run that shows it.
 
 Figures are from the extracted view of the drawn front end with vcmb unless a row says otherwise.
+Rows R1 to V5 keep the figures of the sign-off run and grid of commit 2ed471b, before alc was
+placed; in the sign-off run with alc (README) every row that they name is still met. Rows W1 to
+W5 give the figures of that run.
 "Grid" is the run of ``make pvt`` that wrote ``doc/pvt.md`` (27 points of
 {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, and the passives against the transistors,
 with vcm from 1 kOhm and, for the benches of the rows below, from 1 mOhm and 10 kOhm).

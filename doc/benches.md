@@ -347,8 +347,11 @@ keep the pedestal inside -250..-20 mV, and the dark sweep must reach the held vo
 | `in_held_pa_...`, `in_dark_pa_...`, `shot_pa_...` | pA rms | the three terms |
 | `inet_ua_...` | uA | the dark photocurrent that matches the held vout |
 
-The sampled noise of the hold (kT/Ch through the sink) is not in `.noise`; doc/blocks/alc.md
-gives it as an estimate.
+At 1 uA the deck also keeps the held point's contributions (`noise_contrib.txt`,
+`noise.params`), which `meas/noise_split.tcl` splits by block as for the noise bench; on the
+extracted front end the devices are renumbered, so the split names blocks only on the
+schematic. The sampled noise of the hold (kT/Ch through the sink) is not in `.noise`;
+doc/blocks/alc.md gives it as an estimate.
 
 ### alcmode: the ambient servo at the edges of its use
 

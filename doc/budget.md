@@ -3,11 +3,13 @@
 The budgets below set the sizes of the front end. Three kinds of run give the figures, and each
 figure names its kind:
 
-- "Grid" is `make pvt` on the drawn front end (extracted) with vcmb, recorded in `doc/pvt.md`:
-  all 27 points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at
-  wcs, ff at bcs, and the passives against the transistors. Zt(Vc = 0) 140.4 to 225.1 kOhm,
-  Zt(Vc = VDD) 623.5 to 765.8 kOhm, THD at 500 kOhm 0.083 to 0.334 %, noise 21.3 to 23.9 pA,
-  wake-up 8.9 to 15.7 us, with vcm from 1 mOhm, 1 kOhm and 10 kOhm alike.
+- "Grid" is `make pvt` on the drawn front end (extracted), recorded in `doc/pvt.md`: all 27
+  points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at wcs, ff
+  at bcs, and the passives against the transistors. On the front end with alc (commit aedf507):
+  Zt(Vc = 0) 140.4 to 225.1 kOhm, Zt(Vc = VDD) 623.5 to 765.8 kOhm, THD at 500 kOhm 0.083 to
+  0.334 %, noise 21.3 to 23.9 pA, wake-up 8.5 to 15.3 us, with vcm from 1 mOhm, 1 kOhm and
+  10 kOhm alike (one wake point failed, doc/failures.md); before alc the wake-up read 8.9 to
+  15.7 us and every other range was the same.
 - "Sign-off" is `make signoff` on the same tree (commit 044c7ed, extracted, SIGNOFF PASS on both
   configurations); the README's results come from the clean-clone run of `.ci/run`.
 - "Schematic" is the same benches on the leaves' schematics with their wire loads (commit
@@ -18,6 +20,12 @@ figure names its kind:
 
 The three locked corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V,
 70 C).
+
+The sections from the tuning span to the supply were written on the front end before alc was
+placed, and their tables keep the figures of those runs (commits 044c7ed and 1795719). The
+ambient servo's section, the power-down line and the split with the ambient held come from the
+runs with alc that they name; with amb low, alc moves none of the earlier rows across a limit
+(README).
 
 ## Tuning span
 
@@ -131,7 +139,7 @@ vcmb's own loop (at least 60 deg in the project's rows), with its load, at 500 k
 |---|---|---|
 | active at tt (Vc = 0, 0.6 uA), sign-off | 54.5 uA | 60 uA |
 | active at tt, 500 kOhm, highest over the 0.6 Vpp THD run, sign-off | 55.2 uA | |
-| power-down at fast, sign-off | 0.47 nA | 100 nA |
+| power-down at fast, sign-off | 1.29 nA | 100 nA |
 
 The OTA's output stage takes most of it: M7 sinks 40 uA at tt (22 uA at slow), because it also
 carries the tap's current, up to 15 uA at the 0.6 V crest. vcmb draws 7.6 uA at tt besides the
@@ -139,7 +147,8 @@ tap's current, which now comes from vdd through vcmb rather than from the pin. S
 sink is fixed, the supply current hardly moves with the swing (54.5 against 55.2 uA). At the
 crossings the active current ranges from 29.2 uA (ss, 3.0 V, -20 C) to 113.6 uA (ff, 3.6 V,
 70 C) by design; the specification sets the supply row at tt only (doc/pvt.md records every
-point).
+point). In power-down the servo adds only its devices' leakage: 1.29 nA at fast, against
+0.47 nA before alc was placed.
 
 ## Ambient servo
 
@@ -181,7 +190,17 @@ alone was about 7 pA into 20 pF at ff, 70 C.
 | 20 uA | 80.0 pA | 1.087 | 1.081 | 1.101 |
 
 At 1 uA the sink adds 11.4 to 14.4 pA rms to the front end's own 16.6 to 18.7 pA (held 20.1 to
-23.6 pA against dark 16.6 to 18.7 pA, before the shot noise).
+23.6 pA against dark 16.6 to 18.7 pA, before the shot noise). The split by block of the held
+point at 1 uA (alcnoise bench on the leaves' schematics, commit 61a537e):
+
+| block | tt | slow | fast |
+|---|---|---|---|
+| alc (the sink) | 12.9 | 11.3 | 14.3 |
+| OTA | 13.2 | 12.5 | 14.2 |
+| vcr | 9.0 | 8.2 | 9.7 |
+| vcmb | 6.0 | 6.1 | 6.0 |
+| iref | 3.2 | 2.7 | 4.0 |
+| total | 21.7 | 19.9 | 23.5 |
 
 **Supply** (budget 3 uA while acquiring, nothing while amb is low).
 

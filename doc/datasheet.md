@@ -93,15 +93,16 @@ with its capacitance (view extracted) unless the row says otherwise.
 
 | run | what it is |
 |---|---|
-| pvt | `make pvt`, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample, with vcm from 1 kOhm and, for the benches of the reference pin's rows, from 1 mOhm and 10 kOhm |
-| sign-off | the sign-off run in the README's results (SIGNOFF PASS) |
+| pvt | `make pvt` on commit aedf507, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample, with vcm from 1 kOhm and, for the benches of the reference pin's rows, from 1 mOhm and 10 kOhm |
+| sign-off | the sign-off run in the README's results (the analog configuration SIGNOFF PASS, the models one SIGNOFF OPEN with the servo's unmet rows pending) |
 | plots | `make plots` on the same front end, the runs behind the curves below (`build/plots/`) |
 
 Min and max are taken over the 27 points of the pvt run and its three vcm sources, and typ is its
-point tt, 3.3 V, 27 C with vcm from 1 kOhm.
-The two further points of that run with the passives against the transistors (ss MOS with rhigh
-and MIM at bcs at 3.0 V and -20 C, ff MOS with them at wcs at 3.6 V and 70 C) lie inside these
-bounds for every row. The two rows of VDD - Vc are read from the same run's zt logs
+point tt, 3.3 V, 27 C with vcm from 1 kOhm. One wake run of the grid (tt, 3.6 V, 27 C, vcm from
+1 mOhm) stopped on its transient operating point and gave no figure (doc/failures.md). The two
+further points of that run with the passives against the transistors (ss MOS with rhigh and MIM
+at bcs at 3.0 V and -20 C, ff MOS with them at wcs at 3.6 V and 70 C) lie inside these bounds
+for every row but supply rejection, which reads 59.87 dB at ff with its passives at wcs. The two rows of VDD - Vc are read from the same run's zt logs
 (`build/pvt/spec/zt/*/run.log`), which `doc/pvt.md` does not tabulate. The limit column gives the
 specification's bar and where it applies.
 
@@ -112,19 +113,19 @@ specification's bar and where it applies.
 | VDD - Vc for 250 kOhm | | 1.975 | 2.315 | 2.695 | V | | pvt (zt bench, `vc_250k_v`) |
 | VDD - Vc for 500 kOhm | | 1.343 | 1.483 | 1.626 | V | | pvt (zt bench, `vc_500k_v`) |
 | THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.083 | 0.151 | 0.334 | % | <= 1.0, stretch 0.3 at tt | pvt |
-| THD, mismatch | as above, 30 samples at tt | 0.134 | | 0.167 | % | <= 1.0 | sign-off |
-| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | 0.276 | | 0.359 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at tt | 0.125 | | 0.165 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | 0.275 | | 0.389 | % | <= 1.0 | sign-off |
 | THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.050 | | 0.334 | % | | plots |
-| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 8.86 | 12.59 | 15.73 | us | <= 20 | pvt |
-| phase margin | 250 kOhm, 10 pF at iin, dark and 0.5 uA, view: leaf schematics with wire loads | 67.26 | 78.01 | 81.07 | deg | >= 55 | pvt |
-| phase margin | as above at 0.5 uA, view: leaves extracted, tt, slow, fast | 75.06 | 77.59 | 79.73 | deg | >= 55 | plots |
-| loop crossover | as above, tt, slow, fast | 448 | 644 | 991 | kHz | | plots |
-| vcmb phase margin | 500 kOhm, dark and 0.6 V under vcm, view: leaf schematics, vcm from 1 mOhm and 10 kOhm | 63.1 | | 78.2 | deg | | pvt |
+| wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 8.52 | 12.21 | 15.28 | us | <= 20 | pvt |
+| phase margin | 250 kOhm, 10 pF at iin, dark and 0.5 uA, view: leaf schematics with wire loads | 67.16 | 77.87 | 80.90 | deg | >= 55 | pvt |
+| phase margin | as above at 0.5 uA, view: leaves extracted, tt, slow, fast | 74.97 | 77.42 | 79.48 | deg | >= 55 | plots |
+| loop crossover | as above, tt, slow, fast | 443 | 636 | 980 | kHz | | plots |
+| vcmb phase margin | 500 kOhm, dark and 0.6 V under vcm, view: leaf schematics, vcm from 1 mOhm and 10 kOhm | 62.6 | | 78.0 | deg | | pvt |
 | input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 21.29 | 22.36 | 23.91 | pA rms | <= 30 | pvt |
-| supply rejection | 1 kHz, vdd alone | 60.94 | 66.75 | 69.39 | dB | >= 50 (stretch) | pvt |
+| supply rejection | 1 kHz, vdd alone | 60.88 | 64.13 | 66.17 | dB | >= 50 (stretch) | pvt |
 | supply current, active | Vc = 0, 0.6 uA | 29.16 | 54.48 | 113.6 | uA | <= 60 at tt | pvt |
-| supply current, power-down | pd high | 0.199 | | 0.467 | nA | <= 100 at fast | pvt |
-| vcm pin current, active | peak over the THD run | 0.013 | | 0.023 | nA | | pvt |
+| supply current, power-down | pd high | 0.198 | | 1.292 | nA | <= 100 at fast | pvt |
+| vcm pin current, active | peak over the THD run | 0.028 | | 0.039 | nA | | pvt |
 | function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.073 | 0.088 | 0.104 | % of full scale | <= 1.0 | pvt |
 | reference start-up | three start-ups against the forced operating point | 99.999 | 100 | 100 | % | >= 98 | pvt |
 

@@ -409,6 +409,24 @@ extracted front end of the working tree.
   trap: a riser up from the NMOS row and one down from the PMOS row of the same net landed
   0.435 um apart on their track, and their via pads left a 0.035 um Metal1 notch (DRC M1.b);
   `rows::finish` now bridges the pads of one net that land closer than 0.6 um on a track.
+- **The servo's supply while acquiring: 4.68 to 4.74 uA at tt** (budget 3 uA; sign-off run).
+  Cause: the proportional path's output mirrors carry 3.5 times the transconductor's 0.47 uA
+  branch currents as standing current. Three attempts on the leaves' schematics (commit 3c9b10d
+  with alc's sizes changed, the alc bench at the three corners with 0, 1, 5 and 20 uA and the
+  alc_loop bench at the corners and crossings), against the same runs of the unchanged circuit
+  (supply 4.53 to 4.74 uA at tt, margin 61.1 to 63.6 deg, acquisition at slow 46.9 / 49.0 /
+  36.3 us at 1 / 5 / 20 uA on the schematic, where the extraction adds about 4 us), none kept:
+  1. Tails Mt1 and Mt2 at half current (1u/16u): 2.65 to 2.82 uA at tt, but the margin fell to
+     57.6 to 60.2 deg (the loads' poles at half current) and the acquisition at slow, 5 uA rose
+     to 55.3 us.
+  2. Every device of the transconductor and its mirrors at half width with the half current,
+     so that the poles stay where they were: 2.66 to 2.84 uA, margin 61.6 to 64.5 deg, but the
+     acquisition at slow rose to 50.9 / 58.1 us at 1 / 5 uA, since the integrator's slew
+     halves.
+  3. As 2 with the integrator's output mirror at 1.5 times: acquisition at slow 31.4 / 36.8 /
+     24.1 us, the dark frame within 0.99 %, 2.87 to 3.06 uA, but a margin of 50.8 to 52.5 deg.
+  The supply, the acquisition at slow and the margin cannot all be met by the transconductor's
+  current and mirror ratios alone; the budget stays unmet and pending.
 - **With no ambient, a frame with amb raised reads 1.28 to 1.37 % low** (recorded runs with
   `--at iamb=0` at tt, slow and fast, commit ad72a0d). The servo can only sink, and its target
   needs 0.2 uA through Zt, so in the dark it cannot settle: the integrator brings the sink down
@@ -418,8 +436,31 @@ extracted front end of the working tree.
   reading errs 0.87 to 0.96 % and the pedestal is -14 to -19 mV; at 0.3 uA 0.44 to 0.59 % and
   -52 to -57 mV. Not changed: the plan's preset to just under the sink's threshold (the sink
   under 1 nA after it) would cure the dark case and slow the acquisition at 1 and 5 uA, which
-  already misses at slow. The datasheet tells you to leave amb low under about 0.3 uA, and the
-  row alc_dark is pending with its figure.
+  already misses at slow. Three attempts on the leaves' schematics (runs as for the supply
+  above; the unchanged circuit there reads 1.07 / 1.18 / 1.05 % in the dark at tt / slow /
+  fast, and 27.5 / 46.9 / 4.6 us of acquisition at 1 uA), none kept:
+  1. The preset's replica at a quarter of its current (Mr1 1u/32u): the sink keeps 16 to
+     30 nA, the dark frame reads 0.99 / 1.05 / 0.99 %, and the acquisition at 1 uA rises to
+     44.9 / 61.0 / 31.8 us.
+  2. The replica's upper diode four times as wide (Mr3 40u/1u): 1.04 / 1.13 / 1.03 %, and 35.3 /
+     52.2 / 19.3 us at 1 uA; the acquisition run at slow, 5 uA stopped on 'timestep too small'
+     7 us after amb rose, which was not traced further since the change was not kept.
+  3. The integrator's output at 1.5 times over the transconductor's (the supply's third
+     attempt): within 0.99 %, but a margin of 50.8 deg.
+  The datasheet tells you to leave amb low under about 0.3 uA, and the row alc_dark is pending
+  with its figure.
+
+- **`make pvt` on the front end with alc: one wake run stopped on 'Transient op failed,
+  timestep too small'** (tt, 3.6 V, 27 C, vcm from 1 mOhm; commit aedf507). It fails the same
+  way with the old 20 ns step, so the step is not the cause. The wake deck starts its transient
+  parked (pd high at t = 0), and ngspice solves that operating point from the shared nodesets,
+  which describe the active front end; at this one point the Newton steps do not reach it, and
+  without the nodesets the search's own operating point fails too. A start from the active
+  point with pd rising in 10 ns converges, but 20 us of park after activity is not the long
+  park: it read the wake-up 0.2 to 0.9 us shorter at the corners and crossings, which would
+  flatter a locked row. Not changed: the point reads "failed" in doc/pvt.md, and every point
+  of the sign-off converges. A parked set of nodesets for the wake deck's transient is the
+  remedy left.
 
 ## Build
 

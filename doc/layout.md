@@ -160,12 +160,12 @@ Checks at the working tree of 2026-12-26:
 | `make build/gds/alc.gds` | writes the GDS |
 | `make leaf-check CELL=alc` | DRC no violation; LVS 89 devices and 10 ports match |
 | `make layout build/lvs/dalvane.spice`, then `signoff run signoff/dalvane_drawn.toml --only drc,lvs` | DRC no violation; LVS 161 devices and 8 ports match |
-| `make rules` | no violation; lu_b_max_um = 8.44 (in iref, as before); least wide-line margins 0.06, 0.19, 0.76, 1.26 and 0 um on Metal1 to Metal5, as before |
+| `make rules` | no violation; lu_b_max_um = 8.44 (in iref, as before); least wide-line margins 0.06, 0.19 and 0.76 um on Metal1 to Metal3, none printed on Metal4 (1.26 um before alc), 0 um on Metal5 |
 | `make check` | 163 tests, 0 failed |
 | `patch -p1 --dry-run < tests/cases/layout_vcr_iin_pad_open.patch` | applies; on a patched copy `make layout` and LVS fail: port iin lacks 4 sg13_hv_pmos body, 2 sg13_hv_pmos source/drain |
 
-The extraction, the function_typical row and the models configuration were not run on the front
-end with alc.
+The extraction, the function_typical row and the models configuration ran on the front end
+with alc in the sign-off run of the README (below).
 
 Design failures met while drawing:
 
@@ -196,9 +196,10 @@ Design failures met while drawing:
 
 ## Results
 
-The leaf checks ran at commit 845a76c (vcmb, vcr, park) and 12e2981 (iref, cfb, ota), and the
-sign-off run at 12e2981. The layout scripts are the same at both commits. alc's leaf check and
-the DRC and LVS of the front end with alc ran at the working tree of 2026-12-26 (above).
+The leaf checks ran at commit 845a76c (vcmb, vcr, park) and 12e2981 (iref, cfb, ota), and alc's
+at the working tree of 2026-12-26 whose layout scripts are those of commit 3c9b10d. The front
+end's checks come from the README's sign-off run (`.ci/run` on a clean clone, commit 3c9b10d),
+where `signoff/dalvane_drawn.toml` ended SIGNOFF PASS.
 
 | cell | DRC (kit's KLayout deck) | LVS | run |
 |---|---|---|---|
@@ -209,15 +210,15 @@ the DRC and LVS of the front end with alc ran at the working tree of 2026-12-26 
 | cfb | no violation | 4 devices, 3 ports | `make leaf-check CELL=cfb` |
 | ota | no violation | 13 devices, 7 ports | `make leaf-check CELL=ota` |
 | alc | no violation | 89 devices, 10 ports | `make leaf-check CELL=alc` |
-| dalvane (without alc, 12e2981) | no violation | 72 devices, 7 ports | `signoff run signoff/dalvane_drawn.toml` |
-| dalvane (with alc) | no violation | 161 devices, 8 ports | `signoff run signoff/dalvane_drawn.toml --only drc,lvs` |
+| dalvane | no violation | 161 devices, 8 ports | `signoff run signoff/dalvane_drawn.toml` |
 
-The sign-off run at 12e2981, without alc, ended SIGNOFF PASS. Its extraction holds 4797 fF of wiring capacitance, the
+The front end's extraction holds 8304 fF of wiring capacitance (4797 fF before alc), the
 function_typical row read 0.0878 % of full scale at tt on the extracted front end (limit 1.0 %),
 and LVS caught the planted layout fault. `make rules` on the same GDS puts the farthest N+ active
 8.44 um from a substrate tie and finds no short space beside a wide line. Its least margins are
-0.06 um on Metal1, 0.19 um on Metal2, 0.76 um on Metal3 and 1.26 um on Metal4. On Metal5 the
-margin is 0 um, where the generator's MIM units stand exactly at the rule.
+0.06 um on Metal1, 0.19 um on Metal2 and 0.76 um on Metal3, and on Metal4 it printed no margin
+(no wide line there faces another within its rule). On Metal5 the margin is 0 um, where the
+generator's MIM units stand exactly at the rule.
 
 ## Rules measured by the project
 
