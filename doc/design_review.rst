@@ -291,8 +291,9 @@ missing at some point; low means a margin or a figure of record.
        segments of the plan were not built.
      - alc_noise_ratio (alcnoise bench, .noise with 2 q Iamb by equation): 1.103 / 1.126 / 1.145 at
        slow / tt / fast at 1 uA, under 1.13 at 5 and 20 uA, so the limit of 1.2 is met and the
-       target of 1.1 is missed at 1 uA (sign-off run). A run of the same circuit at the 12
-       crossings, before the row was kept to the three corners, read 1.10 to 1.15.
+       target of 1.1 is missed at 1 uA (sign-off run). A recorded run at the 12 crossings
+       (``signoff sim`` of alcnoise and alcmode at the crossings, commit b9dc051) read 1.103 to
+       1.149.
    * - W4
      - The saturated error is 0.5 to 1.7 V, a boost keyed to vout would fire at 1 uA, and the
        wake dip (vcmt 0.84 to 0.89 V low) reads as a large error.
@@ -303,7 +304,7 @@ missing at some point; low means a margin or a figure of record.
        vcm, and a latch then holds it on until amb falls.
      - alcmode bench at the three corners: amb raised while parked reads within 0.152 %, amb
        dropped 8 us into its phase and raised again, driven 0.5 V past both rails, within
-       0.094 %; acquisition at 5 and 20 uA (boosted) 19.1 to 53.2 us at the corners (sign-off
+       0.094 %; the same at the 12 crossings within 0.152 % (recorded run of W3); acquisition at 5 and 20 uA (boosted) 19.1 to 53.2 us at the corners (sign-off
        run).
    * - W5
      - A preset at a few nA cannot lift Ch across the sink's 0.8 V dead zone in time (115 us

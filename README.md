@@ -68,85 +68,120 @@ blocks are in `doc/blocks/`.
 
 ## Results
 
-Sign-off run of 2026-12-25 by `.ci/run` on a clean clone of commit 2ed471b with an empty HOME,
-view: extracted (the drawn front end, Magic's extraction with its capacitance); both
-configurations ended SIGNOFF PASS. The lock check reads "not applicable" in a clone, because no
-`../shared/lock` stands beside it; in the working tree it passed against the locked limits. The
-table is printed by `tclsh tools/results.tcl` from that run's
-`build/signoff/dalvane/spec/values.csv`. The exceptions to the view are the rows of the loop and
-vcmb benches (phase_margin and vcmb_phase_margin), which break a loop inside the top cell and so
-build the front end from the leaves' schematics with their wire loads; the specification states
-the phase margin on the schematic. model_agreement compares the Verilog-A model, fitted in the
-same run, with the extracted front end. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh
-and MIM wcs; fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the tt, ss
-and ff processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. For the rows
-`*_vcm_source*`, `vcm_pin_current*` and `vcmb_*` each cell is also the worst over vcm from
-1 mOhm and from 10 kOhm. Each figure is the worst over the samples or points of its row.
+Sign-off run of 2026-12-26 by `.ci/run` on a clean clone of commit b9dc051 with an empty HOME,
+view: extracted (the drawn front end, Magic's extraction with its capacitance). The analog
+configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN: every row of the
+specification and every earlier row of the project's is met, and five of the ambient servo's own
+rows are unmet and stand in `signoff/pending`, so the front end with alc is not signed off. The
+lock check reads "not applicable" in a clone, because no `../shared/lock` stands beside it; in
+the working tree it passed against the locked limits. The table is printed by
+`tclsh tools/results.tcl` from that run's `build/signoff/dalvane/spec/values.csv`. The
+exceptions to the view are the rows of the loop, vcmb and alc_loop benches (phase_margin,
+vcmb_phase_margin and alc_phase_margin), which break a loop inside the top cell and so build the
+front end from the leaves' schematics with their wire loads; the specification states the phase
+margin on the schematic. model_agreement compares the Verilog-A model, fitted in the same run,
+with the extracted front end. tt = tt MOS, 3.3 V, 27 C; slow = ss, 3.0 V, -20 C, rhigh and MIM
+wcs; fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the tt, ss and ff
+processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. For the rows `*_vcm_source*`,
+`vcm_pin_current*` and `vcmb_*` each cell is also the worst over vcm from 1 mOhm and from
+10 kOhm, and for the rows `alc_*` the worst over the ambients of the row (1, 5 and 20 uA at the
+corners, 1 and 20 uA at the crossings, 20 uA over mismatch, none for alc_dark). A window row
+(`min .. max`) shows the value nearest either bound. Each figure is the worst over the samples
+or points of its row.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
 | zt_span_low | <= 250 kOhm | 177.3 | 191.8 | 163.6 | met |
 | zt_span_high | >= 500 kOhm | 704.9 | 695.4 | 667.5 | met |
-| thd | <= 1.0 % | 0.1509 | 0.2109 | 0.08783 | met |
-| thd_mismatch | <= 1.0 % | 0.1672 |  |  | met |
-| wake_up | <= 20 us | 12.59 | 11.26 | 13.2 | met |
-| phase_margin | >= 55 deg | 78.01 | 80.19 | 75.97 | met |
+| thd | <= 1.0 % | 0.1508 | 0.2108 | 0.0878 | met |
+| thd_mismatch | <= 1.0 % | 0.1652 |  |  | met |
+| wake_up | <= 20 us | 12.21 | 10.9 | 12.95 | met |
+| phase_margin | >= 55 deg | 77.87 | 80.01 | 75.88 | met |
 | input_noise | <= 30 pA rms | 22.36 | 21.5 | 23.83 | met |
 | supply_active | <= 60 uA | 54.48 |  |  | met |
-| supply_powerdown | <= 100 nA |  |  | 0.4672 | met |
-| thd_typical | <= 0.3 % | 0.1509 |  |  | met (stretch) |
-| psrr | >= 50 dB | 66.75 | 64.36 | 68.3 | met (stretch) |
-| model_agreement | <= 3 % | 1.561 | 1.921 | 0.8192 | met |
+| supply_powerdown | <= 100 nA |  |  | 1.292 | met |
+| thd_typical | <= 0.3 % | 0.1508 |  |  | met (stretch) |
+| psrr | >= 50 dB | 64.13 | 62.61 | 65.06 | met (stretch) |
+| model_agreement | <= 3 % | 1.561 | 1.921 | 0.8259 | met |
 | function_typical | <= 1.0 % of full scale | 0.08776 |  |  | met |
 | function | <= 1.0 % of full scale | 0.08776 | 0.08748 | 0.08397 | met |
 | reference_startup | >= 98 % | 100 | 100 | 100 | met |
 | zt_span_low_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
 | zt_span_high_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
-| thd_crossings | <= 1.0 % | 0.1868 | 0.2333 | 0.334 | met |
-| wake_up_crossings | <= 20 us | 15.02 | 15.67 | 14.25 | met |
-| phase_margin_crossings | >= 55 deg | 77.71 | 79.73 | 75.68 | met |
+| thd_crossings | <= 1.0 % | 0.1868 | 0.2332 | 0.3339 | met |
+| wake_up_crossings | <= 20 us | 14.66 | 15.19 | 14.01 | met |
+| phase_margin_crossings | >= 55 deg | 77.58 | 79.57 | 75.59 | met |
 | input_noise_crossings | <= 30 pA rms | 23.67 | 23.74 | 23.91 | met |
 | function_crossings | <= 1.0 % of full scale | 0.09631 | 0.09007 | 0.1035 | met |
 | reference_startup_crossings | >= 98 % | 100 | 100 | 100 | met |
 | zt_span_low_vcm_source | <= 250 kOhm | 177.3 | 191.8 | 163.6 | met |
 | zt_span_high_vcm_source | >= 500 kOhm | 704.9 | 695.4 | 667.5 | met |
-| thd_vcm_source | <= 1.0 % | 0.1509 | 0.2109 | 0.08783 | met |
-| wake_up_vcm_source | <= 20 us | 12.69 | 11.35 | 13.28 | met |
-| phase_margin_vcm_source | >= 55 deg | 73.21 | 77.41 | 67.4 | met |
-| vcm_pin_current | <= 500 nA | 0.02046 | 0.01819 | 0.02228 | met |
-| vcmb_phase_margin_dark | >= 60 deg | 68.11 | 71.83 | 63.2 | met |
-| vcmb_phase_margin_swing | >= 60 deg | 73.39 | 77.15 | 68.08 | met |
+| thd_vcm_source | <= 1.0 % | 0.1509 | 0.2108 | 0.08781 | met |
+| wake_up_vcm_source | <= 20 us | 12.34 | 11.02 | 13.05 | met |
+| phase_margin_vcm_source | >= 55 deg | 73.08 | 77.24 | 67.3 | met |
+| vcm_pin_current | <= 500 nA | 0.03638 | 0.03365 | 0.03865 | met |
+| vcmb_phase_margin_dark | >= 60 deg | 67.72 | 71.48 | 62.71 | met |
+| vcmb_phase_margin_swing | >= 60 deg | 73.14 | 76.95 | 67.75 | met |
 | zt_span_low_vcm_source_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
 | zt_span_high_vcm_source_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
-| thd_vcm_source_crossings | <= 1.0 % | 0.1868 | 0.2333 | 0.334 | met |
-| wake_up_vcm_source_crossings | <= 20 us | 15.08 | 15.73 | 14.31 | met |
-| phase_margin_vcm_source_crossings | >= 55 deg | 72.41 | 76.24 | 67.26 | met |
-| vcm_pin_current_crossings | <= 500 nA | 0.02046 | 0.02046 | 0.02228 | met |
-| vcmb_phase_margin_dark_crossings | >= 60 deg | 67.43 | 70.49 | 63.1 | met |
-| vcmb_phase_margin_swing_crossings | >= 60 deg | 72.23 | 75.14 | 67.98 | met |
-| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.3587 | met |
+| thd_vcm_source_crossings | <= 1.0 % | 0.1868 | 0.2332 | 0.3339 | met |
+| wake_up_vcm_source_crossings | <= 20 us | 14.74 | 15.28 | 14.09 | met |
+| phase_margin_vcm_source_crossings | >= 55 deg | 72.28 | 76.08 | 67.16 | met |
+| vcm_pin_current_crossings | <= 500 nA | 0.0382 | 0.03638 | 0.03865 | met |
+| vcmb_phase_margin_dark_crossings | >= 60 deg | 67.02 | 70.14 | 62.61 | met |
+| vcmb_phase_margin_swing_crossings | >= 60 deg | 71.97 | 74.91 | 67.65 | met |
+| alc_acquisition | <= 50 us | 35.19 | 53.21 | 23 | unmet |
+| alc_pedestal | -200 .. -30 mV | -81.55 | -80 | -157.1 | met |
+| alc_led | <= 1.0 % | 0.256 | 0.2946 | 0.304 | met |
+| alc_droop | <= 1.0 nA | 0.232 | 0.334 | 0.15 | met |
+| alc_idle_gate | -50 .. 50 mV | 0.0001754 | 0.0004325 | 6.607e-05 | met |
+| alc_acquisition_crossings | <= 50 us | 34.87 | 50.57 | 20.82 | unmet |
+| alc_pedestal_crossings | -200 .. -30 mV | -75.18 | -80 | -67.51 | met |
+| alc_led_crossings | <= 1.0 % | 0.444 | 0.4202 | 0.5414 | met |
+| alc_droop_crossings | <= 1.0 nA | 0.242 | 0.404 | 0.15 | met |
+| alc_idle_gate_crossings | -50 .. 50 mV | 2.506e-05 | 2.074e-05 | 6.607e-05 | met |
+| alc_pedestal_mismatch | -200 .. -30 mV | -230.7 |  |  | unmet |
+| alc_dark | <= 1.0 % | 1.279 | 1.372 | 1.286 | unmet |
+| alc_supply | <= 3 uA | 4.738 |  |  | unmet |
+| alc_phase_margin | >= 60 deg | 61.97 | 61.14 | 63.6 | met |
+| alc_phase_margin_crossings | >= 60 deg | 61.68 | 61.14 | 62.31 | met |
+| alc_noise_ratio | <= 1.2 x | 1.126 | 1.103 | 1.145 | met |
+| alc_early | <= 1.0 % of the LED's step | 0.0804 | 0.1518 | 0.0464 | met |
+| alc_after_overload | <= 1.0 % of the LED's step | 0.078 | 0.1318 | 0.0464 | met |
+| alc_resumed | <= 1.0 % of the LED's step | 0.032 | 0.0942 | 0.0056 | met |
+| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.3889 | met |
 
-Every row of the specification is met on the extracted front end, and every row of the project's
-own, with vcm from 1 mOhm, 1 kOhm and 10 kOhm. THD is at most 0.334 % over the corners, the
-crossings and the three sources, 0.167 % over the 30 mismatch samples at tt and 0.359 % over the
-30 at ff, 3.0 V, -20 C; the stretch THD of 0.3 % is met at tt (0.151 %). The vcm pin's source
-draws at most 0.023 nA while the front end is active. The analog configuration,
-`signoff/dalvane_drawn.toml`, passed in the same run: the kit's DRC deck finds no violation, LVS
-matches 72 devices and 7 ports, the function row passes on the extraction, and the planted layout
-fault is caught. The project's own measurement (`make rules`) puts the farthest N+ active 8.4 um
-from a substrate tie and finds no short space beside a wide line.
+THD is at most 0.334 % over the corners, the crossings and the three vcm sources, 0.165 % over
+the 30 mismatch samples at tt and 0.389 % over the 30 at ff, 3.0 V, -20 C; the stretch THD of
+0.3 % is met at tt (0.151 %). The vcm pin's source draws at most 0.039 nA while the front end is
+active. The analog configuration, `signoff/dalvane_drawn.toml`, passed in the same run: the
+kit's DRC deck finds no violation, LVS matches 161 devices and 8 ports, the function row passes
+on the extraction, and the planted layout fault is caught. The project's own measurement
+(`make rules`) puts the farthest N+ active 8.4 um from a substrate tie and finds no short space
+beside a wide line.
 
-Nothing is open in `signoff/pending`. The review table of every finding is
-`doc/design_review.rst`, the error budget `doc/budget.md`, the design failures `doc/failures.md`,
-and the benches at all 27 points of process, supply and temperature, with the passives against
-the transistors and, for the benches of the reference pin's rows, with vcm from 1 mOhm and
-10 kOhm, `doc/pvt.md` (extracted, the same design).
+The ambient servo meets its phase margin (61.1 to 63.6 deg), its held pedestal at the corners
+and crossings (-157.1 to -67.5 mV), the LED reading (within 0.54 %), the droop (at most
+0.40 nA), the noise ratio (1.067 to 1.145 against 1.2) and the mode changes (within 0.152 %).
+Unmet and pending, each with three recorded attempts in `doc/failures.md`: the acquisition at
+ss, 3.0 V, -20 C (53.2 us at 5 uA and 50.6 us at 1 uA, limit 50), the held pedestal in one of
+10 mismatch samples (-230.7 mV, limit -200), the servo's supply while acquiring (4.74 uA at tt,
+budget 3), and the frame with no ambient (1.28 to 1.37 %, limit 1). `signoff/pending` also
+lists one wake run of `make pvt` that stops on its operating point.
 
-In that run all of `.ci/run` took 9 min 39 s of wall time (62 min of CPU) on 8 cores, the models
-configuration's spec check 464 s (60 mismatch samples and the rows at both vcm sources included)
-and its three planted faults 70 s (ra2_decade failing thd by 1.87 to 2.36 %, startup_on_vbn
-failing reference_startup, m2_wide_model failing model_agreement by 48.5 to 53.4 %). CI aims at
-30 minutes.
+The review table of every finding is `doc/design_review.rst`, the error budget `doc/budget.md`,
+the design failures `doc/failures.md`, and the benches at all 27 points of process, supply and
+temperature, with the passives against the transistors and, for the benches of the reference
+pin's rows, with vcm from 1 mOhm and 10 kOhm, `doc/pvt.md` (extracted, commit aedf507, the same
+circuit).
+
+In that run all of `.ci/run` took 23 min 58 s of wall time (156 min of CPU) on 8 cores, the
+models configuration's spec check 1152 s (60 THD and 10 pedestal mismatch samples and the rows
+at both vcm sources included) and its four planted faults 161 s (ra2_decade failing thd by 1.87
+to 2.36 %, startup_on_vbn failing reference_startup, m2_wide_model failing model_agreement by
+48.5 to 53.4 %, alc_rd_third failing alc_phase_margin at 30.6 to 37.1 deg). CI aims at 30
+minutes. alc roughly doubled the cost of every extracted run (LVS counts 161 devices against 72
+before), and the thd, wake and alc decks now take larger time steps (doc/benches.md).
 
 ## The model
 
@@ -169,7 +204,9 @@ Vc = VDD (model_agreement, at most 3 %). The equations, parameters and their fit
 
 - `signoff` is the project's sign-off, a tool this project needs (`signoff help`). It judges every
   row of the locked limits, and the project's own rows, at every corner; only a last line
-  `SIGNOFF PASS` is signed off. Today the last line is `SIGNOFF PASS` for both configurations.
+  `SIGNOFF PASS` is signed off. Today the analog configuration ends `SIGNOFF PASS` and the
+  models configuration `SIGNOFF OPEN`: five of the ambient servo's own rows are unmet and
+  pending (`signoff/pending`), so the front end with alc is not signed off.
 - xschem (netlists the leaves), ngspice (every bench), Magic (draws the layout and its pictures, and
   extracts it for LVS under signoff), Netgen (LVS), KLayout (the kit's DRC deck), OpenVAF (compiles the
   model), gnuplot (`make plots`) and ImageMagick (the pictures in `doc/`), tclsh
@@ -199,7 +236,9 @@ against the transistors, on the extracted front end, recorded in `doc/pvt.md`), 
 `doc/model_pvt.md`), `make spectra` (the model's long THD spectra, 64 periods at 250, 375 and
 500 kOhm at the three corners, beside the thd bench, recorded in `doc/spectra.md`), `make plots`
 (the datasheet's curves in `doc/img/`, after `make plot-tools` installs gnuplot and ImageMagick
-where they are missing), `make schem-png` (the schematic figures in `doc/img/`). The benches, their
+where they are missing), `make thd-amp` and `make acquire-plot` (two of those curves alone: THD
+against output amplitude, and the servo's acquisition), `make layout-png` (the layout pictures,
+plotted by Magic), `make schem-png` (the schematic figures in `doc/img/`). The benches, their
 guards and figures are described in `doc/benches.md`, the
 measurement scripts and tools in `doc/measurements.md`.
 
@@ -254,11 +293,14 @@ measurement scripts and tools in `doc/measurements.md`.
   (doc/blocks/vcmb.md).
 - The ambient servo (doc/blocks/alc.md): raise amb with the LED off, after or before pd falls
   (the servo waits until the front end has settled), for the acquisition time of your ambient
-  (at most 50 us at 500 kOhm over the range; doc/datasheet.md gives it by ambient and corner);
-  drop it before the LED phase. vout then sits about 0.1 V under vcm (the pedestal), and the
-  LED's photocurrent reads as Zt Iled below that. With amb low all frame the sink stays off and
-  the front end is the one without alc. Its differences from the plan: one sink over one Rs, not
-  two segments; the loop's zero from a proportional path into iin, not a resistor in series
-  with Ch; Ch is 6 pF of MIM beside the sink's 9 pF of gate, not 10 pF of MIM; the servo draws
-  about 4.7 uA while acquiring at tt, not 3 uA; the settle condition is vcmt within about 25 mV
-  of vcm.
+  (doc/datasheet.md gives it by ambient, corner and Zt: at 500 kOhm up to 40.3 us at 20 uA, but
+  50.6 and 53.2 us at ss, 3.0 V, -20 C with 1 and 5 uA, over the 50 us of the plan); drop it
+  before the LED phase. vout then sits about 0.1 V under vcm (the pedestal), and the LED's
+  photocurrent reads as Zt Iled below that. Under about 0.3 uA of ambient leave amb low: the
+  servo can only sink, and in the dark a frame with amb raised reads about 1.3 % low. With amb
+  low all frame the sink stays off and the front end is the one without alc. Its differences
+  from the plan: one sink over one Rs, not two segments; the loop's zero from a proportional
+  path into iin, not a resistor in series with Ch; Ch is 6 pF of MIM beside the sink's 9 pF of
+  gate, not 10 pF of MIM; the preset lifts the sink to about 0.5 uA, not under 1 nA; the servo
+  draws about 4.7 uA while acquiring at tt, not 3 uA; the settle condition is vcmt within about
+  25 mV of vcm; the held pedestal spreads over mismatch to -230.7 mV in one of 10 samples.

@@ -296,7 +296,8 @@ frame.
 - 40 uA of ambient: the sink runs out of gate and the front end stays saturated. After pd, the
   next frame at 1 uA reads within 0.14 % (alcmode bench, the three corners).
 - amb raised while parked, dropped 8 us into its phase and raised again, or driven 0.5 V past
-  either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench).
+  either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench, the three corners,
+  and a recorded run at the 12 crossings).
 - Under about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
   needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs at tt and fast,
   0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and 0.1 uA within 0.96 % with a

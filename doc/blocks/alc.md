@@ -83,10 +83,11 @@ vbn 4, pg 4, h 8, ho 4, act 6, actb 6, vbna 4, pga 4, d1 4, d2 4, sa1 2, sa2 2, 
 ## Using it
 
 - Raise amb only with the LED off, and hold it high for the acquisition time of your ambient
-  range (the figures below, at most 50 us at 500 kOhm). A shorter amb phase leaves the residual
-  on vout. You may raise amb before pd falls: the servo waits until the front end has settled.
-- Drop amb before the LED phase. The held current then drifts by at most about 0.2 nA over
-  100 us (the figures below), and the LED's photocurrent reads as Zt Iled under the pedestal.
+  range (the figures below: at 500 kOhm up to 40.3 us at 20 uA, but 50.6 and 53.2 us at slow with
+  1 and 5 uA). A shorter amb phase leaves the residual on vout, where it adds to the pedestal. You may raise amb before pd falls: the servo waits until the front end has settled.
+- Drop amb at least 10 us before the LED phase. The held current then drifts by at most about
+  0.4 nA over 100 us (the figures below), and the LED's photocurrent reads as Zt Iled under the
+  pedestal.
 - vout sits about 0.1 V under vcm while holding (the pedestal, -200 to -30 mV over the range),
   so the LED's full scale is that much smaller than without alc.
 - With 40 uA of ambient the sink runs out of gate and the front end stays saturated; the next
