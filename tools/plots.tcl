@@ -121,6 +121,25 @@ proc section {name body} {
 }
 
 # The first x at which y rises through level, along straight segments; empty when it never does
+# The runs of one sweep at one corner: each folder's figures in names, sorted by the first. A
+# corner with fewer than 3 runs, or with another count than the first corner read, stops the plots.
+proc sweep {folder pattern names countvar} {
+    upvar $countvar count
+    set points {}
+    foreach dir [glob -nocomplain -type d [file join $folder $pattern*]] {
+        set figs [figures $dir]
+        lappend points [lmap name $names {figure $dir $figs $name}]
+    }
+    if {[llength $points] < 3} {
+        fail "$folder: [llength $points] runs at $pattern, at least 3 expected"
+    }
+    if {[info exists count] && [llength $points] != $count} {
+        fail "$folder: [llength $points] runs at $pattern, $count at tt"
+    }
+    set count [llength $points]
+    return [lsort -real -index 0 $points]
+}
+
 proc crossing {xs ys level} {
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
         if {$y1 < $level && $y2 >= $level} {
@@ -191,20 +210,7 @@ section thd_zt {
     set colour(cold) "#e08a1e"
     set plot {}
     foreach {c folder pattern} {tt thd tt slow thd slow fast thd fast cold thd_cold fast} {
-        set thdruns [file join $runs $folder spec plot_thd]
-        set points {}
-        foreach dir [glob -nocomplain -type d [file join $thdruns $pattern*]] {
-            set figs [figures $dir]
-            lappend points [list [figure $dir $figs zt_kohm] [figure $dir $figs thd_pct]]
-        }
-        if {[llength $points] < 3} {
-            fail "$thdruns: [llength $points] runs at $pattern, at least 3 expected"
-        }
-        if {[info exists thdcount] && [llength $points] != $thdcount} {
-            fail "$thdruns: [llength $points] runs at $pattern, $thdcount at tt"
-        }
-        set thdcount [llength $points]
-        set points [lsort -real -index 0 $points]
+        set points [sweep [file join $runs $folder spec plot_thd] $pattern {zt_kohm thd_pct} thdcount]
         set zt {}
         set thd {}
         foreach p $points {
@@ -307,20 +313,7 @@ section thd_amplitude {
     set ampruns [run_folder $runs thdamp spec plot_thdamp]
     set plot {}
     foreach c $corners {
-        set points {}
-        foreach dir [glob -nocomplain -type d [file join $ampruns $c*]] {
-            set figs [figures $dir]
-            lappend points [list [figure $dir $figs vpp_set_v] [figure $dir $figs thd_pct] \
-                [figure $dir $figs vpp_v]]
-        }
-        if {[llength $points] < 3} {
-            fail "$ampruns: [llength $points] runs at $c, at least 3 expected"
-        }
-        if {[info exists ampcount] && [llength $points] != $ampcount} {
-            fail "$ampruns: [llength $points] runs at $c, $ampcount at tt"
-        }
-        set ampcount [llength $points]
-        set points [lsort -real -index 0 $points]
+        set points [sweep $ampruns $c {vpp_set_v thd_pct vpp_v} ampcount]
         set vpp [lmap p $points {lindex $p 0}]
         set thd [lmap p $points {lindex $p 1}]
         set swing [lmap p $points {lindex $p 2}]
