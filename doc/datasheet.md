@@ -251,7 +251,7 @@ acquisition time comes from a second run with amb high for 200 us (`doc/benches.
 | acquisition time | 1 uA | 28.7 | 50.6 | 9.1 | us | <= 50 (unmet at slow) |
 | acquisition time | 5 uA | 35.2 | 53.2 | 23.0 | us | <= 50 (unmet at slow) |
 | acquisition time | 20 uA | 27.6 | 40.3 | 19.1 | us | <= 50 |
-| acquisition time | 1 / 5 / 20 uA, 250 kOhm, recorded run | 20.4 / 46.0 / 39.2 | 61.1 / 72.5 / 59.8 | 23.1 / 28.8 / 24.9 | us | |
+| acquisition time | 1 / 5 / 20 uA, 250 kOhm, recorded run (extracted, commit ad72a0d) | 20.4 / 46.0 / 39.2 | 61.1 / 72.5 / 59.8 | 23.1 / 28.8 / 24.9 | us | |
 | pedestal, held | 1 / 5 / 20 uA | -81.6 / -98.5 / -124.7 | -80.0 / -97.8 / -109.1 | -89.5 / -118.4 / -157.1 | mV | -200 to -30 |
 | pedestal, held, 10 mismatch samples | 20 uA, tt | -45.1 to -230.7 | | | mV | -200 to -30 (unmet in one sample) |
 | LED reading error | 0.5 uA on 1 / 5 / 20 uA | 0.12 / 0.04 / 0.26 | 0.01 / 0.19 / 0.29 | 0.30 / 0.06 / 0.24 | % | <= 1 |
@@ -263,9 +263,9 @@ acquisition time comes from a second run with amb high for 200 us (`doc/benches.
 Over the 12 crossings of {tt, ss, ff} x {3.0, 3.6 V} x {-20, 70 C} at 1 and 20 uA the
 acquisition lies between 3.6 and 50.6 us (the most at ss, 3.0 V, -20 C, the slow corner
 itself), the pedestal between -157.1 and -67.5 mV, the LED reading within 0.54 % and the droop
-at most 0.40 nA; the servo's margin is at least 61.1 deg. The figures hold with vcm from 1 mOhm and
-from 10 kOhm: recorded runs at the three corners with 1 and 20 uA moved no figure by more than
-0.04 mV or 0.12 us.
+at most 0.40 nA; the servo's margin is at least 61.1 deg. The figures hold with vcm from 1 mOhm
+and from 10 kOhm: recorded runs (extracted, commit ad72a0d) at the three corners with 1 and
+20 uA moved no figure by more than 0.04 mV or 0.12 us.
 
 The acquisition is slowest at ss and -20 C, where both of the servo's gains are least, and at
 250 kOhm, where the loop gain is half. After the preset and the slew, vout closes on its target
@@ -297,11 +297,11 @@ frame.
   next frame at 1 uA reads within 0.14 % (alcmode bench, the three corners).
 - amb raised while parked, dropped 8 us into its phase and raised again, or driven 0.5 V past
   either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench, the three corners,
-  and a recorded run at the 12 crossings).
+  and a recorded run at the 12 crossings, extracted, commit b9dc051).
 - Under about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
-  needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs at tt and fast,
-  0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and 0.1 uA within 0.96 % with a
-  pedestal of -14 to -19 mV, outside the window. With no ambient at all the held sink keeps
+  needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs (extracted, commit
+  ad72a0d) at tt and fast, 0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and
+  0.1 uA within 0.96 % with a pedestal of -14 to -19 mV, outside the window. With no ambient at all the held sink keeps
   37 to 46 nA, vout rests 13 to 20 mV above VCM, and the LED reads 1.28 to 1.37 % low
   (row alc_dark, unmet). Read the ambient first with amb low (vout - VCM is -Zt Iamb), and raise
   amb only when it is above about 0.3 uA, where it takes 0.15 V of the swing at 500 kOhm.

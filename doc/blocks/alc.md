@@ -99,7 +99,7 @@ vbn 4, pg 4, h 8, ho 4, act 6, actb 6, vbna 4, pga 4, d1 4, d2 4, sa1 2, sa2 2, 
   needs 0.2 uA through Zt at 500 kOhm, so under that it cannot settle: the proportional path
   still draws current when amb falls, and vout steps up by 25 to 84 mV. In the dark the held sink
   carries 37 to 46 nA, vout sits 13 to 20 mV above vcm, and the LED reads 1.28 to 1.37 % low
-  (recorded runs, doc/datasheet.md). You can read the ambient first with amb low: vout - vcm is
+  (recorded runs, extracted, commit ad72a0d; doc/datasheet.md). You can read the ambient first with amb low: vout - vcm is
   -Zt Iamb, and 0.3 uA takes only 0.15 V of the swing at 500 kOhm.
 
 ## Loop and phase margin
