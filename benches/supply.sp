@@ -2,10 +2,16 @@
 .include $ROOT/benches/lib/setup.spice
 .include $ROOT/spice/dalvane.spice
 xdut vdd 0 iin vout vcm vc pd amb dalvane
-vambs ambs 0 0
 .include $ROOT/benches/lib/nodeset.spice
 ipd vk iin dc 0.6u
 vpds pds 0 dc 0 pulse(0 {vdd} 50u 10n 10n 1 2)
+
+* park length, and amb raised 5 us into the park when ambpark = 1 (a row sets both)
+.param tpark = 100u
+.param ambpark = 0
+vtpk tpk 0 {tpark}
+vapk apk 0 {ambpark}
+vambs ambs 0 dc 0 pulse(0 {ambpark * vdd} {55u + (1 - ambpark)} 10n 10n 1 2)
 
 * unit current probe
 vun vdd dun 0
@@ -14,10 +20,28 @@ xun dun xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 .include $ROOT/benches/lib/point.ctl
 .control
 
-* active 50 us, then parked 100 us
+* read the park length and the ambient pin's level while parked
+let tpk = v(tpk)
+let apk = v(apk)
+let tstop = 50e-6 + tpk
+let tmax = 100e-9
+if tpk gt 200e-6
+  let tmax = tpk / 2000
+end
+let ambx = apk * $vddv
+let tpus = tpk * 1e6
+let tw1 = tstop - 20e-6
+set tstop = "$&tstop"
+set tmax = "$&tmax"
+set tw1 = "$&tw1"
+set ambx = "$&ambx"
+echo "tpark_us = $&tpus"
+echo "amb_park_v = $&ambx"
+
+* active 50 us, then parked
 destroy all
-save i(vsup) i(vun) v(xdut.rdy) v(pd)
-tran 20n 150u 0 100n
+save i(vsup) i(vun) v(xdut.rdy) v(pd) v(amb)
+tran 20n $tstop 0 $tmax
 let iu = i(vun)
 let isd = -i(vsup) - iu
 let n = length(time)
@@ -44,12 +68,13 @@ let rdlo = vecmin(v(xdut.rdy) + 10 * (1 - active))
 let okrdy = rdlo gt 0.9 * $vddv
 
 * check the last 20 us of the parked window
-let parked = time ge 130e-6
+let parked = time ge $tw1
 let rdpark = vecmax(v(xdut.rdy) * parked)
 let pdpark = vecmin(v(pd) + 10 * (1 - parked))
 let okpark = (rdpark lt 0.1 * $vddv) * (pdpark gt 0.9 * $vddv)
-let okstop = abs(tend - 150e-6) lt 1e-9
-let okall = okunit * oksup * okrdy * okpark * okstop
+let okamb = vecmax(abs(v(amb) - $ambx) * parked) lt 0.1 * $vddv
+let okstop = abs(tend - $tstop) lt 1e-9
+let okall = okunit * oksup * okrdy * okpark * okamb * okstop
 set runok = 0
 if okall = 1
   set runok = 1
@@ -59,7 +84,7 @@ end
 if $runok = 1
   let isup = -i(vsup) - i(vun)
   meas tran iact avg isup from = 30u to = 50u
-  meas tran ipark avg isup from = 130u to = 150u
+  meas tran ipark avg isup from = $tw1 to = $tstop
   let iua = iact * 1e6
   let ina = ipark * 1e9
   echo "iactive_ua = $&iua"
@@ -79,7 +104,11 @@ else
     set told = 1
   end
   if okpark = 0
-    echo "guard park: over 130..150 us, rdy rose to $&rdpark V or pd fell to $&pdpark V (rdy under 0.1 VDD and pd over 0.9 VDD expected): no figure"
+    echo "guard park: over the last 20 us, rdy rose to $&rdpark V or pd fell to $&pdpark V (rdy under 0.1 VDD and pd over 0.9 VDD expected): no figure"
+    set told = 1
+  end
+  if okamb = 0
+    echo "guard amb: amb strayed more than 0.1 VDD from $ambx V over the last 20 us: no figure"
     set told = 1
   end
   if okstop = 0

@@ -217,14 +217,19 @@ quiet). The DC point is guarded.
 ### supply: supply current
 
 A transient from the active DC point (pd low, Vc = 0, Ipd = 0.6 uA): active for 50 us, then
-parked for 100 us. The active window (0..50 us) must hold rdy above 0.9 VDD, and its last 20 us
-pass the unit and supply guards. The last 20 us of the parked window must hold rdy under 0.1 VDD
-with pd above 0.9 VDD.
+parked for `tpark` (100 us unless a row sets it). With `ambpark = 1` amb rises to VDD through its
+1 kOhm 5 us into the park and stays high; with 0 (the default) it stays low. The longest step is
+100 ns, or tpark / 2000 for a park over 200 us. The active window (0..50 us) must hold rdy above
+0.9 VDD, and its last 20 us pass the unit and supply guards. The last 20 us of the parked window
+must hold rdy under 0.1 VDD with pd above 0.9 VDD, and amb within 0.1 VDD of its set level.
+Row supply_powerdown_amb runs it with amb high and a park of 20 ms: the servo's nodes charge
+from leakage over milliseconds, so a short park would hide a fault there.
 
 | figure | unit | meaning |
 |---|---|---|
 | `iactive_ua` | uA | mean supply current over 30..50 us |
-| `ipd_na` | nA | mean supply current over 130..150 us |
+| `ipd_na` | nA | mean supply current over the last 20 us of the park |
+| `tpark_us`, `amb_park_v` | us, V | the park's length and amb's level in it, as run |
 
 ### func: the front end duty-cycled
 
