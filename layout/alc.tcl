@@ -53,13 +53,16 @@ namespace eval alc {
         mu1n 0.5  4    u    ub   vss
         mu3  2    0.45 u    rdyb vss
         ms4  1    1    st   ambb vss
+        ms5  1    1    st   rdyb vss
         ms2  1    16   st   vbne vss
         mc5  1    16   ct   vbne vss
         mc1  4    4    co   vcmt ct
         mc2  2    4    ct   vcm  cd
         ma1n 0.5  2    ambb amb  vss
         ma2n 1    0.45 ambi ambb vss
+        ma3n 1    0.45 ambi rdyb vss
         mv2  1    0.45 vbne ambb vss
+        mv7  1    0.45 vbne rdyb vss
         mv1  1    0.45 vbne ambi vbn
         mv3  1    0.45 vbna act  vbn
         mv4  1    0.45 vbna actb vss
@@ -107,7 +110,8 @@ namespace eval alc {
         mc8   1     1    cd   ambi vdd  {}
         mc9   1     1    ct   ambi vdd  {}
         ma1p  1     2    ambb amb  vdd  {}
-        ma2p  2     0.45 ambi ambb vdd  {}
+        ma2p  2     0.45 ax   ambb vdd  {}
+        ma3p  2     0.45 ambi rdyb ax   {}
         mt1u  1     1    sa1  act  vdd  {}
         mt2u  1     1    sa2  act  vdd  {}
     }

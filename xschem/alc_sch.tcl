@@ -17,12 +17,15 @@ set groups {
     {amb buffer} {
         Ma1p p {ambb amb vdd vdd} {1u 2u 1} {long, so amb held mid-rail draws tens of uA at most}
         Ma1n n {ambb amb vss vss} {0.5u 2u 1} {}
-        Ma2p p {ambi ambb vdd vdd} {2u 0.45u 1} {}
+        Ma2p p {ax ambb vdd vdd} {2u 0.45u 1} {ambi: amb while ready, low while parked or waking}
+        Ma3p p {ambi rdyb ax vdd} {2u 0.45u 1} {}
         Ma2n n {ambi ambb vss vss} {1u 0.45u 1} {}
+        Ma3n n {ambi rdyb vss vss} {1u 0.45u 1} {}
     }
     {bias gates} {
-        Mv1 n {vbne ambi vbn vss} {1u 0.45u 1} {vbne: vbn while amb is high}
+        Mv1 n {vbne ambi vbn vss} {1u 0.45u 1} {vbne: vbn while amb is high and ready}
         Mv2 n {vbne ambb vss vss} {1u 0.45u 1} {}
+        Mv7 n {vbne rdyb vss vss} {1u 0.45u 1} {and while parked or waking}
         Mv3 n {vbna act vbn vss} {1u 0.45u 1} {vbna, pga: the bias while acquiring}
         Mv4 n {vbna actb vss vss} {1u 0.45u 1} {}
         Mv5 p {pga actb pg vdd} {2u 0.45u 1} {}
@@ -34,12 +37,13 @@ set groups {
         Mc3 p {cd cd vdd vdd} {2u 4u 1} {}
         Mc4 p {co cd vdd vdd} {2u 4u 1} {}
         Mc5 n {ct vbne vss vss} {1u 16u 1} {tail, 0.24 uA at tt}
-        Mc7 p {co ambi vdd vdd} {1u 1u 1} {pull-ups while amb is low}
+        Mc7 p {co ambi vdd vdd} {1u 1u 1} {pull-ups while ambi is low}
         Mc8 p {cd ambi vdd vdd} {1u 1u 1} {}
         Mc9 p {ct ambi vdd vdd} {1u 1u 1} {}
         Ms1 p {st co vdd vdd} {1u 1u 1} {second stage: st high once settled}
         Ms2 n {st vbne vss vss} {1u 16u 1} {}
-        Ms4 n {st ambb vss vss} {1u 1u 1} {}
+        Ms4 n {st ambb vss vss} {1u 1u 1} {st low while amb is low}
+        Ms5 n {st rdyb vss vss} {1u 1u 1} {and while parked or waking}
     }
     {settled latch} {
         Ml1p p {q qb vdd vdd} {0.5u 4u 1} {weak cross-coupled pair, no stacked devices}
@@ -145,7 +149,7 @@ set pinorder {n {d g s b} p {d g s b} r {p m} c {p m}}
 set fd [open [file join $here alc.sch] w]
 puts $fd "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 puts $fd "T {alc: ambient servo (sg13_hv)} -800 -700 0 0 0.4 0.4 {}"
-puts $fd "T {Samples vout against vcmt less a pedestal while amb is high, integrates the error on h, and\nholds h, the gate of the sink on iin, while amb is low. Typed out by xschem/alc_sch.tcl.} -800 -650 0 0 0.22 0.22 {}"
+puts $fd "T {Samples vout against vcmt less a pedestal while amb is high and the front end is ready,\nintegrates the error on h, and holds h, the gate of the sink on iin, while amb is low.\nTyped out by xschem/alc_sch.tcl.} -800 -650 0 0 0.22 0.22 {}"
 
 # Ports
 set label 0
