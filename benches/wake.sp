@@ -45,7 +45,11 @@ if $searchok = 1
 end
 if $measure = 1
 
-* parked 20 us, then woken
+* parked 20 us, then woken; Newton starts the transient from the parked front end
+  alterparam parked = 1
+  reset
+  alter vcs dc = $vcfound
+  alter ipd dc = 1u
   destroy all
   save v(vout) v(xdut.xvcr.g1) v(xdut.xvcr.s) v(xdut.rdy) v(pd) v(xdut.vcmt) v(vcm) i(vcmq)
   tran 10n 80u 0 50n

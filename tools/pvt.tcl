@@ -28,6 +28,14 @@ namespace eval pvt {
                  pm_swing_deg deg {Phase margin of vcmb at 500 kOhm, full swing}}
     }
 
+    # Deck parameters that make a run another variant of its bench, with their defaults
+    variable variant_defaults {ambpark 0}
+
+    # bench {parameter value figure unit title ...}: the tables of a bench's variants
+    variable variants {
+        supply {ambpark 1 ipd_na nA {Power-down supply current, amb raised 5 us into a 20 ms park}}
+    }
+
     # bench {numerator denominator title}
     variable ratios {
         zt {iunit_ua iunit_design_ua {Unit current over its design value (zt bench)}
@@ -92,6 +100,29 @@ proc pvt::source_of {dir} {
     return 1000.0
 }
 
+# The variant of a run folder: {name value} for each deck parameter of variant_defaults that its
+# deck sets (the first `.param NAME=VALUE`) to other than the default; empty for the bench's own.
+proc pvt::variant_of {dir} {
+    variable variant_defaults
+    set deck [file join $dir run.sp]
+    set lines [split [slurp $deck] \n]
+    set variant {}
+    foreach {name default} $variant_defaults {
+        foreach line $lines {
+            if {[regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+                if {![string is double -strict $value]} {
+                    fail "$deck: $name is not a number: $line"
+                }
+                if {$value != $default} {
+                    lappend variant $name [format %g $value]
+                }
+                break
+            }
+        }
+    }
+    return $variant
+}
+
 # Figures, guard tags and failure of one run folder.
 proc pvt::read_run {dir names} {
     set run [dict create values {} tags {} failed ""]
@@ -141,8 +172,9 @@ proc pvt::read_run {dir names} {
     return $run
 }
 
-# Every run folder of a bench with vcm from one source: dict {process vdd temp} -> run.
-proc pvt::read_bench {runs bench names {source 1000}} {
+# Every run folder of a bench with vcm from one source, of one variant (variant_of):
+# dict {process vdd temp} -> run.
+proc pvt::read_bench {runs bench names {source 1000} {variant {}}} {
     set points [dict create]
     set dir [file join $runs $bench]
     if {![file isdirectory $dir]} {
@@ -151,6 +183,7 @@ proc pvt::read_bench {runs bench names {source 1000}} {
     foreach sub [lsort [glob -nocomplain -directory $dir -type d *]] {
         if {[string match *_sample_* [file tail $sub]]} continue
         if {abs([source_of $sub] / $source - 1.0) > 1e-6} continue
+        if {[variant_of $sub] ne $variant} continue
         set key [point_of $sub]
         if {[dict exists $points $key]} {
             fail "$sub: a second run of the point $key"
@@ -288,7 +321,8 @@ proc pvt::document {runs benches} {
         none, followed by the guards that refused it (doc/benches.md), \"failed\" when the run\
         stopped on a simulator error, and \"not run\" when the grid has no run for that point.\
         The tables hold vcm from the benches' 1 kOhm, and a bench that also ran with vcm from\
-        1 mOhm or 10 kOhm has those tables after them.\n\n"
+        1 mOhm or 10 kOhm has those tables after them. A bench run in another variant (the\
+        supply bench with amb high through a park of 20 ms) has its table last.\n\n"
     append text "Benches in this run: [join $benches {, }].\n\n"
     foreach bench $benches {
         if {![dict exists $figures $bench]} {
@@ -326,6 +360,17 @@ proc pvt::document {runs benches} {
                 foreach {num den title} [dict get $ratios $bench] {
                     append text [table $points $title "" $num $den] \n
                 }
+            }
+        }
+
+        # The bench's variants, with vcm from the default source
+        variable variants
+        if {[dict exists $variants $bench]} {
+            foreach {param value name unit title} [dict get $variants $bench] {
+                set variant [list $param [format %g $value]]
+                set points [normalise [read_bench $runs $bench $names 1000 $variant]]
+                if {[dict size $points] == 0} continue
+                append text [table $points "$title, $bench.$name" $unit $name] \n
             }
         }
     }

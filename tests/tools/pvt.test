@@ -207,5 +207,50 @@ test pvt-3.3 {a garbled source resistance stops the table} -body {
     list $code [string match {*rvcm is not a positive number*} $text]
 } -result {1 1}
 
+# A run folder of the supply bench with amb high while parked: the row's .param lines ahead of
+# the deck's own defaults
+proc variant_folder {runs vdd temp ambpark log} {
+    set dir [file join $runs supply fast_ambpark_${ambpark}_temp_${temp}_tpark_0.02_vdd_$vdd]
+    file mkdir $dir
+    synth::write_text [file join $dir run.sp] [join [list \
+        "* run at ff, $vdd V, $temp C, res bcs, cap bcs, hbt bcs" ".temp $temp" \
+        ".param ambpark=$ambpark" ".param tpark=0.02" ".param tpark = 100u" ".param ambpark = 0"] \n]
+    synth::write_text [file join $dir run.log] $log
+    return $dir
+}
+
+test pvt-4.1 {a variant's runs get their own table, apart from the bench's, in either order} -body {
+    set out {}
+    foreach order {own first} {
+        set runs [file join [synth::case variant_$order] spec]
+        if {$order eq "first"} {
+            variant_folder $runs 3.6 70.0 1 "iactive_ua = 110\nipd_na = 26600\n"
+        }
+        run_folder $runs supply fast 3.6 70.0 "iactive_ua = 113.6\nipd_na = 1.29\n"
+        if {$order eq "own"} {
+            variant_folder $runs 3.6 70.0 1 "iactive_ua = 110\nipd_na = 26600\n"
+        }
+        lassign [pvt_run $runs supply] code text
+        lappend out $code \
+            [row_of $text "Power-down supply current, supply" ff 3.6] \
+            [row_of $text "Power-down supply current, amb raised" ff 3.6]
+    }
+    set out
+} -result {0 {{not run} {not run} 1.29} {{not run} {not run} 2.66e+04} 0 {{not run} {not run} 1.29} {{not run} {not run} 2.66e+04}}
+
+test pvt-4.2 {a bench with no variant's runs has no variant table} -body {
+    set runs [file join [synth::case novariant] spec]
+    run_folder $runs supply fast 3.6 70.0 "iactive_ua = 113.6\nipd_na = 1.29\n"
+    lassign [pvt_run $runs supply] code text
+    list $code [string match {*## Power-down supply current, amb raised*} $text]
+} -result {0 0}
+
+test pvt-4.3 {a garbled variant parameter stops the table} -body {
+    set runs [file join [synth::case badvariant] spec]
+    variant_folder $runs 3.6 70.0 "one" "ipd_na = 26600\n"
+    lassign [pvt_run $runs supply] code text
+    list $code [string match {*ambpark is not a number*} $text]
+} -result {1 1}
+
 synth::done
 cleanupTests
