@@ -292,7 +292,7 @@ missing at some point; low means a margin or a figure of record.
      - alc_noise_ratio (alcnoise bench, .noise with 2 q Iamb by equation): 1.103 / 1.126 / 1.145 at
        slow / tt / fast at 1 uA, under 1.13 at 5 and 20 uA, so the limit of 1.2 is met and the
        target of 1.1 is missed at 1 uA (sign-off run). A recorded run at the 12 crossings
-       (``signoff sim`` of alcnoise and alcmode at the crossings, commit b9dc051) read 1.103 to
+       (``signoff sim`` of alcnoise and alcmode at the crossings, commit 557b71a) read 1.103 to
        1.149.
    * - W4
      - The saturated error is 0.5 to 1.7 V, a boost keyed to vout would fire at 1 uA, and the
@@ -320,3 +320,8 @@ missing at some point; low means a margin or a figure of record.
        reading 1.28 to 1.37 % low; the plan's preset to under 1 nA was not kept because it
        would slow the acquisition at 1 uA, which already misses at slow. The datasheet tells you
        to leave amb low under about 0.3 uA.
+   * - W6
+     - Parked with amb high, leakage sets alc's latch against its clear: 26.6 uA at fast.
+     - high
+     - amb reaches the servo only while ready; rdyb holds vbne and st low.
+     - supply_powerdown_amb, 20 ms parked: 1.03 nA at fast (sign-off run).

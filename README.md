@@ -155,7 +155,7 @@ THD is at most 0.334 % over the corners, the crossings and the three vcm sources
 the 30 mismatch samples at tt and 0.389 % over the 30 at ff, 3.0 V, -20 C; the stretch THD of
 0.3 % is met at tt (0.151 %). The vcm pin's source draws at most 0.039 nA while the front end is
 active. The analog configuration, `signoff/dalvane_drawn.toml`, passed in the same run: the
-kit's DRC deck finds no violation, LVS matches 161 devices and 8 ports, the function row passes
+kit's DRC deck finds no violation, LVS matches 165 devices and 8 ports, the function row passes
 on the extraction, and the planted layout fault is caught. The project's own measurement
 (`make rules`) puts the farthest N+ active 8.4 um from a substrate tie and finds no short space
 beside a wide line.
@@ -165,14 +165,13 @@ and crossings (-157.1 to -67.5 mV), the LED reading (within 0.54 %), the droop (
 0.40 nA), the noise ratio (1.067 to 1.145 against 1.2) and the mode changes (within 0.152 %).
 Unmet and pending, each with three recorded attempts in `doc/failures.md`: the acquisition at
 ss, 3.0 V, -20 C (53.2 us at 5 uA and 50.6 us at 1 uA, limit 50), the held pedestal in one of
-10 mismatch samples (-230.7 mV, limit -200), the servo's supply while acquiring (4.74 uA at tt,
-budget 3), and the frame with no ambient (1.28 to 1.37 %, limit 1). `signoff/pending` also
-lists one wake run of `make pvt` that stops on its operating point.
+10 mismatch samples (-238.7 mV, limit -200), the servo's supply while acquiring (4.74 uA at tt,
+budget 3), and the frame with no ambient (1.28 to 1.37 %, limit 1).
 
 The review table of every finding is `doc/design_review.rst`, the error budget `doc/budget.md`,
 the design failures `doc/failures.md`, and the benches at all 27 points of process, supply and
 temperature, with the passives against the transistors and, for the benches of the reference
-pin's rows, with vcm from 1 mOhm and 10 kOhm, `doc/pvt.md` (extracted, commit aedf507, the same
+pin's rows, with vcm from 1 mOhm and 10 kOhm, `doc/pvt.md` (extracted, commit 8b1d98a, the same
 circuit).
 
 In that run all of `.ci/run` took 23 min 58 s of wall time (156 min of CPU) on 8 cores, the
@@ -180,7 +179,7 @@ models configuration's spec check 1152 s (60 THD and 10 pedestal mismatch sample
 at both vcm sources included) and its four planted faults 161 s (ra2_decade failing thd by 1.87
 to 2.36 %, startup_on_vbn failing reference_startup, m2_wide_model failing model_agreement by
 48.5 to 53.4 %, alc_rd_third failing alc_phase_margin at 30.6 to 37.1 deg). CI aims at 30
-minutes. alc roughly doubled the cost of every extracted run (LVS counts 161 devices against 72
+minutes. alc roughly doubled the cost of every extracted run (LVS counts 165 devices against 72
 before), and the thd, wake and alc decks now take larger time steps (doc/benches.md).
 
 ## The model
@@ -292,7 +291,8 @@ measurement scripts and tools in `doc/measurements.md`.
   vcmt is 0.7 to 1.0 V under the pin when rdy starts to rise, not within 1 mV of it
   (doc/blocks/vcmb.md).
 - The ambient servo (doc/blocks/alc.md): raise amb with the LED off, after or before pd falls
-  (the servo waits until the front end has settled), for the acquisition time of your ambient
+  (the servo ignores amb until the front end is ready, so amb may stay high through the park,
+  and then waits until the front end has settled), for the acquisition time of your ambient
   (doc/datasheet.md gives it by ambient, corner and Zt: at 500 kOhm up to 40.3 us at 20 uA, but
   50.6 and 53.2 us at ss, 3.0 V, -20 C with 1 and 5 uA, over the 50 us of the plan); drop it
   before the LED phase. vout then sits about 0.1 V under vcm (the pedestal), and the LED's
@@ -303,4 +303,4 @@ measurement scripts and tools in `doc/measurements.md`.
   path into iin, not a resistor in series with Ch; Ch is 6 pF of MIM beside the sink's 9 pF of
   gate, not 10 pF of MIM; the preset lifts the sink to about 0.5 uA, not under 1 nA; the servo
   draws about 4.7 uA while acquiring at tt, not 3 uA; the settle condition is vcmt within about
-  25 mV of vcm; the held pedestal spreads over mismatch to -230.7 mV in one of 10 samples.
+  25 mV of vcm; the held pedestal spreads over mismatch to -238.7 mV in one of 10 samples.

@@ -141,7 +141,9 @@ waveform only when the guards pass.
 
 Vc for 500 kOhm, Ipd = 1 uA throughout. The final value is the DC point at that Vc and Ipd with
 pd low, which is guarded. The transient is parked for 20 us and woken at t0 = 20 us (10 ns
-edge), then runs to t0 + 60 us. While parked, rdy must stay under 0.1 VDD with pd above 0.9 VDD.
+edge), then runs to t0 + 60 us. Its operating point, parked, is solved from the nodesets of the
+parked front end (`benches/lib/nodeset.spice` with `parked` = 1, set by alterparam and reset,
+Vc and Ipd set again). While parked, rdy must stay under 0.1 VDD with pd above 0.9 VDD.
 After t0, rdy must pass 0.9 VDD before t0 + 20 us and stay above it to the end.
 
 | figure | unit | meaning |

@@ -5,11 +5,11 @@ figure names its kind:
 
 - "Grid" is `make pvt` on the drawn front end (extracted), recorded in `doc/pvt.md`: all 27
   points of {tt, ss, ff} x {3.0, 3.3, 3.6 V} x {-20, 27, 70 C}, ss with rhigh and MIM at wcs, ff
-  at bcs, and the passives against the transistors. On the front end with alc (commit aedf507):
+  at bcs, and the passives against the transistors. On the front end with alc (commit 8b1d98a):
   Zt(Vc = 0) 140.4 to 225.1 kOhm, Zt(Vc = VDD) 623.5 to 765.8 kOhm, THD at 500 kOhm 0.083 to
   0.334 %, noise 21.3 to 23.9 pA, wake-up 8.5 to 15.3 us, with vcm from 1 mOhm, 1 kOhm and
-  10 kOhm alike (one wake point failed, doc/failures.md); before alc the wake-up read 8.9 to
-  15.7 us and every other range was the same.
+  10 kOhm alike; before alc the wake-up read 8.9 to 15.7 us and every other range was the
+  same.
 - "Sign-off" is `make signoff` on the same tree (commit 044c7ed, extracted, SIGNOFF PASS on both
   configurations); the README's results come from the clean-clone run of `.ci/run`.
 - "Schematic" is the same benches on the leaves' schematics with their wire loads (commit
@@ -140,6 +140,7 @@ vcmb's own loop (at least 60 deg in the project's rows), with its load, at 500 k
 | active at tt (Vc = 0, 0.6 uA), sign-off | 54.5 uA | 60 uA |
 | active at tt, 500 kOhm, highest over the 0.6 Vpp THD run, sign-off | 55.2 uA | |
 | power-down at fast, sign-off | 1.29 nA | 100 nA |
+| power-down at fast, amb high through a 20 ms park, sign-off | 1.03 nA | 100 nA |
 
 The OTA's output stage takes most of it: M7 sinks 40 uA at tt (22 uA at slow), because it also
 carries the tap's current, up to 15 uA at the 0.6 V crest. vcmb draws 7.6 uA at tt besides the
@@ -147,8 +148,9 @@ tap's current, which now comes from vdd through vcmb rather than from the pin. S
 sink is fixed, the supply current hardly moves with the swing (54.5 against 55.2 uA). At the
 crossings the active current ranges from 29.2 uA (ss, 3.0 V, -20 C) to 113.6 uA (ff, 3.6 V,
 70 C) by design; the specification sets the supply row at tt only (doc/pvt.md records every
-point). In power-down the servo adds only its devices' leakage: 1.29 nA at fast, against
-0.47 nA before alc was placed.
+point). In power-down the servo adds only its devices' leakage, with amb low or high: 1.29 nA
+at fast 100 us after pd rises with amb low, and 1.03 nA after 20 ms with amb high, against
+0.47 nA (100 us, amb low) before alc was placed.
 
 ## Ambient servo
 

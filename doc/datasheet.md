@@ -93,16 +93,15 @@ with its capacitance (view extracted) unless the row says otherwise.
 
 | run | what it is |
 |---|---|
-| pvt | `make pvt` on commit aedf507, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample, with vcm from 1 kOhm and, for the benches of the reference pin's rows, from 1 mOhm and 10 kOhm |
+| pvt | `make pvt` on commit 8b1d98a, recorded in `doc/pvt.md`: every bench at the 27 points of process (tt; ss with rhigh and MIM at wcs; ff with them at bcs), supply (3.0, 3.3, 3.6 V) and temperature (-20, 27, 70 C), with no mismatch sample, with vcm from 1 kOhm and, for the benches of the reference pin's rows, from 1 mOhm and 10 kOhm |
 | sign-off | the sign-off run in the README's results (the analog configuration SIGNOFF PASS, the models one SIGNOFF OPEN with the servo's unmet rows pending) |
 | plots | `make plots` on the same front end, the runs behind the curves below (`build/plots/`) |
 
 Min and max are taken over the 27 points of the pvt run and its three vcm sources, and typ is its
-point tt, 3.3 V, 27 C with vcm from 1 kOhm. One wake run of the grid (tt, 3.6 V, 27 C, vcm from
-1 mOhm) stopped on its transient operating point and gave no figure (doc/failures.md). The two
+point tt, 3.3 V, 27 C with vcm from 1 kOhm. The two
 further points of that run with the passives against the transistors (ss MOS with rhigh and MIM
 at bcs at 3.0 V and -20 C, ff MOS with them at wcs at 3.6 V and 70 C) lie inside these bounds
-for every row but supply rejection, which reads 59.87 dB at ff with its passives at wcs. The two rows of VDD - Vc are read from the same run's zt logs
+for every row but supply rejection, which reads 59.89 dB at ff with its passives at wcs. The two rows of VDD - Vc are read from the same run's zt logs
 (`build/pvt/spec/zt/*/run.log`), which `doc/pvt.md` does not tabulate. The limit column gives the
 specification's bar and where it applies.
 
@@ -122,9 +121,10 @@ specification's bar and where it applies.
 | loop crossover | as above, tt, slow, fast | 443 | 636 | 980 | kHz | | plots |
 | vcmb phase margin | 500 kOhm, dark and 0.6 V under vcm, view: leaf schematics, vcm from 1 mOhm and 10 kOhm | 62.6 | | 78.0 | deg | | pvt |
 | input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 21.29 | 22.36 | 23.91 | pA rms | <= 30 | pvt |
-| supply rejection | 1 kHz, vdd alone | 60.88 | 64.13 | 66.17 | dB | >= 50 (stretch) | pvt |
+| supply rejection | 1 kHz, vdd alone | 60.89 | 64.15 | 66.20 | dB | >= 50 (stretch) | pvt |
 | supply current, active | Vc = 0, 0.6 uA | 29.16 | 54.48 | 113.6 | uA | <= 60 at tt | pvt |
-| supply current, power-down | pd high | 0.198 | | 1.292 | nA | <= 100 at fast | pvt |
+| supply current, power-down | pd high, amb low, 100 us after pd rises | 0.198 | 0.262 | 1.286 | nA | <= 100 at fast | pvt |
+| supply current, power-down, amb high | pd high, amb raised 5 us after pd, 20 ms after pd rises | 0.0013 | 0.023 | 1.025 | nA | <= 100 at fast | pvt |
 | vcm pin current, active | peak over the THD run | 0.028 | | 0.039 | nA | | pvt |
 | function error | duty-cycled, 0.2 to 1.4 uA, straight-line fit | 0.073 | 0.088 | 0.104 | % of full scale | <= 1.0 | pvt |
 | reference start-up | three start-ups against the forced operating point | 99.999 | 100 | 100 | % | >= 98 | pvt |
@@ -253,7 +253,7 @@ acquisition time comes from a second run with amb high for 200 us (`doc/benches.
 | acquisition time | 20 uA | 27.6 | 40.3 | 19.1 | us | <= 50 |
 | acquisition time | 1 / 5 / 20 uA, 250 kOhm, recorded run (extracted, commit ad72a0d) | 20.4 / 46.0 / 39.2 | 61.1 / 72.5 / 59.8 | 23.1 / 28.8 / 24.9 | us | |
 | pedestal, held | 1 / 5 / 20 uA | -81.6 / -98.5 / -124.7 | -80.0 / -97.8 / -109.1 | -89.5 / -118.4 / -157.1 | mV | -200 to -30 |
-| pedestal, held, 10 mismatch samples | 20 uA, tt | -45.1 to -230.7 | | | mV | -200 to -30 (unmet in one sample) |
+| pedestal, held, 10 mismatch samples | 20 uA, tt | -31.6 to -238.7 | | | mV | -200 to -30 (unmet in one sample) |
 | LED reading error | 0.5 uA on 1 / 5 / 20 uA | 0.12 / 0.04 / 0.26 | 0.01 / 0.19 / 0.29 | 0.30 / 0.06 / 0.24 | % | <= 1 |
 | droop of the held current | 100 us after the LED, 1 / 5 / 20 uA | 0.23 / 0.22 / 0.18 | 0.33 / 0.31 / 0.28 | 0.15 / 0.10 / 0.03 | nA | <= 1 |
 | servo supply while acquiring | over the held front end | 4.7 | 2.5 | 9.7 to 9.9 | uA | budget 3 at tt (unmet) |
@@ -297,7 +297,9 @@ frame.
   next frame at 1 uA reads within 0.14 % (alcmode bench, the three corners).
 - amb raised while parked, dropped 8 us into its phase and raised again, or driven 0.5 V past
   either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench, the three corners,
-  and a recorded run at the 12 crossings, extracted, commit b9dc051).
+  and a recorded run at the 12 crossings, extracted, commit 557b71a).
+- amb held high through a park: the servo ignores amb until the front end is ready, and the
+  parked supply current is the same as with amb low (table above).
 - Under about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
   needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs (extracted, commit
   ad72a0d) at tt and fast, 0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and
@@ -327,14 +329,16 @@ Vc finds any Zt in the span, as the benches' own search does. Vc = 0 gives the l
 Drive pd high to park the front end. The ready signal falls at once, two switches hold iin at
 VCM and vout at vcmt with the feedback capacitor discharged, the OTA's second stage is held off,
 the replica's gate is pulled to vss, and the reference and vcmb stop. The supply current falls to
-0.2 to 0.5 nA. While parked, the photocurrent flows into vcm.
+0.20 to 1.29 nA over the grid 100 us after pd rises with amb low, and to at most 1.03 nA after
+20 ms with amb high (pvt run). The ambient servo ignores amb until the front end is ready, so
+you may hold amb high through the park. While parked, the photocurrent flows into vcm.
 
 Drive pd low to wake it. The reference starts, and once it carries about its operating current
-the ready detector releases everything at one edge, 2.1 to 4.6 us after pd falls in the pvt run.
-vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 8.9 to 15.7 us
+the ready detector releases everything at one edge, 2.1 to 4.7 us after pd falls in the pvt run.
+vout is valid 20 us after pd falls, and the pvt run puts the settling to 1 % at 8.5 to 15.3 us
 over the grid and the three vcm sources. Sample vout after that time in every cycle. Between pd
 falling and the settling, vcm's source carries the photocurrent and the release transient (at
-most 24.4 uA over the grid).
+most 27.8 uA over the grid).
 
 Hold pd high while the supply ramps, and release it once VDD is up. The startup bench also
 checks start-up with pd low on 1 us and 1 ms supply ramps, and the reference reached its
@@ -350,7 +354,7 @@ operating point in all three cases at every point of the grid (start-up row abov
   to 15 uA at a 0.6 V output swing, through vcmb, and the pin carries only the gate current of
   two input pairs (at most 0.023 nA in the THD runs). Every figure above holds with vcm from
   1 mOhm, 1 kOhm or 10 kOhm. While parked and until the front end is ready, the photocurrent flows
-  into vcm, and the wake-up's release transient draws up to 24.4 uA from it for a few
+  into vcm, and the wake-up's release transient draws up to 27.8 uA from it for a few
   microseconds.
 
 ## Behavioural model

@@ -458,9 +458,50 @@ extracted front end of the working tree.
   without the nodesets the search's own operating point fails too. A start from the active
   point with pd rising in 10 ns converges, but 20 us of park after activity is not the long
   park: it read the wake-up 0.2 to 0.9 us shorter at the corners and crossings, which would
-  flatter a locked row. Not changed: the point reads "failed" in doc/pvt.md, and every point
-  of the sign-off converges. A parked set of nodesets for the wake deck's transient is the
-  remedy left.
+  flatter a locked row. Left as it was at the time; fixed later by a parked set of nodesets
+  for the wake deck's transient (below, under "Power-down with amb held high").
+
+## Power-down with amb held high
+
+Runs of the supply bench with amb high through a park of 20 ms (row supply_powerdown_amb), and
+of the servo's benches, on the extracted front end and on the leaves' schematics, commits
+e2e2725 (the fault) and 557b71a (the repair), 2026-12-26.
+
+- **Parked with amb high, the front end drew 26.6 uA at fast** (ff, 3.6 V, 70 C, after 20 ms;
+  1.29 nA with amb low after 100 us). Cause: while parked, vbn is at 0 V, so vbne, which
+  follows it while amb is high, held the settle comparator's tail Mc5 and the pull-down Ms2 of
+  its output st off; Ms4 sits on ambb, low while amb is high, and the pull-ups Mc7 to Mc9 sit on
+  ambi, high. st was left to leakage, and the leakage of Ms1 charged it to about 3.2 V in
+  milliseconds at 70 C. Ml5 then pulled qb low while Ml3 (rdyb high) held q low, so both PMOS
+  of the weak latch conducted. The supply bench parked 100 us with amb low, and the alcmode
+  frame that raises amb while parked parks for 10 us only, so no bench saw it. Fix: ambi is
+  NOR(ambb, rdyb), so the comparator's pull-ups hold co, cd and ct high while parked or waking,
+  and Mv7 and Ms5 hold vbne and st low on rdyb; every node of the servo is driven while parked
+  and the latch is never driven both ways. After 20 ms parked with amb high: 1.025 nA at fast,
+  against 1.016 nA with amb low, and 1.025 nA with amb from 1 mOhm and from 1 MOhm.
+- **First cut, not kept: amb itself gated by ready.** amb through an inverter, a NOR with rdyb
+  and a second inverter gave ambi and ambb, which cured the park too. But it put two more gate
+  delays, and ambi ahead of ambb, into the path by which amb's fall reaches the hold switch, and
+  the frame with no ambient read worse: 1.065 to 1.099 % at tt and 1.176 to 1.197 % at slow on
+  the leaves' schematics, 1.279 to 1.352 % at tt extracted (row alc_dark, already unmet). The
+  kept circuit leaves ambb's path as it was: 1.065 % at tt and 1.174 % at slow on the
+  schematics, 1.282 / 1.372 / 1.291 % at tt / slow / fast extracted.
+- **The pedestal's mismatch samples are new draws.** Magic's extraction lists the devices in
+  another order once four are added, so each seed's draws fall on other devices: the ten samples
+  at tt, 20 uA read -31.6 to -238.7 mV (one under -200, the hold step -102.9 to +32.7 mV)
+  against -45.1 to -230.7 mV before (one under -200). The nominal pedestal there is -124.7 mV
+  before and after. The unchanged circuit with only the order of its device lines reversed in
+  the extracted netlist read -13.8 to -262.1 mV over the same ten seeds (two outside the
+  window), so the worst of ten moves by tens of millivolts with the order alone. The four new
+  devices are logic, and none carries a current of the servo's analog path while it holds.
+- **The wake deck's transient stopped on its operating point** at tt, 3.0 V, 70 C with vcm from
+  1 mOhm once the layout had changed, a point of the row wake_up_vcm_source_crossings, with
+  'Transient op failed, timestep too small'. Cause: the transient starts parked, but Newton
+  started from the nodesets of the active front end, and at that one point its path failed;
+  the same deck converged with Vc 0.02 mV above or 0.08 mV below the one that the search found.
+  Fix: benches/lib/nodeset.spice holds the parked front end's nodesets as well, chosen by the
+  parameter parked, and the wake deck sets it before its transient. The point of `make pvt` that
+  failed the same way before (tt, 3.6 V, 27 C, vcm from 1 mOhm) converges too.
 
 ## Build
 

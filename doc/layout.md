@@ -9,7 +9,7 @@ GDS is kept in the repository: `make layout` writes `build/gds/dalvane.gds` from
 ## Floorplan
 
 The seven leaves stand in one row with their lower edges aligned, 8 um apart. The top cell is
-1564.5 x 148.2 um, from (-0.5, -20.0) to (1564.0, 128.2), with the row's lower left corner at the
+1580.6 x 148.2 um, from (-0.5, -20.0) to (1580.1, 128.2), with the row's lower left corner at the
 origin.
 
 | instance | cell | size (um) | notes |
@@ -20,7 +20,7 @@ origin.
 | xvcr | vcr | 72.4 x 112.2 | the matched column of the pair and replica, the tap's three rhigh bars |
 | xcf | cfb | 51.1 x 57.8 | four 24.05 um MIM units |
 | xota | ota | 247.0 x 83.6 | input pair in two matched rows, second stage and Cc below |
-| xalc | alc | 439.3 x 105.4 | logic and transconductor in one NMOS and one PMOS row, the sink Msk above them under the four Ch units, Rs along the top, Rd and Rped as bars at the right ([alc](#alc)) |
+| xalc | alc | 455.4 x 105.4 | logic and transconductor in one NMOS and one PMOS row, the sink Msk above them under the four Ch units, Rs along the top, Rd and Rped as bars at the right ([alc](#alc)) |
 
 vcr, cfb and ota sit side by side so that iin and vout, which join all four of park, vcr, cfb
 and ota, stay short. vcmb sits between park and vcr, so that vcmt, the tap's return, joins three
@@ -31,7 +31,7 @@ alc, the ambient-light servo, stands at the right end of the row. Its iin port i
 the sink Msk, on the front end's most sensitive node, and its pad is 5.6 um from alc's left
 edge, so the top track of iin runs on only from ota's inn pad (at x = 992.5) to alc's (at
 x = 1130.8), 138.3 um; in any place inside the row alc would lengthen iin, and vout with it, by
-its whole width and the gap, 447.3 um.
+its whole width and the gap, 463.4 um.
 
 Every leaf brings its ports out as 2 x 2 um (supplies 4 um) Metal2 pads on its top or bottom
 edge and keeps Metal3 and Metal4 free, but for the via stacks that bring the MIM plates down to
@@ -96,12 +96,12 @@ specification states the phase margin on the schematic).
 
 ![alc layout](blocks/alc_layout.png)
 
-`layout/alc.tcl` draws the ambient-light servo, 439.3 x 105.4 um, from (-0.5, 0) to
-(438.8, 105.4); all 89 devices of `xschem/alc.sch` at their schematic sizes.
+`layout/alc.tcl` draws the ambient-light servo, 455.4 x 105.4 um, from (-0.5, 0) to
+(454.9, 105.4); all 93 devices of `xschem/alc.sch` at their schematic sizes.
 
-- Rows (the `rows::` helpers, as park and iref): 46 NMOS on the vss rail (y 0 to 2.0, the row
-  from x = 10.5 to 408.4), 17 Metal2 tracks from y = 15.7 at 1 um, and 37 PMOS hanging from the
-  vdd rail (y 56.0 to 58.0, the row from x = 11.5 to 314.3). Mi12 is four 19.25u units; every
+- Rows (the `rows::` helpers, as park and iref): 49 NMOS on the vss rail (y 0 to 2.0, the row
+  from x = 10.5 to 424.5), 17 Metal2 tracks from y = 15.7 at 1 um, and 38 PMOS hanging from the
+  vdd rail (y 56.0 to 58.0, the row from x = 11.5 to 320.1). Mi12 is four 19.25u units; every
   other device is one unit. The hold node's devices (Mr7, Mcl, Mh1, Mh2) and the iin devices
   (Mx2, Mi12, and Mi11 eighth in the NMOS row) stand at the left end, the logic in the middle, the transconductor (Mg1,
   Mg2, Mt1, Mt2, Mp1) at the right end under its resistors. Mr7's drain (vdd) rises from the
@@ -158,10 +158,10 @@ Checks at the working tree of 2026-12-26:
 | command | result |
 |---|---|
 | `make build/gds/alc.gds` | writes the GDS |
-| `make leaf-check CELL=alc` | DRC no violation; LVS 89 devices and 10 ports match |
-| `make layout build/lvs/dalvane.spice`, then `signoff run signoff/dalvane_drawn.toml --only drc,lvs` | DRC no violation; LVS 161 devices and 8 ports match |
+| `make leaf-check CELL=alc` | DRC no violation; LVS 93 devices and 10 ports match |
+| `make layout build/lvs/dalvane.spice`, then `signoff run signoff/dalvane_drawn.toml --only drc,lvs` | DRC no violation; LVS 165 devices and 8 ports match |
 | `make rules` | no violation; lu_b_max_um = 8.44 (in iref, as before); least wide-line margins 0.06, 0.19 and 0.76 um on Metal1 to Metal3, none printed on Metal4 (1.26 um before alc), 0 um on Metal5 |
-| `make check` | 163 tests, 0 failed |
+| `make check` | 180 tests, 0 failed |
 | `patch -p1 --dry-run < tests/cases/layout_vcr_iin_pad_open.patch` | applies; on a patched copy `make layout` and LVS fail: port iin lacks 4 sg13_hv_pmos body, 2 sg13_hv_pmos source/drain |
 
 The extraction, the function_typical row and the models configuration ran on the front end
@@ -209,10 +209,10 @@ where `signoff/dalvane_drawn.toml` ended SIGNOFF PASS.
 | vcr | no violation | 12 devices, 7 ports | `make leaf-check CELL=vcr` |
 | cfb | no violation | 4 devices, 3 ports | `make leaf-check CELL=cfb` |
 | ota | no violation | 13 devices, 7 ports | `make leaf-check CELL=ota` |
-| alc | no violation | 89 devices, 10 ports | `make leaf-check CELL=alc` |
-| dalvane | no violation | 161 devices, 8 ports | `signoff run signoff/dalvane_drawn.toml` |
+| alc | no violation | 93 devices, 10 ports | `make leaf-check CELL=alc` |
+| dalvane | no violation | 165 devices, 8 ports | `signoff run signoff/dalvane_drawn.toml` |
 
-The front end's extraction holds 8304 fF of wiring capacitance (4797 fF before alc), the
+The front end's extraction holds 8352 fF of wiring capacitance (4797 fF before alc), the
 function_typical row read 0.0878 % of full scale at tt on the extracted front end (limit 1.0 %),
 and LVS caught the planted layout fault. `make rules` on the same GDS puts the farthest N+ active
 8.44 um from a substrate tie and finds no short space beside a wide line. Its least margins are

@@ -158,10 +158,13 @@ for zt, the two guard ratios), with a row for each process and supply and a colu
 temperature. A run's vcm source is the first `.param rvcm` of its deck (1 kOhm when there is
 none): the tables hold the runs at 1 kOhm, and each figure of a bench that also ran from 1 mOhm
 or 10 kOhm gets a table for each of those sources after them. A bench that ran only at those
-two sources (vcmb) has no table at 1 kOhm. A cell reads a value, "no figure" followed by the guards named in the log (and
+two sources (vcmb) has no table at 1 kOhm. A run whose deck sets a variant's parameter (the
+first `.param ambpark` other than 0) belongs to that variant, not to its bench's own tables: the
+supply bench's runs with amb high through a 20 ms park get one table of ipd_na, last. A cell reads a value, "no figure" followed by the guards named in the log (and
 `post` when the measurement script refused), "failed" when the run stopped on a simulator error,
 or "not run". The header names the command and the commit, with any local changes. It writes
 nothing and exits 1 when a figure is not a number or is printed twice with two values, when a
 run's deck does not name its point, when a point has two runs at one source, when a source
-resistance is not a positive number, or when a bench is unknown.
+resistance is not a positive number, when a variant's parameter is not a number, or when a bench
+is unknown.
 `make pvt` runs it as `tclsh tools/pvt.tcl build/pvt/spec doc/pvt.md BENCH...`.

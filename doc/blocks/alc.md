@@ -20,7 +20,11 @@ is the one without alc.
 - **Gating.** amb is buffered (Ma1, long devices, so an amb left mid-rail draws tens of uA at
   most). The servo's bias gates on amb: with amb low every current of alc is off, and only
   leakage flows. While amb is high the settle comparator runs; once it has fired, the act signal
-  turns on the transconductor, the pedestal and the preset.
+  turns on the transconductor, the pedestal and the preset. The comparator's tail and pull-ups
+  take ambi, which is amb only while the front end is ready (Ma2, Ma3: a NOR of ambb and rdyb),
+  and rdyb holds vbne and st low (Mv7, Ms5). While parked or waking the servo is therefore in
+  its amb-low state whatever amb does: every node is driven, the latch is never driven both
+  ways, and the parked supply is the same with amb high as with it low.
 - **Settle comparator and latch.** Mc1 (4u/4u, on vcmt) against Mc2 (2u/4u, on vcm): co falls once
   vcmt is within about 25 mV of vcm, so the servo waits for the front end to settle after a wake,
   when vcmt is still 0.7 to 1.0 V low and vout dips. The second stage sets the weak latch q, which
@@ -55,6 +59,8 @@ is the one without alc.
 | device | type | W/L | current at tt | why |
 |---|---|---|---|---|
 | Ma1p, Ma1n | sg13_hv_pmos, _nmos | 1u/2u, 0.5u/2u | 0 | amb's input inverter, long |
+| Ma2p, Ma3p, Ma2n, Ma3n | both | 2u/0.45u, 1u/0.45u | 0 | ambi, a NOR of ambb and rdyb |
+| Mv7, Ms5 | sg13_hv_nmos | 1u/0.45u, 1u/1u | 0 | vbne and st held low while not ready |
 | Mc1, Mc2 | sg13_hv_nmos | 4u/4u, 2u/4u | 0.24 uA in all | the settle comparator's pair, 2:1 for its 25 mV threshold |
 | Mc5 | sg13_hv_nmos | 1u/16u | 0.24 uA | its tail, on vbn while amb is high |
 | Ml1, Ml2 | both | 0.5u/4u | 0 | the weak latch q |
@@ -73,7 +79,8 @@ is the one without alc.
 | Msk | sg13_hv_nmos | 160u/40u (16) | the ambient | the sink |
 | Rs | rhigh | 12u x 397u | the ambient | 45 kOhm |
 
-The servo draws nothing from vdd while amb is low. While it acquires it draws about 4.7 uA at tt
+The servo draws nothing from vdd while amb is low, or while the front end is parked with amb
+high or low. While it acquires it draws about 4.7 uA at tt
 (the `servo_supply_ua` figure of the alc bench). The ambient current itself flows from the
 photodiode's cathode into the sink, not from vdd.
 
@@ -84,7 +91,7 @@ vbn 4, pg 4, h 8, ho 4, act 6, actb 6, vbna 4, pga 4, d1 4, d2 4, sa1 2, sa2 2, 
 
 - Raise amb only with the LED off, and hold it high for the acquisition time of your ambient
   range (the figures below: at 500 kOhm up to 40.3 us at 20 uA, but 50.6 and 53.2 us at slow with
-  1 and 5 uA). A shorter amb phase leaves the residual on vout, where it adds to the pedestal. You may raise amb before pd falls: the servo waits until the front end has settled.
+  1 and 5 uA). A shorter amb phase leaves the residual on vout, where it adds to the pedestal. You may raise amb before pd falls, or hold it high through the park: the servo ignores it until the front end is ready, and then waits until the front end has settled.
 - Drop amb at least 10 us before the LED phase. The held current then drifts by at most about
   0.4 nA over 100 us (the figures below), and the LED's photocurrent reads as Zt Iled under the
   pedestal.
@@ -154,11 +161,11 @@ and doc/budget.md the acquisition's shares.
 
 The servo's phase margin is 61.1 to 63.6 deg over the corners and crossings (alc_loop, leaf
 schematics). Four of the project's rows are unmet and pending (signoff/pending): the
-acquisition at slow with 1 and 5 uA, the pedestal in one of 10 mismatch samples (-230.7 mV),
+acquisition at slow with 1 and 5 uA, the pedestal in one of 10 mismatch samples (-238.7 mV),
 the supply budget, and the frame with no ambient (alc_dark). doc/failures.md has the attempts.
 
 ## Layout
 
-`layout/alc.tcl` draws the cell, 439.3 x 105.4 um (doc/layout.md, section alc).
+`layout/alc.tcl` draws the cell, 455.4 x 105.4 um (doc/layout.md, section alc).
 
 ![alc layout](alc_layout.png)
