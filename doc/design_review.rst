@@ -325,3 +325,9 @@ missing at some point; low means a margin or a figure of record.
      - high
      - amb reaches the servo only while ready; rdyb holds vbne and st low.
      - supply_powerdown_amb, 20 ms parked: 1.03 nA at fast (sign-off run).
+   * - C2
+     - The datasheet's noise row omitted its photocurrent; the pair's flicker noise grows with
+       it, past 30 pA at 1.2 uA.
+     - medium
+     - The row states Ipd = 0.6 uA; a sentence under the table says why.
+     - input_noise, noise bench at Ipd = 0.6 uA.

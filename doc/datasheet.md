@@ -120,7 +120,7 @@ specification's bar and where it applies.
 | phase margin | as above at 0.5 uA, view: leaves extracted, tt, slow, fast | 74.97 | 77.42 | 79.48 | deg | >= 55 | plots |
 | loop crossover | as above, tt, slow, fast | 443 | 636 | 980 | kHz | | plots |
 | vcmb phase margin | 500 kOhm, dark and 0.6 V under vcm, view: leaf schematics, vcm from 1 mOhm and 10 kOhm | 62.6 | | 78.0 | deg | | pvt |
-| input current noise | 0.5 Hz to 1 kHz, 500 kOhm | 21.29 | 22.36 | 23.91 | pA rms | <= 30 | pvt |
+| input current noise | 0.5 Hz to 1 kHz, 500 kOhm, Ipd = 0.6 uA | 21.29 | 22.36 | 23.91 | pA rms | <= 30 | pvt |
 | supply rejection | 1 kHz, vdd alone | 60.89 | 64.15 | 66.20 | dB | >= 50 (stretch) | pvt |
 | supply current, active | Vc = 0, 0.6 uA | 29.16 | 54.48 | 113.6 | uA | <= 60 at tt | pvt |
 | supply current, power-down | pd high, amb low, 100 us after pd rises | 0.198 | 0.262 | 1.286 | nA | <= 100 at fast | pvt |
@@ -134,7 +134,9 @@ so it exceeds 60 uA at tt and 70 C, at ff at every point, and at ss with its pas
 60 uA applies at tt, 3.3 V, 27 C only. The phase margin bench breaks the loop at the OTA output,
 which lies inside the drawn top cell, so the pvt and sign-off runs build the front end there
 from the leaves' schematics, and the plots run builds it from the leaves' own extractions, which
-leaves out the top cell's wiring.
+leaves out the top cell's wiring. The input noise rises with the photocurrent, because flicker
+noise modulates the pair's conductance, and at 500 kOhm it exceeds the specification's 30 pA at
+the full-scale 1.2 uA.
 
 ## Typical curves
 
