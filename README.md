@@ -85,7 +85,9 @@ wcs; fast = ff, 3.6 V, 70 C, bcs. For the rows `*_crossings` the columns are the
 processes, each the worst over 3.0 and 3.6 V and -20 and 70 C. For the rows `*_vcm_source*`,
 `vcm_pin_current*` and `vcmb_*` each cell is also the worst over vcm from 1 mOhm and from
 10 kOhm, and for the rows `alc_*` the worst over the ambients of the row (1, 5 and 20 uA at the
-corners, 1 and 20 uA at the crossings, 20 uA over mismatch, none for alc_dark). A window row
+corners, 1 and 20 uA at the crossings, 20 uA over mismatch, none for alc_dark).
+supply_powerdown_amb is the parked supply current at fast after 20 ms with amb high, beside
+supply_powerdown's 100 us with amb low. A window row
 (`min .. max`) shows the value nearest either bound. Each figure is the worst over the samples
 or points of its row.
 
@@ -94,22 +96,23 @@ or points of its row.
 | zt_span_low | <= 250 kOhm | 177.3 | 191.8 | 163.6 | met |
 | zt_span_high | >= 500 kOhm | 704.9 | 695.4 | 667.5 | met |
 | thd | <= 1.0 % | 0.1508 | 0.2108 | 0.0878 | met |
-| thd_mismatch | <= 1.0 % | 0.1652 |  |  | met |
+| thd_mismatch | <= 1.0 % | 0.1619 |  |  | met |
 | wake_up | <= 20 us | 12.21 | 10.9 | 12.95 | met |
 | phase_margin | >= 55 deg | 77.87 | 80.01 | 75.88 | met |
 | input_noise | <= 30 pA rms | 22.36 | 21.5 | 23.83 | met |
 | supply_active | <= 60 uA | 54.48 |  |  | met |
-| supply_powerdown | <= 100 nA |  |  | 1.292 | met |
+| supply_powerdown | <= 100 nA |  |  | 1.286 | met |
 | thd_typical | <= 0.3 % | 0.1508 |  |  | met (stretch) |
-| psrr | >= 50 dB | 64.13 | 62.61 | 65.06 | met (stretch) |
+| psrr | >= 50 dB | 64.15 | 62.63 | 65.08 | met (stretch) |
 | model_agreement | <= 3 % | 1.561 | 1.921 | 0.8259 | met |
 | function_typical | <= 1.0 % of full scale | 0.08776 |  |  | met |
 | function | <= 1.0 % of full scale | 0.08776 | 0.08748 | 0.08397 | met |
 | reference_startup | >= 98 % | 100 | 100 | 100 | met |
+| supply_powerdown_amb | <= 100 nA |  |  | 1.025 | met |
 | zt_span_low_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
 | zt_span_high_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
 | thd_crossings | <= 1.0 % | 0.1868 | 0.2332 | 0.3339 | met |
-| wake_up_crossings | <= 20 us | 14.66 | 15.19 | 14.01 | met |
+| wake_up_crossings | <= 20 us | 14.66 | 15.19 | 14.02 | met |
 | phase_margin_crossings | >= 55 deg | 77.58 | 79.57 | 75.59 | met |
 | input_noise_crossings | <= 30 pA rms | 23.67 | 23.74 | 23.91 | met |
 | function_crossings | <= 1.0 % of full scale | 0.09631 | 0.09007 | 0.1035 | met |
@@ -119,40 +122,40 @@ or points of its row.
 | thd_vcm_source | <= 1.0 % | 0.1509 | 0.2108 | 0.08781 | met |
 | wake_up_vcm_source | <= 20 us | 12.34 | 11.02 | 13.05 | met |
 | phase_margin_vcm_source | >= 55 deg | 73.08 | 77.24 | 67.3 | met |
-| vcm_pin_current | <= 500 nA | 0.03638 | 0.03365 | 0.03865 | met |
+| vcm_pin_current | <= 500 nA | 0.03683 | 0.03456 | 0.0382 | met |
 | vcmb_phase_margin_dark | >= 60 deg | 67.72 | 71.48 | 62.71 | met |
 | vcmb_phase_margin_swing | >= 60 deg | 73.14 | 76.95 | 67.75 | met |
 | zt_span_low_vcm_source_crossings | <= 250 kOhm | 206.9 | 225.1 | 188.7 | met |
 | zt_span_high_vcm_source_crossings | >= 500 kOhm | 663.9 | 695.4 | 623.5 | met |
 | thd_vcm_source_crossings | <= 1.0 % | 0.1868 | 0.2332 | 0.3339 | met |
-| wake_up_vcm_source_crossings | <= 20 us | 14.74 | 15.28 | 14.09 | met |
+| wake_up_vcm_source_crossings | <= 20 us | 14.74 | 15.28 | 14.1 | met |
 | phase_margin_vcm_source_crossings | >= 55 deg | 72.28 | 76.08 | 67.16 | met |
-| vcm_pin_current_crossings | <= 500 nA | 0.0382 | 0.03638 | 0.03865 | met |
+| vcm_pin_current_crossings | <= 500 nA | 0.03865 | 0.03683 | 0.0382 | met |
 | vcmb_phase_margin_dark_crossings | >= 60 deg | 67.02 | 70.14 | 62.61 | met |
 | vcmb_phase_margin_swing_crossings | >= 60 deg | 71.97 | 74.91 | 67.65 | met |
 | alc_acquisition | <= 50 us | 35.19 | 53.21 | 23 | unmet |
-| alc_pedestal | -200 .. -30 mV | -81.55 | -80 | -157.1 | met |
-| alc_led | <= 1.0 % | 0.256 | 0.2946 | 0.304 | met |
-| alc_droop | <= 1.0 nA | 0.232 | 0.334 | 0.15 | met |
-| alc_idle_gate | -50 .. 50 mV | 0.0001754 | 0.0004325 | 6.607e-05 | met |
-| alc_acquisition_crossings | <= 50 us | 34.87 | 50.57 | 20.82 | unmet |
-| alc_pedestal_crossings | -200 .. -30 mV | -75.18 | -80 | -67.51 | met |
-| alc_led_crossings | <= 1.0 % | 0.444 | 0.4202 | 0.5414 | met |
-| alc_droop_crossings | <= 1.0 nA | 0.242 | 0.404 | 0.15 | met |
-| alc_idle_gate_crossings | -50 .. 50 mV | 2.506e-05 | 2.074e-05 | 6.607e-05 | met |
-| alc_pedestal_mismatch | -200 .. -30 mV | -230.7 |  |  | unmet |
-| alc_dark | <= 1.0 % | 1.279 | 1.372 | 1.286 | unmet |
+| alc_pedestal | -200 .. -30 mV | -81.59 | -80.04 | -157.2 | met |
+| alc_led | <= 1.0 % | 0.2544 | 0.2938 | 0.3076 | met |
+| alc_droop | <= 1.0 nA | 0.23 | 0.336 | 0.152 | met |
+| alc_idle_gate | -50 .. 50 mV | 0.000176 | 0.0004339 | 6.607e-05 | met |
+| alc_acquisition_crossings | <= 50 us | 34.83 | 50.57 | 20.82 | unmet |
+| alc_pedestal_crossings | -200 .. -30 mV | -75.2 | -80.04 | -67.55 | met |
+| alc_led_crossings | <= 1.0 % | 0.4456 | 0.4194 | 0.5438 | met |
+| alc_droop_crossings | <= 1.0 nA | 0.242 | 0.404 | 0.152 | met |
+| alc_idle_gate_crossings | -50 .. 50 mV | 2.508e-05 | 2.079e-05 | 6.607e-05 | met |
+| alc_pedestal_mismatch | -200 .. -30 mV | -238.7 |  |  | unmet |
+| alc_dark | <= 1.0 % | 1.282 | 1.372 | 1.291 | unmet |
 | alc_supply | <= 3 uA | 4.738 |  |  | unmet |
 | alc_phase_margin | >= 60 deg | 61.97 | 61.14 | 63.6 | met |
 | alc_phase_margin_crossings | >= 60 deg | 61.68 | 61.14 | 62.31 | met |
 | alc_noise_ratio | <= 1.2 x | 1.126 | 1.103 | 1.145 | met |
-| alc_early | <= 1.0 % of the LED's step | 0.0804 | 0.1518 | 0.0464 | met |
-| alc_after_overload | <= 1.0 % of the LED's step | 0.078 | 0.1318 | 0.0464 | met |
-| alc_resumed | <= 1.0 % of the LED's step | 0.032 | 0.0942 | 0.0056 | met |
-| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.3889 | met |
+| alc_early | <= 1.0 % of the LED's step | 0.0804 | 0.1514 | 0.0464 | met |
+| alc_after_overload | <= 1.0 % of the LED's step | 0.0776 | 0.1318 | 0.0464 | met |
+| alc_resumed | <= 1.0 % of the LED's step | 0.032 | 0.0934 | 0.006 | met |
+| thd_mismatch_fast_cold | <= 1.0 % |  |  | 0.3671 | met |
 
-THD is at most 0.334 % over the corners, the crossings and the three vcm sources, 0.165 % over
-the 30 mismatch samples at tt and 0.389 % over the 30 at ff, 3.0 V, -20 C; the stretch THD of
+THD is at most 0.334 % over the corners, the crossings and the three vcm sources, 0.162 % over
+the 30 mismatch samples at tt and 0.367 % over the 30 at ff, 3.0 V, -20 C; the stretch THD of
 0.3 % is met at tt (0.151 %). The vcm pin's source draws at most 0.039 nA while the front end is
 active. The analog configuration, `signoff/dalvane_drawn.toml`, passed in the same run: the
 kit's DRC deck finds no violation, LVS matches 165 devices and 8 ports, the function row passes
@@ -161,7 +164,7 @@ on the extraction, and the planted layout fault is caught. The project's own mea
 beside a wide line.
 
 The ambient servo meets its phase margin (61.1 to 63.6 deg), its held pedestal at the corners
-and crossings (-157.1 to -67.5 mV), the LED reading (within 0.54 %), the droop (at most
+and crossings (-157.2 to -67.5 mV), the LED reading (within 0.54 %), the droop (at most
 0.40 nA), the noise ratio (1.067 to 1.145 against 1.2) and the mode changes (within 0.152 %).
 Unmet and pending, each with three recorded attempts in `doc/failures.md`: the acquisition at
 ss, 3.0 V, -20 C (53.2 us at 5 uA and 50.6 us at 1 uA, limit 50), the held pedestal in one of

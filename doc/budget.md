@@ -157,7 +157,8 @@ at fast 100 us after pd rises with amb low, and 1.03 nA after 20 ms with amb hig
 Figures from the sign-off run unless a line says otherwise, at 500 kOhm (doc/blocks/alc.md).
 
 **Acquisition** (at most 50 us, target 30 us). The slowest case is ss, 3.0 V, -20 C at 5 uA,
-where a probe of the acquisition run (commit ad72a0d, the same circuit) splits the 53.2 us as:
+where a probe of the acquisition run (commit ad72a0d; alc's later amb gate leaves the frame at
+53.2 us) splits the 53.2 us as:
 
 | share | slow, 5 uA |
 |---|---|
@@ -168,15 +169,15 @@ where a probe of the acquisition run (commit ad72a0d, the same circuit) splits t
 
 The tail sets the figure. Ch is 15 pF (6 pF of MIM and 9 pF of the sink's gate), gm_i is about
 0.6 uS and gm_p 2.1 uS at slow, where rhigh reads 1.39 times typical, and Gs about 12 uS at
-5 uA. At tt the same frame takes 35.2 us, at fast 23.0 us; at 1 uA 28.7 / 50.6 / 9.1 us and at
+5 uA. At tt the same frame takes 35.2 us, at fast 23.0 us; at 1 uA 28.6 / 50.6 / 9.3 us and at
 20 uA 27.6 / 40.3 / 19.1 us (tt / slow / fast).
 
 **Pedestal** (-200 to -30 mV held). Mp1's 0.24 uA through Rped (420 kOhm) puts the target about
 0.1 V under vcmt. The integrator rests where its output mirror balances, and the hold's step
-(the switch's charge and the proportional path's current leaving iin as amb falls) adds -25.6 to
-+30.8 mV at the corners. Held, -80.0 to -157.1 mV at the corners and crossings. Over 10
-mismatch samples at tt, 20 uA, the pedestal spreads from -45.1 to -230.7 mV, mostly through the
-hold's step (-92.7 to +32.6 mV), which is unmet in one sample (doc/failures.md).
+(the switch's charge and the proportional path's current leaving iin as amb falls) adds -25.5 to
++30.7 mV at the corners. Held, -80.0 to -157.2 mV at the corners and crossings. Over 10
+mismatch samples at tt, 20 uA, the pedestal spreads from -31.6 to -238.7 mV, mostly through the
+hold's step (-102.9 to +32.7 mV), which is unmet in one sample (doc/failures.md).
 
 **Droop** (at most 1 nA in 100 us). 0.03 to 0.40 nA over the corners and crossings, the most at
 slow. The bench reads it from vout over Zt from 20 to 120 us after the LED pulse, so the figure

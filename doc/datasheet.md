@@ -112,8 +112,8 @@ specification's bar and where it applies.
 | VDD - Vc for 250 kOhm | | 1.975 | 2.315 | 2.695 | V | | pvt (zt bench, `vc_250k_v`) |
 | VDD - Vc for 500 kOhm | | 1.343 | 1.483 | 1.626 | V | | pvt (zt bench, `vc_500k_v`) |
 | THD | 500 kOhm, 0.6 Vpp at 1 kHz | 0.083 | 0.151 | 0.334 | % | <= 1.0, stretch 0.3 at tt | pvt |
-| THD, mismatch | as above, 30 samples at tt | 0.125 | | 0.165 | % | <= 1.0 | sign-off |
-| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | 0.275 | | 0.389 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at tt | 0.134 | | 0.162 | % | <= 1.0 | sign-off |
+| THD, mismatch | as above, 30 samples at ff, 3.0 V, -20 C | 0.296 | | 0.367 | % | <= 1.0 | sign-off |
 | THD over the span | 250 to 500 kOhm, 0.6 Vpp at 1 kHz, tt, slow, fast and ff 3.0 V -20 C | 0.050 | | 0.334 | % | | plots |
 | wake-up time | pd falling to vout within 1 % of its step, 500 kOhm, 1 uA | 8.52 | 12.21 | 15.28 | us | <= 20 | pvt |
 | phase margin | 250 kOhm, 10 pF at iin, dark and 0.5 uA, view: leaf schematics with wire loads | 67.16 | 77.87 | 80.90 | deg | >= 55 | pvt |
@@ -250,21 +250,21 @@ acquisition time comes from a second run with amb high for 200 us (`doc/benches.
 
 | parameter | conditions | tt | slow | fast | unit | limit |
 |---|---|---|---|---|---|---|
-| acquisition time | 1 uA | 28.7 | 50.6 | 9.1 | us | <= 50 (unmet at slow) |
+| acquisition time | 1 uA | 28.6 | 50.6 | 9.3 | us | <= 50 (unmet at slow) |
 | acquisition time | 5 uA | 35.2 | 53.2 | 23.0 | us | <= 50 (unmet at slow) |
 | acquisition time | 20 uA | 27.6 | 40.3 | 19.1 | us | <= 50 |
 | acquisition time | 1 / 5 / 20 uA, 250 kOhm, recorded run (extracted, commit ad72a0d) | 20.4 / 46.0 / 39.2 | 61.1 / 72.5 / 59.8 | 23.1 / 28.8 / 24.9 | us | |
-| pedestal, held | 1 / 5 / 20 uA | -81.6 / -98.5 / -124.7 | -80.0 / -97.8 / -109.1 | -89.5 / -118.4 / -157.1 | mV | -200 to -30 |
+| pedestal, held | 1 / 5 / 20 uA | -81.6 / -98.6 / -124.7 | -80.0 / -97.9 / -109.1 | -89.5 / -118.5 / -157.2 | mV | -200 to -30 |
 | pedestal, held, 10 mismatch samples | 20 uA, tt | -31.6 to -238.7 | | | mV | -200 to -30 (unmet in one sample) |
-| LED reading error | 0.5 uA on 1 / 5 / 20 uA | 0.12 / 0.04 / 0.26 | 0.01 / 0.19 / 0.29 | 0.30 / 0.06 / 0.24 | % | <= 1 |
-| droop of the held current | 100 us after the LED, 1 / 5 / 20 uA | 0.23 / 0.22 / 0.18 | 0.33 / 0.31 / 0.28 | 0.15 / 0.10 / 0.03 | nA | <= 1 |
+| LED reading error | 0.5 uA on 1 / 5 / 20 uA | 0.13 / 0.04 / 0.25 | 0.01 / 0.19 / 0.29 | 0.31 / 0.06 / 0.24 | % | <= 1 |
+| droop of the held current | 100 us after the LED, 1 / 5 / 20 uA | 0.23 / 0.21 / 0.18 | 0.34 / 0.31 / 0.28 | 0.15 / 0.10 / 0.03 | nA | <= 1 |
 | servo supply while acquiring | over the held front end | 4.7 | 2.5 | 9.7 to 9.9 | uA | budget 3 at tt (unmet) |
 | servo's phase margin | 500 kOhm and Vc = VDD, 1 and 20 uA, leaf schematics | 61.97 | 61.14 | 63.6 | deg | >= 60 |
 | input noise ratio | held over dark, with 2 q Iamb, 1 / 5 / 20 uA | 1.126 / 1.094 / 1.087 | 1.103 / 1.067 / 1.081 | 1.145 / 1.131 / 1.101 | | <= 1.2, target 1.1 |
 
 Over the 12 crossings of {tt, ss, ff} x {3.0, 3.6 V} x {-20, 70 C} at 1 and 20 uA the
 acquisition lies between 3.6 and 50.6 us (the most at ss, 3.0 V, -20 C, the slow corner
-itself), the pedestal between -157.1 and -67.5 mV, the LED reading within 0.54 % and the droop
+itself), the pedestal between -157.2 and -67.5 mV, the LED reading within 0.54 % and the droop
 at most 0.40 nA; the servo's margin is at least 61.1 deg. The figures hold with vcm from 1 mOhm
 and from 10 kOhm: recorded runs (extracted, commit ad72a0d) at the three corners with 1 and
 20 uA moved no figure by more than 0.04 mV or 0.12 us.

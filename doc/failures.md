@@ -502,6 +502,13 @@ e2e2725 (the fault) and 557b71a (the repair), 2026-12-26.
   Fix: benches/lib/nodeset.spice holds the parked front end's nodesets as well, chosen by the
   parameter parked, and the wake deck sets it before its transient. The point of `make pvt` that
   failed the same way before (tt, 3.6 V, 27 C, vcm from 1 mOhm) converges too.
+- **The planted fault alc_rd_third no longer applied**, so CI's faults check failed on the
+  clean clone of 15e3e46: its hunk of xschem/alc.sch had lost its context once alc_sch.tcl typed
+  out four more devices. Typed out again from the patched alc_sch.tcl, the layout's hunk (six
+  bars of 50 um for eighteen) then needed 18 tracks, since the chain's far end moved among the
+  new risers. Fix: the patch draws the eighteen bars 16.67 um long, so both ends stay where they
+  were (17 tracks, LVS against the patched schematic clean), and alc_phase_margin fails at 30.6
+  to 37.1 deg on a patched copy, as before.
 
 ## Build
 

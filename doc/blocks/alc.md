@@ -152,10 +152,10 @@ and doc/budget.md the acquisition's shares.
 
 | figure | 1 uA | 5 uA | 20 uA | limit |
 |---|---|---|---|---|
-| acquisition, tt / slow / fast (us) | 28.7 / 50.6 / 9.1 | 35.2 / 53.2 / 23.0 | 27.6 / 40.3 / 19.1 | <= 50 |
-| pedestal held, tt / slow / fast (mV) | -81.6 / -80.0 / -89.5 | -98.5 / -97.8 / -118.4 | -124.7 / -109.1 / -157.1 | -200 to -30 |
-| LED reading error, worst of the corners (%) | 0.30 | 0.19 | 0.29 | <= 1 |
-| droop over 100 us, worst of the corners (nA) | 0.33 | 0.31 | 0.28 | <= 1 |
+| acquisition, tt / slow / fast (us) | 28.6 / 50.6 / 9.3 | 35.2 / 53.2 / 23.0 | 27.6 / 40.3 / 19.1 | <= 50 |
+| pedestal held, tt / slow / fast (mV) | -81.6 / -80.0 / -89.5 | -98.6 / -97.9 / -118.5 | -124.7 / -109.1 / -157.2 | -200 to -30 |
+| LED reading error, worst of the corners (%) | 0.31 | 0.19 | 0.29 | <= 1 |
+| droop over 100 us, worst of the corners (nA) | 0.34 | 0.31 | 0.28 | <= 1 |
 | noise ratio, worst of the corners | 1.145 | 1.131 | 1.101 | <= 1.2 |
 | servo supply while acquiring, tt (uA) | 4.68 | 4.71 | 4.74 | budget 3 |
 
