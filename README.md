@@ -68,7 +68,7 @@ blocks are in `doc/blocks/`.
 
 ## Results
 
-Sign-off run of 2026-12-26 by `.ci/run` on a clean clone of commit b9dc051 with an empty HOME,
+Sign-off run of 2026-12-26 by `.ci/run` on a clean clone of commit 85b218f with an empty HOME,
 view: extracted (the drawn front end, Magic's extraction with its capacitance). The analog
 configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN: every row of the
 specification and every earlier row of the project's is met, and five of the ambient servo's own
@@ -177,9 +177,9 @@ temperature, with the passives against the transistors and, for the benches of t
 pin's rows, with vcm from 1 mOhm and 10 kOhm, `doc/pvt.md` (extracted, commit 8b1d98a, the same
 circuit).
 
-In that run all of `.ci/run` took 23 min 58 s of wall time (156 min of CPU) on 8 cores, the
-models configuration's spec check 1152 s (60 THD and 10 pedestal mismatch samples and the rows
-at both vcm sources included) and its four planted faults 161 s (ra2_decade failing thd by 1.87
+In that run all of `.ci/run` took 20 min 14 s of wall time (139 min of CPU) on 8 cores, the
+models configuration's spec check 1001 s (60 THD and 10 pedestal mismatch samples and the rows
+at both vcm sources included) and its four planted faults 122 s (ra2_decade failing thd by 1.87
 to 2.36 %, startup_on_vbn failing reference_startup, m2_wide_model failing model_agreement by
 48.5 to 53.4 %, alc_rd_third failing alc_phase_margin at 30.6 to 37.1 deg). CI aims at 30
 minutes. alc roughly doubled the cost of every extracted run (LVS counts 165 devices against 72
