@@ -326,8 +326,8 @@ missing at some point; low means a margin or a figure of record.
      - amb reaches the servo only while ready; rdyb holds vbne and st low.
      - supply_powerdown_amb, 20 ms parked: 1.03 nA at fast (sign-off run).
    * - C2
-     - The datasheet's noise row omitted its photocurrent; the pair's flicker noise grows with
-       it, past 30 pA at 1.2 uA.
+     - Noise row omitted its photocurrent; flicker noise grows with it: 32.0 pA at 1.2 uA (tt,
+       extracted, commit b32e092).
      - medium
-     - The row states Ipd = 0.6 uA; a sentence under the table says why.
-     - input_noise, noise bench at Ipd = 0.6 uA.
+     - Row states Ipd = 0.6 uA, with a sentence why.
+     - input_noise at 0.6 uA.

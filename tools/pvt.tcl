@@ -84,40 +84,45 @@ proc pvt::point_of {dir} {
     return [list $process $vdd $temp]
 }
 
-# The vcm source resistance of a run folder, from the first `.param rvcm` of its deck (the value
-# that a row or --at gives comes ahead of the set-up's default); 1000 for a deck with none.
-proc pvt::source_of {dir} {
-    set deck [file join $dir run.sp]
-    foreach line [split [slurp $deck] \n] {
-        if {[regexp -nocase {^\.param\s+rvcm\s*=\s*(\S+)\s*$} $line -> value]} {
-            set value [regsub -nocase {k$} $value e3]
-            if {![string is double -strict $value] || $value <= 0} {
-                fail "$deck: rvcm is not a positive number: $line"
-            }
-            return [expr {double($value)}]
+# The first `.param NAME=VALUE` of a run folder's deck (the value that a row or --at gives comes
+# ahead of the deck's own default): {value line}, or {} for a deck with none.
+proc pvt::param_of {dir name} {
+    foreach line [split [slurp [file join $dir run.sp]] \n] {
+        if {[regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            return [list $value $line]
         }
     }
-    return 1000.0
+    return {}
+}
+
+# The vcm source resistance of a run folder; 1000 for a deck with none.
+proc pvt::source_of {dir} {
+    set found [param_of $dir rvcm]
+    if {![llength $found]} {
+        return 1000.0
+    }
+    lassign $found value line
+    set value [regsub -nocase {k$} $value e3]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "[file join $dir run.sp]: rvcm is not a positive number: $line"
+    }
+    return [expr {double($value)}]
 }
 
 # The variant of a run folder: {name value} for each deck parameter of variant_defaults that its
-# deck sets (the first `.param NAME=VALUE`) to other than the default; empty for the bench's own.
+# deck sets to other than the default; empty for the bench's own.
 proc pvt::variant_of {dir} {
     variable variant_defaults
-    set deck [file join $dir run.sp]
-    set lines [split [slurp $deck] \n]
     set variant {}
     foreach {name default} $variant_defaults {
-        foreach line $lines {
-            if {[regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-                if {![string is double -strict $value]} {
-                    fail "$deck: $name is not a number: $line"
-                }
-                if {$value != $default} {
-                    lappend variant $name [format %g $value]
-                }
-                break
-            }
+        set found [param_of $dir $name]
+        if {![llength $found]} continue
+        lassign $found value line
+        if {![string is double -strict $value]} {
+            fail "[file join $dir run.sp]: $name is not a number: $line"
+        }
+        if {$value != $default} {
+            lappend variant $name [format %g $value]
         }
     }
     return $variant

@@ -300,8 +300,10 @@ frame.
 - amb raised while parked, dropped 8 us into its phase and raised again, or driven 0.5 V past
   either rail through 1 kOhm: the frame reads within 0.16 % (alcmode bench, the three corners,
   and a recorded run at the 12 crossings, extracted, commit 557b71a).
-- amb held high through a park: the servo ignores amb until the front end is ready, and the
-  parked supply current is the same as with amb low (table above).
+- amb held high through a park: the servo ignores amb until the front end is ready. After
+  20 ms parked at fast the supply current reads 1.03 and 0.98 nA with amb high against 1.02 and
+  0.97 nA with amb low, with vcm from 1 mOhm and from 10 kOhm (recorded run, extracted, commit
+  8c6d7fc).
 - Under about 0.3 uA of ambient, leave amb low. The servo can only sink current, and its target
   needs 0.2 uA through Zt at 500 kOhm, so it cannot settle. In recorded runs (extracted, commit
   ad72a0d) at tt and fast, 0.3 uA read within 0.59 % with a pedestal of -52 to -57 mV, and

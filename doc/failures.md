@@ -478,7 +478,8 @@ e2e2725 (the fault) and 557b71a (the repair), 2026-12-26.
   NOR(ambb, rdyb), so the comparator's pull-ups hold co, cd and ct high while parked or waking,
   and Mv7 and Ms5 hold vbne and st low on rdyb; every node of the servo is driven while parked
   and the latch is never driven both ways. After 20 ms parked with amb high: 1.025 nA at fast,
-  against 1.016 nA with amb low, and 1.025 nA with amb from 1 mOhm and from 1 MOhm.
+  against 1.016 nA with amb low, and 1.025 nA with amb from 1 mOhm and from 1 MOhm; with vcm
+  from 1 mOhm and 10 kOhm, 1.030 and 0.983 nA against 1.021 and 0.974 nA with amb low.
 - **First cut, not kept: amb itself gated by ready.** amb through an inverter, a NOR with rdyb
   and a second inverter gave ambi and ambb, which cured the park too. But it put two more gate
   delays, and ambi ahead of ambb, into the path by which amb's fall reaches the hold switch, and
@@ -486,6 +487,10 @@ e2e2725 (the fault) and 557b71a (the repair), 2026-12-26.
   the leaves' schematics, 1.279 to 1.352 % at tt extracted (row alc_dark, already unmet). The
   kept circuit leaves ambb's path as it was: 1.065 % at tt and 1.174 % at slow on the
   schematics, 1.282 / 1.372 / 1.291 % at tt / slow / fast extracted.
+- **The new devices first needed an 18th track** in alc's channel (room for 17): placed in the
+  first cut's order, their risers forced the series node and ambn onto a track of their own.
+  Fix: each new device stands beside its partner in its row (Ms5 by Ms4, Ma3n by Ma2n, Mv7 by
+  Mv2, Ma3p by Ma2p), found by trying the placements in trial builds of alc; 17 tracks.
 - **The pedestal's mismatch samples are new draws.** Magic's extraction lists the devices in
   another order once four are added, so each seed's draws fall on other devices: the ten samples
   at tt, 20 uA read -31.6 to -238.7 mV (one under -200, the hold step -102.9 to +32.7 mV)
@@ -502,6 +507,10 @@ e2e2725 (the fault) and 557b71a (the repair), 2026-12-26.
   Fix: benches/lib/nodeset.spice holds the parked front end's nodesets as well, chosen by the
   parameter parked, and the wake deck sets it before its transient. The point of `make pvt` that
   failed the same way before (tt, 3.6 V, 27 C, vcm from 1 mOhm) converges too.
+- **`make pvt` wrote no table** once the supply bench had its runs with amb high: tools/pvt.tcl
+  read them as a second run of the same point ("a second run of the point ff 3 -20"). Fix: a
+  run whose deck sets ambpark belongs to a variant of its bench, which gets a table of its own
+  (tests/tools/pvt.test).
 - **The planted fault alc_rd_third no longer applied**, so CI's faults check failed on the
   clean clone of 15e3e46: its hunk of xschem/alc.sch had lost its context once alc_sch.tcl typed
   out four more devices. Typed out again from the patched alc_sch.tcl, the layout's hunk (six

@@ -24,7 +24,8 @@ is the one without alc.
   take ambi, which is amb only while the front end is ready (Ma2, Ma3: a NOR of ambb and rdyb),
   and rdyb holds vbne and st low (Mv7, Ms5). While parked or waking the servo is therefore in
   its amb-low state whatever amb does: every node is driven, the latch is never driven both
-  ways, and the parked supply is the same with amb high as with it low.
+  ways, and the parked supply is within 1 % of its figure with amb low (doc/datasheet.md,
+  "Beyond the range").
 - **Settle comparator and latch.** Mc1 (4u/4u, on vcmt) against Mc2 (2u/4u, on vcm): co falls once
   vcmt is within about 25 mV of vcm, so the servo waits for the front end to settle after a wake,
   when vcmt is still 0.7 to 1.0 V low and vout dips. The second stage sets the weak latch q, which
